@@ -31,6 +31,8 @@ test-built: venv
 views: venv
 	$(PY) -m swante.verilog --out build/verilog
 
+# The block uses the LEF just built, so that it holds every row cell as drawn now.
+BLOCK_LEF_DIR := build/lef
 include flow/Makefile.inc
 
 test: venv

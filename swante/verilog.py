@@ -4,6 +4,13 @@
 
 Specify delays come from the typical Liberty once it exists (architecture, section 5); until
 then the model has the function only, and signoff/pending says so.
+
+Domino cells (family "domino", `precharge = "!CLK"`): once the dynamic node has discharged, the
+silicon holds Y = 1 until precharge, whatever the data inputs do next. Their inputs may only rise
+during evaluation. A data input that falls while CLK = 1 and the function was true leaves the
+silicon's Y at 1 where the function says 0, so the model drives Y to x until CLK falls (a case
+of the second review of the plan; an ngspice run of the extracted swante_dom_and2_1 showed Y
+held at 1.2 V after A fell inside evaluation).
 """
 import argparse
 import re
@@ -22,18 +29,31 @@ def _to_verilog(expr: str, inputs) -> str:
     expr = expr.strip()
     if not expr:
         raise ValueError("empty function")
+    # A small grammar check: an operand (name, !, or "(") must follow the start, "(", "!"
+    # and a binary operator; a binary operator or ")" must follow a name or ")".
+    want_operand, depth = True, 0
     while pos < len(expr):
         m = _TOKEN.match(expr, pos)
         if not m:
             raise ValueError(f"cannot read function {expr!r} at {pos}")
         tok = m.group(1)
-        if tok[0].isalpha() or tok[0] == "_":
+        is_name = tok[0].isalpha() or tok[0] == "_"
+        if want_operand != (is_name or tok in "!("):
+            raise ValueError(f"cannot read function {expr!r} at {pos}: {tok!r}")
+        if is_name:
             if tok not in inputs:
                 raise ValueError(f"function names {tok!r}, which is not an input pin")
             out.append(tok)
+            want_operand = False
         else:
+            depth += {"(": 1, ")": -1}.get(tok, 0)
+            if depth < 0:
+                raise ValueError(f"unbalanced parentheses in {expr!r}")
             out.append({"!": "~"}.get(tok, tok))
+            want_operand = tok not in ")"
         pos = m.end()
+    if want_operand or depth:
+        raise ValueError(f"function {expr!r} ends early or has unbalanced parentheses")
     return " ".join(out).replace("~ ", "~").replace("( ", "(").replace(" )", ")")
 
 
@@ -56,7 +76,22 @@ def model(name: str, cell: dict) -> str:
     ]
     lines += [f"  input {p};" for p in ports if pins[p] == "input"]
     lines += [f"  output {p};" for p in ports if pins[p] == "output"]
-    lines += [f"  assign {outputs[0]} = {body};", "endmodule", "`endcelldefine", ""]
+    if cell.get("family") == "domino":
+        if "CLK" not in inputs or not body.startswith("CLK &"):
+            raise ValueError(f"{name}: a domino function must be CLK & (...), not {body!r}")
+        lines += [
+            "  // Evaluation while CLK = 1. An input that falls while CLK = 1 after the function",
+            "  // was true leaves the silicon's Y at 1 until precharge: Y is x until CLK falls.",
+            f"  wire eval_f = {body};",
+            "  reg misuse;",
+            "  initial misuse = 1'b0;",
+            "  always @(negedge eval_f) if (CLK === 1'b1) misuse = 1'b1;",
+            "  always @(negedge CLK) misuse = 1'b0;",
+            f"  assign {outputs[0]} = misuse ? 1'bx : eval_f;",
+        ]
+    else:
+        lines += [f"  assign {outputs[0]} = {body};"]
+    lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 
 

@@ -7,6 +7,13 @@ module swante_dom_and2_1 (Y, A, B, CLK);
   input B;
   input CLK;
   output Y;
-  assign Y = CLK & A & B;
+  // Evaluation while CLK = 1. An input that falls while CLK = 1 after the function
+  // was true leaves the silicon's Y at 1 until precharge: Y is x until CLK falls.
+  wire eval_f = CLK & A & B;
+  reg misuse;
+  initial misuse = 1'b0;
+  always @(negedge eval_f) if (CLK === 1'b1) misuse = 1'b1;
+  always @(negedge CLK) misuse = 1'b0;
+  assign Y = misuse ? 1'bx : eval_f;
 endmodule
 `endcelldefine
