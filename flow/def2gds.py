@@ -95,10 +95,8 @@ def merge(def_path, out_path, lefs, gdss):
 
     # The DEF reader fills each placed cell from its LEF; empty those (vias stay) and read the
     # real layouts into them.
-    placed = set()
     for c in ly.each_cell():
         if c.cell_index() != top.cell_index() and not c.name.startswith("VIA_"):
-            placed.add(c.name)
             c.clear()
     for g in [kit["sc_gds"]] + gdss:
         ly.read(g)

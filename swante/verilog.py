@@ -15,10 +15,10 @@ held at 1.2 V after A fell inside evaluation).
 import argparse
 import re
 import sys
-import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+from swante import cells
+
 _TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[&|!()^])")
 
 
@@ -50,7 +50,7 @@ def _to_verilog(expr: str, inputs) -> str:
             if depth < 0:
                 raise ValueError(f"unbalanced parentheses in {expr!r}")
             out.append({"!": "~"}.get(tok, tok))
-            want_operand = tok not in ")"
+            want_operand = tok != ")"
         pos = m.end()
     if want_operand or depth:
         raise ValueError(f"function {expr!r} ends early or has unbalanced parentheses")
@@ -100,8 +100,7 @@ def main(argv=None):
     ap.add_argument("--out", default="build/verilog")
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
-    with open(ROOT / "cells" / "cells.toml", "rb") as f:
-        table = tomllib.load(f)["cells"]
+    table = cells.cells()
     names = a.cells or list(table)
     out = Path(a.out)
     out.mkdir(parents=True, exist_ok=True)

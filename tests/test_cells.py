@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from swante import cells as swante_cells
+
 ROOT = Path(__file__).resolve().parents[1]
 KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 _UNIT = {"u": 1.0, "n": 1e-3}
@@ -63,24 +65,7 @@ def check_cell(table: dict, cdl: dict) -> list:
     return problems
 
 
-def load_table(path: Path = ROOT / "cells" / "cells.toml") -> dict:
-    with open(path, "rb") as f:
-        table = tomllib.load(f)
-    cells = table.get("cells")
-    if not cells:
-        raise ValueError(f"{path}: no [cells.*] tables")
-    for name, c in cells.items():
-        for key in ("ports", "pins", "devices", "family", "width_sites"):
-            if key not in c:
-                raise ValueError(f"{path}: {name} has no {key}")
-        for dev, d in c["devices"].items():
-            for key in ("kind", "w", "l", "d", "g", "s", "b"):
-                if key not in d:
-                    raise ValueError(f"{path}: {name}.{dev} has no {key}")
-    return cells
-
-
-CELLS = load_table()
+CELLS = swante_cells.cells()
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
@@ -108,10 +93,10 @@ def test_garbled_table_fails(tmp_path):
     p.write_text('[cells.x]\nports = "Y A"\npins = {}\nfamily = "domino"\nwidth_sites = 1\n'
                  '[cells.x.devices]\nM1 = { kind = "nmos", w = 0.3 }\n')
     with pytest.raises(ValueError, match="has no"):
-        load_table(p)
+        swante_cells.cells(p)
     p.write_text("[cells.x\n")
     with pytest.raises(tomllib.TOMLDecodeError):
-        load_table(p)
+        swante_cells.cells(p)
 
 
 def test_garbled_cdl_fails(tmp_path):

@@ -19,7 +19,7 @@ FAMILIES = {"domino": domino.GENERATORS}
 
 
 def build(names, out_dir: Path, log: Path):
-    table = C.cell_table()["cells"]
+    table = C.cell_table()
     unknown = [n for n in names if n not in table]
     if unknown:
         raise SystemExit(f"not in cells/cells.toml: {', '.join(unknown)}")
@@ -44,8 +44,8 @@ def main(argv=None):
     ap.add_argument("--log", default="build/reports/fallbacks.md")
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
-    names = a.cells or list(C.cell_table()["cells"])
-    table = C.cell_table()["cells"]
+    names = a.cells or list(C.cell_table())
+    table = C.cell_table()
     for p in build(names, Path(a.out), Path(a.log)):
         print(f"wrote {p}")
     lef_dir = Path(a.lef)

@@ -5,7 +5,6 @@ Every shape here goes through PDKMaster (`Cell.new_circuitlayouter`, `place`, `a
 `add_portless`). Shapes that PDKMaster cannot draw go through swante.fallback, which logs them.
 """
 from pathlib import Path
-import tomllib
 
 from pdkmaster.technology import geometry as geo, property_ as prp
 from pdkmaster.design import library as lbry, cell as pcell
@@ -13,10 +12,9 @@ from pdkmaster.io.klayout import export2db
 
 from c4m.pdk import ihpsg13g2 as kit
 
-from .. import template as T
+from .. import cells as _cells, template as T
 from . import common
 
-ROOT = Path(__file__).resolve().parents[2]
 
 tech = kit.tech
 prims = tech.primitives
@@ -38,8 +36,8 @@ NW_TAP_ENC = prp.Enclosure(T.NWELL_EXT_X)
 
 
 def cell_table() -> dict:
-    with open(ROOT / "cells" / "cells.toml", "rb") as f:
-        return tomllib.load(f)
+    """name -> cell table, from cells/cells.toml."""
+    return _cells.cells()
 
 
 def gds_layers() -> dict:

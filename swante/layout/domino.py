@@ -38,7 +38,7 @@ def _devices(cell: C.SwanteCell, table: dict):
 
 
 def dom_and2(lib: lbry.Library, name: str = "swante_dom_and2_1"):
-    table = C.cell_table()["cells"][name]
+    table = C.cell_table()[name]
     dev = table["devices"]
     cell = C.SwanteCell(name=name, lib=lib, width_sites=table["width_sites"])
     _devices(cell, table)
