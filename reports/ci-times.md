@@ -3,7 +3,8 @@
 The last measured runs of `.ci/run`, each on a clean clone with an empty HOME, on this machine
 (2026-12-19). `.ci/step` measured wall time and the CPU time (user + system) of each step and its
 children. The nproc 8 run is of commit 5986c25, with all 8 CPUs; the nproc 2 run is of commit
-128a8b3 (the same cells, flow and checks; 5986c25 only moved the cell-table reader), held to 2 CPUs
+128a8b3 (the same cells, flow and checks; 5986c25 only moved the cell-table reader into
+swante/cells.py and dropped an unused variable of flow/def2gds.py), held to 2 CPUs
 by `taskset -c 0,1`, the smallest machine CI may get. Both ended with
 SIGNOFF OPEN (11 checks passed; liberty and arcs open, on signoff/pending).
 
