@@ -1,10 +1,9 @@
-* dom_chain: swante_dom_and2_1 as stage 1 of a domino chain (architecture, section 10): each
-* stage's Y drives the next stage's A, B is high, all stages share CLK. With A1 = 1 the
-* evaluation ripples through four stages; with A1 = 0 no stage may evaluate.
+* dom_chain: swante_dom_and2_1 as stage 1 of a domino chain
+* Each stage's Y drives the next stage's A, with B high and one CLK for all four.
 VDD vdd 0 {vdd}
 VSS vss 0 0
 VCLK clk 0 PWL(0 0 1n 0 1.02n {vdd} 6n {vdd} 6.02n 0 8n 0 8.02n {vdd} 13n {vdd} 13.02n 0)
-* A1 = 1 in the first evaluation, 0 in the second (changed in precharge).
+* A1 falls in precharge between the two evaluations
 VA a1 0 PWL(0 {vdd} 7n {vdd} 7.02n 0)
 VB b 0 {vdd}
 X1 y1 a1 b clk vdd vss swante_dom_and2_1

@@ -1,8 +1,5 @@
 * dom_hold: swante_dom_and2_1 holds Y = 1 through evaluation after an input falls
-* (second review of the plan, case 2). CLK rises at 1 ns with A = B = 1, so X discharges and Y
-* rises; A falls at 2 ns, inside evaluation. The silicon cannot recharge X until precharge, so
-* Y stays high until CLK falls at 6 ns. The Verilog model gives x in this case, and Liberty's
-* data-to-CLK constraints come with the characteriser.
+* A falls at 2 ns inside evaluation, and Y must stay high until CLK falls at 6 ns.
 VDD vdd 0 {vdd}
 VSS vss 0 0
 VCLK clk 0 PWL(0 0 1n 0 1.02n {vdd} 6n {vdd} 6.02n 0)

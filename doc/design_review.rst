@@ -1,48 +1,176 @@
-Second review of the plan: cases that held
-==========================================
+Design review
+=============
 
-Cases from the second review of the plan (an issue of its own) that held for the plan, each in
-short, with what was run and where it stands. The first review's findings R1 to R15 are in
-reports/design-review.md.
+We keep one row here for every finding of the plan's design review ("Design review of the plan",
+rounds 1 to 3). R1 to R15 are the first round's findings and C1 to C3 are the cases of the second
+round. S1 to S5 are the third round's findings. The fix itself is carried by the plan ("SWANTE:
+noise-tolerant domino and DICE cells for IHP SG13G2, and their test chip"). A row names the test
+or sign-off item that shows the fix in the project, and a part that is not built yet names its
+row in signoff/pending. The issue that builds a part fills in its rows.
 
-1. The chip cannot measure noise immunity or energy of the domino variants
----------------------------------------------------------------------------
+Severity is high when the failing case would give a wrong study result, a structure that cannot
+measure, or a CI run that cannot finish. It is medium when a check or a view would fail in a way
+that is seen at once, and low when the error stays at one point of a figure.
 
-The plan's chip (architecture, section 10) has rings, chains and shift registers only. In every
-domino chain B is tied high and A comes from the previous stage, so the study's worst case
-(A = 1, B = 0, noise on B) cannot be applied, no pad injects noise, and no variant has its own
-supply or clock gate, so its energy cannot be told apart. The returned silicon could not rank the
-variants on either axis. Held by reading the plan; nothing is built yet.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
 
-Rule for the chip when it is built: per domino variant, a stage array with A = 1 and B driven
-from a shared noise pad, Y captured; a clock enable per variant; the arrays on a separately
-metered core supply. Open as ``plan:chip:noise_structures`` in signoff/pending.
-
-2. A domino input that falls during evaluation
-----------------------------------------------
-
-Once X has discharged, the silicon holds Y = 1 until precharge whatever the inputs do, while
-the function CLK & A & B returns to 0. Shown on the extracted swante_dom_and2_1 in ngspice at
-tt: with A = B = 1, CLK rising at 1 ns and A falling at 2 ns, Y was 1.2 V at 1.9 ns and still
-1.2 V at 5.9 ns, and fell only in precharge.
-
-Fixed in the Verilog model (swante/verilog.py): for a domino cell, an input that falls while
-CLK = 1 after the function was true drives Y to x until CLK falls; tests/test_verilog.py runs
-it in Icarus, with the same input falling 10 ps after CLK fell (no x) as the case just past the
-limit. The silicon side is kept as the binding row ``domino_output_holds`` of
-signoff/swante.toml (bench benches/dom_hold.sp, at tt and ss). Liberty's non-sequential
-data-to-CLK constraints (setup to CLK rise, hold to CLK fall) and the matching Verilog timing
-checks come with the characteriser: open as ``plan:view:domino_constraints``.
-
-3. AWGN drawn as PWL has two thirds of the stated noise power
--------------------------------------------------------------
-
-ngspice joins PWL points with straight lines. Between two independent samples of variance
-sigma^2 the line's mean square is sigma^2 ((1 - t)^2 + t^2) averaged over t, which is 2/3
-sigma^2, so every SNR would be 1.76 dB easier than stated (3.2 dB becomes about 4.96 dB). A test
-of the generated samples' sigma cannot see it. Held by this calculation; nothing is built yet.
-
-Rule for the AWGN workload when it is built: each sample is held for its period with short
-edges (or the samples are scaled by sqrt(3/2)), and the unit test integrates the power of the
-PWL waveform as ngspice applies it, not the samples. Open as ``plan:study:awgn`` in
-signoff/pending.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - Domino chains launch and capture on CLK's rising edge. The capture stores 0 for every
+       pattern, and a launch inside evaluation sends a false 1 down the chain.
+     - high
+     - Launch and capture on CLK's falling edge through sg13g2_inv_1. Capture hold is timed
+       against the last stage's precharge fall.
+     - not built: ``plan:chip:structures``
+   * - R2
+     - Ring oscillators of 31 inverters plus a NAND enable have 32 inversions, so every ring
+       latches.
+     - high
+     - 30 inverters plus the NAND, 31 inversions, in every ring.
+     - not built: ``plan:chip:structures``
+   * - R3
+     - AWGN power taken from each input's own waveform is 0 for B held at 0, so B gets no noise
+       and the sweep reports k = 1 everywhere.
+     - high
+     - Ps = VDD^2 / 2 at the corner's VDD, and the same sigma on every data input.
+     - not built: ``plan:study:awgn``
+   * - R4
+     - Censored results printed as ``> 200`` are not ``name = number``. A healthy DICE fails its
+       Qcrit gate and the cut-coupling fault cannot turn a pass into a fail.
+     - high
+     - The bound is printed as a number with a ``_censored = 1`` flag. A censored NIC point makes
+       ANTE a flagged lower bound.
+     - not built: ``plan:study:nic_ante``, ``plan:study:qcrit_single``
+   * - R5
+     - signoff/ntsweep.toml as kind analog is refused by ``signoff validate`` and clashes with
+       the locked kind.
+     - medium
+     - A kind-cells configuration used only by ``signoff extract``. The sweep benches are rows
+       of signoff/swante.toml at tt.
+     - not built: ``plan:study:nt_sweep``
+   * - R6
+     - The routed block was built before the remaining cells, so ``routed`` fails on every full
+       run.
+     - medium
+     - The block is routed after the last cell and holds every row cell of the cell table.
+     - tests/test_block_netlist.py; sign-off ``routed`` in every CI run, with
+       swante_dom_and2_1 the only row cell built so far
+   * - R7
+     - AWGN at 20 ps samples with whole runs for every k costs over 500 core-minutes against
+       120.
+     - high
+     - AWGN at tt only, 50 ps samples with one 20 ps comparison, 100 independent evaluations
+       over the workers, early stops.
+     - not built: ``plan:study:awgn``, ``plan:study:nt_sweep``
+   * - R8
+     - Characterising the 7 x 7 grids with 12-step constraint bisections costs about 54
+       core-minutes at tt and ss.
+     - medium
+     - Constraint runs start from a saved state with seeded brackets, and the target is 30
+       core-minutes. The grid is kept.
+     - not built: ``plan:study:characterisation``
+   * - R9
+     - Critical charge at 100 bisections per corner costs about 23 core-minutes, and the
+       cut-coupling fault re-runs all of it.
+     - medium
+     - Single-node bench as the gate (tt, ss), pair bench as stretch rows (tt), 200 fC tried
+       first. The fault re-runs the single-node bench only.
+     - not built: ``plan:study:qcrit_single``, ``plan:study:qcrit_pair``
+   * - R10
+     - Making the chip the ``[routed]`` block puts the DRC and LVS of a 1.2 mm die inside
+       sign-off without a cost.
+     - medium
+     - ``[routed]`` stays the every-row-cell block until the chip's checks are measured on 2
+       cores.
+     - ``[routed]`` in signoff/swante.toml is build/block/; ``plan:chip:signoff``
+   * - R11
+     - The flip-flop's arc list lacked RESET_B->Q_N, which sg13g2_dfrbp_1 has.
+     - medium
+     - The arc is added, with Q_N as IQN under ``clear : "!RESET_B"``.
+     - not built: ``plan:cell:swante_dice_dfrbp_1``
+   * - R12
+     - Datasheets compared by ``[[rebuilt]]`` were made from study files that only the later
+       sign-off run writes.
+     - medium
+     - Datasheets are build outputs made after sign-off. Each figure names its run.
+     - not built: ``plan:study:datasheets``
+   * - R13
+     - Energy per evaluation counted VDD only, so the clock and input pins' charge (INT's CLKb
+       inverter) was left out of the comparison.
+     - high
+     - Inputs are driven by kit buffers on their own measured supply. Cell and total energy are
+       both printed.
+     - not built: ``plan:study:energy``
+   * - R14
+     - A 5 ns NIC pulse started 100 ps into the 5 ns evaluation runs into precharge.
+     - low
+     - The duration list ends at 4 ns, and every pulse ends 0.5 ns before the window closes.
+     - not built: ``plan:study:nic_ante``
+   * - R15
+     - k up to 6 stops below the INT paper's 23X and 39X, so twin and mirror have no least
+       error-free k.
+     - medium
+     - k in {1, 2, 4, 8, 16, 32}, with a censored flag past 32.
+     - not built: ``plan:study:nt_sweep``
+   * - C1
+     - The chip has no structure that applies the worst case (A = 1, B = 0, noise on B) or
+       meters one variant's energy, so silicon cannot rank the variants.
+     - high
+     - Noise arrays per variant on a shared NOISE pad, each with its own clock enable, in a
+       separately metered domain.
+     - not built: ``plan:chip:noise_structures``
+   * - C2
+     - A domino input that falls during evaluation leaves Y at 1 while ``CLK & A & B`` returns
+       to 0, and neither Verilog nor Liberty said so.
+     - medium
+     - The Verilog model drives Y to x until CLK falls. Liberty gets falling-input setup and
+       hold constraints with the characteriser.
+     - tests/test_verilog.py (Icarus, with the fall 10 ps after CLK falls as the case just
+       past the limit); spec row ``domino_output_holds`` (bench dom_hold, tt and ss);
+       constraints not built: ``plan:view:domino_constraints``
+   * - C3
+     - AWGN drawn as straight lines between samples carries 2/3 of the stated power, so every
+       SNR is 1.76 dB easier.
+     - high
+     - Held samples with scaled amplitude, as refined by S5.
+     - not built: ``plan:study:awgn``
+   * - S1
+     - sg13g2_IOPadVdd is the core VDD ring, and arrays beside kit cells join supplies through
+       rails and NWell, so the VDD_NOISE meter reads the whole core.
+     - high
+     - VDD_NOISE through sg13g2_IOPadAnalog ``pad`` pins, in its own voltage domain with its own
+       grid and a five-site NWell-free blockage on each side.
+     - not built: ``plan:chip:noise_structures``
+   * - S2
+     - NOISE through ``padres`` (about 0.6 kOhm into 0.3 pF) reaches the gates at 15 to 24% of
+       a 50 ps pulse, so the chip's short-pulse NIC is not the study's.
+     - medium
+     - NOISE on the ``pad`` pin and wide upper metal, a far-end NOISE_SENSE pad, and the
+       shortest Tnoise with 90% at the far gates stated.
+     - not built: ``plan:chip:noise_structures``
+   * - S3
+     - Falling-input constraints as 4 x 4 tables are about 13,000 runs (22 to 54 core-minutes),
+       and sign-off does not re-simulate them.
+     - medium
+     - Falling edges only, scalar per corner, 8 steps bracketed from CLK->Y, one constraint
+       checked by a second simulation 10 ps either side.
+     - not built: ``plan:view:domino_constraints``
+   * - S4
+     - With A tied high, the INT (A+B)*C gate computes C, so its noise array never fails and its
+       chain with B high cannot pass the 1 / 0 test.
+     - high
+     - Its array ties C high with A and B on NOISE, and its chain ties B low and C high.
+     - not built: ``plan:cell:swante_int_oa21_1``, ``plan:chip:noise_structures``
+   * - S5
+     - A held waveform with edge te carries (1 - te / 3T) of the samples' power, so a 2% test
+       against sigma^2 fails at 20 ps and for about a third of seeds at 50 ps.
+     - medium
+     - Edges te = T / 5 with samples scaled by 1 / sqrt(1 - te / 3T). The test compares the
+       integral with the samples' mean square within 1%.
+     - not built: ``plan:study:awgn``

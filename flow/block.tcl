@@ -1,13 +1,4 @@
-# The routed block (architecture, section 10): every SWANTE row cell, fixed in its own column on a
-# swante_dh row, with kit cells placed around it, routed by OpenROAD.
-#
-# Run: openroad -exit -no_init flow/block.tcl, with these in the environment:
-#   PDK_ROOT, FLOW_HOME  the kit and the OpenROAD flow (make_tracks.tcl of its ihp-sg13g2 platform)
-#   BLOCK_DIR            folder with block.v; 6_final.odb and 6_final.def are written there
-#   BLOCK_LEFS           our LEFs, the site LEF first, then one per cell
-#   NUM_CORES            threads for placement and routing (default: nproc)
-# Any failed check ends the run with a non-zero exit.
-
+# SETUP
 proc die {msg} {
   puts stderr "block.tcl: ERROR: $msg"
   exit 1
@@ -26,6 +17,7 @@ set dh_site swante_dh
 set kit_site CoreSite
 set fill_cells {sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1}
 
+# INPUTS
 foreach f [list $kit/lef/sg13g2_tech.lef $kit/lef/sg13g2_stdcell.lef {*}$::env(BLOCK_LEFS) \
              $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib $blk/block.v] {
   if {![file exists $f]} { die "missing input $f" }
@@ -43,6 +35,7 @@ set tech [$db getTech]
 set block [ord::get_db_block]
 set dbu [$tech getDbUnitsPerMicron]
 
+# SITES
 proc find_site {name} {
   foreach lib [$::db getLibs] {
     set s [$lib findSite $name]
@@ -58,7 +51,7 @@ if {[$dh_site_obj getWidth] != $site_w || [$dh_site_obj getHeight] != 2 * $row_h
   die "$dh_site is not one $kit_site wide and two $kit_site tall"
 }
 
-# The double-height instances: every instance whose master sits on the swante_dh site.
+# DOUBLE-HEIGHT INSTANCES
 set dh_insts {}
 set dh_width 0
 set area 0
@@ -74,15 +67,20 @@ foreach inst [$block getInsts] {
 if {[llength $dh_insts] == 0} { die "no instance on site $dh_site in $blk/block.v" }
 puts "block.tcl: [llength $dh_insts] double-height instances, [llength [$block getInsts]] in all"
 
-# Floorplan: square core at about 40% utilisation, at least as wide as the double-height cells
-# side by side with one gap of their own width between neighbours, an even number of CoreSite
-# rows, and a margin of ten sites (x) and two CoreSite rows (y) round the core for the pins.
+# FLOORPLAN
+# square core at 40% utilisation
 set side [expr {sqrt($area / 0.40)}]
+
+# wide enough for the double-height cells with gaps between them
 set core_w [expr {max($side, 2.0 * $dh_width + [llength $dh_insts] * 4 * $site_w)}]
 set nsites [expr {int(ceil($core_w / $site_w))}]
 set nrows [expr {int(ceil($side / $row_h))}]
+
+# even number of CoreSite rows
 if {$nrows % 2} { incr nrows }
 set nrows [expr {max($nrows, 4)}]
+
+# pin margin of ten sites and two rows
 set mx [expr {10 * $site_w}]
 set my [expr {2 * $row_h}]
 set cx1 [expr {$mx + $nsites * $site_w}]
@@ -93,8 +91,9 @@ initialize_floorplan -site $kit_site -additional_sites $dh_site \
   -core_area [list [um $mx] [um $my] [um $cx1] [um $cy1]]
 source $::env(FLOW_HOME)/platforms/ihp-sg13g2/make_tracks.tcl
 
-# Rows: CoreSite rows by y, and the swante_dh rows whose lower half is an R0 CoreSite row (VSS at
-# the bottom, so the double-height cell's VSS rails lie on the outside).
+# ROWS
+# Keep only the swante_dh rows whose lower half is an R0 CoreSite row. That puts VSS at the
+# bottom, so the double-height cell's VSS rails lie on the outside.
 set core_rows {}
 set dh_rows {}
 foreach row [$block getRows] {
@@ -116,7 +115,8 @@ puts "block.tcl: [dict size $core_rows] $kit_site rows, [llength $dh_rows] $dh_s
   [llength $good_rows] with VSS at the bottom"
 if {[llength $good_rows] == 0} { die "no $dh_site row with an R0 $kit_site row at its origin" }
 
-# Each double-height instance in its own column, on the middle such row, spread evenly.
+# FIXED COLUMNS
+# middle good row, spread evenly
 lassign [lindex $good_rows [expr {[llength $good_rows] / 2}]] y x0 orient row
 set n [llength $dh_insts]
 set free [expr {$nsites * $site_w - $dh_width}]
@@ -134,15 +134,18 @@ foreach inst $dh_insts {
   set x [expr {$x + [[$inst getMaster] getWidth]}]
 }
 
-# Power: kit and SWANTE cells both name their supplies VDD and VSS.
+# POWER
+# supplies by pin name
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
 set_voltage_domain -name CORE -power VDD -ground VSS
 
-# Rails on Metal1 as wide as the kit's (read from sg13g2_fill_1), stripes on TopMetal1.
+# Metal1 rails as wide as sg13g2_fill_1's
 set fill1 [$db findMaster sg13g2_fill_1]
 set rail_w [[[lindex [[$fill1 findMTerm VSS] getMPins] 0] getBBox] dy]
+
+# TopMetal1 stripes
 set tm1 [$tech findLayer TopMetal1]
 set tm1_w [expr {2 * [$tm1 getWidth]}]
 set stripe_pitch [expr {(($nsites * $site_w / 2) / $site_w) * $site_w}]
@@ -153,22 +156,26 @@ add_pdn_stripe -grid core -layer TopMetal1 -width [um $tm1_w] -pitch [um $stripe
 add_pdn_connect -grid core -layers {Metal1 TopMetal1}
 pdngen
 
-# Pins, placement of the kit cells, legality.
+# PLACEMENT
 place_pins -hor_layers Metal3 -ver_layers Metal2 -corner_avoidance [um $my] -min_distance 1
 global_placement -density 0.5 -skip_io
 detailed_placement
 if {[catch {check_placement -verbose} err]} { die "check_placement: $err" }
+
+# fixed cells still in place
 foreach inst $dh_insts {
   if {[list {*}[$inst getLocation] [$inst getOrient]] ne [dict get $dh_loc [$inst getName]]} {
     die "[$inst getName] was moved"
   }
 }
 puts "block.tcl: check_placement passed"
+
+# fill
 filler_placement $fill_cells
 if {[catch {check_placement -verbose} err]} { die "check_placement after fill: $err" }
 puts "block.tcl: check_placement passed after fill"
 
-# Routing.
+# ROUTING
 set_routing_layers -signal Metal2-Metal5
 global_route -allow_congestion -verbose
 detailed_route -output_drc $blk/5_route_drc.rpt -verbose 1
@@ -178,6 +185,7 @@ if {$drvs != 0} { die "$drvs routing DRC violations, see $blk/5_route_drc.rpt" }
 if {![design_is_routed -verbose]} { die "unrouted nets" }
 puts "block.tcl: every net is routed"
 
+# OUTPUT
 write_db $blk/6_final.odb
 write_def $blk/6_final.def
 puts "block.tcl: wrote $blk/6_final.odb and $blk/6_final.def"

@@ -1,17 +1,3 @@
-"""Stream the routed block to GDS (architecture, section 10), with KLayout's LEF/DEF reader.
-
-Reads the routed DEF with the kit's tech and stdcell LEFs and our LEFs, through the kit's own
-KLayout LEF/DEF layer map (libs.tech/klayout/tech/sg13g2.map), so wires and vias land on the
-drawing datatype, DEF pins on the kit's pin datatype (Metal1 8/2, ...) and pin names as text on
-the kit's text datatype (Metal1 8/25, ...). Every cell that the DEF places is then filled from
-the kit's sg13g2_stdcell.gds or from our build/gds/CELL.gds, and only the top cell's tree is
-written.
-
-Usage (klayout.db, e.g. $PYTHON_EXE):
-    python flow/def2gds.py --def build/block/6_final.def --out build/block/6_final.gds \
-        --lef lef/swante_site.lef --lef lef/CELL.lef ... --gds build/gds/CELL.gds ...
-"""
-
 import argparse
 import os
 import sys
@@ -44,7 +30,6 @@ def design_name(def_path):
 
 
 def def_pins(def_path):
-    """Names of the DEF's top-level pins."""
     names = []
     inside = False
     with open(def_path) as f:
@@ -71,6 +56,8 @@ def merge(def_path, out_path, lefs, gdss):
             raise SystemExit(f"def2gds.py: missing input {p}")
     top_name = design_name(def_path)
 
+    # READ DEF
+    # The kit's LEF/DEF map puts wires on drawing, pins on datatype 2 and pin names on 25.
     tech = kdb.Technology()
     tech.load(kit["tech"])
     opt = tech.load_layout_options
@@ -78,7 +65,7 @@ def merge(def_path, out_path, lefs, gdss):
     cfg.map_file = kit["map"]
     cfg.read_lef_with_def = False
     cfg.lef_files = [kit["tech_lef"], kit["sc_lef"]] + lefs
-    # Only what the kit draws: no instance outlines or instance names on extra layers.
+    # nothing on layers the kit does not draw
     cfg.produce_cell_outlines = False
     cfg.produce_placement_blockages = False
     cfg.produce_regions = False
@@ -93,7 +80,8 @@ def merge(def_path, out_path, lefs, gdss):
     if top is None:
         raise SystemExit(f"def2gds.py: DEF did not give a cell {top_name}")
 
-    # The DEF reader fills each placed cell from its LEF; empty those (vias stay) and read the
+    # CELL LAYOUTS
+    # Empty the LEF views that the DEF reader put in each placed cell (vias stay), then read the
     # real layouts into them.
     for c in ly.each_cell():
         if c.cell_index() != top.cell_index() and not c.name.startswith("VIA_"):
@@ -101,11 +89,13 @@ def merge(def_path, out_path, lefs, gdss):
     for g in [kit["sc_gds"]] + gdss:
         ly.read(g)
 
+    # top cell tree only
     out = kdb.Layout()
     out.dbu = ly.dbu
     out_top = out.create_cell(top_name)
     out_top.copy_tree(ly.cell(top_name))
 
+    # CHECKS
     errors = []
     for c in out.each_cell():
         if c.is_empty():
@@ -113,8 +103,7 @@ def merge(def_path, out_path, lefs, gdss):
         if c.cell_index() != out_top.cell_index() and c.parent_cells() == 0:
             errors.append(f"orphan cell {c.name}")
 
-    # Every top-level pin of the DEF is labelled on metal in the top cell (text datatype 25),
-    # over a pin shape (datatype 2) of the same layer.
+    # top-level pin labels over pin shapes
     labels = {}
     for li in out.layer_indexes():
         info = out.get_info(li)
@@ -135,6 +124,7 @@ def merge(def_path, out_path, lefs, gdss):
     if errors:
         return 1
 
+    # WRITE
     os.makedirs(os.path.dirname(out_path) or ".", exist_ok=True)
     tmp = out_path + ".tmp.gds"
     out.write(tmp)
@@ -147,7 +137,9 @@ def merge(def_path, out_path, lefs, gdss):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(
+        description="Stream the routed block to GDS, with KLayout's "
+                    "LEF/DEF reader.")
     ap.add_argument("--def", dest="def_path", default="build/block/6_final.def")
     ap.add_argument("--out", default="build/block/6_final.gds")
     ap.add_argument("--lef", action="append", default=[], help="our LEF (site LEF first)")

@@ -1,9 +1,3 @@
-"""The only place that draws with klayout.db, for shapes PDKMaster cannot draw.
-
-Each call draws one shape into a cell of a klayout.db.Layout and logs one row (cell, layer,
-shape, reason). `write_log` writes reports/fallbacks.md from the rows of a build; `make cells`
-calls it after every generator has run, so the log always holds exactly this build's rows.
-"""
 from pathlib import Path
 
 import klayout.db as kdb
@@ -14,7 +8,7 @@ _rows = []
 
 
 def draw_box(layout: kdb.Layout, cell_name: str, layer: str, box, reason: str):
-    """Draw box (x1, y1, x2, y2) in um on the kit layer `layer` of cell `cell_name`."""
+    """Box is (x1, y1, x2, y2) in um."""
     if layer not in T.LAYERS:
         raise ValueError(f"unknown layer {layer!r}")
     if not reason:
@@ -23,8 +17,8 @@ def draw_box(layout: kdb.Layout, cell_name: str, layer: str, box, reason: str):
     if cell is None:
         raise ValueError(f"no cell {cell_name!r} in the layout")
     x1, y1, x2, y2 = (T.snap(v) for v in box)
-    li = layout.layer(*T.LAYERS[layer])
-    cell.shapes(li).insert(kdb.DBox(x1, y1, x2, y2))
+    layer_index = layout.layer(*T.LAYERS[layer])
+    cell.shapes(layer_index).insert(kdb.DBox(x1, y1, x2, y2))
     _rows.append((cell_name, layer, f"box ({x1:.3f}, {y1:.3f}; {x2:.3f}, {y2:.3f})", reason))
 
 
@@ -43,8 +37,8 @@ def write_log(path: Path, cells):
         "| cell | layer | shape | reason |",
         "|---|---|---|---|",
     ]
-    for r in sorted(_rows):
-        lines.append("| " + " | ".join(r) + " |")
+    for row in sorted(_rows):
+        lines.append("| " + " | ".join(row) + " |")
     if not _rows:
         lines.append("| (none) | | | no shape of this build needed a fallback |")
     Path(path).write_text("\n".join(lines) + "\n")

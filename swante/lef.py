@@ -1,23 +1,3 @@
-"""LEF writer for SWANTE row cells (architecture, sections 3 and 5).
-
-Reads a cell's GDS with klayout.db and writes its LEF MACRO:
-
-- SIZE from the prBoundary (189/4) box, which must start at the origin and be whole swante_dh
-  sites (template.SITE_W by template.SITE_H);
-- one PIN per net labelled on Metal1 text (8/25); its PORT is every merged Metal1 (8/0) polygon
-  that holds one of the net's labels, written as rectangles;
-- VDD and VSS are INOUT, USE POWER / USE GROUND and SHAPE ABUTMENT; the rail polygons at the
-  template's rail positions join their net's PORT, so the two VSS rails are one port;
-- OBS: every other Metal1 polygon and all Via1 and Metal2.
-
-    python -m swante.lef --gds build/gds/CELL.gds --cell CELL --out build/lef/CELL.lef \
-        --pins 'A:INPUT,B:INPUT,CLK:INPUT,Y:OUTPUT'
-    python -m swante.lef --site --out build/lef/swante_site.lef
-
-Any error (missing GDS or cell, no prBoundary, a label with no Metal1 under it, a label without
-a direction, two nets on one polygon, a missing rail) raises LefError; no file is written then.
-"""
-
 import argparse
 import os
 import sys
@@ -34,7 +14,7 @@ OBS_LAYERS = ("Metal1", "Via1", "Metal2")  # LEF layer names are the kit's layer
 
 
 class LefError(Exception):
-    """The layout cannot be written as a LEF macro."""
+    pass
 
 
 def _header(source: str) -> list:
@@ -52,7 +32,7 @@ def _fmt(v: float) -> str:
 
 
 def parse_pins(spec) -> dict:
-    """'A:INPUT,Y:OUTPUT' (or a dict) -> {'A': 'INPUT', 'Y': 'OUTPUT'}, in the given order."""
+    """'A:INPUT,Y:OUTPUT' or a dict -> {'A': 'INPUT', 'Y': 'OUTPUT'}, order kept."""
     if spec is None:
         return {}
     if isinstance(spec, dict):
@@ -95,31 +75,30 @@ def _read(gds_path, cell_name):
 
 
 def _region(ly, cell, name) -> db.Region:
-    """Flattened, merged shapes of template layer `name` in `cell` (empty if the layer is absent)."""
-    li = ly.find_layer(*T.LAYERS[name])
-    if li is None:
+    layer_index = ly.find_layer(*T.LAYERS[name])
+    if layer_index is None:
         return db.Region()
-    r = db.Region(cell.begin_shapes_rec(li))
-    r.merge()
-    return r
+    region = db.Region(cell.begin_shapes_rec(layer_index))
+    region.merge()
+    return region
 
 
 def _labels(ly, cell):
-    """(text, x, y) in dbu of every Metal1 label in `cell`, hierarchy flattened."""
-    li = ly.find_layer(*T.LAYERS["Metal1.text"])
-    if li is None:
+    """(text, x, y) in dbu."""
+    layer_index = ly.find_layer(*T.LAYERS["Metal1.text"])
+    if layer_index is None:
         return []
-    return sorted((t.string, t.x, t.y) for t in db.Texts(cell.begin_shapes_rec(li)).each())
+    texts = db.Texts(cell.begin_shapes_rec(layer_index))
+    return sorted((t.string, t.x, t.y) for t in texts.each())
 
 
 def _geometry(polygons, dbu) -> list:
-    """LEF RECT (or POLYGON, for non-Manhattan parts) statements covering the polygons."""
     rects, others = [], []
     for poly in polygons:
         for part in poly.decompose_convex(db.Polygon.PO_any):
             if part.is_box():
-                b = part.bbox()
-                rects.append((b.left, b.bottom, b.right, b.top))
+                box = part.bbox()
+                rects.append((box.left, box.bottom, box.right, box.top))
             else:
                 others.append(tuple((p.x, p.y) for p in part.each_point_hull()))
     out = [f"RECT {' '.join(_fmt(v * dbu) for v in r)} ;" for r in sorted(set(rects))]
@@ -130,13 +109,12 @@ def _geometry(polygons, dbu) -> list:
 
 
 def _boundary(ly, cell):
-    """The prBoundary box, checked against the swante_dh site."""
-    r = _region(ly, cell, "prBoundary")
-    if r.is_empty():
+    region = _region(ly, cell, "prBoundary")
+    if region.is_empty():
         raise LefError(f"cell {cell.name} has no prBoundary {T.LAYERS['prBoundary']}")
-    if not r.is_box():
+    if not region.is_box():
         raise LefError(f"cell {cell.name}: prBoundary is not one box")
-    box = r.bbox()
+    box = region.bbox()
     dbu = ly.dbu
     if box.left != 0 or box.bottom != 0:
         raise LefError(f"cell {cell.name}: prBoundary does not start at the origin: {box}")
@@ -150,7 +128,6 @@ def _boundary(ly, cell):
 
 
 def macro_text(gds_path, cell_name, pins=None) -> str:
-    """The LEF text of `cell_name` in `gds_path`; `pins` as for parse_pins."""
     directions = parse_pins(pins)
     ly, cell = _read(gds_path, cell_name)
     dbu = ly.dbu
@@ -164,14 +141,14 @@ def macro_text(gds_path, cell_name, pins=None) -> str:
             raise LefError(f"cell {cell_name}: {why} is on the Metal1 of net {owner[i]}")
 
     def polygon_at(x, y):
-        pt = db.Point(x, y)
+        point = db.Point(x, y)
         for i, poly in enumerate(metal1):
-            if poly.bbox().contains(pt) and poly.inside(pt):
+            if poly.bbox().contains(point) and poly.inside(point):
                 return i
         return None
 
-    labels = _labels(ly, cell)
-    for text, x, y in labels:
+    # NETS
+    for text, x, y in _labels(ly, cell):
         i = polygon_at(x, y)
         if i is None:
             raise LefError(
@@ -180,6 +157,7 @@ def macro_text(gds_path, cell_name, pins=None) -> str:
             )
         claim(i, text, f"label {text}")
 
+    # Both VSS rails join one VSS port.
     for net, y in T.rails():
         i = polygon_at(box.center().x, round(y / dbu))
         if i is None:
@@ -197,6 +175,7 @@ def macro_text(gds_path, cell_name, pins=None) -> str:
     order = [n for n in directions if n not in POWER_NETS]
     order += [n for n in POWER_NETS if n in nets]
 
+    # MACRO AND PINS
     lines = _header(f"the layout of {cell_name}")
     lines += [
         f"MACRO {cell_name}",
@@ -218,6 +197,7 @@ def macro_text(gds_path, cell_name, pins=None) -> str:
         lines += [f"        {g}" for g in _geometry(polys, dbu)]
         lines += ["    END", f"  END {net}"]
 
+    # OBSTRUCTIONS
     obs = {
         "Metal1": [p for i, p in enumerate(metal1) if i not in owner],
         "Via1": list(_region(ly, cell, "Via1").each()),
@@ -235,7 +215,6 @@ def macro_text(gds_path, cell_name, pins=None) -> str:
 
 
 def site_text() -> str:
-    """The LEF SITE swante_dh, from template.py."""
     lines = _header("swante/template.py")
     lines += [
         f"SITE {T.SITE}",
@@ -251,9 +230,9 @@ def site_text() -> str:
 
 
 def _write(text: str, out_path) -> Path:
-    """Write `text` to out_path through a temporary file, so no partial file is left."""
     out = Path(out_path)
     out.parent.mkdir(parents=True, exist_ok=True)
+    # temporary file, so no partial LEF is left on error
     fd, tmp = tempfile.mkstemp(dir=out.parent, prefix=f".{out.name}.", suffix=".tmp")
     try:
         with os.fdopen(fd, "w") as f:
@@ -267,17 +246,17 @@ def _write(text: str, out_path) -> Path:
 
 
 def write_lef(gds_path, cell, out_path, pins=None) -> Path:
-    """Write the LEF macro of `cell` read from `gds_path` to `out_path`."""
     return _write(macro_text(gds_path, cell, pins), out_path)
 
 
 def write_site(out_path) -> Path:
-    """Write the SITE swante_dh to `out_path`."""
     return _write(site_text(), out_path)
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m swante.lef", description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(
+        prog="python -m swante.lef", description="Write the LEF of a SWANTE row cell"
+    )
     ap.add_argument("--site", action="store_true", help="write the SITE swante_dh only")
     ap.add_argument("--gds", help="the cell's GDS")
     ap.add_argument("--cell", help="the cell's name")

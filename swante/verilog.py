@@ -1,17 +1,3 @@
-"""Verilog writer: one behavioural model per cell, from the function in cells/cells.toml.
-
-    python -m swante.verilog --out build/verilog [CELL ...]
-
-Specify delays come from the typical Liberty once it exists (architecture, section 5); until
-then the model has the function only, and signoff/pending says so.
-
-Domino cells (family "domino", `precharge = "!CLK"`): once the dynamic node has discharged, the
-silicon holds Y = 1 until precharge, whatever the data inputs do next. Their inputs may only rise
-during evaluation. A data input that falls while CLK = 1 and the function was true leaves the
-silicon's Y at 1 where the function says 0, so the model drives Y to x until CLK falls (a case
-of the second review of the plan; an ngspice run of the extracted swante_dom_and2_1 showed Y
-held at 1.2 V after A fell inside evaluation).
-"""
 import argparse
 import re
 import sys
@@ -23,35 +9,33 @@ _TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[&|!()^])")
 
 
 def _to_verilog(expr: str, inputs) -> str:
-    """Translate a Liberty-style function (& | ^ ! and parentheses) to Verilog; every name
-    must be an input pin."""
+    """Liberty function to Verilog. Raises ValueError on a name that is not an input pin."""
     out, pos = [], 0
     expr = expr.strip()
     if not expr:
         raise ValueError("empty function")
-    # A small grammar check: an operand (name, !, or "(") must follow the start, "(", "!"
-    # and a binary operator; a binary operator or ")" must follow a name or ")".
+    # an operand must follow the start, "(", "!" or a binary operator
     want_operand, depth = True, 0
     while pos < len(expr):
-        m = _TOKEN.match(expr, pos)
-        if not m:
+        match = _TOKEN.match(expr, pos)
+        if not match:
             raise ValueError(f"cannot read function {expr!r} at {pos}")
-        tok = m.group(1)
-        is_name = tok[0].isalpha() or tok[0] == "_"
-        if want_operand != (is_name or tok in "!("):
-            raise ValueError(f"cannot read function {expr!r} at {pos}: {tok!r}")
+        token = match.group(1)
+        is_name = token[0].isalpha() or token[0] == "_"
+        if want_operand != (is_name or token in "!("):
+            raise ValueError(f"cannot read function {expr!r} at {pos}: {token!r}")
         if is_name:
-            if tok not in inputs:
-                raise ValueError(f"function names {tok!r}, which is not an input pin")
-            out.append(tok)
+            if token not in inputs:
+                raise ValueError(f"function names {token!r}, which is not an input pin")
+            out.append(token)
             want_operand = False
         else:
-            depth += {"(": 1, ")": -1}.get(tok, 0)
+            depth += {"(": 1, ")": -1}.get(token, 0)
             if depth < 0:
                 raise ValueError(f"unbalanced parentheses in {expr!r}")
-            out.append({"!": "~"}.get(tok, tok))
-            want_operand = tok != ")"
-        pos = m.end()
+            out.append({"!": "~"}.get(token, token))
+            want_operand = token != ")"
+        pos = match.end()
     if want_operand or depth:
         raise ValueError(f"function {expr!r} ends early or has unbalanced parentheses")
     return " ".join(out).replace("~ ", "~").replace("( ", "(").replace(" )", ")")
@@ -96,17 +80,17 @@ def model(name: str, cell: dict) -> str:
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__)
+    ap = argparse.ArgumentParser(description="Write the SWANTE Verilog cell models")
     ap.add_argument("--out", default="build/verilog")
     ap.add_argument("cells", nargs="*")
-    a = ap.parse_args(argv)
+    args = ap.parse_args(argv)
     table = cells.cells()
-    names = a.cells or list(table)
-    out = Path(a.out)
+    names = args.cells or list(table)
+    out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    for n in names:
-        (out / f"{n}.v").write_text(model(n, table[n]))
-        print(f"wrote {out / (n + '.v')}")
+    for name in names:
+        (out / f"{name}.v").write_text(model(name, table[name]))
+        print(f"wrote {out / (name + '.v')}")
     return 0
 
 

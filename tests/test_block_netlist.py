@@ -1,5 +1,3 @@
-"""flow/block_netlist.py: every row cell is in the block, kit cells drive its inputs and load its
-outputs, domino cells' flip-flops act on CLK's falling edge, and a garbled table fails."""
 import importlib.util
 from pathlib import Path
 
@@ -31,7 +29,8 @@ def test_every_row_cell_with_kit_drivers_and_loads(tmp_path):
     v = bn.netlist(cells, "t")
     assert "dom dut_dom (.A(dom_A), .CLK(dom_CLK), .Y(dom_Y));" in v
     assert "sg13g2_buf_1 clkbuf_dom_CLK (.A(CLK), .X(dom_CLK));" in v
-    # Domino launch and capture on CLK's falling edge; the latch's flops on CLK.
+
+    # domino flops on the falling edge, latch flops on CLK
     assert "launch_dom_A (.CLK(CLK_N)" in v and "capture_dom_Y (.CLK(CLK_N)" in v
     assert "launch_lat_D (.CLK(CLK)" in v and "launch_lat_GATE (.CLK(CLK)" in v
     assert v.count("sg13g2_inv_1 clkinv") == 1

@@ -1,5 +1,3 @@
-"""The cell table (cells/cells.toml) and each hand-written CDL agree on every device: kind,
-terminals, W, L and count. A garbled table or CDL fails."""
 import re
 import tomllib
 from pathlib import Path
@@ -21,7 +19,7 @@ def _um(value: str) -> float:
 
 
 def read_cdl(path: Path, cell: str) -> dict:
-    """Devices of subcircuit `cell`: name -> dict(kind, d, g, s, b, w, l, nf, m)."""
+    """Ports and devices of subcircuit `cell`, with W and L in um."""
     text = path.read_text()
     m = re.search(rf"^\.SUBCKT {cell} (.*?)$(.*?)^\.ENDS", text, re.M | re.S | re.I)
     if not m:

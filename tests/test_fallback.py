@@ -1,5 +1,3 @@
-"""swante/fallback.py: each klayout.db fallback draws one shape and logs one row; a fallback
-without a reason, on an unknown layer or in a missing cell fails."""
 import klayout.db as kdb
 import pytest
 

@@ -1,5 +1,3 @@
-"""Tests of swante/lef.py on small row cells drawn here with klayout.db in tmp_path."""
-
 import subprocess
 import sys
 from pathlib import Path
@@ -20,8 +18,7 @@ def nm(v: float) -> int:
 
 
 def draw(path, name="swante_t_1", width=0.96, boundary=True, extra=(), polygons=(), labels=None):
-    """Write a row cell: the template's shapes, `extra` boxes (layer, x1, y1, x2, y2) in um,
-    `polygons` (layer, [(x, y), ...]) in um, and `labels` (text, x, y) on Metal1 text."""
+    """Template shapes plus `extra` boxes, `polygons` and Metal1 `labels`, all in um."""
     ly = db.Layout()
     ly.dbu = DBU
     cell = ly.create_cell(name)
@@ -88,14 +85,13 @@ def gds_region(path, cell, layer):
     return r
 
 
-# A cell with an input strip A, an output strip Y, a strap from VSS, an internal Metal1 wire
-# with a Via1 and a Metal2 stub.
+# TEST CELL
 A_STRIP = ("Metal1", T.pin_x(0) - 0.08, T.PIN_Y[0][0], T.pin_x(0) + 0.08, T.PIN_Y[0][1])
 Y_STRIP = ("Metal1", T.pin_x(1) - 0.08, T.PIN_Y[1][0], T.pin_x(1) + 0.08, T.PIN_Y[1][1])
-STRAP = ("Metal1", T.pin_x(1) - 0.13, 0.0, T.pin_x(1) + 0.13, 1.21)
-WIRE = ("Metal1", 0.10, 4.50, 0.40, 4.80)
+STRAP = ("Metal1", T.pin_x(1) - 0.13, 0.0, T.pin_x(1) + 0.13, 1.21)  # from VSS
+WIRE = ("Metal1", 0.10, 4.50, 0.40, 4.80)  # internal
 VIA = ("Via1", 0.155, 4.555, 0.345, 4.745)
-M2 = ("Metal2", 0.10, 4.50, 0.40, 5.00)
+M2 = ("Metal2", 0.10, 4.50, 0.40, 5.00)  # stub
 GOOD = dict(
     extra=[A_STRIP, Y_STRIP, STRAP, WIRE, VIA, M2],
     labels=[
@@ -126,7 +122,8 @@ def test_good_cell(tmp_path):
         pin = lef[f"PIN {net}"]
         assert (pin["DIRECTION"], pin["USE"], pin["SHAPE"], pin["PORTS"]) == ("INOUT", use, "ABUTMENT", 1)
     assert lef["PIN VDD"]["Metal1"] == [(0.0, 3.56, 0.96, 4.0)]
-    # Every metal shape is under a PIN or OBS, and OBS holds no pin metal.
+
+    # metal in PIN or OBS, never both
     pins_m1 = region([b for k, v in lef.items() if k.startswith("PIN") for b in v["Metal1"]])
     obs = lef["OBS"]
     for layer in ("Metal1", "Via1", "Metal2"):
@@ -145,7 +142,8 @@ def test_two_rail_vss_is_one_pin(tmp_path):
     assert vss["PORTS"] == 1
     rails = [b for b in vss["Metal1"] if b[0] == 0.0 and b[2] == 0.96 and round(b[3] - b[1], 3) == T.RAIL_W]
     assert sorted(round((b[1] + b[3]) / 2, 3) for b in rails) == [0.0, T.SITE_H]
-    # The strap from the lower rail is part of the same port.
+
+    # strap in the same port
     want = region([(0, -0.22, 0.96, 0.22), (0, 7.34, 0.96, 7.78), STRAP[1:]])
     assert (region(vss["Metal1"]) ^ want).is_empty()
 

@@ -1,11 +1,3 @@
-"""Tests of swante/template.py against the kit, and of every built row cell against the template.
-
-The kit's sg13g2_inv_1 and sg13g2_fill_1 layouts, its stdcell and tech LEFs and its KLayout
-layer properties are read from $PDK_ROOT at test time. Each check is a function of values, so
-that a test can feed it a value just past its limit. A missing or garbled kit file is an error,
-never a skip.
-"""
-
 import os
 import re
 import tomllib
@@ -28,11 +20,10 @@ KIT_FILES = {
     "tech": f"{STDCELL}/lef/sg13g2_tech.lef",
     "lyp": "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp",
 }
-STEP = 0.005  # the 5 nm step of every "just past the limit" case
+STEP = 0.005  # step past each limit
 
 
 def nm(v: float) -> int:
-    """um -> integer nm."""
     return int(round(v * 1000))
 
 
@@ -42,8 +33,7 @@ def kit_path(key: str) -> Path:
     return Path(pdk) / KIT_FILES[key]
 
 
-# ---------------------------------------------------------------------------------------------
-# Readers. Each takes a path and raises KitReadError on a missing or garbled file.
+# KIT READERS
 
 
 class KitReadError(Exception):
@@ -71,7 +61,6 @@ class KitCell:
 
 
 def read_kit_cells(path, names=KIT_CELLS) -> dict:
-    """The named cells of the kit's stdcell GDS, by layer."""
     if not Path(path).is_file():
         raise KitReadError(f"kit GDS not found: {path}")
     ly = db.Layout()
@@ -116,7 +105,6 @@ def read_kit_cells(path, names=KIT_CELLS) -> dict:
 
 
 def read_kit_site(path, site=T.KIT_SITE) -> dict:
-    """SITE `site` of the kit's stdcell LEF: class, symmetry and size."""
     text = _text(path)
     m = re.search(rf"^\s*SITE\s+{site}\s*$(.*?)^\s*END\s+{site}\s*$", text, re.S | re.M)
     if not m:
@@ -136,7 +124,6 @@ def read_kit_site(path, site=T.KIT_SITE) -> dict:
 
 
 def read_kit_tech(path) -> dict:
-    """MANUFACTURINGGRID and the Metal1 SPACINGTABLE of the kit's tech LEF."""
     text = _text(path)
     grid = re.search(r"^\s*MANUFACTURINGGRID\s+([\d.]+)\s*;", text, re.M)
     m1 = re.search(r"^LAYER\s+Metal1\s*$(.*?)^END\s+Metal1\s*$", text, re.S | re.M)
@@ -153,7 +140,6 @@ def read_kit_tech(path) -> dict:
 
 
 def read_kit_layers(path) -> dict:
-    """Layer name -> (layer, datatype) from the kit's KLayout layer properties."""
     text = _text(path)
     try:
         root = ET.fromstring(text)
@@ -171,17 +157,16 @@ def read_kit_layers(path) -> dict:
 
 
 def m1_spacing(rows, width: float) -> float:
-    """The widest Metal1 spacing the table asks beside a wire `width` um wide."""
+    """Widest Metal1 spacing of the last table row at or below `width` (um)."""
     fits = [s for w, s in rows if w <= width]
     return max(fits[-1])
 
 
-# ---------------------------------------------------------------------------------------------
-# What the checks compare: the kit's single row, picked out of a KitCell.
+# KIT ROW SHAPES
 
 
 def kit_rails(kc: KitCell):
-    """(net, y1, y2) of the kit's rails: Metal1.pin boxes across the cell, named by their label."""
+    """Full-width Metal1.pin boxes as (net, y1, y2), each named by the one label on it."""
     rails = []
     for x1, y1, x2, y2 in kc.boxes.get("Metal1.pin", []):
         if nm(x1) == 0 and nm(x2) == nm(kc.width):
@@ -192,7 +177,6 @@ def kit_rails(kc: KitCell):
 
 
 def across(kc: KitCell, layer: str):
-    """Boxes of `layer` that span the whole cell width."""
     return [b for b in kc.boxes.get(layer, []) if nm(b[0]) == 0 and nm(b[2]) == nm(kc.width)]
 
 
@@ -201,12 +185,11 @@ def centre(y1, y2) -> int:
 
 
 def mirror(y: float, row_h: float) -> int:
-    """nm of y mirrored about the row's top edge, as the MX row of the double-height site is."""
+    """Returns nm, mirrored about the row's top edge as the upper MX row is."""
     return 2 * nm(row_h) - nm(y)
 
 
-# ---------------------------------------------------------------------------------------------
-# The checks. Each raises AssertionError naming the value that is off.
+# CHECKS
 
 
 def check_site(site_w, row_h, site_h, kit_site):
@@ -217,7 +200,6 @@ def check_site(site_w, row_h, site_h, kit_site):
 
 
 def check_rails(rail_w, vss_y, vdd_y, row_h, rails):
-    """rails: the kit row's (net, y1, y2). Ours are the kit's row and its mirror about row_h."""
     assert {r[0] for r in rails} == {"VDD", "VSS"}, rails
     for net, y1, y2 in rails:
         assert nm(y2) - nm(y1) == nm(rail_w), f"{net} rail width {y2 - y1:.3f} != {rail_w}"
@@ -228,7 +210,6 @@ def check_rails(rail_w, vss_y, vdd_y, row_h, rails):
 
 
 def check_taps(tap_h, rail_ys, taps):
-    """taps: the kit's Activ strips across the cell; one per rail, tap_h tall, on its centre."""
     assert len(taps) == len(rail_ys), f"{len(taps)} tap strips for {len(rail_ys)} rails"
     for y1, y2 in taps:
         assert nm(y2) - nm(y1) == nm(tap_h), f"tap height {y2 - y1:.3f} != {tap_h}"
@@ -236,8 +217,6 @@ def check_taps(tap_h, rail_ys, taps):
 
 
 def check_conts(cont_w, pitch, x0, rail_ys, conts, width):
-    """conts: the kit's Cont boxes on the rails. One per site per rail, cont_w square, x0 from
-    each site's left edge, on the pitch."""
     assert nm(width) % nm(pitch) == 0, f"cell width {width} is not whole Cont pitches of {pitch}"
     for y in rail_ys:
         on = sorted({b for b in conts if centre(b[1], b[3]) == nm(y)})
@@ -250,7 +229,6 @@ def check_conts(cont_w, pitch, x0, rail_ys, conts, width):
 
 
 def check_nwell(nwell_y, ext_x, row_h, nwells, width):
-    """nwells: the kit row's NWell boxes. Ours is the kit's band and its mirror, as one band."""
     assert len(nwells) == 1, f"kit row has {len(nwells)} NWell boxes"
     x1, y1, x2, y2 = nwells[0]
     assert nm(nwell_y[0]) == nm(y1), f"NWell lower edge {nwell_y[0]} != kit {y1}"
@@ -261,7 +239,6 @@ def check_nwell(nwell_y, ext_x, row_h, nwells, width):
 
 
 def check_psd(pmos_y, tap_half, ext_x, row_h, vss_y, psds, width):
-    """psds: the kit row's pSD boxes: one over the VSS tap (centred on vss_y), one over the pMOS."""
     assert len(psds) == 2, f"kit row has {len(psds)} pSD boxes"
     tap = [b for b in psds if centre(b[1], b[3]) == nm(vss_y)]
     pmos = [b for b in psds if b not in tap]
@@ -277,15 +254,12 @@ def check_psd(pmos_y, tap_half, ext_x, row_h, vss_y, psds, width):
 
 
 def check_grid(grid, mfg_grid, coords):
-    """grid is the kit's manufacturing grid, and every coordinate lies on it."""
     assert nm(grid) == nm(mfg_grid), f"grid {grid} != kit MANUFACTURINGGRID {mfg_grid}"
     off = [c for c in coords if round(c * 1e6) % round(grid * 1e6)]
     assert not off, f"{len(off)} coordinates off the {grid} um grid, e.g. {off[:5]}"
 
 
 def check_pin_tracks(pin_x0, pin_y, site_w, rail_w, row_h, spacing):
-    """Pin strips sit on the site centres, clear of the rails by the kit's Metal1 spacing, and
-    the upper row's span is the mirror of the lower row's."""
     assert nm(pin_x0) * 2 == nm(site_w), f"pin track x0 {pin_x0} is not the site centre"
     (a, b), (c, d) = pin_y
     assert nm(a) < nm(b), pin_y
@@ -295,14 +269,12 @@ def check_pin_tracks(pin_x0, pin_y, site_w, rail_w, row_h, spacing):
 
 
 def check_layers(layers, kit_layers):
-    """Each template layer is the kit's (layer, datatype) of that name."""
     for name, ld in layers.items():
         kit_name = name if "." in name else name + (".boundary" if name == "prBoundary" else ".drawing")
         assert kit_layers.get(kit_name) == ld, f"{name} {ld} != kit {kit_name} {kit_layers.get(kit_name)}"
 
 
-# ---------------------------------------------------------------------------------------------
-# The boolean check of a cell against the template.
+# TEMPLATE DIFF
 
 
 def region(boxes) -> db.Region:
@@ -314,13 +286,6 @@ def region(boxes) -> db.Region:
 
 
 def template_diff(ly: db.Layout, cell: db.Cell, spacing: float) -> list:
-    """Where the cell's rails, taps, NWell and pSD differ from template_shapes(width).
-
-    NWell and pSD must equal the template's exactly. Within each rail band (the rail's own
-    height, across the cell and 1 um past it) Metal1, Activ and Cont must equal the template's.
-    Within `spacing` above and below each rail, Metal1 may only be straps that cross the whole
-    strip (no horizontal edge), so a rail drawn wider is caught too.
-    """
     assert abs(ly.dbu - 0.001) < 1e-12, f"database unit {ly.dbu} um, expected 0.001"
 
     def layer(name):
@@ -354,9 +319,11 @@ def template_diff(ly: db.Layout, cell: db.Cell, spacing: float) -> list:
                 f"over {x.area() / 1e6:.4f} um2 within ({at})"
             )
 
+    # NWell and pSD exactly
     for name in ("NWell", "pSD"):
         compare(name, layer(name), want[name], "")
 
+    # rail bands, 1 um past the cell
     frame = cell.bbox() + box
     frame = db.Box(frame.left - 1000, frame.bottom - 1000, frame.right + 1000, frame.top + 1000)
     half = nm(T.RAIL_W / 2)
@@ -367,6 +334,8 @@ def template_diff(ly: db.Layout, cell: db.Cell, spacing: float) -> list:
     for name in ("Metal1", "Activ", "Cont"):
         compare(name, layer(name) & bands, want[name], " in the rail bands")
 
+    # Only straps may cross the strip beside each rail. A horizontal Metal1 edge in it also
+    # catches a rail drawn wider.
     metal1 = layer("Metal1")
     for _net, y in T.rails():
         below = (nm(y) - half - nm(spacing), nm(y) - half)
@@ -384,7 +353,7 @@ def template_diff(ly: db.Layout, cell: db.Cell, spacing: float) -> list:
 
 
 def template_diff_gds(path, spacing: float) -> list:
-    """template_diff of the cell named as the file, in the GDS at `path`."""
+    """Checks the cell named as the file's stem."""
     ly = db.Layout()
     ly.read(str(path))
     name = Path(path).stem
@@ -393,8 +362,6 @@ def template_diff_gds(path, spacing: float) -> list:
 
 
 def built_row_cells(root=ROOT) -> list:
-    """The built GDS of every row cell listed in cells/cells.toml (a [cells.NAME] table that does
-    not say row = false); fails if there is none."""
     table = Path(root) / "cells" / "cells.toml"
     assert table.is_file(), f"{table} is missing: the row cells are listed there"
     with open(table, "rb") as f:
@@ -406,8 +373,7 @@ def built_row_cells(root=ROOT) -> list:
     return built
 
 
-# ---------------------------------------------------------------------------------------------
-# Fixtures: the kit, read once per module.
+# KIT FIXTURES
 
 
 @pytest.fixture(scope="module")
@@ -434,8 +400,7 @@ def rail_ys(kc):
     return [centre(y1, y2) / 1000 for _, y1, y2 in kit_rails(kc)]
 
 
-# ---------------------------------------------------------------------------------------------
-# Readers fail on a missing or garbled file.
+# READERS ON BAD FILES
 
 READERS = [read_kit_cells, read_kit_site, read_kit_tech, read_kit_layers]
 
@@ -462,8 +427,7 @@ def test_reader_gds_without_the_cells_fails(tmp_path):
         read_kit_cells(tmp_path / "other.gds")
 
 
-# ---------------------------------------------------------------------------------------------
-# Each constant against the kit, and a case just past each limit.
+# CONSTANTS AGAINST THE KIT
 
 
 def test_site(site):
@@ -501,7 +465,7 @@ def test_taps(kit, name):
 
 
 @pytest.mark.parametrize("name", KIT_CELLS)
-def test_conts(kit, name):
+def test_tap_contacts(kit, name):
     kc = kit[name]
     conts = kc.boxes["Cont"]
     check_conts(T.CONT_W, T.CONT_PITCH, T.CONT_X0, rail_ys(kc), conts, kc.width)
@@ -585,7 +549,7 @@ def test_layers():
         check_layers({**T.LAYERS, "pSD": (14, 2)}, kit_layers)
 
 
-def test_rails_of_template_functions():
+def test_template_rails_and_widths():
     assert T.rails() == [("VSS", 0.0), ("VDD", T.ROW_H), ("VSS", T.SITE_H)]
     with pytest.raises(ValueError):
         template_shapes(T.SITE_W * 1.5)
@@ -593,12 +557,11 @@ def test_rails_of_template_functions():
         template_shapes(0.0)
 
 
-# ---------------------------------------------------------------------------------------------
-# The boolean check: on the kit's own cell doubled, on drawn cells, and on every built cell.
+# KIT, DRAWN AND BUILT CELLS AGAINST THE TEMPLATE
 
 
 def kit_double(name):
-    """The kit cell in R0 and, above it, in MX: the kit's own double-height row."""
+    """The kit cell in R0 with an MX copy above it, as one double-height row."""
     ly = db.Layout()
     ly.read(str(kit_path("gds")))
     top = ly.create_cell(f"{name}_dh")
@@ -614,13 +577,14 @@ def test_kit_inv_1_doubled_matches_template(spacing):
 
 
 def draw_cell(path, width=0.96, change=None):
-    """A row cell from template_shapes plus a strap, a pMOS Activ and a pin strip; `change`
-    maps (layer, index) to a replacement box."""
+    """`change` maps (layer, index) of template_shapes to a replacement box."""
     ly = db.Layout()
     ly.dbu = 0.001
     name = Path(path).stem
     cell = ly.create_cell(name)
     shapes = template_shapes(width)
+
+    # strap, pin strip and pMOS Activ
     shapes["Metal1"] = shapes["Metal1"] + [(0.33, 0.0, 0.59, 1.21), (0.64, 0.60, 0.80, 3.20)]
     shapes["Activ"] = shapes["Activ"] + [(0.31, 2.075, 0.81, 3.195)]
     for (layer, i), b in (change or {}).items():

@@ -1,9 +1,4 @@
 * swante_dom_and2_1: footed domino AND2 with a weak keeper, Y = CLK & A & B.
-* Written from the cell table (cells/cells.toml); sizes in the table rule.
-* Precharge (CLK = 0): MP_PRE pulls the dynamic node X to VDD, the foot MN_FOOT is off, Y = 0.
-* Evaluation (CLK = 1): the stack MN_B over MN_A over MN_FOOT discharges X when A = B = 1,
-* and the output inverter MP_OUT / MN_OUT drives Y high. The keeper MP_KEEP (gate Y) holds X
-* high while Y = 0 and lets go once Y rises.
 .SUBCKT swante_dom_and2_1 Y A B CLK VDD VSS
 *.PININFO A:I B:I CLK:I Y:O VDD:B VSS:B
 MP_PRE X CLK VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1

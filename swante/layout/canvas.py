@@ -1,9 +1,3 @@
-"""PDKMaster canvas for SWANTE cells: the kit's primitives, the template drawn with PDKMaster's
-circuit layouter, and the GDS export on the kit's layer numbers.
-
-Every shape here goes through PDKMaster (`Cell.new_circuitlayouter`, `place`, `add_wire`,
-`add_portless`). Shapes that PDKMaster cannot draw go through swante.fallback, which logs them.
-"""
 from pathlib import Path
 
 from pdkmaster.technology import geometry as geo, property_ as prp
@@ -36,14 +30,12 @@ NW_TAP_ENC = prp.Enclosure(T.NWELL_EXT_X)
 
 
 def cell_table() -> dict:
-    """name -> cell table, from cells/cells.toml."""
     return _cells.cells()
 
 
 def gds_layers() -> dict:
-    """PDKMaster's layer map for the kit, with prBoundary on the kit's 189/4."""
     layers = dict(kit.gds_layers)
-    layers["prBoundary"] = T.LAYERS["prBoundary"]
+    layers["prBoundary"] = T.LAYERS["prBoundary"]  # the kit's 189/4
     return layers
 
 
@@ -52,8 +44,6 @@ def rect(x1, y1, x2, y2) -> geo.Rect:
 
 
 class SwanteCell(pcell.Cell):
-    """A double-height row cell on the template, width in whole sites."""
-
     def __init__(self, *, name: str, lib: lbry.Library, width_sites: int):
         super().__init__(name=name, tech=tech, cktfab=kit.cktfab, layoutfab=kit.layoutfab)
         self.width = T.snap(width_sites * T.SITE_W)
@@ -71,25 +61,27 @@ class SwanteCell(pcell.Cell):
         return self.layouter
 
     def draw_template(self):
-        """Rails, taps, NWell band and pSD bands of the template (architecture, section 3)."""
         lay = self.layouter
         shapes = common.template_shapes(self.width)
         vss, vdd = self.nets["VSS"], self.nets["VDD"]
+
+        # boundary, well and implant bands
         for (x1, y1, x2, y2) in shapes["prBoundary"]:
             lay.add_portless(prim=prims["prBoundary"], shape=rect(x1, y1, x2, y2))
         for (x1, y1, x2, y2) in shapes["NWell"]:
             lay.add_wire(net=vdd, wire=nwell, shape=rect(x1, y1, x2, y2))
         for (x1, y1, x2, y2) in shapes["pSD"]:
             lay.add_portless(prim=psd, shape=rect(x1, y1, x2, y2))
+
+        # rails and taps
         for net_name, yc in T.rails():
             net = vss if net_name == "VSS" else vdd
-            # Metal1 rail, labelled as a pin.
+            # rail with pin
             lay.add_wire(net=net, wire=metal1, pin=metal1pin,
                          shape=rect(0, yc - T.RAIL_W / 2, self.width, yc + T.RAIL_W / 2))
-            # Tap Activ under the rail, with Cont on the site pitch.
+            # tap Activ and contacts
+            # pSD goes 0.07 past the sides and 0.03 past the tap, NWell 0.24 past the sides.
             tap = rect(0, yc - T.TAP_H / 2, self.width, yc + T.TAP_H / 2)
-            # The kit's implant and well edges: pSD 0.07 past the sides, 0.03 past the tap;
-            # NWell 0.24 past the sides (inside the template's band in y).
             lay.add_wire(net=net, wire=activ, shape=tap,
                          **({"implant": (psd,), "implant_enclosure": (PSD_TAP_ENC,)}
                             if net_name == "VSS" else
@@ -103,26 +95,24 @@ class SwanteCell(pcell.Cell):
                                 {"bottom_well": nwell, "well_net": vdd,
                                  "bottom_well_enclosure": NW_TAP_ENC}))
 
-    # --- devices and wires -------------------------------------------------------------------
+    # DEVICES AND WIRES
     def mos(self, name: str, x: float, y: float, sd_width: float, **kw):
         return self.layouter.place(self.ckt.instances[name], x=T.snap(x), y=T.snap(y),
                                    sd_width=T.snap(sd_width), **kw)
 
     def sd_contact(self, net: str, x: float, y1: float, y2: float, kind: str):
-        """Contacts on source/drain Activ: a column at x over y1..y2 (the device's Activ)."""
-        n = self.nets[net]
-        hw = T.CONT_W / 2 + 0.07
+        """A Cont column at x over the device's Activ, which spans y1 to y2."""
+        half_width = T.CONT_W / 2 + 0.07
         kw = {"bottom_implant": (psd,)} if kind == "pmos" else {}
         if kind == "pmos":
             kw.update(bottom_well=nwell, well_net=self.nets["VDD"])
         return self.layouter.add_wire(
-            net=n, wire=cont, bottom=activ,
-            bottom_shape=rect(x - hw, y1, x + hw, y2),
+            net=self.nets[net], wire=cont, bottom=activ,
+            bottom_shape=rect(x - half_width, y1, x + half_width, y2),
             top_shape=rect(x - T.CONT_W / 2, y1 + 0.02, x + T.CONT_W / 2, y2 - 0.02),
             **kw)
 
     def poly_contact(self, net: str, x: float, y: float):
-        """A GatPoly pad with one Cont at (x, y)."""
         return self.layouter.add_wire(net=self.nets[net], wire=cont, bottom=poly,
                                       x=T.snap(x), y=T.snap(y),
                                       bottom_enclosure=prp.Enclosure(0.07),
@@ -138,13 +128,13 @@ class SwanteCell(pcell.Cell):
 
 
 def write_gds(lib: lbry.Library, out_dir: Path):
-    """Write one GDS per cell, on the kit's layers, with pin labels on Metal1 text (8/25)."""
+    """One GDS per cell, with pin labels on Metal1 text (8/25)."""
     out_dir.mkdir(parents=True, exist_ok=True)
     layout = export2db(lib, gds_layers=gds_layers(), textgds_layers=kit.textgds_layers,
                        add_pin_label=True, merge=True)
     written = []
-    for c in layout.each_cell():
-        path = out_dir / f"{c.name}.gds"
-        c.write(str(path))
+    for cell in layout.each_cell():
+        path = out_dir / f"{cell.name}.gds"
+        cell.write(str(path))
         written.append(path)
     return layout, written

@@ -1,29 +1,20 @@
-"""Layout generator for the SWANTE domino cells (architecture, section 4): swante_dom_and2_1.
-
-Drawn with PDKMaster's circuit layouter on the double-height template. The lower row (R0)
-holds the dynamic half: the nMOS stack B over A over the foot, and the precharge pMOS. The
-upper row (MX) holds the static half: the output inverter and the weak keeper. The dynamic node
-X crosses the VDD rail on Metal2. Sizes come from cells/cells.toml; coordinates are in um.
-"""
 from pdkmaster.design import library as lbry
 
 from .. import template as T
 from . import canvas as C
 
-# y levels of the lower row; the upper row is their mirror about the VDD rail.
-N_Y = (0.59, 1.33)      # nMOS Activ band (0.74 um, as the kit's sg13g2_inv_1)
-PAD_Y = 1.685           # centre of the gate pads between nMOS and pMOS
-P_TOP = 3.195           # top of the pMOS Activ (lower row)
-PIN_LO = (1.50, 2.15)   # y span of the lower row's input pins
+# lower row y levels, mirrored about the VDD rail for the upper row
+N_Y = (0.59, 1.33)      # nMOS Activ, 0.74 tall as in sg13g2_inv_1
+PAD_Y = 1.685           # gate pad centre
+P_TOP = 3.195           # pMOS Activ top
+PIN_LO = (1.50, 2.15)   # input pins
 
 
 def mirror(y: float) -> float:
-    """The upper row's y for a lower-row y."""
     return T.snap(T.SITE_H - y)
 
 
 def _devices(cell: C.SwanteCell, table: dict):
-    """Instantiate the cell table's devices in the PDKMaster circuit."""
     ckt = cell.ckt
     for pin in table["ports"].split():
         cell.net(pin, external=True)
@@ -46,7 +37,7 @@ def dom_and2(lib: lbry.Library, name: str = "swante_dom_and2_1"):
     cell.draw_template()
     m1, m2, gp = C.metal1, C.metal2, C.poly
 
-    # ---- lower row: stack and precharge ------------------------------------------------------
+    # LOWER ROW: STACK AND PRECHARGE
     wn = dev["MN_FOOT"]["w"]
     if not (dev["MN_A"]["w"] == dev["MN_B"]["w"] == wn):
         raise ValueError("the stack is drawn on one Activ strip: MN_FOOT, MN_A, MN_B need one w")
@@ -72,7 +63,7 @@ def dom_and2(lib: lbry.Library, name: str = "swante_dom_and2_1"):
     cell.sd_contact("VDD", x_vdd, py1, py2, "pmos")
     cell.sd_contact("X", x_xp, py1, py2, "pmos")
 
-    # Gate poly: CLK runs from the foot to the precharge gate; A and B end at their pads.
+    # gate poly, CLK from foot to precharge gate
     hl = dev["MN_FOOT"]["l"] / 2
     cell.wire("CLK", gp, x_clk - hl, ny2, x_clk + hl, py1)
     for net, x in (("A", x_a), ("B", x_b)):
@@ -81,21 +72,21 @@ def dom_and2(lib: lbry.Library, name: str = "swante_dom_and2_1"):
         cell.poly_contact(net, x, PAD_Y)
         cell.wire(net, m1, x - 0.13, PIN_LO[0], x + 0.13, PIN_LO[1], pin=True)
 
-    # Rails to sources.
+    # rails to sources
     c2 = T.CONT_W / 2
     cell.wire("VSS", m1, x_vss - c2, 0.0, x_vss + c2, ny2 - 0.02)
     cell.wire("VDD", m1, x_vdd - c2, py1 + 0.02, x_vdd + c2, T.ROW_H)
 
-    # X, lower row: Metal1 islands on the drains, Via1 up to the Metal2 crossing at x_m2.
+    # X drains up to Metal2
     x_m2 = T.snap(T.pin_x(4) + 0.115)
-    v2 = 0.105  # half the Metal1 island width under a Via1 (0.19 + 2 x 0.01)
+    v2 = 0.105  # half a Metal1 island under Via1, 0.19 + 2 x 0.01
     cell.wire("X", m1, x_xn - c2, ny1 + 0.02, x_m2 + v2, ny2 - 0.02)
     cell.via1("X", x_m2, nyc)
     xh = (2.79, 3.10)
     cell.wire("X", m1, x_xp - c2, xh[0], x_m2 + v2, xh[1])
     cell.via1("X", x_m2, T.snap((xh[0] + xh[1]) / 2))
 
-    # ---- upper row: output inverter and keeper ----------------------------------------------
+    # UPPER ROW: OUTPUT INVERTER AND KEEPER
     wpo, wno = dev["MP_OUT"]["w"], dev["MN_OUT"]["w"]
     up1 = mirror(P_TOP)
     up2 = T.snap(up1 + wpo)
@@ -112,18 +103,18 @@ def dom_and2(lib: lbry.Library, name: str = "swante_dom_and2_1"):
     ho = dev["MP_OUT"]["l"] / 2
     cell.wire("X", gp, x_clk - ho, up2, x_clk + ho, un1)
     upad = mirror(PAD_Y)
-    # X gate pad left of the inverter gate, with a Via1 to the Metal2 crossing.
+    # X gate pad and Via1
     cell.wire("X", gp, x_vss - 0.15, upad - 0.15, x_clk + ho, upad + 0.15)
     cell.poly_contact("X", x_vss, upad)
     cell.wire("X", m1, x_vss - 0.16, upad - 0.145, x_vss + 0.16, upad + 0.145)
     cell.via1("X", x_vss, upad)
     cell.wire("VDD", m1, x_vdd - c2, T.ROW_H, x_vdd + c2, up2 - 0.02)
     cell.wire("VSS", m1, x_vss - c2, un1 + 0.02, x_vss + c2, T.SITE_H)
-    # Y: one Metal1 strip over both drains, widened to the pin track k = 2.
+    # Y over both drains, out to pin track 2
     y_pin_r = T.snap(T.pin_x(2) + 0.13)
     cell.wire("Y", m1, x_xp - c2, up1 + 0.02, y_pin_r, un2 - 0.02, pin=True)
 
-    # Keeper: VDD source left, gate Y, drain X right; its gate pad joins Y in the pad band.
+    # keeper, VDD left and X right
     wk, lk = dev["MP_KEEP"]["w"], dev["MP_KEEP"]["l"]
     ky2 = up2
     ky1 = T.snap(ky2 - wk)
@@ -143,7 +134,7 @@ def dom_and2(lib: lbry.Library, name: str = "swante_dom_and2_1"):
     cell.wire("X", m1, xk_d - v2, ky1 - 0.145, xk_d + v2, ky2)
     cell.via1("X", xk_d, kyc)
 
-    # ---- Metal2: X from the lower row to the keeper drain and the inverter gate pad ---------
+    # METAL2: X TO KEEPER AND INVERTER
     cell.wire("X", m2, x_m2 - v2, nyc - 0.145, x_m2 + v2, upad + 0.145)
     cell.wire("X", m2, x_vss - 0.10, upad - 0.145, x_m2 + v2, upad + 0.145)
     return cell
