@@ -1,21 +1,21 @@
 # CI step times
 
-The last measured runs of `.ci/run`, each on a clean clone with an empty HOME, on this machine
-(2026-12-19). `.ci/step` measured wall time and the CPU time (user + system) of each step and its
-children. The nproc 8 run is of commit 5986c25, with all 8 CPUs; the nproc 2 run is of commit
-128a8b3 (the same cells, flow and checks; 5986c25 only moved the cell-table reader into
-swante/cells.py and dropped an unused variable of flow/def2gds.py), held to 2 CPUs
-by `taskset -c 0,1`, the smallest machine CI may get. Both ended with
-SIGNOFF OPEN (11 checks passed; liberty and arcs open, on signoff/pending).
+These are the step times of `.ci/run` on commit a9c458b, each in a clean clone with an empty
+HOME, on this machine (2026-12-19). `.ci/step` measures the wall time and the CPU time (user plus
+system) of each step and its children. One run used all 8 CPUs. The other was held to 2 CPUs by
+`taskset -c 0,1`, the smallest machine CI may get. Both ended with SIGNOFF OPEN (11 checks
+passed, liberty and arcs open on signoff/pending).
 
-| step | wall, nproc 8 (s) | CPU, nproc 8 (s) | wall, nproc 2 (s) | CPU, nproc 2 (s) | target (core-minutes, architecture section 12) |
+| step | wall, 8 CPUs (s) | CPU, 8 CPUs (s) | wall, 2 CPUs (s) | CPU, 2 CPUs (s) | target (core-minutes) |
 |---|---|---|---|---|---|
-| install (venv, pinned PyPI packages) | 49.2 | 47.7 | 37.8 | 36.6 | 4 |
-| unit tests | 2.6 | 2.5 | 2.0 | 2.0 | 2 |
-| cells, LEF, fallback log, template booleans, Verilog | 4.8 | 5.7 | 3.4 | 3.5 | 2 |
-| routed block (OpenROAD, KLayout merge) | 7.4 | 13.1 | 6.6 | 8.8 | 8 |
-| signoff run (drawn checks, logic, spec benches, rebuilt, lock) | 21.0 | 112.0 | 46.3 | 84.3 | 15 (drawn and models checks) + 4 (study) |
-| whole run | about 85 | about 181 | about 96 | about 135 | 120 |
+| install (venv, pinned PyPI packages) | 34.6 | 32.9 | 37.0 | 35.0 | 2 |
+| unit tests | 2.3 | 2.2 | 2.0 | 2.0 | 2 |
+| cells, LEF, fallback log, template booleans, Verilog | 3.7 | 4.7 | 4.1 | 4.2 | 2 |
+| routed block (OpenROAD, KLayout merge) | 6.7 | 11.5 | 7.2 | 9.4 | 4 |
+| signoff run (drawn checks, logic, spec benches, rebuilt, lock) | 17.3 | 84.8 | 41.1 | 74.0 | 15 (drawn and models checks) + 4 (study) |
+| whole run | about 65 | about 136 | about 92 | about 125 | 120 |
 
-Not yet in these runs: extraction and characterisation, the study benches, the critical-charge
-benches and the planted faults (all on signoff/pending). Every measured step is inside its target.
+The targets are those of the plan's budget (section 12). Every measured step is inside its
+target. Extraction, characterisation, the study benches, the critical-charge benches and the
+planted faults are not built yet, so they are not in these runs (see signoff/pending).
+`make flexcell-probe` is not part of CI. Its one run took 17 s of wall time.
