@@ -7,9 +7,10 @@ PYTHON_VENV := .venv/bin/python
 PY := $(PYTHON_VENV)
 STEP := python3 .ci/step
 
-.PHONY: all venv cells views block test test-built check signoff update clean flexcell-probe
+.PHONY: all venv cells extract lib views block test test-built check signoff update clean \
+	flexcell-probe kit-comparison
 
-all: cells views block
+all: cells block views
 
 # VENV
 venv: .venv/installed
@@ -26,8 +27,21 @@ cells: venv
 test-built: venv
 	$(PY) -m pytest -q -m built
 
-views: venv
-	$(PY) -m swante.verilog --out build/verilog
+# EXTRACTION AND CHARACTERISATION
+CELLS = $(shell $(PY) -m swante.cells)
+
+extract: venv
+	signoff extract signoff/swante.toml $(CELLS)
+
+lib: extract
+	$(PY) -m swante.charz --out build/charz --runs build/charz/runs $(CELLS)
+	$(PY) -m swante.liberty --out build/lib $(CELLS)
+
+views: lib
+	$(PY) -m swante.verilog --out build/verilog --lib build/lib/swante_typ_1p20V_25C.lib
+
+kit-comparison: venv
+	$(PY) -m swante.kit_comparison --out reports/kit-comparison.md
 
 # ROUTED BLOCK
 # The block reads the LEF just built, so that it holds every row cell as drawn now.
@@ -41,17 +55,19 @@ test: venv
 signoff:
 	signoff run signoff/swante.toml
 
-# CI order: unit tests, every cell, the block after the last cell, sign-off
+# CI order: unit tests, every cell, the block after the last cell, characterisation, sign-off
 check: venv
 	rm -f build/ci-times.tsv
 	$(STEP) unit-tests -- $(MAKE) --no-print-directory test
-	$(STEP) cells -- $(MAKE) --no-print-directory cells views test-built
+	$(STEP) cells -- $(MAKE) --no-print-directory cells test-built
 	$(STEP) block -- $(MAKE) --no-print-directory block
+	$(STEP) characterise -- $(MAKE) --no-print-directory views
 	$(STEP) signoff -- $(MAKE) --no-print-directory signoff
 
 # committed views from build/
 update: cells views
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 	cp build/reports/fallbacks.md reports/fallbacks.md
 

@@ -73,8 +73,11 @@ that is seen at once, and low when the error stays at one point of a figure.
        core-minutes at tt and ss.
      - medium
      - Constraint runs start from a saved state with seeded brackets, and the target is 30
-       core-minutes. The grid is kept.
-     - not built: ``plan:study:characterisation``
+       core-minutes. The grid is kept. The domino arcs need no bisection, one transient per
+       grid point.
+     - characterise step in reports/ci-times.md (swante_dom_and2_1, full 7 x 7 grid at tt and
+       ss); the DICE constraints are not built: ``plan:cell:swante_dice_dlhq_1``,
+       ``plan:cell:swante_dice_dfrbp_1``
    * - R9
      - Critical charge at 100 bisections per corner costs about 23 core-minutes, and the
        cut-coupling fault re-runs all of it.
@@ -130,7 +133,8 @@ that is seen at once, and low when the error stays at one point of a figure.
        to 0, and neither Verilog nor Liberty said so.
      - medium
      - The Verilog model drives Y to x until CLK falls. Liberty gets falling-input setup and
-       hold constraints with the characteriser.
+       hold constraints as the characteriser's next part. Its arcs from A and B are rise-only
+       (``combinational_rise``), so Liberty claims no Y fall from a data input.
      - tests/test_verilog.py (Icarus, with the fall 10 ps after CLK falls as the case just
        past the limit); spec row ``domino_output_holds`` (bench dom_hold, tt and ss);
        constraints not built: ``plan:view:domino_constraints``

@@ -27,3 +27,7 @@ def load(path: Path = TABLE) -> dict:
 
 def cells(path: Path = TABLE) -> dict:
     return load(path)["cells"]
+
+
+if __name__ == "__main__":
+    print(" ".join(cells()))
