@@ -7,8 +7,8 @@ PYTHON_VENV := .venv/bin/python
 PY := $(PYTHON_VENV)
 STEP := python3 .ci/step
 
-.PHONY: all venv cells extract lib views block test test-built check signoff update clean \
-	flexcell-probe kit-comparison
+.PHONY: all venv cells extract lib views block test test-built test-characterised check signoff \
+	update clean flexcell-probe kit-comparison
 
 all: cells block views
 
@@ -50,7 +50,11 @@ include flow/Makefile.inc
 
 # TESTS AND SIGN-OFF
 test: venv
-	$(PY) -m pytest -q -m "not built"
+	$(PY) -m pytest -q -m "not built and not characterised"
+
+# second simulation of the constraints, on the Liberty just written
+test-characterised: views
+	$(PY) -m pytest -q -m characterised
 
 signoff:
 	signoff run signoff/swante.toml
@@ -61,7 +65,7 @@ check: venv
 	$(STEP) unit-tests -- $(MAKE) --no-print-directory test
 	$(STEP) cells -- $(MAKE) --no-print-directory cells test-built
 	$(STEP) block -- $(MAKE) --no-print-directory block
-	$(STEP) characterise -- $(MAKE) --no-print-directory views
+	$(STEP) characterise -- $(MAKE) --no-print-directory views test-characterised
 	$(STEP) signoff -- $(MAKE) --no-print-directory signoff
 
 # committed views from build/

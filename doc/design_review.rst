@@ -132,12 +132,13 @@ that is seen at once, and low when the error stays at one point of a figure.
      - A domino input that falls during evaluation leaves Y at 1 while ``CLK & A & B`` returns
        to 0, and neither Verilog nor Liberty said so.
      - medium
-     - The Verilog model drives Y to x until CLK falls. Liberty gets falling-input setup and
-       hold constraints as the characteriser's next part. Its arcs from A and B are rise-only
-       (``combinational_rise``), so Liberty claims no Y fall from a data input.
-     - tests/test_verilog.py (Icarus, with the fall 10 ps after CLK falls as the case just
-       past the limit); spec row ``domino_output_holds`` (bench dom_hold, tt and ss);
-       constraints not built: ``plan:view:domino_constraints``
+     - The Verilog model drives Y to x until CLK falls. Liberty has a falling-input
+       ``non_seq_setup_rising`` and ``non_seq_hold_falling`` on A and B against CLK, and its
+       arcs from A and B are rise-only (``combinational_rise``). The Verilog model has no
+       ``$setup`` or ``$hold``, because a window check cannot say "not while CLK = 1" and the
+       setup is negative. Its x stands in for them.
+     - tests/test_verilog.py (Icarus, falls 10 ps before and 10 ps after CLK falls); spec row
+       ``domino_output_holds`` (bench dom_hold, tt and ss); tests/test_constraints.py
    * - C3
      - AWGN drawn as straight lines between samples carries 2/3 of the stated power, so every
        SNR is 1.76 dB easier.
@@ -162,9 +163,13 @@ that is seen at once, and low when the error stays at one point of a figure.
      - Falling-input constraints as 4 x 4 tables are about 13,000 runs (22 to 54 core-minutes),
        and sign-off does not re-simulate them.
      - medium
-     - Falling edges only, scalar per corner, 8 steps bracketed from CLK->Y, one constraint
-       checked by a second simulation 10 ps either side.
-     - not built: ``plan:view:domino_constraints``
+     - Falling edges only, scalar per corner. The setup is 8 bisection steps bracketed from
+       0.5 to -1.5 times the CLK->Y delay, with a wrong Y above 10 % VDD. The hold is not
+       bisected. Y falls with CLK wherever the input's fall lies, so the hold is the
+       function's, 0 at the 50 % points.
+     - tests/test_constraints.py: second simulation of the setup of A and B at tt and ss,
+       10 ps either side, and A falling from 2 ns before to 0.3 ns after CLK's fall moves
+       Y's fall by less than 20 ps; tests/test_charz.py
    * - S4
      - With A tied high, the INT (A+B)*C gate computes C, so its noise array never fails and its
        chain with B high cannot pass the 1 / 0 test.

@@ -13,6 +13,9 @@ POWER_TEMPLATE = "POWER_7x7ds1"
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 
+# falling data input against CLK
+NON_SEQUENTIAL = {"setup_rising": "non_seq_setup_rising", "hold_falling": "non_seq_hold_falling"}
+
 # kit header attributes that name the kit's wire-load models or its release
 _DROPPED = re.compile(r"^(comment|date|revision|default_wire_load.*|default_operating_conditions)$")
 
@@ -104,7 +107,8 @@ def header(library: str, corner: spice.Corner, kit) -> list:
 # CELL
 
 def cell(result: dict, area: float) -> list:
-    for key in ("cell", "output", "function", "arcs", "pins", "leakage_pw", "slews_ns", "loads_pf"):
+    for key in ("cell", "output", "function", "arcs", "pins", "leakage_pw", "slews_ns", "loads_pf",
+                "constraints"):
         if key not in result:
             raise ValueError(f"measurements have no {key}")
     if tuple(result["slews_ns"]) != charz.SLEWS_NS or tuple(result["loads_pf"]) != charz.LOADS_PF:
@@ -148,6 +152,7 @@ def cell(result: dict, area: float) -> list:
     lines.append("    }")
 
     # inputs
+    constraints = result["constraints"]
     for pin, caps in result["pins"].items():
         rise, fall = caps["rise_capacitance"], caps["fall_capacitance"]
         lines += [f"    pin ({pin}) {{",
@@ -155,8 +160,18 @@ def cell(result: dict, area: float) -> list:
                   f"      max_transition : {_number(charz.SLEWS_NS[-1])};",
                   f"      capacitance : {_number(max(rise, fall))};",
                   f"      rise_capacitance : {_number(rise)};",
-                  f"      fall_capacitance : {_number(fall)};",
-                  "    }"]
+                  f"      fall_capacitance : {_number(fall)};"]
+        for kind, value in constraints.get(pin, {}).items():
+            if kind not in NON_SEQUENTIAL:
+                raise ValueError(f"{pin}: unknown constraint {kind}")
+            lines += ["      timing () {",
+                      '        related_pin : "CLK";',
+                      f"        timing_type : {NON_SEQUENTIAL[kind]};",
+                      "        fall_constraint (scalar) {",
+                      f'          values ("{_number(value)}");',
+                      "        }",
+                      "      }"]
+        lines.append("    }")
     return lines + ["  }"]
 
 

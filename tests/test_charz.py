@@ -184,9 +184,11 @@ def test_parts(and2):
     counts = {p.name.split(".")[1]: (len(p.expected), sum(l.startswith("tran ") for l in p.control))
               for p in parts}
     points = len(SLEWS_NS) * len(LOADS_PF)
+    steps = 1 + 2 + domino.BISECTION_STEPS
     assert counts == {"CLK": (points * 12, points), "A": (points * 6, points),
-                      "B": (points * 6, points), "capacitance": (20, 12), "leakage": (20, 0)}
-    leakage = parts[-1]
+                      "B": (points * 6, points), "capacitance": (20, 12), "leakage": (20, 0),
+                      "setup": (2 * 4, 2 * steps)}
+    leakage = parts[-2]
     assert ".nodeset v(xdut.x)={vdd}" in leakage.circuit
     assert sum(l == "op" for l in leakage.control) == 8
 
@@ -195,3 +197,41 @@ def test_assemble_missing_value_fails(and2):
     corner = spice.Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
     with pytest.raises(spice.SimulationError, match="no value"):
         domino.assemble("swante_dom_and2_1", and2, corner, {"swante_dom_and2_1.CLK": {}})
+
+
+# FALLING-INPUT CONSTRAINTS
+
+AND3_OR = {"pins": {"A": "input", "B": "input", "C": "input", "CLK": "input", "Y": "output"},
+           "function": "CLK & A & (B | C)"}
+
+
+def setups(first, second, right=0.0, wrong=1.2):
+    values = {}
+    for state, setup in (("B0C1", first), ("B1C0", second), ("B1C1", -0.5e-9)):
+        values.update({f"A_{state}_setup": setup, f"A_{state}_right_peak": right,
+                       f"A_{state}_wrong_peak": wrong, f"A_{state}_clock_delay": 4e-10})
+    for pin in ("B", "C"):
+        for levels in domino.side_states(AND3_OR, pin):
+            key = f"{pin}_{domino.state_name(levels)}"
+            values.update({f"{key}_setup": -0.4e-9, f"{key}_right_peak": right,
+                           f"{key}_wrong_peak": wrong, f"{key}_clock_delay": 4e-10})
+    return values
+
+
+@pytest.mark.parametrize("first, second", [(-0.3e-9, -0.2e-9), (-0.2e-9, -0.3e-9)])
+def test_setup_is_the_largest(first, second):
+    table = domino.constraints(setups(first, second), AND3_OR, VDD)
+    assert table["A"]["setup_rising"] == pytest.approx(-0.2)
+    assert table["A"]["hold_falling"] == 0.0
+    assert table["B"]["setup_rising"] == pytest.approx(-0.4)
+
+
+@pytest.mark.parametrize("right, wrong, holds", [
+    (0.119, 0.121, True), (0.121, 1.2, False), (0.0, 0.119, False)])
+def test_setup_bracket(right, wrong, holds):
+    values = setups(-0.3e-9, -0.2e-9, right, wrong)
+    if holds:
+        domino.constraints(values, AND3_OR, VDD)
+    else:
+        with pytest.raises(spice.SimulationError, match="bracket"):
+            domino.constraints(values, AND3_OR, VDD)

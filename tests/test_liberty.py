@@ -24,7 +24,8 @@ def _result():
             "output": "Y", "slews_ns": list(charz.SLEWS_NS), "loads_pf": list(charz.LOADS_PF),
             "arcs": arcs,
             "pins": {p: {"rise_capacitance": 0.002, "fall_capacitance": 0.001} for p in ("A", "B", "CLK")},
-            "leakage_pw": {"!A&!B&!CLK": 100.0, "A&B&CLK": 200.0}}
+            "leakage_pw": {"!A&!B&!CLK": 100.0, "A&B&CLK": 200.0},
+            "constraints": {p: {"setup_rising": -0.3, "hold_falling": 0.0} for p in ("A", "B")}}
 
 
 @pytest.fixture(scope="module")
@@ -51,11 +52,16 @@ def test_written_library_reads_back(kit):
     assert library.attributes["time_unit"] == "1ns"
     assert library.attributes["slew_lower_threshold_pct_rise"] == "20"
     assert liberty_reader.pin(cell, "Y").attributes["function"] == "(CLK&A&B)"
+    setup = [g for g in liberty_reader.pin(cell, "A").find("timing")
+             if g.attributes["timing_type"] == "non_seq_setup_rising"]
+    assert len(setup) == 1 and setup[0].attributes["related_pin"] == "CLK"
+    assert setup[0].find("fall_constraint")[0].complex["values"] == [["-0.3"]]
 
 
 # GARBLED INPUT
 
-@pytest.mark.parametrize("damage", ["short row", "nan", "missing table", "missing key", "grid"])
+@pytest.mark.parametrize("damage", ["short row", "nan", "missing table", "missing key", "grid",
+                                    "constraint kind", "constraint nan"])
 def test_bad_measurements_fail(kit, damage):
     result = _result()
     if damage == "short row":
@@ -67,6 +73,10 @@ def test_bad_measurements_fail(kit, damage):
             result["arcs"][2].pop(kind, None)
     elif damage == "missing key":
         del result["leakage_pw"]
+    elif damage == "constraint kind":
+        result["constraints"]["A"]["recovery_rising"] = 0.1
+    elif damage == "constraint nan":
+        result["constraints"]["B"]["setup_rising"] = math.nan
     else:
         result["loads_pf"][-1] = 0.31
     with pytest.raises(ValueError):

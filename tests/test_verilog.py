@@ -61,6 +61,9 @@ module tb;
     CLK = 0; #0.01 A = 0; #1 $display("afall_after_clk %b", Y);
     A = 1; B = 0; CLK = 1; #1 $display("b0 %b", Y);
     A = 0;   #1 $display("afall_y0 %b", Y);
+    CLK = 0; #1 A = 1; B = 1; CLK = 1; #1 A = 0;
+    #0.005 $display("afall_before_clk %b", Y);
+    #0.005 CLK = 0; #0.01 $display("pre3 %b", Y);
     $finish;
   end
 endmodule
@@ -95,6 +98,9 @@ def test_domino_model_in_icarus(tmp_path):
 
     # A falls with the function never true
     assert r["b0"] == "0" and r["afall_y0"] == "0"
+
+    # just inside the hold of 0, A falls 10 ps before CLK falls
+    assert r["afall_before_clk"] == "x" and r["pre3"] == "0"
 
 
 def test_static_model_is_plain_function(tmp_path):

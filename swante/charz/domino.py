@@ -9,6 +9,12 @@ CLOCK_RAMP_NS = ramp_ns(SLEWS_NS[0])
 CAPACITANCE_SLEW_NS = SLEWS_NS[1]
 SETTLED = 0.02
 
+# falling-input setup: the kit's middle slew and load, a Y peak above 10 % VDD is a wrong Y
+CONSTRAINT_SLEW_NS = SLEWS_NS[3]
+CONSTRAINT_LOAD_PF = LOADS_PF[3]
+WRONG_Y = 0.1
+BISECTION_STEPS = 8
+
 
 # CELL FACTS
 
@@ -306,11 +312,83 @@ def leakages(values: dict, cell: dict, vdd: float) -> dict:
     return table
 
 
+def setup_part(name, cell, corner, netlist) -> spice.Part:
+    """Latest fall of each data input before CLK rises, by bisection on the time from the input's
+    50 % point to CLK's. The bracket runs from 0.5 to -1.5 times the CLK->Y delay: an input that
+    falls after Y has risen always leaves a wrong Y."""
+    ctl, out, vdd = Control(), output_pin(cell).lower(), corner.vdd
+    ramp = ramp_ns(CONSTRAINT_SLEW_NS)
+    window = window_ns(CONSTRAINT_SLEW_NS, CONSTRAINT_LOAD_PF)
+    edge = 1.0
+    clock_half = (edge + ramp / 2) * 1e-9
+    stop = edge + 3 * window
+    for pin in data_pins(cell):
+        for levels in side_states(cell, pin):
+            key = f"{pin}_{state_name(levels)}"
+            sides = {p: wave(v * vdd, []) for p, v in levels.items()}
+
+            # CLK->Y delay with the input held high
+            ctl.run({CLOCK: wave(0, [(edge, vdd, ramp)]), pin: wave(vdd, []), **sides},
+                    CONSTRAINT_LOAD_PF, stop, step_ns(CONSTRAINT_SLEW_NS, CONSTRAINT_LOAD_PF))
+            ctl.measure(f"{key}_clock_delay",
+                        f"trig v(clk) val={vdd / 2:.6g} rise=1 targ v({out}) val={vdd / 2:.6g} rise=1")
+            ctl.lines.append(f"set delay = $&m{len(ctl.keys) - 1}")
+            ctl.done()
+            ctl.lines += ["let right = 0.5 * $delay", "let wrong = -1.5 * $delay"]
+
+            # ends of the bracket, then the bisection
+            for label, offset in (("right", "right"), ("wrong", "wrong"),
+                                  *[("step", "middle")] * BISECTION_STEPS):
+                if label == "step":
+                    ctl.lines.append("let middle = (right + wrong) / 2")
+                ctl.lines += [f"let start = {clock_half:.6e} - {offset} - {ramp * 0.5e-9:.6e}",
+                              f"let stop = start + {ramp * 1e-9:.6e}"]
+                ctl.lines += [f"alter @v{pin.lower()}[pwl] = "
+                              f"[ 0 {vdd:.6g} $&start {vdd:.6g} $&stop 0 ]",
+                              f"alter @vclk[pwl] = {wave(0, [(edge, vdd, ramp)])}",
+                              *[f"alter @v{p.lower()}[pwl] = {v}" for p, v in sides.items()],
+                              f"alter cl = {CONSTRAINT_LOAD_PF * 1e-12:.6e}",
+                              f"tran {step_ns(CONSTRAINT_SLEW_NS, CONSTRAINT_LOAD_PF) * 1e-9:.4e} "
+                              f"{(stop + 0.1) * 1e-9:.6e}",
+                              f"meas tran peak max v({out}) from={_at(edge)} to={_at(stop)}"]
+                if label == "step":
+                    ctl.lines += [f"if peak > {WRONG_Y * vdd:.6g}",
+                                  "let wrong = middle",
+                                  "else",
+                                  "let right = middle",
+                                  "end"]
+                else:
+                    ctl.lines.append(f'echo "{spice.RESULT} {key}_{label}_peak $&peak"')
+                    ctl.keys.append(f"{key}_{label}_peak")
+                ctl.done()
+            ctl.lines.append(f'echo "{spice.RESULT} {key}_setup $&right"')
+            ctl.keys.append(f"{key}_setup")
+    return spice.Part(f"{name}.setup", corner, [netlist], circuit(name, cell), ctl.lines, ctl.keys)
+
+
+def constraints(values: dict, cell: dict, vdd: float) -> dict:
+    """Falling-input constraints in ns. The setup is the largest over the side states. The hold
+    to CLK's fall is 0 at the 50 % points: Y falls with CLK whenever the input falls, so the
+    limit is the function's (an input that falls while CLK = 1 leaves Y = 1)."""
+    table = {}
+    for pin in data_pins(cell):
+        setups = {}
+        for levels in side_states(cell, pin):
+            key = f"{pin}_{state_name(levels)}"
+            if values[f"{key}_right_peak"] > WRONG_Y * vdd or \
+                    values[f"{key}_wrong_peak"] < WRONG_Y * vdd:
+                raise spice.SimulationError(f"{key}: the setup bracket holds no boundary")
+            setups[key] = values[f"{key}_setup"] * 1e9
+        table[pin] = {"setup_rising": worst(setups)[1], "hold_falling": 0.0}
+    return table
+
+
 def parts(name: str, cell: dict, corner, netlist) -> list:
     return [clock_part(name, cell, corner, netlist),
             *[data_part(name, cell, corner, netlist, pin) for pin in data_pins(cell)],
             capacitance_part(name, cell, corner, netlist),
-            leakage_part(name, cell, corner, netlist)]
+            leakage_part(name, cell, corner, netlist),
+            setup_part(name, cell, corner, netlist)]
 
 
 def assemble(name: str, cell: dict, corner, results: dict) -> dict:
@@ -332,6 +410,7 @@ def _assemble(name: str, cell: dict, corner, results: dict) -> dict:
                      "timing_type": "combinational_rise",
                      **arc_tables(results[f"{name}.{pin}"], pin, side_states(cell, pin), vdd, "rise")})
     return {"cell": name, "corner": corner.name, "vdd": vdd, "temp": corner.temp,
+            "constraints": constraints(results[f"{name}.setup"], cell, vdd),
             "slews_ns": list(SLEWS_NS), "loads_pf": list(LOADS_PF),
             "function": cell["function"], "output": output_pin(cell), "arcs": arcs,
             "pins": capacitances(results[f"{name}.capacitance"], cell, vdd),

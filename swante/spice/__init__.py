@@ -85,6 +85,7 @@ def deck(title: str, part: Part, kit_path: Path) -> str:
               ".control",
               "set num_threads=1",
               *part.control,
+              "quit",
               ".endc",
               ".end", ""]
     return "\n".join(lines)

@@ -9,7 +9,7 @@ abuts the kit's sg13g2_stdcell cells, and it is placed and routed by OpenROAD in
 
 | cell | function | size (um) | state |
 |---|---|---|---|
-| swante_dom_and2_1 | footed domino AND2 with a weak keeper, Y = CLK & A & B | 2.88 x 7.56 | layout, LEF, Verilog, routed block |
+| swante_dom_and2_1 | footed domino AND2 with a weak keeper, Y = CLK & A & B | 2.88 x 7.56 | layout, LEF, Liberty (tt, ss), Verilog, routed block |
 
 The domino cells precharge while CLK = 0 (Y = 0) and evaluate while CLK = 1. A data input may
 rise during evaluation but must not fall once the function was true, because the dynamic node
@@ -23,17 +23,53 @@ cannot recharge before the next precharge. The Verilog model drives Y to x in th
 | VDD | inout | rail at y = 3.78 um |
 | VSS | inout | rails at y = 0 and 7.56 um, one port |
 
-The cells still to be built, with the characterisation, study and chip, are listed in
-signoff/pending.
+The cells still to be built, with the study and the chip, are listed in signoff/pending.
+
+## Characterisation
+
+We characterise each cell with our own ngspice runs on the netlist that `signoff extract`
+writes (build/extracted), with the kit's PSP103 models and its `.spiceinit`. The work of a corner
+is split by cell and arc into fixed parts. Each part is one ngspice session with one thread and
+its own run folder under build/charz/runs, and its `.control` block loops over every
+measurement of the part, so the models load once. Up to `nproc` sessions run at a time. A failed
+run, an unparsed line or a missing measurement stops the build.
+
+| figure | how it is measured |
+|---|---|
+| delay, slew | 50 % delays and 20-80 % slews on the kit's 7 x 7 grid (slews 0.0186 to 2.5074 ns, loads 0.001 to 0.3 pF), driven by a straight ramp; the slowest side state at each point |
+| arcs | CLK->Y rise (A = B = 1) and fall (precharge); A->Y and B->Y rise with CLK = 1 and the other input high, as `combinational_rise` |
+| internal energy | energy from VDD over the edge's window, less leakage and, on a rise, the charge the load took |
+| pin capacitance | charge over swing, the largest over the states of the other inputs; a data input falls only in precharge |
+| leakage | operating point in each input state, with the dynamic node at the level that precharge and evaluation leave; the power of VDD and of every input held at VDD |
+| falling-input setup | latest fall of A or B before CLK rises that keeps Y below 10 % VDD, by 8 bisection steps at slew 0.3294 ns and load 0.0648 pF |
+| falling-input hold | 0 at the 50 % points: Y falls with CLK wherever the input's fall lies, so an input falling before CLK is only wrong by the function |
+
+The corners are the locked typ_1p20V_25C (tt, 1.2 V, 25 C) and slow_1p08V_125C (ss, 1.08 V,
+125 C). These figures of swante_dom_and2_1 are read from lib/ as committed, at 0.0966 ns input
+slew and 0.0234 pF load, the point that the Verilog specify delays use.
+
+| figure | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|
+| CLK->Y rise, fall (ps) | 209.3, 154.2 | 322.8, 225.6 |
+| A->Y, B->Y rise (ps) | 206.5, 201.5 | 315.2, 303.4 |
+| internal energy, CLK rise plus fall (fJ) | 20.7 | 16.7 |
+| capacitance A, B, CLK (fF) | 1.67, 1.62, 2.67 | 1.61, 1.56, 2.56 |
+| leakage, mean of 8 states (pW) | 121 | 553 |
+| setup of A, B falling to CLK rising (ps) | -312, -335 | -401, -420 |
+
+reports/kit-comparison.md sets the delays and energy against the kit's sg13g2_and2_1 at the same
+grid points.
 
 ## Build and test
 
-    make          # cells (GDS, LEF, fallback log), Verilog views and the routed block
+    make          # cells (GDS, LEF, fallback log), the routed block, Liberty and Verilog
+    make lib      # signoff extract, then characterisation and Liberty at both corners
     make check    # unit tests, then the build in CI order, then signoff run
 
 `make` creates the venv `.venv` from the pinned packages of `.ci/requirements.txt` on first use.
-After a change to a generator, `make update` copies the rebuilt LEF, Verilog and fallback log
-from build/ into lef/, verilog/ and reports/, where they are committed. Sign-off's `rebuilt`
+After a change to a generator or the characteriser, `make update` copies the rebuilt LEF,
+Liberty, Verilog and fallback log from build/ into lef/, lib/, verilog/ and reports/, where they
+are committed. Sign-off's `rebuilt`
 check compares the two.
 
 The machine must provide python3 (3.11), GNU make, OpenROAD, KLayout, Magic, Netgen, ngspice,
@@ -93,6 +129,10 @@ inverter, which this run did not find. That difference is open on signoff/pendin
 | swante/layout/ | generators: canvas.py (PDKMaster canvas), common.py, domino.py, build.py |
 | swante/fallback.py | the only place that draws with klayout.db, each shape logged |
 | swante/lef.py, swante/verilog.py | LEF and Verilog writers |
+| swante/spice/ | bench writer: decks, run folders and parallel ngspice sessions |
+| swante/charz/ | characteriser (domino.py for the domino cells) |
+| swante/liberty.py, swante/liberty_reader.py | Liberty writer and reader |
+| swante/kit_comparison.py | reports/kit-comparison.md |
 | cells/cells.toml | the cell table: devices, W, L, fingers, keeper |
 | cells/netlists/ | schematics (CDL), written from the cell table |
 | flow/ | the routed block (block_netlist.py, block.tcl, def2gds.py) and the flexcell probe |
@@ -100,4 +140,4 @@ inverter, which this run did not find. That difference is open on signoff/pendin
 | signoff/ | swante.toml, the locked swante.limits.toml, pending |
 | tests/ | pytest, with cases/ (own inputs), fixtures/ (files from elsewhere) and faults/ |
 | doc/design_review.rst | the design review table |
-| lef/, verilog/, reports/ | committed views and short reports |
+| lef/, lib/, verilog/, reports/ | committed views and short reports |
