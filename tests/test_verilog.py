@@ -70,12 +70,12 @@ endmodule
 """
 
 
-def _run(tmp_path, src):
+def _run(tmp_path, src, bench=TB, flags=()):
     iverilog = shutil.which("iverilog")
     assert iverilog, "iverilog is not on PATH"
     (tmp_path / "t.v").write_text(src)
-    (tmp_path / "tb.v").write_text(TB)
-    subprocess.run([iverilog, "-o", str(tmp_path / "sim"), str(tmp_path / "t.v"),
+    (tmp_path / "tb.v").write_text(bench)
+    subprocess.run([iverilog, *flags, "-o", str(tmp_path / "sim"), str(tmp_path / "t.v"),
                     str(tmp_path / "tb.v")], check=True)
     out = subprocess.run(["vvp", "-n", str(tmp_path / "sim")], check=True,
                          capture_output=True, text=True).stdout
@@ -158,13 +158,5 @@ endmodule
 
 
 def test_specify_delay_in_icarus(tmp_path):
-    iverilog = shutil.which("iverilog")
-    assert iverilog, "iverilog is not on PATH"
-    (tmp_path / "t.v").write_text(verilog.model("t", DOM, DELAYS))
-    (tmp_path / "tb.v").write_text(TB_DELAY)
-    subprocess.run([iverilog, "-gspecify", "-o", str(tmp_path / "sim"), str(tmp_path / "t.v"),
-                    str(tmp_path / "tb.v")], check=True)
-    out = subprocess.run(["vvp", "-n", str(tmp_path / "sim")], check=True,
-                         capture_output=True, text=True).stdout
-    result = dict(line.split() for line in out.splitlines() if len(line.split()) == 2)
+    result = _run(tmp_path, verilog.model("t", DOM, DELAYS), TB_DELAY, ["-gspecify"])
     assert result == {"early": "0", "late": "1"}

@@ -69,8 +69,8 @@ def spiceinit(kit_path: Path) -> str:
     return text + "\nset num_threads=1\n"
 
 
-def number(value: float, unit: str = "") -> str:
-    return f"{value:.6g}{unit}"
+def number(value: float) -> str:
+    return f"{value:.6g}"
 
 
 def deck(title: str, part: Part, kit_path: Path) -> str:
@@ -95,21 +95,21 @@ def parse(text: str, expected) -> dict:
     """Values of the "R key value" lines. Raises SimulationError on a garbled, doubled,
     unexpected, non-finite or missing value."""
     values = {}
-    for number_, line in enumerate(text.splitlines(), 1):
+    for line_number, line in enumerate(text.splitlines(), 1):
         if not line.startswith(RESULT + " "):
             continue
         fields = line.split()
         if len(fields) != 3:
-            raise SimulationError(f"line {number_}: cannot read {line!r}")
+            raise SimulationError(f"line {line_number}: cannot read {line!r}")
         key, raw = fields[1], fields[2]
         try:
             value = float(raw)
         except ValueError:
-            raise SimulationError(f"line {number_}: {key} is {raw!r}, not a number") from None
+            raise SimulationError(f"line {line_number}: {key} is {raw!r}, not a number") from None
         if not math.isfinite(value):
-            raise SimulationError(f"line {number_}: {key} is {raw}")
+            raise SimulationError(f"line {line_number}: {key} is {raw}")
         if key in values:
-            raise SimulationError(f"line {number_}: {key} printed twice")
+            raise SimulationError(f"line {line_number}: {key} printed twice")
         values[key] = value
     expected = set(expected)
     missing = sorted(expected - values.keys())
