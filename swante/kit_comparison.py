@@ -1,13 +1,13 @@
 import argparse
-import os
 import subprocess
 import sys
 from pathlib import Path
 
+from swante import liberty as swante_liberty
 from swante import liberty_reader as liberty
+from swante import spice
 
 ROOT = Path(__file__).resolve().parents[1]
-CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 OURS, KIT = "swante_dom_and2_1", "sg13g2_and2_1"
 UNITS = {"time_unit": "1ns", "voltage_unit": "1V"}
 
@@ -141,16 +141,14 @@ def describe() -> str:
 def main(argv=None):
     ap = argparse.ArgumentParser(description=f"Compare {OURS} with the kit's {KIT}")
     ap.add_argument("--out", default="reports/kit-comparison.md")
-    ap.add_argument("--typ", default="lib/swante_typ_1p20V_25C.lib")
-    ap.add_argument("--slow", default="lib/swante_slow_1p08V_125C.lib")
+    ap.add_argument("--libs", default="lib", help="folder of our swante_CORNER.lib files")
     args = ap.parse_args(argv)
-    if not os.environ.get("PDK_ROOT"):
-        raise SystemExit("kit_comparison: PDK_ROOT is not set")
-    kit_dir = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
-
-    paths = [(corner, Path(ours), kit_dir / f"sg13g2_stdcell_{corner}.lib")
-             for corner, ours in zip(CORNERS, (args.typ, args.slow))]
-    missing = [str(p) for _, ours, kit in paths for p in (ours, kit) if not p.is_file()]
+    try:
+        paths = [(c.name, Path(args.libs) / f"swante_{c.name}.lib", swante_liberty.kit_library(c.name))
+                 for c in spice.corners()]
+    except ValueError as error:
+        raise SystemExit(f"kit_comparison: {error}")
+    missing = [str(ours) for _, ours, _ in paths if not ours.is_file()]
     if missing:
         raise SystemExit(f"kit_comparison: missing {', '.join(missing)}")
     try:

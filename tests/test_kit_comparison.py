@@ -59,16 +59,18 @@ def test_missing_cell_fails(kit):
 
 
 def test_missing_lib_fails(tmp_path):
-    with pytest.raises(SystemExit, match="missing .*none.lib"):
-        kit_comparison.main(["--typ", str(CASE), "--slow", str(tmp_path / "none.lib"),
-                             "--out", str(tmp_path / "report.md")])
+    (tmp_path / "swante_typ_1p20V_25C.lib").write_text(CASE.read_text())
+    with pytest.raises(SystemExit, match="missing .*swante_slow_1p08V_125C.lib"):
+        kit_comparison.main(["--libs", str(tmp_path), "--out", str(tmp_path / "report.md")])
     assert not (tmp_path / "report.md").exists()
 
 
-def test_no_pdk_root_fails(monkeypatch):
+def test_no_pdk_root_fails(tmp_path, monkeypatch):
+    for corner in ("typ_1p20V_25C", "slow_1p08V_125C"):
+        (tmp_path / f"swante_{corner}.lib").write_text(CASE.read_text())
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(SystemExit, match="PDK_ROOT"):
-        kit_comparison.main(["--typ", str(CASE), "--slow", str(CASE)])
+        kit_comparison.main(["--libs", str(tmp_path), "--out", str(tmp_path / "report.md")])
 
 
 def test_git_failure_fails(tmp_path, monkeypatch):

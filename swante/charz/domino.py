@@ -229,8 +229,8 @@ def leakage_part(name, cell, corner, netlist) -> spice.Part:
     node = dynamic_node(cell).lower()
     for bits in itertools.product((0, 1), repeat=len(inputs)):
         levels = dict(zip(inputs, bits))
-        for pin, level in levels.items():
-            ctl.lines.append(f"alter @v{pin.lower()}[pwl] = [ 0 {level * vdd:.6g} 1 {level * vdd:.6g} ]")
+        ctl.lines += [f"alter @v{pin.lower()}[pwl] = {wave(level * vdd, [])}"
+                      for pin, level in levels.items()]
         ctl.lines.append("op")
         for source in ["vdd", *[p.lower() for p, level in levels.items() if level]]:
             key = f"{state_name(levels)}_{source}"
@@ -343,14 +343,10 @@ def setup_part(name, cell, corner, netlist) -> spice.Part:
                     ctl.lines.append("let middle = (right + wrong) / 2")
                 ctl.lines += [f"let start = {clock_half:.6e} - {offset} - {ramp * 0.5e-9:.6e}",
                               f"let stop = start + {ramp * 1e-9:.6e}"]
-                ctl.lines += [f"alter @v{pin.lower()}[pwl] = "
-                              f"[ 0 {vdd:.6g} $&start {vdd:.6g} $&stop 0 ]",
-                              f"alter @vclk[pwl] = {wave(0, [(edge, vdd, ramp)])}",
-                              *[f"alter @v{p.lower()}[pwl] = {v}" for p, v in sides.items()],
-                              f"alter cl = {CONSTRAINT_LOAD_PF * 1e-12:.6e}",
-                              f"tran {step_ns(CONSTRAINT_SLEW_NS, CONSTRAINT_LOAD_PF) * 1e-9:.4e} "
-                              f"{(stop + 0.1) * 1e-9:.6e}",
-                              f"meas tran peak max v({out}) from={_at(edge)} to={_at(stop)}"]
+                falling = f"[ 0 {vdd:.6g} $&start {vdd:.6g} $&stop 0 ]"
+                ctl.run({CLOCK: wave(0, [(edge, vdd, ramp)]), pin: falling, **sides},
+                        CONSTRAINT_LOAD_PF, stop, step_ns(CONSTRAINT_SLEW_NS, CONSTRAINT_LOAD_PF))
+                ctl.lines.append(f"meas tran peak max v({out}) from={_at(edge)} to={_at(stop)}")
                 if label == "step":
                     ctl.lines += [f"if peak > {WRONG_Y * vdd:.6g}",
                                   "let wrong = middle",
