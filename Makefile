@@ -23,9 +23,9 @@ venv: .venv/installed
 cells: venv
 	$(PY) -m swante.layout.build --out build/gds --lef build/lef --log build/reports/fallbacks.md
 
-# template booleans on the built GDS
+# template booleans on the built GDS, and the kit's DRC and LVS of the finger what-if
 test-built: venv
-	$(PY) -m pytest -q -m built
+	$(PY) -m pytest -q -m "built or kit"
 
 # EXTRACTION AND CHARACTERISATION
 CELLS = $(shell $(PY) -m swante.cells)
@@ -50,7 +50,7 @@ include flow/Makefile.inc
 
 # TESTS AND SIGN-OFF
 test: venv
-	$(PY) -m pytest -q -m "not built and not characterised"
+	$(PY) -m pytest -q -m "not built and not characterised and not kit"
 
 # second simulation of the constraints, on the Liberty just written
 test-characterised: views

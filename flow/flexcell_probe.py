@@ -1,67 +1,14 @@
 import argparse
-import ast
 import os
-import re
-import shutil
 import subprocess
 import sys
-import xml.etree.ElementTree as ET
 from pathlib import Path
 
-RUN_DRC = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py")
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from swante.kit_checks import run_kit_drc  # noqa: E402
+
 ROW_HEIGHT = 3.78  # kit CoreSite
 SITE_WIDTH = 0.48
-DRC_TIMEOUT = 900  # seconds
-
-# KLayout quotes a category name that holds a dot ('Gat.d'), and joins nested names with dots.
-CATEGORY_PART = r"'(?:[^'\\]|\\.)*'|[^.'\s]+"
-CATEGORY_PATH = re.compile(rf"(?:{CATEGORY_PART})(?:\.(?:{CATEGORY_PART}))*")
-PASSED = "KLayout DRC Check Passed"
-VIOLATED = re.compile(r"Violated rules are : (\{.*\})")
-
-
-# REPORT
-
-def declared_categories(parent, prefix=""):
-    for category in parent.findall("category"):
-        name = (category.findtext("name") or "").strip()
-        if not name:
-            raise ValueError("category without a name")
-        yield prefix + name
-        nested = category.find("categories")
-        if nested is not None:
-            yield from declared_categories(nested, prefix + name + ".")
-
-
-def category_name(text: str) -> str:
-    if not CATEGORY_PATH.fullmatch(text):
-        raise ValueError(f"unreadable category {text!r}")
-    parts = re.findall(CATEGORY_PART, text)
-    return ".".join(re.sub(r"\\(.)", r"\1", part[1:-1]) if part.startswith("'") else part
-                    for part in parts)
-
-
-def fired_rules(path) -> dict:
-    """Raises FileNotFoundError for a missing report, ValueError for one not read whole."""
-    try:
-        root = ET.parse(path).getroot()
-    except ET.ParseError as error:
-        raise ValueError(f"{path}: not a KLayout report ({error})") from None
-    categories, items = root.find("categories"), root.find("items")
-    if root.tag != "report-database" or categories is None or items is None:
-        raise ValueError(f"{path}: no report-database with categories and items")
-
-    declared = set(declared_categories(categories))
-    counts = {}
-    for index, item in enumerate(items, start=1):
-        text = (item.findtext("category") or "").strip()
-        if item.tag != "item" or not text:
-            raise ValueError(f"{path}: item {index} has no category")
-        name = category_name(text)
-        if name not in declared:
-            raise ValueError(f"{path}: item {index} names undeclared category {name!r}")
-        counts[name] = counts.get(name, 0) + 1
-    return counts
 
 
 # BUILD
@@ -97,45 +44,6 @@ def build_inverter(out_dir: Path):
     gds = out_dir / f"{cell.name}.gds"
     layout.write(str(gds))
     return gds, cell.name
-
-
-# KIT DRC
-
-def run_kit_drc(gds: Path, cell: str, drc_dir: Path, pdk_root: Path, python: str) -> dict:
-    script = pdk_root / RUN_DRC
-    if not script.is_file():
-        raise FileNotFoundError(f"kit DRC script {script} not found")
-    shutil.rmtree(drc_dir, ignore_errors=True)
-    drc_dir.mkdir(parents=True)
-
-    # --density_thr also sets the thread count of every deck, not only of the density run.
-    command = [python, str(script), f"--path={gds.resolve()}", f"--topcell={cell}",
-               f"--run_dir={drc_dir.resolve()}", "--mp=1", "--density_thr=1", "--no_density"]
-    log_path = drc_dir / "run_drc.out"
-    with open(log_path, "w") as log:
-        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT,
-                                timeout=DRC_TIMEOUT)
-    log_text = log_path.read_text(errors="replace")
-
-    # run_drc.py exits 1 for violations and for its own failures alike, so the exit code is
-    # read together with its verdict line.
-    verdict = VIOLATED.search(log_text)
-    if result.returncode == 0 and PASSED in log_text:
-        expected = set()
-    elif result.returncode == 1 and verdict:
-        expected = set(ast.literal_eval(verdict.group(1)))
-    else:
-        raise RuntimeError(f"run_drc.py exited {result.returncode} without a verdict, "
-                           f"see {log_path}")
-
-    reports = sorted(drc_dir.glob("*.lyrdb"))
-    if len(reports) != 1:
-        raise RuntimeError(f"expected one .lyrdb in {drc_dir}, found {len(reports)}")
-    rules = fired_rules(reports[0])
-    if set(rules) != expected:
-        raise RuntimeError(f"{reports[0]} fires {sorted(rules)} but run_drc.py reported "
-                           f"{sorted(expected)}")
-    return rules
 
 
 def main(argv=None):

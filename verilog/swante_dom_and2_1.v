@@ -17,9 +17,9 @@ module swante_dom_and2_1 (Y, A, B, CLK);
   assign Y = misuse ? 1'bx : eval_f;
   specify
     // typical corner, input slew 0.0966 ns, load 0.0234 pF
-    (CLK => Y) = (0.2093, 0.1542);
-    (posedge A => (Y +: A)) = 0.2065;
-    (posedge B => (Y +: B)) = 0.2015;
+    (CLK => Y) = (0.2061, 0.1523);
+    (posedge A => (Y +: A)) = 0.2043;
+    (posedge B => (Y +: B)) = 0.2000;
   endspecify
 endmodule
 `endcelldefine

@@ -4,15 +4,15 @@ from pathlib import Path
 
 from pdkmaster.design import library as lbry
 
-from .. import fallback, lef
+from .. import cells, fallback, lef
 from . import canvas as C
 from . import domino
 
 FAMILIES = {"domino": domino.GENERATORS}
 
 
-def build(names, out_dir: Path, log: Path):
-    table = C.cell_table()
+def build(names, out_dir: Path, log: Path, table_path: Path = cells.TABLE):
+    table = cells.cells(table_path)
     unknown = [n for n in names if n not in table]
     if unknown:
         raise SystemExit(f"not in cells/cells.toml: {', '.join(unknown)}")
@@ -23,7 +23,7 @@ def build(names, out_dir: Path, log: Path):
             generator = FAMILIES[family][name]
         except KeyError:
             raise SystemExit(f"{name}: no generator for family {family!r}")
-        generator(lib, name)
+        generator(lib, name, table)
     _layout, written = C.write_gds(lib, out_dir)
     log.parent.mkdir(parents=True, exist_ok=True)
     fallback.write_log(log, names)
@@ -35,11 +35,13 @@ def main(argv=None):
     ap.add_argument("--out", default="build/gds")
     ap.add_argument("--lef", default="build/lef")
     ap.add_argument("--log", default="build/reports/fallbacks.md")
+    ap.add_argument("--table", type=Path, default=cells.TABLE,
+                    help="cell table (default cells/cells.toml)")
     ap.add_argument("cells", nargs="*")
     args = ap.parse_args(argv)
-    names = args.cells or list(C.cell_table())
-    table = C.cell_table()
-    for path in build(names, Path(args.out), Path(args.log)):
+    table = cells.cells(args.table)
+    names = args.cells or list(table)
+    for path in build(names, Path(args.out), Path(args.log), args.table):
         print(f"wrote {path}")
 
     lef_dir = Path(args.lef)

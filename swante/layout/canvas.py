@@ -100,23 +100,25 @@ class SwanteCell(pcell.Cell):
         return self.layouter.place(self.ckt.instances[name], x=T.snap(x), y=T.snap(y),
                                    sd_width=T.snap(sd_width), **kw)
 
-    def sd_contact(self, net: str, x: float, y1: float, y2: float, kind: str):
-        """A Cont column at x over the device's Activ, which spans y1 to y2."""
+    def sd_contact(self, net: str, x: float, y1: float, y2: float, kind: str, metal=None):
+        """A Cont column at x over Activ from y1 to y2; Conts only where `metal` spans."""
         half_width = T.CONT_W / 2 + 0.07
         kw = {"bottom_implant": (psd,)} if kind == "pmos" else {}
         if kind == "pmos":
             kw.update(bottom_well=nwell, well_net=self.nets["VDD"])
+        top = metal if metal is not None else (y1 + 0.02, y2 - 0.02)
         return self.layouter.add_wire(
             net=self.nets[net], wire=cont, bottom=activ,
             bottom_shape=rect(x - half_width, y1, x + half_width, y2),
-            top_shape=rect(x - T.CONT_W / 2, y1 + 0.02, x + T.CONT_W / 2, y2 - 0.02),
+            top_shape=rect(x - T.CONT_W / 2, top[0], x + T.CONT_W / 2, top[1]),
             **kw)
 
     def poly_contact(self, net: str, x: float, y: float):
+        """Metal1 0.05 past the Cont at its sides, none above and below."""
         return self.layouter.add_wire(net=self.nets[net], wire=cont, bottom=poly,
                                       x=T.snap(x), y=T.snap(y),
                                       bottom_enclosure=prp.Enclosure(0.07),
-                                      top_enclosure=prp.Enclosure((0.0, 0.05)))
+                                      top_enclosure=prp.Enclosure((0.05, 0.0)))
 
     def wire(self, net: str, layer, x1, y1, x2, y2, pin: bool = False):
         kw = {"pin": metal1pin} if pin else {}

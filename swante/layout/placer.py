@@ -1,0 +1,952 @@
+from dataclasses import dataclass, field
+from itertools import product
+
+from .. import template as T
+from . import canvas as C
+
+
+class LayoutError(ValueError):
+    pass
+
+
+# RULES
+# From the kit's PDKMaster technology where it has them, else the kit's rule deck.
+GATE_SPACE = C.poly.min_space                               # Gat.b
+ACTIV_SPACE = C.activ.min_space                             # Act.b
+CONT = C.cont.width                                         # Cnt.a
+ACTIV_CONT = 0.07                                           # Cnt.c
+CONT_GATE = C.nmos.computed.min_contactgate_space           # Cnt.f
+ENDCAP = C.nmos.computed.min_polyactive_extension           # Gat.c
+SD_WIDTH = C.nmos.computed.min_sd_width                     # Act.c
+POLY_ACTIV = 0.07                                           # Gat.d
+PAD = 0.30                                                  # GatPoly around a Cont, 0.07 each side
+M1_SPACE = C.metal1.min_space                               # M1.b
+M1_END = 0.05                                               # M1.c1
+M1_WIDE_SPACE = 0.22                                        # M1.e, lines over 0.15 wide
+M1_LONG_RUN = 1.0                                           # M1.e parallel run
+VIA_LANDING = (0.26, 0.36)                                  # Metal1 under Via1, area 0.09 (M1.d)
+TRUNK_HALF = 0.105                                          # Metal2 over Via1
+TRUNK_KEEPOUT = 0.415                                       # trunk half, M2.b, half a router wire
+
+# MARGINS
+# Each cell keeps half a space from its sides, the kit's cells 0.11 um of Activ.
+EDGE_ACTIV = 0.11
+EDGE_POLY = 0.09
+EDGE_METAL = 0.09
+
+# ROW
+# Local y: 0 on the outer VSS rail, T.ROW_H on the VDD rail. The upper row is the mirror image.
+N_BOTTOM = 0.59                 # nMOS Activ, as in sg13g2_inv_1
+N_BAND = 0.74
+P_TOP = 3.195                   # pMOS Activ
+P_BAND = 1.12
+GUTTER_POLY = (0.26, 0.39)      # between the tap and the nMOS Activ
+GUTTER_METAL = (0.44, 0.60)     # M1.e from the rail
+BRIDGE = (POLY_ACTIV, POLY_ACTIV + 0.13)    # above the zone's lower edge
+PIN_WIDTH = 0.26
+PIN_HEIGHT = 0.36               # Metal1 area 0.09
+RAILS = {"nmos": "VSS", "pmos": "VDD"}
+
+
+def snap(value: float) -> float:
+    return T.snap(value)
+
+
+def clear(a, b, space=M1_SPACE) -> bool:
+    """Two (x1, y1, x2, y2) boxes far enough apart, with M1.e for long parallel runs."""
+    x_gap = max(a[0] - b[2], b[0] - a[2])
+    y_gap = max(a[1] - b[3], b[1] - a[3])
+    run = min(a[3], b[3]) - max(a[1], b[1]) if x_gap > y_gap else min(a[2], b[2]) - max(a[0], b[0])
+    if run > M1_LONG_RUN:
+        space = max(space, M1_WIDE_SPACE)
+    return max(x_gap, y_gap) >= space - 1e-9
+
+
+# DESCRIPTION
+
+@dataclass(frozen=True)
+class Row:
+    nmos: tuple = ()            # left to right, joined wherever the source/drain nets allow
+    pmos: tuple = ()
+    shared: tuple = ()          # (nMOS, pMOS) on one gate column
+    outer: tuple = ()           # gate nets padded in the free nMOS band, through the gutter
+    pins: tuple = ()
+
+
+@dataclass(frozen=True)
+class Plan:
+    lower: Row
+    upper: Row
+    trunks: tuple = ()          # nets on Metal2 between the rows
+
+
+# ELEMENTS
+
+@dataclass
+class Diffusion:
+    net: str
+    side: str
+    w: float
+    contacted: bool = True
+    x: float = 0.0
+    strip: tuple = None         # Metal1 (y1, y2), local
+
+
+@dataclass
+class Gate:
+    device: str
+    instance: str
+    net: str
+    side: str
+    w: float
+    l: float
+    left: str = ""
+    right: str = ""
+    x: float = 0.0
+
+
+@dataclass
+class Column:
+    x: float
+    l: float
+    nmos: Gate = None
+    pmos: Gate = None
+    group: int = -1
+    pad: tuple = None           # (level, offset) of a gate pad in the zone
+    bridged: bool = False       # joined to the next column by a poly bridge
+    outer: tuple = None         # (x, y) of a pad in the free nMOS band
+
+
+@dataclass
+class RowPlan:
+    name: str
+    row: Row
+    upper: bool
+    sides: dict = field(default_factory=dict)   # side -> [Diffusion | Gate]
+    columns: list = field(default_factory=list)
+    zone: tuple = (0.0, 0.0)
+    levels: dict = field(default_factory=dict)
+    metal: list = field(default_factory=list)   # (net, layer, box, pin), local
+    vias: list = field(default_factory=list)    # (net, x, y), local
+    gutter: dict = field(default_factory=dict)  # net -> "down" | "up"
+
+    def y(self, local: float) -> float:
+        return snap(T.SITE_H - local) if self.upper else snap(local)
+
+    def box(self, box):
+        x1, y1, x2, y2 = box
+        if self.upper:
+            y1, y2 = T.SITE_H - y2, T.SITE_H - y1
+        return tuple(snap(v) for v in (x1, y1, x2, y2))
+
+    def n_activ(self, w: float):
+        """nMOS Activ (y1, y2): on the band's bottom, or on its top when a strap runs below."""
+        if "down" in self.gutter.values():
+            return snap(N_BOTTOM + N_BAND - w), snap(N_BOTTOM + N_BAND)
+        return N_BOTTOM, snap(N_BOTTOM + w)
+
+    def elements(self):
+        for side in ("nmos", "pmos"):
+            yield from self.sides.get(side, [])
+
+    def diffusions(self, net=None, side=None):
+        return [e for e in self.elements() if isinstance(e, Diffusion) and e.contacted
+                and (net is None or e.net == net) and (side is None or e.side == side)]
+
+
+# CHAINS
+
+def _first_terminal(ends, fingers, following, trunks):
+    def last(first):
+        if fingers % 2 == 0:
+            return first
+        return ends[1] if first == ends[0] else ends[0]
+
+    def score(first):
+        return (last(first) in following, first in trunks, first in RAILS.values())
+
+    return max(ends, key=score)
+
+
+def chain(row_name, side, devices, table, trunks):
+    band = N_BAND if side == "nmos" else P_BAND
+    sequence = []
+    for index, name in enumerate(devices):
+        device = table[name]
+        if device["kind"] != side:
+            raise LayoutError(f"{name} is a {device['kind']}, listed with the {side} devices")
+        fingers = int(device.get("nf", 1))
+        w = snap(device["w"] / fingers)
+        if w > band + 1e-9:
+            raise LayoutError(
+                f"{name}: {fingers} finger(s) of {w:.3f} um do not fit the {row_name} row's "
+                f"{side} band of {band:.2f} um; raise its nf in the cell table")
+        ends = (device["s"], device["d"])
+        following = ()
+        if index + 1 < len(devices):
+            after = table[devices[index + 1]]
+            following = (after["s"], after["d"])
+        previous = sequence[-1] if sequence else None
+        if previous is not None and previous.net in ends:
+            first = previous.net
+            previous.w = max(previous.w, w)
+        else:
+            first = _first_terminal(ends, fingers, following, trunks)
+            sequence.append(Diffusion(first, side, w))
+        other = ends[1] if first == ends[0] else ends[0]
+        net = first
+        for finger in range(fingers):
+            instance = name if fingers == 1 else f"{name}_{finger + 1}"
+            following_net = other if net == first else first
+            sequence.append(Gate(name, instance, device["g"], side, w, device["l"],
+                                 left=net, right=following_net))
+            net = following_net
+            sequence.append(Diffusion(net, side, w))
+    return sequence
+
+
+def mark_contacts(plans, table, ports):
+    """A diffusion between two gates keeps no contact when nothing else uses its net."""
+    count = {}
+    for plan in plans:
+        for element in plan.elements():
+            if isinstance(element, Diffusion):
+                count[element.net] = count.get(element.net, 0) + 1
+    gate_nets = {device["g"] for device in table.values()}
+    for plan in plans:
+        for sequence in plan.sides.values():
+            for index, element in enumerate(sequence):
+                if not isinstance(element, Diffusion):
+                    continue
+                inner = (0 < index < len(sequence) - 1
+                         and isinstance(sequence[index - 1], Gate)
+                         and isinstance(sequence[index + 1], Gate))
+                alone = (count[element.net] == 1 and element.net not in ports
+                         and element.net not in gate_nets)
+                element.contacted = not (inner and alone)
+                if not element.contacted:
+                    left, right = sequence[index - 1], sequence[index + 1]
+                    if abs(left.w - right.w) > 1e-9:
+                        raise LayoutError(
+                            f"{left.instance} and {right.instance} share an uncontacted "
+                            f"diffusion but differ in width")
+
+
+# PLACEMENT
+
+def _spacing(left, right) -> float:
+    if isinstance(left, Diffusion) and isinstance(right, Diffusion):
+        return CONT + 2 * ACTIV_CONT + ACTIV_SPACE
+    diffusion, gate = (left, right) if isinstance(left, Diffusion) else (right, left)
+    # a gate beside a wider Activ keeps Gat.d from it
+    gap = CONT_GATE if diffusion.w <= gate.w + 1e-9 else POLY_ACTIV + ACTIV_CONT
+    return CONT / 2 + gap + gate.l / 2
+
+
+def place(plan: RowPlan, table):
+    pairs = []
+    for nmos, pmos in plan.row.shared:
+        if table[nmos]["g"] != table[pmos]["g"]:
+            raise LayoutError(f"{nmos} and {pmos} share a gate column but not a gate net")
+        first = {}
+        for side, name in (("nmos", nmos), ("pmos", pmos)):
+            gates = [e for e in plan.sides[side] if isinstance(e, Gate) and e.device == name]
+            if not gates:
+                raise LayoutError(f"{name} is shared in the {plan.name} row but not listed")
+            first[side] = gates[0]
+        pairs.append((first["nmos"], first["pmos"]))
+
+    start = EDGE_ACTIV + ACTIV_CONT + CONT / 2
+    for _ in range(100):
+        moved = False
+        for sequence in plan.sides.values():
+            for index, element in enumerate(sequence):
+                if isinstance(element, Diffusion) and not element.contacted:
+                    continue
+                if index == 0:
+                    bound = start
+                elif (isinstance(sequence[index - 1], Diffusion)
+                      and not sequence[index - 1].contacted):
+                    before = sequence[index - 2]
+                    bound = before.x + before.l / 2 + GATE_SPACE + element.l / 2
+                else:
+                    bound = sequence[index - 1].x + _spacing(sequence[index - 1], element)
+                bound = snap(bound)
+                if bound > element.x + 1e-9:
+                    element.x = bound
+                    moved = True
+        for nmos, pmos in pairs:
+            x = max(nmos.x, pmos.x)
+            if nmos.x != x or pmos.x != x:
+                nmos.x = pmos.x = x
+                moved = True
+        if not moved:
+            break
+    else:
+        raise LayoutError(f"the {plan.name} row does not settle")
+
+    # pull each chain right against its next element, so contacts sit by their gates
+    pinned = {id(g) for pair in pairs for g in pair}
+    for sequence in plan.sides.values():
+        placed = [e for e in sequence if not (isinstance(e, Diffusion) and not e.contacted)]
+        for index in range(len(placed) - 2, -1, -1):
+            element, following = placed[index], placed[index + 1]
+            if id(element) in pinned:
+                continue
+            if isinstance(element, Gate) and isinstance(following, Gate):
+                bound = following.x - following.l / 2 - GATE_SPACE - element.l / 2
+            else:
+                bound = following.x - _spacing(element, following)
+            element.x = max(element.x, snap(bound))
+    _centre_open_diffusions(plan)
+
+    plan.columns = []
+    partner = {id(n): p for n, p in pairs}
+    paired = {id(p) for _, p in pairs}
+    for element in plan.elements():
+        if not isinstance(element, Gate) or id(element) in paired:
+            continue
+        if element.side == "nmos":
+            plan.columns.append(Column(element.x, element.l, nmos=element,
+                                       pmos=partner.get(id(element))))
+        else:
+            plan.columns.append(Column(element.x, element.l, pmos=element))
+    plan.columns.sort(key=lambda c: c.x)
+
+
+def _centre_open_diffusions(plan):
+    for sequence in plan.sides.values():
+        for index, element in enumerate(sequence):
+            if isinstance(element, Diffusion) and not element.contacted:
+                element.x = snap((sequence[index - 1].x + sequence[index + 1].x) / 2)
+
+
+def shift(plan: RowPlan, dx: float):
+    for element in plan.elements():
+        element.x = snap(element.x + dx)
+    for column in plan.columns:
+        column.x = snap(column.x + dx)
+
+
+def _spread(plan: RowPlan, x_from: float, dx: float):
+    for element in plan.elements():
+        if element.x >= x_from - 1e-9:
+            element.x = snap(element.x + dx)
+    for column in plan.columns:
+        if column.x >= x_from - 1e-9:
+            column.x = snap(column.x + dx)
+    _centre_open_diffusions(plan)
+
+
+# GATE GROUPS AND PADS
+
+def group_gates(plan: RowPlan):
+    """Columns joined by a shared gate or by a poly bridge between fingers of one device."""
+    for index, column in enumerate(plan.columns):
+        column.group = index
+    for side in ("nmos", "pmos"):
+        sequence = plan.sides.get(side, [])
+        for index in range(len(sequence) - 2):
+            left, right = sequence[index], sequence[index + 2]
+            if (isinstance(left, Gate) and isinstance(right, Gate)
+                    and left.device == right.device and side == "nmos"):
+                a = _column_of(plan, left)
+                b = _column_of(plan, right)
+                a.bridged = True
+                _merge(plan, a.group, b.group)
+    nets = {}
+    for column in plan.columns:
+        net = _column_net(column)
+        nets.setdefault(net, set()).add(column.group)
+    for net, groups in nets.items():
+        if len(groups) > 1:
+            raise LayoutError(f"gate net {net} has {len(groups)} separate poly groups in the "
+                              f"{plan.name} row")
+
+
+def _merge(plan, a, b):
+    for column in plan.columns:
+        if column.group == b:
+            column.group = a
+
+
+def _column_of(plan, gate):
+    for column in plan.columns:
+        if column.nmos is gate or column.pmos is gate:
+            return column
+    raise LayoutError(f"{gate.instance} has no column")
+
+
+def _column_net(column):
+    return (column.nmos or column.pmos).net
+
+
+def zone(plan: RowPlan):
+    n_widths = [e.w for e in plan.sides.get("nmos", []) if isinstance(e, Gate)]
+    p_widths = [e.w for e in plan.sides.get("pmos", []) if isinstance(e, Gate)]
+    low = plan.n_activ(max(n_widths) if n_widths else N_BAND)[1]
+    high = snap(P_TOP - (max(p_widths) if p_widths else P_BAND))
+    plan.zone = (low, high)
+
+
+def pad_levels(plan: RowPlan, strapped: bool):
+    """Cont y spans of the gate pads; two levels where the zone is tall enough."""
+    low, high = plan.zone
+    bottom = snap(low - 0.02 + M1_SPACE)
+    if strapped:
+        bottom = snap(bottom + CONT + M1_SPACE)
+    top = snap(high + 0.02 - M1_SPACE)
+    # two pad polys and Gat.b between them
+    if top - bottom >= 2 * CONT + (PAD - CONT) + GATE_SPACE - 1e-9:
+        plan.levels = {"low": (bottom, snap(bottom + CONT)), "high": (snap(top - CONT), top)}
+    elif top - bottom >= CONT - 1e-9:
+        middle = snap((bottom + top) / 2 - CONT / 2)
+        plan.levels = {"middle": (middle, snap(middle + CONT))}
+    else:
+        raise LayoutError(f"no room for a gate pad between the bands of the {plan.name} row")
+
+
+def _pad_poly(plan, level):
+    y1, y2 = plan.levels[level]
+    margin = (PAD - CONT) / 2
+    return snap(y1 - margin), snap(y2 + margin)
+
+
+def _poly_boxes(plan: RowPlan, column: Column, state):
+    """Gate poly outside the devices' Activ, relative to the column's x."""
+    low, high = plan.zone
+    n_edge = plan.n_activ(column.nmos.w)[1] if column.nmos else None
+    p_edge = snap(P_TOP - column.pmos.w) if column.pmos else None
+    half = column.l / 2
+    boxes = []
+    if state is not None:
+        pad_low, pad_high = _pad_poly(plan, state[0])
+    if column.nmos and column.pmos:
+        stem = (n_edge, p_edge)
+    elif column.nmos:
+        if state:
+            top = pad_high
+        elif column.bridged or _bridged_from(plan, column):
+            top = low + BRIDGE[1]
+        else:
+            top = n_edge + ENDCAP
+        stem = (n_edge, top)
+    else:
+        stem = (pad_low if state else p_edge - ENDCAP, p_edge)
+    boxes.append((-half, snap(stem[0]), half, snap(stem[1])))
+    if state is not None:
+        offset = state[1]
+        boxes.append((offset - PAD / 2, pad_low, offset + PAD / 2, pad_high))
+    return boxes
+
+
+def _bridged_from(plan, column):
+    index = plan.columns.index(column)
+    if index == 0:
+        return False
+    before = plan.columns[index - 1]
+    return before.bridged and before.group == column.group
+
+
+def _pad_column(plan: RowPlan, group: int):
+    columns = [c for c in plan.columns if c.group == group]
+    return columns[0]
+
+
+def choose_pads(plan: RowPlan):
+    """Level and offset of every zone pad, with the least added spacing."""
+    columns = plan.columns
+    if not columns:
+        return
+    padded = set()
+    for column in columns:
+        if _column_net(column) not in plan.row.outer:
+            padded.add(id(_pad_column(plan, column.group)))
+
+    def states(column):
+        if id(column) not in padded:
+            return [None]
+        reach = max(0.0, (PAD - column.l) / 2)
+        offsets = sorted({0.0, snap(-reach), snap(reach)}, key=abs)
+        return [(level, offset) for level in plan.levels for offset in offsets]
+
+    def need(left, left_state, right, right_state):
+        if left.group == right.group:
+            return 0.0
+        worst = 0.0
+        for a in _poly_boxes(plan, left, left_state):
+            for b in _poly_boxes(plan, right, right_state):
+                if a[1] < b[3] + GATE_SPACE - 1e-9 and b[1] < a[3] + GATE_SPACE - 1e-9:
+                    worst = max(worst, a[2] - b[0] + GATE_SPACE)
+        return snap(worst)
+
+    # least total spread, left to right
+    best = {state: (0.0, [state]) for state in states(columns[0])}
+    for index in range(1, len(columns)):
+        left, right = columns[index - 1], columns[index]
+        pitch = right.x - left.x
+        following = {}
+        for right_state in states(right):
+            options = []
+            for left_state, (cost, path) in best.items():
+                extra = max(0.0, need(left, left_state, right, right_state) - pitch)
+                options.append((cost + extra, path + [right_state]))
+            following[right_state] = min(options, key=lambda o: o[0])
+        best = following
+    _cost, path = min(best.values(), key=lambda o: o[0])
+
+    for index in range(1, len(columns)):
+        left, right = columns[index - 1], columns[index]
+        extra = need(left, path[index - 1], right, path[index]) - (right.x - left.x)
+        if extra > 1e-9:
+            _spread(plan, right.x, snap(extra))
+    for column, state in zip(columns, path):
+        column.pad = state
+
+
+# METAL1
+
+def _strip_default(plan, diffusion):
+    if diffusion.side == "nmos":
+        y1, y2 = plan.n_activ(diffusion.w)
+        return (snap(y1 + 0.02), snap(y2 - 0.02))
+    return (snap(P_TOP - diffusion.w + 0.02), snap(P_TOP - 0.02))
+
+
+def join_diffusions(plan: RowPlan, trunks):
+    """Nets with more than one nMOS contact join in the gutter (down) or above the band (up)."""
+    nmos = plan.diffusions(side="nmos")
+    pmos = plan.diffusions(side="pmos")
+    for d in pmos:
+        if sum(1 for e in pmos if e.net == d.net) > 1 and d.net not in trunks and d.net != "VDD":
+            raise LayoutError(f"{d.net} has more than one pMOS contact in the {plan.name} row")
+    both = {d.net for d in nmos} & {d.net for d in pmos} - set(trunks) - set(RAILS.values())
+    joined = sorted({d.net for d in nmos if sum(1 for e in nmos if e.net == d.net) > 1}
+                    - set(trunks) - {"VSS"})
+    fixed = {"VSS": "down"}
+    for net in both:
+        fixed[net] = "up"
+    for choice in product(("down", "up"), repeat=len(joined)):
+        ways = dict(fixed, **dict(zip(joined, choice)))
+        if all(_free(plan, nmos, net, ways) for net in joined):
+            plan.gutter = {net: ways[net] for net in joined}
+            break
+    else:
+        raise LayoutError(f"{', '.join(joined)} cannot all be joined in the {plan.name} row")
+    for net in both:
+        if len({d.x for d in plan.diffusions(net=net)}) != 1:
+            raise LayoutError(f"{net} joins nMOS and pMOS contacts that are not on one column "
+                              f"in the {plan.name} row")
+
+
+def _span(diffusions, net):
+    xs = [d.x for d in diffusions if d.net == net]
+    return min(xs) - CONT / 2, max(xs) + CONT / 2
+
+
+def _free(plan, nmos, net, ways):
+    x1, x2 = _span(nmos, net)
+    for d in nmos:
+        if d.net != net and x1 - M1_SPACE < d.x < x2 + M1_SPACE and ways.get(d.net) == ways[net]:
+            return False
+    return True
+
+
+def strips(plan: RowPlan, trunks):
+    low, high = plan.zone
+    down = [net for net, way in plan.gutter.items() if way == "down"]
+    up = [net for net, way in plan.gutter.items() if way == "up"]
+    nmos = plan.diffusions(side="nmos")
+    spans = {net: _span(nmos, net) for net in down + up}
+    strap_low = snap(low - 0.02 + M1_SPACE)
+    cross = {d.net for d in nmos} & {d.net for d in plan.diffusions(side="pmos")}
+    cross -= set(trunks) | set(RAILS.values())
+
+    for d in plan.diffusions():
+        y1, y2 = _strip_default(plan, d)
+        if d.side == "nmos":
+            if d.net == "VSS":
+                y1 = 0.0
+            elif d.net in down:
+                y1 = GUTTER_METAL[0]
+            elif any(x1 - M1_SPACE < d.x < x2 + M1_SPACE for net, (x1, x2) in spans.items()
+                     if net in down):
+                y1 = snap(GUTTER_METAL[1] + M1_SPACE)
+            if d.net in up:
+                y2 = snap(strap_low + CONT)
+            elif d.net in cross:
+                y2 = snap(low)
+        else:
+            if d.net == "VDD":
+                y2 = T.ROW_H
+            elif d.net in cross:
+                y1 = snap(high)
+        if y2 - y1 < CONT + 2 * M1_END - 1e-9:
+            raise LayoutError(f"the {d.net} contact at x = {d.x:.3f} in the {plan.name} row "
+                              f"has no room for a Cont")
+        d.strip = (snap(y1), snap(y2))
+        plan.metal.append((d.net, "Metal1", (snap(d.x - CONT / 2), d.strip[0],
+                                            snap(d.x + CONT / 2), d.strip[1]), False))
+
+    for net in down:
+        x1, x2 = spans[net]
+        box = (snap(x1), GUTTER_METAL[0], snap(x2), GUTTER_METAL[1])
+        plan.metal.append((net, "Metal1", box, False))
+    for net in up:
+        x1, x2 = spans[net]
+        box = (snap(x1), strap_low, snap(x2), snap(strap_low + CONT))
+        plan.metal.append((net, "Metal1", box, False))
+    for net in sorted(cross):
+        x = plan.diffusions(net=net)[0].x
+        box = (snap(x - CONT / 2), low, snap(x + CONT / 2), high)
+        plan.metal.append((net, "Metal1", box, False))
+
+
+def pads(plan: RowPlan):
+    """Pad landings: Metal1 0.05 past the Cont at its sides."""
+    for column in plan.columns:
+        if column.pad is None:
+            continue
+        level, offset = column.pad
+        y1, y2 = plan.levels[level]
+        x = snap(column.x + offset)
+        box = (snap(x - CONT / 2 - M1_END), y1, snap(x + CONT / 2 + M1_END), y2)
+        plan.metal.append((_column_net(column), "Metal1", box, False))
+
+
+def _obstacles(plan, net):
+    return [box for other, layer, box, _pin in plan.metal if layer == "Metal1" and other != net]
+
+
+def join_pads(plan: RowPlan, trunks, pins):
+    """A pad joins its net's contact column at the pad's height; a pin pad may stand alone."""
+    for column in plan.columns:
+        net = _column_net(column)
+        if column.pad is None:
+            continue
+        level, offset = column.pad
+        y1, y2 = plan.levels[level]
+        x = snap(column.x + offset)
+        targets = [box for other, layer, box, _pin in plan.metal
+                   if other == net and layer == "Metal1" and box[1] <= y1 and box[3] >= y2
+                   and not box[0] <= x <= box[2]]
+        if not targets:
+            if net in pins:
+                continue
+            raise LayoutError(f"the {net} pad in the {plan.name} row has nothing to join")
+        target = min(targets, key=lambda b: abs((b[0] + b[2]) / 2 - x))
+        box = (snap(min(x - CONT / 2 - M1_END, target[0])), y1,
+               snap(max(x + CONT / 2 + M1_END, target[2])), y2)
+        if not all(clear(box, other) for other in _obstacles(plan, net)):
+            raise LayoutError(f"the {net} pad in the {plan.name} row cannot reach its net")
+        plan.metal.append((net, "Metal1", box, False))
+
+
+def pin_wires(plan: RowPlan, width: float, trunk_x):
+    """Each pin gets a strip on its own pin track, reached at its pad's height."""
+    requests = []
+    for net in plan.row.pins:
+        columns = [c for c in plan.columns if _column_net(c) == net and c.pad is not None]
+        verticals = [box for other, layer, box, _pin in plan.metal
+                     if other == net and box[1] <= plan.zone[0] and box[3] >= plan.zone[1]]
+        if columns and not verticals:
+            column = columns[0]
+            level, offset = column.pad
+            y1, y2 = plan.levels[level]
+            x = snap(column.x + offset)
+            if level == "low":
+                strip = (y1, snap(y1 + PIN_HEIGHT))
+            elif level == "high":
+                strip = (snap(y2 - PIN_HEIGHT), y2)
+            else:
+                strip = (snap((y1 + y2) / 2 - PIN_HEIGHT / 2), snap((y1 + y2) / 2 + PIN_HEIGHT / 2))
+            requests.append((net, x, (y1, y2), strip))
+            continue
+        if not verticals:
+            raise LayoutError(f"pin {net} has neither a pad nor a contact column in the "
+                              f"{plan.name} row")
+        box = verticals[0]
+        low = snap(plan.zone[0] - 0.02 + M1_SPACE)
+        high = snap(plan.zone[1] + 0.02 - M1_SPACE)
+        middle = snap((low + high) / 2)
+        strip = (snap(middle - PIN_HEIGHT / 2), snap(middle + PIN_HEIGHT / 2))
+        requests.append((net, snap((box[0] + box[2]) / 2), strip, strip))
+
+    sites = int(round(width / T.SITE_W))
+    tracks = [k for k in range(sites)
+              if all(abs(T.pin_x(k) - x) >= TRUNK_KEEPOUT - 1e-9 for x in trunk_x)]
+    base = list(plan.metal)
+    best = None
+
+    def shapes(request, track):
+        net, x, (y1, y2), strip = request
+        tx = T.pin_x(track)
+        half = PIN_WIDTH / 2
+        wire = (snap(min(x - CONT / 2 - M1_END, tx - half)), y1,
+                snap(max(x + CONT / 2 + M1_END, tx + half)), y2)
+        pin = (snap(tx - half), strip[0], snap(tx + half), strip[1])
+        return wire, pin
+
+    def search(index, used, placed, cost):
+        nonlocal best
+        if best is not None and cost >= best[0]:
+            return
+        if index == len(requests):
+            best = (cost, list(placed))
+            return
+        request = requests[index]
+        net = request[0]
+        for track in sorted(tracks, key=lambda k: abs(T.pin_x(k) - request[1])):
+            if track in used:
+                continue
+            wire, pin = shapes(request, track)
+            others = [box for other, _layer, box, _pin in base if other != net]
+            others += [box for other, box in placed if other != net]
+            if all(clear(box, o) for box in (wire, pin) for o in others):
+                search(index + 1, used | {track}, placed + [(net, wire), (net, pin)],
+                       cost + abs(T.pin_x(track) - request[1]))
+
+    search(0, frozenset(), [], 0.0)
+    if best is None:
+        raise LayoutError(f"pins {', '.join(plan.row.pins)} find no free pin tracks in the "
+                          f"{plan.name} row")
+    placed = best[1]
+    for index in range(0, len(placed), 2):
+        net, wire = placed[index]
+        _net, pin = placed[index + 1]
+        plan.metal.append((net, "Metal1", wire, False))
+        plan.metal.append((net, "Metal1", pin, True))
+
+
+# OUTER PADS
+
+def outer_pads(plan: RowPlan, trunk_x: dict):
+    """Poly from the gate down into the gutter and across to a pad in the free nMOS band."""
+    poly = []
+    for net in plan.row.outer:
+        columns = [c for c in plan.columns if _column_net(c) == net]
+        if not columns or columns[0].nmos is None:
+            raise LayoutError(f"outer pad {net}: no nMOS gate on it in the {plan.name} row")
+        if net not in trunk_x:
+            raise LayoutError(f"outer pad {net} needs a trunk to sit under")
+        column, x = columns[0], trunk_x[net]
+        half = column.l / 2
+        # The gutter poly passes under the end caps of any nMOS gate between.
+        between = [c for c in plan.columns if c is not column and c.nmos is not None
+                   and min(x, column.x) - 1e-9 < c.x < max(x, column.x) + 1e-9]
+        if between:
+            raise LayoutError(f"outer pad {net}: nMOS gate {between[0].nmos.instance} is in "
+                              f"the way")
+        pad_middle = snap(N_BOTTOM + N_BAND / 2)
+        pad_box = (snap(x - PAD / 2), snap(pad_middle - PAD / 2),
+                   snap(x + PAD / 2), snap(pad_middle + PAD / 2))
+        for d in plan.sides.get("nmos", []):
+            if isinstance(d, Diffusion) and not d.contacted:
+                continue
+            reach = CONT / 2 + ACTIV_CONT if isinstance(d, Diffusion) else d.l / 2 + SD_WIDTH
+            gap = max(pad_box[0] - (d.x + reach), (d.x - reach) - pad_box[2])
+            if gap < POLY_ACTIV - 1e-9:
+                raise LayoutError(f"outer pad {net}: the nMOS Activ at x = {d.x:.3f} is in "
+                                  f"the way")
+        poly += [
+            (net, (snap(column.x - half), GUTTER_POLY[0], snap(column.x + half),
+                   plan.n_activ(column.nmos.w)[0])),
+            (net, (snap(min(x, column.x) - half), GUTTER_POLY[0],
+                   snap(max(x, column.x) + half), GUTTER_POLY[1])),
+            (net, (snap(x - half), GUTTER_POLY[0], snap(x + half), pad_box[1])),
+            (net, pad_box),
+        ]
+        cont = (snap(pad_middle - CONT / 2), snap(pad_middle + CONT / 2))
+        box = (snap(x - CONT / 2 - M1_END), cont[0], snap(x + CONT / 2 + M1_END), cont[1])
+        plan.metal.append((net, "Metal1", box, False))
+        plan.vias.append((net, x, pad_middle))
+        column.outer = (x, pad_middle)
+    return poly
+
+
+# TRUNKS
+
+def trunk_landings(plan: RowPlan, net: str, x: float):
+    for d in plan.diffusions(net=net):
+        y = snap((d.strip[0] + d.strip[1]) / 2)
+        if abs(d.x - x) > 1e-9:
+            box = (snap(min(d.x, x) - TRUNK_HALF), snap(y - VIA_LANDING[1] / 2),
+                   snap(max(d.x, x) + TRUNK_HALF), snap(y + VIA_LANDING[1] / 2))
+            if not all(clear(box, o) for o in _obstacles(plan, net)):
+                raise LayoutError(f"the {net} contact at x = {d.x:.3f} in the {plan.name} row "
+                                  f"cannot reach its trunk at x = {x:.3f}")
+            plan.metal.append((net, "Metal1", box, False))
+        plan.vias.append((net, x, y))
+    for net_, vx, vy in list(plan.vias):
+        if net_ == net:
+            box = (snap(vx - VIA_LANDING[0] / 2), snap(vy - VIA_LANDING[1] / 2),
+                   snap(vx + VIA_LANDING[0] / 2), snap(vy + VIA_LANDING[1] / 2))
+            if not all(clear(box, o) for o in _obstacles(plan, net)):
+                raise LayoutError(f"the {net} via at x = {vx:.3f} in the {plan.name} row "
+                                  f"is too close to other Metal1")
+            plan.metal.append((net, "Metal1", box, False))
+    plan.vias = list(dict.fromkeys(plan.vias))
+
+
+# CELL
+
+def plan_cell(name: str, cell_table: dict, plan: Plan):
+    """Both rows placed and wired, local coordinates, ready to draw."""
+    table = cell_table["devices"]
+    ports = set(cell_table["ports"].split())
+    width = snap(cell_table["width_sites"] * T.SITE_W)
+    trunks = tuple(plan.trunks)
+    rows = [RowPlan("lower", plan.lower, False), RowPlan("upper", plan.upper, True)]
+
+    listed = [d for r in rows for d in r.row.nmos + r.row.pmos]
+    for device in table:
+        if listed.count(device) != 1:
+            raise LayoutError(f"{name}: {device} must be listed once in the rows, "
+                              f"not {listed.count(device)} times")
+    for row in rows:
+        row.sides = {side: chain(row.name, side, getattr(row.row, side), table, trunks)
+                     for side in ("nmos", "pmos")}
+    mark_contacts(rows, table, ports)
+
+    for row in rows:
+        place(row, table)
+        group_gates(row)
+        join_diffusions(row, trunks)
+        zone(row)
+        pad_levels(row, strapped="up" in row.gutter.values())
+        choose_pads(row)
+
+    # trunks over the lower row's first nMOS contact of their net
+    trunk_x = {}
+    for net in trunks:
+        lower = rows[0].diffusions(net=net, side="nmos")
+        if not lower:
+            raise LayoutError(f"{name}: trunk {net} has no nMOS contact in the lower row")
+        upper = rows[1].diffusions(net=net)
+        if upper:
+            dx = snap(lower[0].x - upper[0].x)
+            if dx > 0:
+                shift(rows[1], dx)
+            elif dx < 0:
+                shift(rows[0], -dx)
+        trunk_x[net] = rows[0].diffusions(net=net, side="nmos")[0].x
+
+    widest = max(rows, key=row_width)
+    needed = row_width(widest)
+    if needed > width + 1e-9:
+        sites = int(-(-needed // T.SITE_W))
+        raise LayoutError(f"{name}: the {widest.name} row needs {needed:.3f} um, more than "
+                          f"{cell_table['width_sites']} sites; it fits {sites}")
+
+    poly = {}
+    for row in rows:
+        strips(row, trunks)
+        pads(row)
+        poly[row.name] = outer_pads(row, trunk_x)
+        for net in trunks:
+            trunk_landings(row, net, trunk_x[net])
+        join_pads(row, trunks, row.row.pins)
+        pin_wires(row, width, list(trunk_x.values()))
+        for net, _layer, box, _pin in row.metal:
+            if box[0] < EDGE_METAL - 1e-9 or box[2] > width - EDGE_METAL + 1e-9:
+                if not (net in RAILS.values() and box[0] == 0.0 and box[2] == width):
+                    raise LayoutError(f"{name}: {net} Metal1 at x = {box[0]:.3f} to "
+                                      f"{box[2]:.3f} in the {row.name} row is too close to a side")
+    return rows, poly, trunk_x, width
+
+
+def row_width(row: RowPlan) -> float:
+    """Right edge of the row's last shape plus the side margin."""
+    right = 0.0
+    for element in row.elements():
+        if isinstance(element, Diffusion) and element.contacted:
+            right = max(right, element.x + CONT / 2 + ACTIV_CONT + EDGE_ACTIV)
+    for column in row.columns:
+        if column.pad is not None:
+            right = max(right, column.x + column.pad[1] + PAD / 2 + EDGE_POLY)
+    return snap(right)
+
+
+def draw(lib, name: str, cell_table: dict, plan: Plan):
+    rows, outer_poly, trunk_x, width = plan_cell(name, cell_table, plan)
+    table = cell_table["devices"]
+    cell = C.SwanteCell(name=name, lib=lib, width_sites=cell_table["width_sites"])
+    for port in cell_table["ports"].split():
+        cell.net(port, external=True)
+
+    # CIRCUIT
+    for row in rows:
+        for element in row.elements():
+            if isinstance(element, Gate):
+                device = table[element.device]
+                primitive = C.nmos if element.side == "nmos" else C.pmos
+                instance = cell.ckt.instantiate(primitive, name=element.instance,
+                                                w=element.w, l=element.l)
+                for port, net in (("sourcedrain1", element.left), ("gate", element.net),
+                                  ("sourcedrain2", element.right), ("bulk", device["b"])):
+                    cell.net(net).childports += instance.ports[port]
+
+    cell.start_layout()
+    cell.draw_template()
+
+    # DEVICES
+    for row in rows:
+        for element in row.elements():
+            if isinstance(element, Gate):
+                if element.side == "nmos":
+                    middle = sum(row.n_activ(element.w)) / 2
+                else:
+                    middle = P_TOP - element.w / 2
+                cell.mos(element.instance, element.x, row.y(middle), sd_width=SD_WIDTH)
+        for d in row.diffusions():
+            if d.side == "nmos":
+                activ = row.n_activ(d.w)
+            else:
+                activ = (snap(P_TOP - d.w), P_TOP)
+            conts = (max(d.strip[0], snap(activ[0] + 0.02)), min(d.strip[1], snap(activ[1] - 0.02)))
+            a = row.box((0, activ[0], 0, activ[1]))
+            m = row.box((0, conts[0], 0, conts[1]))
+            cell.sd_contact(d.net, d.x, a[1], a[3], d.side, metal=(m[1], m[3]))
+
+    # GATE POLY
+    for row in rows:
+        low, high = row.zone
+        for column in row.columns:
+            net = _column_net(column)
+            boxes = _poly_boxes(row, column, column.pad)
+            stem = boxes[0]
+            if column.nmos and not column.pmos and column.pad is None and not (
+                    column.bridged or _bridged_from(row, column)):
+                stem = None
+            if stem is not None:
+                cell.wire(net, C.poly, *row.box((column.x + stem[0], stem[1],
+                                                 column.x + stem[2], stem[3])))
+            if column.bridged:
+                following = row.columns[row.columns.index(column) + 1]
+                cell.wire(net, C.poly, *row.box((column.x - column.l / 2, low + BRIDGE[0],
+                                                 following.x + following.l / 2, low + BRIDGE[1])))
+            if column.pad is not None:
+                level, offset = column.pad
+                y1, y2 = row.levels[level]
+                cell.poly_contact(net, column.x + offset, row.y((y1 + y2) / 2))
+        for net, box in outer_poly[row.name]:
+            cell.wire(net, C.poly, *row.box(box))
+        for column in row.columns:
+            if column.outer is not None:
+                cell.poly_contact(_column_net(column), column.outer[0], row.y(column.outer[1]))
+
+    # METAL
+    ends = {}
+    for row in rows:
+        for net, _layer, box, pin in row.metal:
+            cell.wire(net, C.metal1, *row.box(box), pin=pin)
+        for net, x, y in row.vias:
+            cell.via1(net, x, row.y(y))
+            ends.setdefault(net, []).append(row.y(y))
+    for net, x in trunk_x.items():
+        ys = ends.get(net, [])
+        if len(ys) < 2:
+            raise LayoutError(f"{name}: trunk {net} lands fewer than twice")
+        cell.wire(net, C.metal2, x - TRUNK_HALF, min(ys) - VIA_LANDING[1] / 2,
+                  x + TRUNK_HALF, max(ys) + VIA_LANDING[1] / 2)
+    return cell, rows

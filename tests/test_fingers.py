@@ -1,0 +1,121 @@
+import copy
+import os
+from pathlib import Path
+
+import pytest
+
+from swante import cells, kit_checks
+from swante.layout import build, domino, placer
+from test_cells import check_cell, read_cdl
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+CELL = "swante_dom_and2_1"
+STACK = ("MN_FOOT", "MN_A", "MN_B")
+
+
+def what_if():
+    return cells.cells(CASES / "fingers.toml")
+
+
+def library():
+    return copy.deepcopy(cells.cells())
+
+
+# WHAT-IF TABLE
+
+def test_what_if_table_and_schematic_agree():
+    assert check_cell(what_if()[CELL], read_cdl(CASES / "fingers.cdl", CELL)) == []
+
+
+def test_what_if_differs_from_the_library_only_in_stack_fingers():
+    table, base = what_if()[CELL], library()[CELL]
+    for name, device in base["devices"].items():
+        changed = dict(device, nf=2) if name in STACK else device
+        assert table["devices"][name] == changed
+
+
+def test_stack_is_folded_with_its_inner_nets_joined():
+    rows, _poly, trunk_x, _width = placer.plan_cell(CELL, what_if()[CELL], domino.plan())
+    lower = rows[0]
+    gates = [e.instance for e in lower.sides["nmos"] if isinstance(e, placer.Gate)]
+    assert gates == ["MN_B_1", "MN_B_2", "MN_A_1", "MN_A_2", "MN_FOOT_1", "MN_FOOT_2"]
+    assert lower.gutter == {"N1": "down", "N2": "up"}
+    assert trunk_x["X"] == lower.diffusions(net="X", side="nmos")[0].x
+
+
+@pytest.mark.kit
+def test_stack_at_two_fingers_passes_kit_drc_and_lvs(tmp_path):
+    build.build([CELL], tmp_path / "gds", tmp_path / "fallbacks.md", CASES / "fingers.toml")
+    gds = tmp_path / "gds" / f"{CELL}.gds"
+    pdk_root = Path(os.environ["PDK_ROOT"])
+    python = os.environ.get("PYTHON_EXE", "python3")
+    assert kit_checks.run_kit_drc(gds, CELL, tmp_path / "drc", pdk_root, python) == {}
+    assert kit_checks.run_kit_lvs(gds, CELL, CASES / "fingers.cdl", tmp_path / "lvs", pdk_root)
+
+
+# LIMITS
+
+@pytest.mark.parametrize("w, nf", [(0.75, 1), (1.49, 2)])
+def test_device_too_wide_for_its_band_names_it(w, nf):
+    table = library()
+    table[CELL]["devices"]["MN_A"].update(w=w, nf=nf)
+    with pytest.raises(placer.LayoutError, match=r"MN_A: .* do not fit the lower row's nmos band"):
+        placer.plan_cell(CELL, table[CELL], domino.plan())
+
+
+def test_device_at_the_band_fits():
+    table = library()
+    table[CELL]["devices"]["MN_A"].update(w=1.48, nf=2)
+    table[CELL]["devices"]["MN_B"].update(w=1.48, nf=2)
+    table[CELL]["devices"]["MN_FOOT"].update(w=1.48, nf=2)
+    table[CELL]["width_sites"] = 9
+    placer.plan_cell(CELL, table[CELL], domino.plan())
+
+
+def test_pmos_too_wide_names_it():
+    table = library()
+    table[CELL]["devices"]["MP_OUT"].update(w=1.13)
+    with pytest.raises(placer.LayoutError, match=r"MP_OUT: .* upper row's pmos band"):
+        placer.plan_cell(CELL, table[CELL], domino.plan())
+
+
+def test_narrow_cell_names_the_row_and_the_sites_it_needs():
+    table = library()
+    table[CELL]["width_sites"] = 3
+    with pytest.raises(placer.LayoutError, match=r"upper row needs 1.700 um, .* it fits 4"):
+        placer.plan_cell(CELL, table[CELL], domino.plan())
+
+
+def test_what_if_one_site_short_fails():
+    table = what_if()
+    table[CELL]["width_sites"] = 8
+    with pytest.raises(placer.LayoutError, match=r"lower row needs 4.090 um, .* it fits 9"):
+        placer.plan_cell(CELL, table[CELL], domino.plan())
+
+
+def test_device_left_out_of_the_rows_fails():
+    table = library()
+    table[CELL]["devices"]["MN_EXTRA"] = dict(table[CELL]["devices"]["MN_OUT"])
+    with pytest.raises(placer.LayoutError, match="MN_EXTRA must be listed once"):
+        placer.plan_cell(CELL, table[CELL], domino.plan())
+
+
+# METAL1 SPACING
+
+SHORT = (0.0, 0.0, 0.16, 1.0)
+
+
+@pytest.mark.parametrize("gap, ok", [(0.18, True), (0.175, False)])
+def test_space_beside_a_short_line(gap, ok):
+    other = (0.16 + gap, 0.0, 0.32 + gap, 1.0)
+    assert placer.clear(SHORT, other) is ok
+    assert placer.clear(other, SHORT) is ok
+
+
+@pytest.mark.parametrize("run, ok", [(1.0, True), (1.005, False)])
+def test_long_parallel_run_needs_the_wide_space(run, ok):
+    line = (0.0, 0.0, 0.16, run)
+    other = (0.34, 0.0, 0.50, run)
+    assert placer.clear(line, other) is ok
+    assert placer.clear(other, line) is ok
