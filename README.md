@@ -9,7 +9,7 @@ abuts the kit's sg13g2_stdcell cells, and it is placed and routed by OpenROAD in
 
 | cell | function | size (um) | state |
 |---|---|---|---|
-| swante_dom_and2_1 | footed domino AND2 with a weak keeper, Y = CLK & A & B | 2.88 x 7.56 | layout, LEF, Liberty (tt, ss), Verilog, routed block |
+| swante_dom_and2_1 | footed domino AND2 with a weak keeper, Y = CLK & A & B | 1.92 x 7.56 | layout, LEF, Liberty (tt, ss), Verilog, routed block |
 
 The domino cells precharge while CLK = 0 (Y = 0) and evaluate while CLK = 1. A data input may
 rise during evaluation but must not fall once the function was true, because the dynamic node
@@ -24,6 +24,65 @@ cannot recharge before the next precharge. The Verilog model drives Y to x in th
 | VSS | inout | rails at y = 0 and 7.56 um, one port |
 
 The cells still to be built, with the study and the chip, are listed in signoff/pending.
+
+## Layout
+
+Each cell is described as columns in its two rows and drawn by one placer,
+swante/layout/placer.py, on PDKMaster's layouter and our template. The description names
+devices and nets only. Sizes and finger counts come from cells/cells.toml.
+
+| field | meaning |
+|---|---|
+| nmos, pmos | the row's devices from left to right |
+| shared | (nMOS, pMOS) pairs on one gate column |
+| outer | gate nets whose pad sits in the free part of the nMOS band, reached by poly below the band |
+| pins | nets that get a Metal1 pin strip on a pin track in this row |
+| trunks | nets carried between the rows on Metal2, above the lower row's first nMOS contact of the net |
+
+The placer works as follows:
+
+- A device with nf fingers becomes nf gates with alternating source and drain. Each device is
+  turned so that it shares a diffusion with its neighbour where the nets allow, and a
+  diffusion that only joins two gates keeps no contact.
+- Columns are packed left to right at the kit's rules (Gat.b, Cnt.f, Act.b, and Gat.d where a
+  gate stands beside a wider Activ). Contacts are then pulled against their gates.
+- Every gate pad sits between the nMOS and pMOS bands. Where that space allows two pad levels,
+  the level and a sideways offset of each pad are chosen to add the least width.
+- A net with more than one nMOS contact is joined by a Metal1 strap below the band or just
+  above it. Fingers of one device are joined by a poly bridge.
+- Each pin gets its own pin track, at least 0.415 um from any trunk so that the router can
+  reach it from Metal2.
+
+A description that cannot be drawn stops the build with an error that names the device, row
+or net. Examples are a device wider than its band even at its nf, or a row wider than
+`width_sites`.
+
+swante_dom_and2_1's generator is now the 10-line description in swante/layout/domino.py
+(24 lines in all), where it was 113 lines of coordinates (143 in all) before. The placer
+reaches the 4-site goal. The lower row needs 1.65 um and the upper row 1.70 um of the 1.92 um,
+so the cell is 14.52 um2 (1.60 times the kit's sg13g2_and2_1), down from 6 sites and
+21.77 um2. In the lower row the stack runs from X on the left to the foot, whose gate column
+carries the precharge pMOS. X leaves on a Metal2 trunk above its nMOS contact. In the upper row
+the keeper shares VDD with the output inverter, and the inverter's X pad sits below the nMOS
+band, under the trunk, so that the keeper's Y wire can pass between the bands.
+
+Inside a cell, Metal2 is only the vertical trunk across the VDD rail. It cannot sit on the
+flow's Metal2 tracks for every placement, because those are 0.42 um apart and the sites 0.48 um,
+so the trunk is an obstruction in the LEF like any other.
+
+The finger test (tests/test_fingers.py) builds the what-if table tests/cases/fingers.toml.
+It is swante_dom_and2_1 with MN_FOOT, MN_A and MN_B at nf = 2. The placer folds the stack as
+N1 B X B N1 A N2 A N1 and VSS CLK N2 CLK VSS, joins N1 below the band and N2 above it, and
+needs 9 sites. The test runs the kit's run_drc.py on it, and an LVS by Magic with the kit's
+magicrc and Netgen with the kit's set-up against tests/cases/fingers.cdl. Both must pass.
+Other tests check that a device too wide for its band at the table's nf, and a row wider
+than its sites, fail with an error naming them.
+
+c4m-flexcell's ActiveColumnsCell has the same idea, but it cannot be driven on our canvas.
+It is a StdCellT, which draws its own single-row rails, wells, taps and `vdd`/`vss` nets
+when its width is set, and it places its columns in that one row. Our cells have two rows,
+the upper one mirrored, with the template's continuous taps and a Metal2 trunk between them.
+We therefore wrote the placer on PDKMaster's layouter.
 
 ## Characterisation
 
@@ -50,12 +109,12 @@ slew and 0.0234 pF load, the point that the Verilog specify delays use.
 
 | figure | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| CLK->Y rise, fall (ps) | 209.3, 154.2 | 322.8, 225.6 |
-| A->Y, B->Y rise (ps) | 206.5, 201.5 | 315.2, 303.4 |
-| internal energy, CLK rise plus fall (fJ) | 20.7 | 16.7 |
-| capacitance A, B, CLK (fF) | 1.67, 1.62, 2.67 | 1.61, 1.56, 2.56 |
+| CLK->Y rise, fall (ps) | 206.1, 152.3 | 317.3, 222.4 |
+| A->Y, B->Y rise (ps) | 204.3, 200.0 | 311.3, 300.8 |
+| internal energy, CLK rise plus fall (fJ) | 20.0 | 16.1 |
+| capacitance A, B, CLK (fF) | 1.79, 1.63, 2.74 | 1.73, 1.57, 2.63 |
 | leakage, mean of 8 states (pW) | 121 | 553 |
-| setup of A, B falling to CLK rising (ps) | -312, -335 | -401, -420 |
+| setup of A, B falling to CLK rising (ps) | -310, -332 | -397, -416 |
 
 reports/kit-comparison.md sets the delays and energy against the kit's sg13g2_and2_1 at the same
 grid points.
@@ -69,8 +128,9 @@ grid points.
 `make` creates the venv `.venv` from the pinned packages of `.ci/requirements.txt` on first use.
 After a change to a generator or the characteriser, `make update` copies the rebuilt LEF,
 Liberty, Verilog and fallback log from build/ into lef/, lib/, verilog/ and reports/, where they
-are committed. Sign-off's `rebuilt`
-check compares the two.
+are committed. Sign-off's `rebuilt` check compares the two. The cells step of `make check` also
+runs the tests marked `built` (template booleans on build/gds) and `kit` (the finger test, which
+needs KLayout, Magic and Netgen, and `$PYTHON_EXE` or python3 with klayout for run_drc.py).
 
 The machine must provide python3 (3.11), GNU make, OpenROAD, KLayout, Magic, Netgen, ngspice,
 Yosys, rsync, the kit under `$PDK_ROOT/ihp-sg13g2` and the OpenROAD-flow-scripts platform under
@@ -92,7 +152,7 @@ The generators are built on three packages from PyPI, pinned in `.ci/requirement
 |---|---|---|
 | PDKMaster | 0.12.1 | circuit and layouter: every device, contact and wire is placed through `Cell.new_circuitlayouter`, and `pdkmaster.io.klayout` writes the GDS |
 | c4m-pdk-ihpsg13g2 | 0.1.3 | the kit as a PDKMaster technology: primitives (Activ, GatPoly, Cont, Metal1, sg13g2_lv_nmos, ...), their rules, and the GDS layer map |
-| c4m-flexcell | 0.4.7 | installed with the kit package, but draws none of our cells |
+| c4m-flexcell | 0.4.7 | installed with the kit package, but draws none of our cells (see Layout) |
 
 c4m-flexcell's canvas for this kit is 5.31 um tall on a 0.80 um grid, so its cells neither
 abut the kit's 3.78 um cells nor sit on the 0.48 um CoreSite. Moved to the kit's row height and
@@ -126,7 +186,8 @@ inverter, which this run did not find. That difference is open on signoff/pendin
 | path | contents |
 |---|---|
 | swante/template.py | every constant of the double-height template |
-| swante/layout/ | generators: canvas.py (PDKMaster canvas), common.py, domino.py, build.py |
+| swante/layout/ | placer.py (column placer), canvas.py (PDKMaster canvas), common.py, domino.py (descriptions), build.py |
+| swante/kit_checks.py | the kit's DRC (run_drc.py) and a Magic and Netgen LVS, for what-if cells and the flexcell probe |
 | swante/fallback.py | the only place that draws with klayout.db, each shape logged |
 | swante/lef.py, swante/verilog.py | LEF and Verilog writers |
 | swante/spice/ | bench writer: decks, run folders and parallel ngspice sessions |
