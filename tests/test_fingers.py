@@ -53,6 +53,11 @@ def test_stack_at_two_fingers_passes_kit_drc_and_lvs(tmp_path):
     assert kit_checks.run_kit_drc(gds, CELL, tmp_path / "drc", pdk_root, python) == {}
     assert kit_checks.run_kit_lvs(gds, CELL, CASES / "fingers.cdl", tmp_path / "lvs", pdk_root)
 
+    # the same layout against a schematic with A and B swapped on MN_A must not match
+    swapped = tmp_path / "swapped.cdl"
+    swapped.write_text((CASES / "fingers.cdl").read_text().replace("MN_A N1 A N2", "MN_A N1 B N2"))
+    assert not kit_checks.run_kit_lvs(gds, CELL, swapped, tmp_path / "lvs_swapped", pdk_root)
+
 
 # LIMITS
 
@@ -99,6 +104,14 @@ def test_device_left_out_of_the_rows_fails():
     table[CELL]["devices"]["MN_EXTRA"] = dict(table[CELL]["devices"]["MN_OUT"])
     with pytest.raises(placer.LayoutError, match="MN_EXTRA must be listed once"):
         placer.plan_cell(CELL, table[CELL], domino.plan())
+
+
+def test_pins_keep_clear_of_the_trunk():
+    rows, _poly, trunk_x, _width = placer.plan_cell(CELL, library()[CELL], domino.plan())
+    pins = [(net, box) for row in rows for net, _layer, box, pin in row.metal if pin]
+    assert sorted(net for net, _box in pins) == ["A", "B", "CLK", "Y"]
+    for _net, box in pins:
+        assert abs((box[0] + box[2]) / 2 - trunk_x["X"]) >= placer.TRUNK_KEEPOUT
 
 
 # METAL1 SPACING

@@ -46,10 +46,12 @@ The placer works as follows:
   diffusion that only joins two gates keeps no contact.
 - Columns are packed left to right at the kit's rules (Gat.b, Cnt.f, Act.b, and Gat.d where a
   gate stands beside a wider Activ). Contacts are then pulled against their gates.
-- Every gate pad sits between the nMOS and pMOS bands. Where that space allows two pad levels,
-  the level and a sideways offset of each pad are chosen to add the least width.
+- Every gate pad but an outer one sits between the nMOS and pMOS bands. Where that space
+  allows two pad levels, the level and a sideways offset of each pad are chosen to add the
+  least width.
 - A net with more than one nMOS contact is joined by a Metal1 strap below the band or just
-  above it. Fingers of one device are joined by a poly bridge.
+  above it, and a net with contacts in both bands by a Metal1 column between them. Fingers
+  of one device are joined by a poly bridge.
 - Each pin gets its own pin track, at least 0.415 um from any trunk so that the router can
   reach it from Metal2.
 
