@@ -85,6 +85,16 @@ def test_pmos_too_wide_names_it():
         placer.plan_cell(CELL, table[CELL], domino.plan())
 
 
+def test_pmos_fingers_are_refused_by_name():
+    # pMOS fingers get no poly bridge yet, so their gates stay apart
+    table = library()
+    table[CELL]["devices"]["MP_OUT"].update(nf=2)
+    table[CELL]["width_sites"] = 9
+    with pytest.raises(placer.LayoutError, match="gate net X has 2 separate poly groups in the "
+                                                 "upper row"):
+        placer.plan_cell(CELL, table[CELL], domino.plan())
+
+
 def test_narrow_cell_names_the_row_and_the_sites_it_needs():
     table = library()
     table[CELL]["width_sites"] = 3

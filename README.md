@@ -57,7 +57,8 @@ The placer works as follows:
 
 A description that cannot be drawn stops the build with an error that names the device, row
 or net. Examples are a device wider than its band even at its nf, or a row wider than
-`width_sites`.
+`width_sites`. pMOS fingers are not bridged yet, so a pMOS with nf above 1 stops the build with
+the error that its gate net has separate poly groups.
 
 swante_dom_and2_1's generator is now the 10-line description in swante/layout/domino.py
 (24 lines in all), where it was 113 lines of coordinates (143 in all) before. The placer
