@@ -118,7 +118,7 @@ ext2spice -o {spice}
 puts "extracted {cell}"
 quit -noprompt
 """
-MATCH = "Final result: Circuits match uniquely."
+MATCHED = "Circuits match uniquely."
 RESULT = re.compile(r"^Final result: (.*)$", re.M)
 
 
@@ -138,7 +138,7 @@ def lvs_result(path) -> bool:
     verdicts = RESULT.findall(text)
     if len(verdicts) != 1:
         raise ValueError(f"{path}: {len(verdicts)} 'Final result' lines, not one")
-    return verdicts[0].strip() == MATCH.split(": ", 1)[1]
+    return verdicts[0].strip() == MATCHED
 
 
 def run_kit_lvs(gds: Path, cell: str, cdl: Path, lvs_dir: Path, pdk_root: Path) -> bool:

@@ -15,7 +15,7 @@ def build(names, out_dir: Path, log: Path, table_path: Path = cells.TABLE):
     table = cells.cells(table_path)
     unknown = [n for n in names if n not in table]
     if unknown:
-        raise SystemExit(f"not in cells/cells.toml: {', '.join(unknown)}")
+        raise SystemExit(f"not in {table_path}: {', '.join(unknown)}")
     lib = lbry.Library(name="swante", tech=C.tech)
     for name in names:
         family = table[name]["family"]

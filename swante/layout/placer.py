@@ -2,6 +2,7 @@ from dataclasses import dataclass, field
 from itertools import product
 
 from .. import template as T
+from ..template import snap
 from . import canvas as C
 
 
@@ -46,10 +47,6 @@ BRIDGE = (POLY_ACTIV, POLY_ACTIV + 0.13)    # above the zone's lower edge
 PIN_WIDTH = 0.26
 PIN_HEIGHT = 0.36               # Metal1 area 0.09
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
-
-
-def snap(value: float) -> float:
-    return T.snap(value)
 
 
 def clear(a, b, space=M1_SPACE) -> bool:
@@ -406,6 +403,12 @@ def pad_levels(plan: RowPlan, strapped: bool):
         raise LayoutError(f"no room for a gate pad between the bands of the {plan.name} row")
 
 
+def pad_cont(plan: RowPlan, column: Column):
+    """x and the (y1, y2) span of a zone pad's Cont, local."""
+    level, offset = column.pad
+    return snap(column.x + offset), plan.levels[level]
+
+
 def _pad_poly(plan, level):
     y1, y2 = plan.levels[level]
     margin = (PAD - CONT) / 2
@@ -607,9 +610,7 @@ def pads(plan: RowPlan):
     for column in plan.columns:
         if column.pad is None:
             continue
-        level, offset = column.pad
-        y1, y2 = plan.levels[level]
-        x = snap(column.x + offset)
+        x, (y1, y2) = pad_cont(plan, column)
         box = (snap(x - CONT / 2 - M1_END), y1, snap(x + CONT / 2 + M1_END), y2)
         plan.metal.append((_column_net(column), "Metal1", box, False))
 
@@ -624,9 +625,7 @@ def join_pads(plan: RowPlan, trunks, pins):
         net = _column_net(column)
         if column.pad is None:
             continue
-        level, offset = column.pad
-        y1, y2 = plan.levels[level]
-        x = snap(column.x + offset)
+        x, (y1, y2) = pad_cont(plan, column)
         targets = [box for other, layer, box, _pin in plan.metal
                    if other == net and layer == "Metal1" and box[1] <= y1 and box[3] >= y2
                    and not box[0] <= x <= box[2]]
@@ -651,9 +650,8 @@ def pin_wires(plan: RowPlan, width: float, trunk_x):
                      if other == net and box[1] <= plan.zone[0] and box[3] >= plan.zone[1]]
         if columns and not verticals:
             column = columns[0]
-            level, offset = column.pad
-            y1, y2 = plan.levels[level]
-            x = snap(column.x + offset)
+            level = column.pad[0]
+            x, (y1, y2) = pad_cont(plan, column)
             if level == "low":
                 strip = (y1, snap(y1 + PIN_HEIGHT))
             elif level == "high":
@@ -926,9 +924,8 @@ def draw(lib, name: str, cell_table: dict, plan: Plan):
                 cell.wire(net, C.poly, *row.box((column.x - column.l / 2, low + BRIDGE[0],
                                                  following.x + following.l / 2, low + BRIDGE[1])))
             if column.pad is not None:
-                level, offset = column.pad
-                y1, y2 = row.levels[level]
-                cell.poly_contact(net, column.x + offset, row.y((y1 + y2) / 2))
+                x, (y1, y2) = pad_cont(row, column)
+                cell.poly_contact(net, x, row.y((y1 + y2) / 2))
         for net, box in outer_poly[row.name]:
             cell.wire(net, C.poly, *row.box(box))
         for column in row.columns:
