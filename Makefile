@@ -76,8 +76,8 @@ update: cells views
 	cp build/reports/fallbacks.md reports/fallbacks.md
 
 # C4M-FLEXCELL PROBE
-# Not in CI. Builds c4m-flexcell's inverter on the kit's 3.78 um row and prints the DRC rules
-# that fire on it.
+# Not in CI. Builds c4m-flexcell's inverter on its stock canvas and on the kit's 3.78 um row,
+# and prints the DRC rules that fire on each.
 flexcell-probe: venv
 	$(PY) flow/flexcell_probe.py --out build/flexcell
 

@@ -2,8 +2,9 @@ Design review
 =============
 
 We keep one row here for every finding of the plan's design review ("Design review of the plan",
-rounds 1 to 3). R1 to R15 are the first round's findings and C1 to C3 are the cases of the second
-round. S1 to S5 are the third round's findings. The fix itself is carried by the plan ("SWANTE:
+rounds 1 to 4). R1 to R15 are the first round's findings and C1 to C3 are the cases of the second
+round. S1 to S5 are the third round's findings, and T1 to T5 the fourth's, from the review of the
+study and core-cell work. The fix itself is carried by the plan ("SWANTE:
 noise-tolerant domino and DICE cells for IHP SG13G2, and their test chip"). A row names the test
 or sign-off item that shows the fix in the project, and a part that is not built yet names its
 row in signoff/pending. The issue that builds a part fills in its rows.
@@ -183,3 +184,56 @@ that is seen at once, and low when the error stays at one point of a figure.
      - Edges te = T / 5 with samples scaled by 1 / sqrt(1 - te / 3T). The test compares the
        integral with the samples' mean square within 1%.
      - not built: ``plan:study:awgn``
+   * - T1
+     - A noise or energy bench that hard-codes A = 1, B = 0 and "Y high is wrong" runs
+       swante_int_oa21_1 as Y = C. It counts 100 of 100 evaluations wrong with C = 1 and none
+       with C = 0, whatever the cell's immunity, and the energy bench's second pattern is wrong
+       for that cell too.
+     - high
+     - Each domino cell's pattern (the static level of each data input and which inputs are
+       noisy) is one entry of cells/cells.toml, read by every noise and energy bench and by the
+       noise arrays. An evaluation is wrong when Y differs from the cell's function at those
+       levels. The table has no pattern entry yet, and no noise or energy bench exists.
+     - not built: ``plan:study:nic_ante``, ``plan:study:awgn``, ``plan:study:energy``,
+       ``plan:cell:swante_int_oa21_1``, ``plan:chip:noise_structures``
+   * - T2
+     - DICE node pairs split across the two rows are only about 1.2 um apart, because the rows'
+       pMOS Activ face each other across the VDD rail (y = 3.195 and 4.365 um in one NWell). The
+       spacing figure would report that for every split pair.
+     - high
+     - Each pair that must not be struck together is split across the rows and has its pMOS
+       drains at opposite ends of the cell in x. The aim is 3.78 um between every drain Activ of
+       the two nodes, and a pair below it is listed with its reason.
+     - not built: ``plan:cell:swante_dice_dlhq_1``, ``plan:cell:swante_dice_dfrbp_1``,
+       ``plan:study:node_spacing``
+   * - T3
+     - The pull-up cells' DC-level hand check takes each device's resistance as Vds/Id at the
+       cell's own operating point, so the divider returns that operating point and the check
+       cannot fail. Taken as 1/gds, it cannot pass.
+     - medium
+     - Each resistance comes from its own one-device DC run at a stated bias, and the divider is
+       compared with the cell's operating point.
+     - not built: ``plan:cell:swante_ppu_and2_1``, ``plan:cell:swante_npu_and2_1``
+   * - T4
+     - The NT sweep's least error-free k for a pull-up technique can be a gate that no longer
+       evaluates. A source raise that holds off 2.5 sigma of noise (about 1.5 V at 3.2 dB) also
+       stops the evaluation, and a dead gate gives no false 1.
+     - high
+     - Every noise run starts with one noiseless evaluation with the function true, in which Y
+       must pass 0.9 VDD before the window ends. A library cell that fails it fails the bench,
+       and a sweep point prints ``_dead = 1`` and ends its technique's search as censored.
+     - not built: ``plan:study:nt_sweep``, ``plan:study:nic_ante``, ``plan:study:awgn``
+   * - T5
+     - Sign-off runs a command bench at every corner, and a ``[[bench]]`` has no corner list, so
+       the tt-only study benches repeat at the slow corner. That is about 42 more core-minutes,
+       past the 120. The cut-coupling fault would also re-run the kit flip-flop's critical
+       charge inside ``qcrit_single``.
+     - high
+     - A tt-only bench reads ``$SIGNOFF_CORNER`` and at any other corner exits 0 at once with a
+       line saying that it ran nothing. Its spec rows carry ``corners = ["typ_1p20V_25C"]`` with
+       the reason, and ``signoff run --only spec`` must show the slow pass empty. The kit cell's
+       critical charge is its own bench, ``qcrit_kit``. The two benches built so far, dom_hold
+       and dom_chain, are decks whose rows hold at tt and ss by design.
+     - not built: ``plan:study:int_phases``, ``plan:study:nic_ante``, ``plan:study:awgn``,
+       ``plan:study:energy``, ``plan:study:nt_sweep``, ``plan:study:qcrit_pair``,
+       ``plan:study:qcrit_kit``; the study's step times will go in reports/ci-times.md

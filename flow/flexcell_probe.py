@@ -13,9 +13,7 @@ SITE_WIDTH = 0.48
 
 # BUILD
 
-def build_inverter(out_dir: Path):
-    from pdkmaster.design import library as lbry
-    from pdkmaster.io.klayout import export2db
+def probe_canvas():
     from c4m.flexcell import factory as flexfactory
     from c4m.pdk import ihpsg13g2 as kit
     from c4m.pdk.ihpsg13g2 import stdcell
@@ -24,7 +22,7 @@ def build_inverter(out_dir: Path):
 
     # Height 5.31 -> 3.78 and grid 0.80 -> 0.48. The well edge moves from 2.66 to 1.89, half
     # the height as in the stock canvas, because at 2.66 no pMOS fits under the VDD rail.
-    canvas = flexfactory.StdCellCanvas(
+    return flexfactory.StdCellCanvas(
         tech=kit.tech,
         nmos=stock.nmos, nmos_min_w=stock._nmos_min_w,
         pmos=stock.pmos, pmos_min_w=stock._pmos_min_w,
@@ -32,6 +30,13 @@ def build_inverter(out_dir: Path):
         m1_vssrail_width=stock._m1_vssrail_width, m1_vddrail_width=stock._m1_vddrail_width,
         well_edge_height=ROW_HEIGHT / 2,
     )
+
+
+def build_inverter(canvas, out_dir: Path):
+    from pdkmaster.design import library as lbry
+    from pdkmaster.io.klayout import export2db
+    from c4m.flexcell import factory as flexfactory
+    from c4m.pdk import ihpsg13g2 as kit
 
     lib = lbry.RoutingGaugeLibrary(name="FlexcellProbe", tech=kit.tech,
                                    routinggauge=canvas.routinggauge)
@@ -48,8 +53,8 @@ def build_inverter(out_dir: Path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Build c4m-flexcell's inverter on the kit's 3.78 um row and run the "
-                    "kit's KLayout DRC on it.")
+        description="Build c4m-flexcell's inverter on its stock canvas and on the kit's "
+                    "3.78 um row, and run the kit's KLayout DRC on each.")
     parser.add_argument("--out", type=Path, default=Path("build/flexcell"),
                         help="run folder (default build/flexcell)")
     parser.add_argument("--klayout-python", default=os.environ.get("PYTHON_EXE"),
@@ -60,18 +65,26 @@ def main(argv=None):
     if not os.environ.get("PDK_ROOT"):
         parser.error("PDK_ROOT is not set")
 
-    args.out.mkdir(parents=True, exist_ok=True)
-    gds, cell = build_inverter(args.out)
-    try:
-        rules = run_kit_drc(gds, cell, args.out / "drc", Path(os.environ["PDK_ROOT"]),
-                            args.klayout_python)
-    except (OSError, ValueError, RuntimeError, subprocess.TimeoutExpired) as error:
-        print(f"flexcell_probe: {error}", file=sys.stderr)
-        return 1
+    from c4m.pdk.ihpsg13g2 import stdcell
 
-    for name in sorted(rules):
-        print(f"rule {name}: {rules[name]} markers")
-    print(f"flexcell inverter: {len(rules)} rules fire")
+    # The stock canvas goes through the same deck, so that a rule of the moved canvas can be
+    # told from one that the stock inverter fires as well.
+    canvases = {"stock": stdcell.stdcellcanvas, "probe": probe_canvas()}
+    for label, canvas in canvases.items():
+        out_dir = args.out / label
+        out_dir.mkdir(parents=True, exist_ok=True)
+        gds, cell = build_inverter(canvas, out_dir)
+        try:
+            rules = run_kit_drc(gds, cell, out_dir / "drc", Path(os.environ["PDK_ROOT"]),
+                                args.klayout_python)
+        except (OSError, ValueError, RuntimeError, subprocess.TimeoutExpired) as error:
+            print(f"flexcell_probe: {label} canvas: {error}", file=sys.stderr)
+            return 1
+
+        for name in sorted(rules):
+            print(f"{label} canvas, rule {name}: {rules[name]} markers")
+        print(f"{label} canvas ({canvas._cell_height:.2f} um), flexcell inverter: "
+              f"{len(rules)} rules fire")
     return 0
 
 

@@ -69,9 +69,11 @@ carries the precharge pMOS. X leaves on a Metal2 trunk above its nMOS contact. I
 the keeper shares VDD with the output inverter, and the inverter's X pad sits below the nMOS
 band, under the trunk, so that the keeper's Y wire can pass between the bands.
 
-Inside a cell, Metal2 is only the vertical trunk across the VDD rail. It cannot sit on the
-flow's Metal2 tracks for every placement, because those are 0.42 um apart and the sites 0.48 um,
-so the trunk is an obstruction in the LEF like any other.
+Inside a cell, Metal2 is only the vertical trunk across the VDD rail, and horizontal wiring
+stays on Metal1. The trunk cannot sit on the flow's Metal2 tracks for every placement, because
+those are 0.42 um apart from the die origin and the sites 0.48 um, so it is an obstruction in
+the LEF like any other. Pins are Metal1 shapes that the router reaches from Metal2. Sign-off's
+`routed` check passes on the block in every CI run, which shows both.
 
 The finger test (tests/test_fingers.py) builds the what-if table tests/cases/fingers.toml.
 It is swante_dom_and2_1 with MN_FOOT, MN_A and MN_B at nf = 2. The placer folds the stack as
@@ -159,12 +161,13 @@ The generators are built on three packages from PyPI, pinned in `.ci/requirement
 
 c4m-flexcell's canvas for this kit is 5.31 um tall on a 0.80 um grid, so its cells neither
 abut the kit's 3.78 um cells nor sit on the 0.48 um CoreSite. Moved to the kit's row height and
-grid, it still generates cells, but the kit's DRC flags them. We therefore place every device
-ourselves with PDKMaster's layouter, on our own template.
+grid, it still draws an inverter, but the kit's DRC flags it. We therefore place every
+device ourselves with PDKMaster's layouter, on our own template.
 
 `make flexcell-probe` (not part of CI) shows this. It builds c4m-flexcell's inverter (inv_x1)
-from the kit package's stock canvas with three values changed, runs the kit's KLayout DRC
-(run_drc.py, one thread, density off) on it, and prints every rule that fires.
+twice, on the kit package's stock canvas and on a copy with three values changed. It runs the
+kit's KLayout DRC (run_drc.py, one thread, density off) on each and prints every rule that
+fires.
 
 | canvas value | stock | probe |
 |---|---|---|
@@ -173,16 +176,18 @@ from the kit package's stock canvas with three values changed, runs the kit's KL
 | well_edge_height | 2.66 um | 1.89 um (half the height, as in the stock canvas) |
 
 The well edge has to move as well, because at 2.66 um the canvas has no room for a pMOS under
-the VDD rail. The run of `make flexcell-probe` for the commit that added it (17 s) gave a
-1.44 x 3.78 um inverter and these rules:
+the VDD rail. The run of `make flexcell-probe` for the commit that added the stock canvas to it
+(21 s) gave these rules. The probe inverter is 1.44 x 3.78 um and the stock one 1.60 x 5.31 um
+(the GDS extent less the 0.31 um of NWell past each side).
 
-| rule | markers | what it asks |
-|---|---|---|
-| Gat.d | 2 | GatPoly to Activ spacing of at least 0.07 um |
-| NW.d | 5 | NWell to N+ Activ spacing of at least 0.31 um |
+| canvas | rule | markers | what it asks |
+|---|---|---|---|
+| stock | none | 0 | |
+| probe | Gat.d | 2 | GatPoly to Activ spacing of at least 0.07 um |
+| probe | NW.d | 5 | NWell to N+ Activ spacing of at least 0.31 um |
 
-The stock 5.31 um inverter passes the same deck. Note that the plan names CntB.h1 for this
-inverter, which this run did not find. That difference is open on signoff/pending.
+The probe builds the inverter only, so c4m-flexcell's flip-flops were not checked on the moved
+canvas.
 
 ## Repository
 
