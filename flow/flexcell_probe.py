@@ -13,12 +13,9 @@ SITE_WIDTH = 0.48
 
 # BUILD
 
-def probe_canvas():
+def probe_canvas(stock):
     from c4m.flexcell import factory as flexfactory
     from c4m.pdk import ihpsg13g2 as kit
-    from c4m.pdk.ihpsg13g2 import stdcell
-
-    stock = stdcell.stdcellcanvas
 
     # Height 5.31 -> 3.78 and grid 0.80 -> 0.48. The well edge moves from 2.66 to 1.89, half
     # the height as in the stock canvas, because at 2.66 no pMOS fits under the VDD rail.
@@ -69,7 +66,8 @@ def main(argv=None):
 
     # The stock canvas goes through the same deck, so that a rule of the moved canvas can be
     # told from one that the stock inverter fires as well.
-    canvases = {"stock": stdcell.stdcellcanvas, "probe": probe_canvas()}
+    canvases = {"stock": stdcell.stdcellcanvas,
+                "probe": probe_canvas(stdcell.stdcellcanvas)}
     for label, canvas in canvases.items():
         out_dir = args.out / label
         out_dir.mkdir(parents=True, exist_ok=True)
@@ -83,8 +81,7 @@ def main(argv=None):
 
         for name in sorted(rules):
             print(f"{label} canvas, rule {name}: {rules[name]} markers")
-        print(f"{label} canvas ({canvas._cell_height:.2f} um), flexcell inverter: "
-              f"{len(rules)} rules fire")
+        print(f"{label} canvas, flexcell inverter: {len(rules)} rules fire")
     return 0
 
 

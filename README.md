@@ -176,8 +176,8 @@ fires.
 | well_edge_height | 2.66 um | 1.89 um (half the height, as in the stock canvas) |
 
 The well edge has to move as well, because at 2.66 um the canvas has no room for a pMOS under
-the VDD rail. The run of `make flexcell-probe` for the commit that added the stock canvas to it
-(21 s) gave these rules. The probe inverter is 1.44 x 3.78 um and the stock one 1.60 x 5.31 um
+the VDD rail. The run of `make flexcell-probe` with the probe of commit 661896f, which added the
+stock canvas (21 s), gave these rules. The probe inverter is 1.44 x 3.78 um and the stock one 1.60 x 5.31 um
 (the GDS extent less the 0.31 um of NWell past each side).
 
 | canvas | rule | markers | what it asks |
