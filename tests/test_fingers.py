@@ -85,14 +85,15 @@ def test_pmos_too_wide_names_it():
         placer.plan_cell(CELL, table[CELL], domino.plan())
 
 
-def test_pmos_fingers_are_refused_by_name():
-    # pMOS fingers get no poly bridge yet, so their gates stay apart
+def test_pmos_fingers_are_bridged():
     table = library()
     table[CELL]["devices"]["MP_OUT"].update(nf=2)
     table[CELL]["width_sites"] = 9
-    with pytest.raises(placer.LayoutError, match="gate net X has 2 separate poly groups in the "
-                                                 "upper row"):
-        placer.plan_cell(CELL, table[CELL], domino.plan())
+    rows, _poly, _trunk_x, _width = placer.plan_cell(CELL, table[CELL], domino.plan())
+    upper = rows[1]
+    columns = [c for c in upper.columns if c.pmos is not None and c.pmos.device == "MP_OUT"]
+    assert len(columns) == 2 and columns[0].group == columns[1].group
+    assert [side for c in columns for side, _c in c.bridges] == ["pmos"]
 
 
 def test_narrow_cell_names_the_row_and_the_sites_it_needs():

@@ -7,6 +7,7 @@ from pdkmaster.design import library as lbry
 from .. import cells, fallback, lef
 from . import canvas as C
 from . import domino
+from . import placer as P
 
 FAMILIES = {"domino": domino.GENERATORS}
 
@@ -18,6 +19,10 @@ def build(names, out_dir: Path, log: Path, table_path: Path = cells.TABLE):
         raise SystemExit(f"not in {table_path}: {', '.join(unknown)}")
     lib = lbry.Library(name="swante", tech=C.tech)
     for name in names:
+        # a cell whose table entry holds its plan is drawn straight from it
+        if "plan" in table[name]:
+            P.draw(lib, name, table[name], P.Plan.from_table(table[name]["plan"]))
+            continue
         family = table[name]["family"]
         try:
             generator = FAMILIES[family][name]

@@ -125,8 +125,11 @@ class SwanteCell(pcell.Cell):
         return self.layouter.add_wire(net=self.nets[net], wire=layer,
                                       shape=rect(x1, y1, x2, y2), **kw)
 
-    def via1(self, net: str, x: float, y: float):
-        return self.layouter.add_wire(net=self.nets[net], wire=via1, x=T.snap(x), y=T.snap(y))
+    def via1(self, net: str, x: float, y: float, flat: bool = False):
+        """Metal1 0.05 past the Via1 at its top and bottom, or at its sides when `flat`."""
+        kw = {"bottom_enclosure": prp.Enclosure((0.05, 0.01))} if flat else {}
+        return self.layouter.add_wire(net=self.nets[net], wire=via1, x=T.snap(x), y=T.snap(y),
+                                      **kw)
 
 
 def write_gds(lib: lbry.Library, out_dir: Path):

@@ -4,9 +4,14 @@ from itertools import product
 from .. import template as T
 from ..template import snap
 from . import canvas as C
+from . import route
 
 
 class LayoutError(ValueError):
+    pass
+
+
+class RoutingError(LayoutError):
     pass
 
 
@@ -28,6 +33,7 @@ M1_LONG_RUN = 1.0                                           # M1.e parallel run
 VIA_LANDING = (0.26, 0.36)                                  # Metal1 under Via1, area 0.09 (M1.d)
 TRUNK_HALF = 0.105                                          # Metal2 over Via1
 TRUNK_KEEPOUT = 0.415                                       # trunk half, M2.b, half a router wire
+TRACK_PITCH = 0.34                                          # Cont-wide wires and M1.b
 
 # MARGINS
 # Each cell keeps half a space from its sides, the kit's cells 0.11 um of Activ.
@@ -47,6 +53,8 @@ BRIDGE = (POLY_ACTIV, POLY_ACTIV + 0.13)    # above the zone's lower edge
 PIN_WIDTH = 0.26
 PIN_HEIGHT = 0.36               # Metal1 area 0.09
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
+BREAK = "|"                     # in a row's device list: a new diffusion starts here
+SPREAD = "~"                    # the same, and the gap takes a share of the spare width
 
 
 def clear(a, b, space=M1_SPACE) -> bool:
@@ -66,6 +74,7 @@ class Row:
     nmos: tuple = ()            # left to right, joined wherever the source/drain nets allow
     pmos: tuple = ()
     shared: tuple = ()          # (nMOS, pMOS) on one gate column
+    stacked: tuple = ()         # nets with their first nMOS and pMOS contacts on one column
     outer: tuple = ()           # gate nets padded in the free nMOS band, through the gutter
     pins: tuple = ()
 
@@ -75,6 +84,20 @@ class Plan:
     lower: Row
     upper: Row
     trunks: tuple = ()          # nets on Metal2 between the rows
+
+    @classmethod
+    def from_table(cls, table: dict):
+        """A plan written in a cell table, lists for tuples."""
+        def row(fields):
+            unknown = set(fields) - {"nmos", "pmos", "shared", "stacked", "outer", "pins"}
+            if unknown:
+                raise LayoutError(f"unknown row keys {', '.join(sorted(unknown))}")
+            return Row(**{key: tuple(tuple(v) if isinstance(v, list) else v for v in value)
+                          for key, value in fields.items()})
+        for key in ("lower", "upper"):
+            if key not in table:
+                raise LayoutError(f"the plan has no {key} row")
+        return cls(row(table["lower"]), row(table["upper"]), tuple(table.get("trunks", ())))
 
 
 # ELEMENTS
@@ -110,7 +133,7 @@ class Column:
     pmos: Gate = None
     group: int = -1
     pad: tuple = None           # (level, offset) of a gate pad in the zone
-    bridged: bool = False       # joined to the next column by a poly bridge
+    bridges: list = field(default_factory=list)     # (side, column) joined by a poly bridge
     outer: tuple = None         # (x, y) of a pad in the free nMOS band
 
 
@@ -126,6 +149,8 @@ class RowPlan:
     metal: list = field(default_factory=list)   # (net, layer, box, pin), local
     vias: list = field(default_factory=list)    # (net, x, y), local
     gutter: dict = field(default_factory=dict)  # net -> "down" | "up"
+    routed: set = field(default_factory=set)    # nets on zone tracks
+    flat: set = field(default_factory=set)      # (x, y) of vias on zone tracks
 
     def y(self, local: float) -> float:
         return snap(T.SITE_H - local) if self.upper else snap(local)
@@ -168,7 +193,11 @@ def _first_terminal(ends, fingers, following, trunks):
 def chain(row_name, side, devices, table, trunks):
     band = N_BAND if side == "nmos" else P_BAND
     sequence = []
+    broken = False
     for index, name in enumerate(devices):
+        if name in (BREAK, SPREAD):
+            broken = True
+            continue
         device = table[name]
         if device["kind"] != side:
             raise LayoutError(f"{name} is a {device['kind']}, listed with the {side} devices")
@@ -180,10 +209,11 @@ def chain(row_name, side, devices, table, trunks):
                 f"{side} band of {band:.2f} um; raise its nf in the cell table")
         ends = (device["s"], device["d"])
         following = ()
-        if index + 1 < len(devices):
+        if index + 1 < len(devices) and devices[index + 1] not in (BREAK, SPREAD):
             after = table[devices[index + 1]]
             following = (after["s"], after["d"])
-        previous = sequence[-1] if sequence else None
+        previous = sequence[-1] if sequence and not broken else None
+        broken = False
         if previous is not None and previous.net in ends:
             first = previous.net
             previous.w = max(previous.w, w)
@@ -252,6 +282,13 @@ def place(plan: RowPlan, table):
                 raise LayoutError(f"{name} is shared in the {plan.name} row but not listed")
             first[side] = gates[0]
         pairs.append((first["nmos"], first["pmos"]))
+    stacks = []
+    for net in plan.row.stacked:
+        found = [plan.diffusions(net=net, side=side) for side in ("nmos", "pmos")]
+        if not all(found):
+            raise LayoutError(f"{net} is stacked in the {plan.name} row but lacks an nMOS or a "
+                              f"pMOS contact there")
+        stacks.append((found[0][0], found[1][0]))
 
     start = EDGE_ACTIV + ACTIV_CONT + CONT / 2
     for _ in range(100):
@@ -272,7 +309,7 @@ def place(plan: RowPlan, table):
                 if bound > element.x + 1e-9:
                     element.x = bound
                     moved = True
-        for nmos, pmos in pairs:
+        for nmos, pmos in pairs + stacks:
             x = max(nmos.x, pmos.x)
             if nmos.x != x or pmos.x != x:
                 nmos.x = pmos.x = x
@@ -283,12 +320,15 @@ def place(plan: RowPlan, table):
         raise LayoutError(f"the {plan.name} row does not settle")
 
     # pull each chain right against its next element, so contacts sit by their gates
-    pinned = {id(g) for pair in pairs for g in pair}
+    pinned = {id(e) for pair in pairs + stacks for e in pair}
     for sequence in plan.sides.values():
         placed = [e for e in sequence if not (isinstance(e, Diffusion) and not e.contacted)]
         for index in range(len(placed) - 2, -1, -1):
             element, following = placed[index], placed[index + 1]
             if id(element) in pinned:
+                continue
+            # a diffusion break is never stretched
+            if isinstance(element, Diffusion) and isinstance(following, Diffusion):
                 continue
             if isinstance(element, Gate) and isinstance(following, Gate):
                 bound = following.x - following.l / 2 - GATE_SPACE - element.l / 2
@@ -309,6 +349,57 @@ def place(plan: RowPlan, table):
         else:
             plan.columns.append(Column(element.x, element.l, pmos=element))
     plan.columns.sort(key=lambda c: c.x)
+
+
+def islands(sequence):
+    """Activ x spans of a side's diffusion islands, left to right."""
+    spans = []
+    for index, element in enumerate(sequence):
+        reach = CONT / 2 + ACTIV_CONT
+        if index == 0 or (isinstance(element, Diffusion)
+                          and isinstance(sequence[index - 1], Diffusion)):
+            spans.append([snap(element.x - reach), snap(element.x + reach)])
+        spans[-1][1] = snap(max(spans[-1][1], element.x + reach))
+    return spans
+
+
+def spread_breaks(plan: RowPlan, width: float):
+    """Share the row's spare width among its spreading breaks, each marked on both sides."""
+    cuts = set()
+    for side in ("nmos", "pmos"):
+        names = getattr(plan.row, side)
+        sequence = plan.sides[side]
+        for index, name in enumerate(names):
+            if name != SPREAD:
+                continue
+            following = [n for n in names[index + 1:] if n not in (BREAK, SPREAD)]
+            if not following:
+                raise LayoutError(f"a spreading break ends the {plan.name} row's {side} list")
+            first = next(k for k, e in enumerate(sequence)
+                         if isinstance(e, Gate) and e.device == following[0])
+            diffusion = sequence[first - 1]
+            cuts.add(snap(diffusion.x - CONT / 2 - ACTIV_CONT - ACTIV_SPACE / 2))
+    if not cuts:
+        return
+
+    # a break marked on both sides is one cut, left of both islands
+    spans = [span for sequence in plan.sides.values() for span in islands(sequence)]
+    moved = set()
+    for cut in cuts:
+        for _ in range(len(spans)):
+            crossing = [x1 for x1, x2 in spans if x1 < cut < x2]
+            if not crossing:
+                break
+            cut = snap(min(crossing) - ACTIV_SPACE / 2)
+        moved.add(cut)
+    cuts = sorted(moved)
+    cuts = [c for index, c in enumerate(cuts) if index == 0 or c - cuts[index - 1] > ACTIV_SPACE]
+    spare = width - row_width(plan)
+    if spare <= 0:
+        return
+    share = int(spare / len(cuts) / T.GRID + 1e-9) * T.GRID
+    for cut in reversed(cuts):
+        _spread(plan, cut, snap(share))
 
 
 def _centre_open_diffusions(plan):
@@ -338,27 +429,31 @@ def _spread(plan: RowPlan, x_from: float, dx: float):
 # GATE GROUPS AND PADS
 
 def group_gates(plan: RowPlan):
-    """Columns joined by a shared gate or by a poly bridge between fingers of one device."""
+    """Columns joined by a shared gate, or by a poly bridge over one diffusion between two
+    gates of the same net; groups of one net left apart are joined on a zone track."""
     for index, column in enumerate(plan.columns):
         column.group = index
     for side in ("nmos", "pmos"):
         sequence = plan.sides.get(side, [])
         for index in range(len(sequence) - 2):
             left, right = sequence[index], sequence[index + 2]
-            if (isinstance(left, Gate) and isinstance(right, Gate)
-                    and left.device == right.device and side == "nmos"):
+            if isinstance(left, Gate) and isinstance(right, Gate) and left.net == right.net:
                 a = _column_of(plan, left)
                 b = _column_of(plan, right)
-                a.bridged = True
+                a.bridges.append((side, b))
                 _merge(plan, a.group, b.group)
-    nets = {}
-    for column in plan.columns:
-        net = _column_net(column)
-        nets.setdefault(net, set()).add(column.group)
-    for net, groups in nets.items():
-        if len(groups) > 1:
-            raise LayoutError(f"gate net {net} has {len(groups)} separate poly groups in the "
-                              f"{plan.name} row")
+
+
+def bridge_box(plan: RowPlan, column: Column, side: str, following: Column):
+    low, high = plan.zone
+    y1, y2 = (low + BRIDGE[0], low + BRIDGE[1]) if side == "nmos" else \
+        (high - BRIDGE[1], high - BRIDGE[0])
+    return (snap(column.x - column.l / 2), snap(y1), snap(following.x + following.l / 2), snap(y2))
+
+
+def _bridged(plan: RowPlan, column: Column, side: str) -> bool:
+    return any(s == side for s, _c in column.bridges) or any(
+        s == side and c is column for other in plan.columns for s, c in other.bridges)
 
 
 def _merge(plan, a, b):
@@ -393,8 +488,16 @@ def pad_levels(plan: RowPlan, strapped: bool):
     if strapped:
         bottom = snap(bottom + CONT + M1_SPACE)
     top = snap(high + 0.02 - M1_SPACE)
-    # two pad polys and Gat.b between them
-    if top - bottom >= 2 * CONT + (PAD - CONT) + GATE_SPACE - 1e-9:
+    # evenly spread tracks where three or more fit, else two pad polys and Gat.b between them
+    count = int((top - bottom - CONT) / TRACK_PITCH + 1e-9) + 1
+    if count >= 3:
+        pitch = (top - CONT - bottom) / (count - 1)
+        names = ["low"] + [f"track{k}" for k in range(1, count - 1)] + ["high"]
+        plan.levels = {}
+        for k, name in enumerate(names):
+            y1 = snap(bottom + k * pitch)
+            plan.levels[name] = (y1, snap(y1 + CONT))
+    elif top - bottom >= 2 * CONT + (PAD - CONT) + GATE_SPACE - 1e-9:
         plan.levels = {"low": (bottom, snap(bottom + CONT)), "high": (snap(top - CONT), top)}
     elif top - bottom >= CONT - 1e-9:
         middle = snap((bottom + top) / 2 - CONT / 2)
@@ -429,26 +532,22 @@ def _poly_boxes(plan: RowPlan, column: Column, state):
     elif column.nmos:
         if state:
             top = pad_high
-        elif column.bridged or _bridged_from(plan, column):
+        elif _bridged(plan, column, "nmos"):
             top = low + BRIDGE[1]
         else:
             top = n_edge + ENDCAP
         stem = (n_edge, top)
+    elif state:
+        stem = (pad_low, p_edge)
+    elif _bridged(plan, column, "pmos"):
+        stem = (high - BRIDGE[1], p_edge)
     else:
-        stem = (pad_low if state else p_edge - ENDCAP, p_edge)
+        stem = (p_edge - ENDCAP, p_edge)
     boxes.append((-half, snap(stem[0]), half, snap(stem[1])))
     if state is not None:
         offset = state[1]
         boxes.append((offset - PAD / 2, pad_low, offset + PAD / 2, pad_high))
     return boxes
-
-
-def _bridged_from(plan, column):
-    index = plan.columns.index(column)
-    if index == 0:
-        return False
-    before = plan.columns[index - 1]
-    return before.bridged and before.group == column.group
 
 
 def _pad_column(plan: RowPlan, group: int):
@@ -463,7 +562,7 @@ def choose_pads(plan: RowPlan):
         return
     padded = set()
     for column in columns:
-        if _column_net(column) not in plan.row.outer:
+        if _column_net(column) not in plan.row.outer and _column_net(column) not in plan.routed:
             padded.add(id(_pad_column(plan, column.group)))
 
     def states(column):
@@ -520,12 +619,13 @@ def join_diffusions(plan: RowPlan, trunks):
     """Nets with more than one nMOS contact join in the gutter (down) or above the band (up)."""
     nmos = plan.diffusions(side="nmos")
     pmos = plan.diffusions(side="pmos")
+    apart = set(trunks) | plan.routed
     for d in pmos:
-        if sum(1 for e in pmos if e.net == d.net) > 1 and d.net not in trunks and d.net != "VDD":
+        if sum(1 for e in pmos if e.net == d.net) > 1 and d.net not in apart and d.net != "VDD":
             raise LayoutError(f"{d.net} has more than one pMOS contact in the {plan.name} row")
-    both = {d.net for d in nmos} & {d.net for d in pmos} - set(trunks) - set(RAILS.values())
+    both = {d.net for d in nmos} & {d.net for d in pmos} - apart - set(RAILS.values())
     joined = sorted({d.net for d in nmos if sum(1 for e in nmos if e.net == d.net) > 1}
-                    - set(trunks) - {"VSS"})
+                    - apart - {"VSS"})
     fixed = {"VSS": "down"}
     for net in both:
         fixed[net] = "up"
@@ -563,7 +663,7 @@ def strips(plan: RowPlan, trunks):
     spans = {net: _span(nmos, net) for net in down + up}
     strap_low = snap(low - 0.02 + M1_SPACE)
     cross = {d.net for d in nmos} & {d.net for d in plan.diffusions(side="pmos")}
-    cross -= set(trunks) | set(RAILS.values())
+    cross -= set(trunks) | set(RAILS.values()) | plan.routed
 
     for d in plan.diffusions():
         y1, y2 = _strip_default(plan, d)
@@ -645,6 +745,8 @@ def pin_wires(plan: RowPlan, width: float, trunk_x):
     """Each pin gets a strip on its own pin track, reached at its pad's height."""
     requests = []
     for net in plan.row.pins:
+        if net in plan.routed:
+            continue
         columns = [c for c in plan.columns if _column_net(c) == net and c.pad is not None]
         verticals = [box for other, layer, box, _pin in plan.metal
                      if other == net and box[1] <= plan.zone[0] and box[3] >= plan.zone[1]]
@@ -658,7 +760,7 @@ def pin_wires(plan: RowPlan, width: float, trunk_x):
                 strip = (snap(y2 - PIN_HEIGHT), y2)
             else:
                 strip = (snap((y1 + y2) / 2 - PIN_HEIGHT / 2), snap((y1 + y2) / 2 + PIN_HEIGHT / 2))
-            requests.append((net, x, (y1, y2), strip))
+            requests.append([(net, x, (y1, y2), strip)])
             continue
         if not verticals:
             raise LayoutError(f"pin {net} has neither a pad nor a contact column in the "
@@ -668,11 +770,12 @@ def pin_wires(plan: RowPlan, width: float, trunk_x):
         high = snap(plan.zone[1] + 0.02 - M1_SPACE)
         middle = snap((low + high) / 2)
         strip = (snap(middle - PIN_HEIGHT / 2), snap(middle + PIN_HEIGHT / 2))
-        requests.append((net, snap((box[0] + box[2]) / 2), strip, strip))
+        requests.append([(net, snap((box[0] + box[2]) / 2), strip, strip)])
 
     sites = int(round(width / T.SITE_W))
-    tracks = [k for k in range(sites)
-              if all(abs(T.pin_x(k) - x) >= TRUNK_KEEPOUT - 1e-9 for x in trunk_x)]
+    taken = {snap((box[0] + box[2]) / 2) for _net, _layer, box, pin in plan.metal if pin}
+    tracks = [k for k in range(sites) if T.pin_x(k) not in taken
+              and all(abs(T.pin_x(k) - x) >= TRUNK_KEEPOUT - 1e-9 for x in trunk_x)]
     base = list(plan.metal)
     best = None
 
@@ -692,17 +795,19 @@ def pin_wires(plan: RowPlan, width: float, trunk_x):
         if index == len(requests):
             best = (cost, list(placed))
             return
-        request = requests[index]
-        net = request[0]
-        for track in sorted(tracks, key=lambda k: abs(T.pin_x(k) - request[1])):
-            if track in used:
-                continue
-            wire, pin = shapes(request, track)
-            others = [box for other, _layer, box, _pin in base if other != net]
-            others += [box for other, box in placed if other != net]
-            if all(clear(box, o) for box in (wire, pin) for o in others):
-                search(index + 1, used | {track}, placed + [(net, wire), (net, pin)],
-                       cost + abs(T.pin_x(track) - request[1]))
+        for request in requests[index]:
+            net = request[0]
+            for track in sorted(tracks, key=lambda k: abs(T.pin_x(k) - request[1])):
+                if track in used:
+                    continue
+                wire, pin = shapes(request, track)
+                if pin[1] < T.PIN_Y[0][0] - 1e-9 or pin[3] > T.PIN_Y[0][1] + 1e-9:
+                    continue
+                others = [box for other, _layer, box, _pin in base if other != net]
+                others += [box for other, box in placed if other != net]
+                if all(clear(box, o) for box in (wire, pin) for o in others):
+                    search(index + 1, used | {track}, placed + [(net, wire), (net, pin)],
+                           cost + abs(T.pin_x(track) - request[1]))
 
     search(0, frozenset(), [], 0.0)
     if best is None:
@@ -788,15 +893,42 @@ def trunk_landings(plan: RowPlan, net: str, x: float):
 
 # CELL
 
+def landing_trunk(rows, table, trunks):
+    """The first trunk lands on its net's contacts when no gate of it is padded in a zone."""
+    if not trunks:
+        return None
+    net = trunks[0]
+    for row in rows:
+        for device in row.row.nmos + row.row.pmos:
+            if device not in (BREAK, SPREAD) and table[device]["g"] == net and net not in row.row.outer:
+                return None
+    if not rows[0].diffusions(net=net, side="nmos"):
+        return None
+    return net
+
+
 def plan_cell(name: str, cell_table: dict, plan: Plan):
-    """Both rows placed and wired, local coordinates, ready to draw."""
+    """Both rows placed and wired, local coordinates, ready to draw. When the zone tracks
+    cannot take the routed nets, the rows' spare width goes into their diffusion breaks and
+    the routing is tried once more."""
+    try:
+        return _plan_cell(name, cell_table, plan, spread=False)
+    except RoutingError as tight:
+        try:
+            return _plan_cell(name, cell_table, plan, spread=True)
+        except RoutingError as spread:
+            raise RoutingError(f"{tight}; with the spare width in the breaks: "
+                                     f"{str(spread).split(': ', 1)[-1]}") from None
+
+
+def _plan_cell(name: str, cell_table: dict, plan: Plan, spread: bool):
     table = cell_table["devices"]
     ports = set(cell_table["ports"].split())
     width = snap(cell_table["width_sites"] * T.SITE_W)
     trunks = tuple(plan.trunks)
     rows = [RowPlan("lower", plan.lower, False), RowPlan("upper", plan.upper, True)]
 
-    listed = [d for r in rows for d in r.row.nmos + r.row.pmos]
+    listed = [d for r in rows for d in r.row.nmos + r.row.pmos if d not in (BREAK, SPREAD)]
     for device in table:
         if listed.count(device) != 1:
             raise LayoutError(f"{name}: {device} must be listed once in the rows, "
@@ -806,28 +938,30 @@ def plan_cell(name: str, cell_table: dict, plan: Plan):
                      for side in ("nmos", "pmos")}
     mark_contacts(rows, table, ports)
 
+    landing = landing_trunk(rows, table, trunks)
     for row in rows:
         place(row, table)
+        if spread:
+            spread_breaks(row, width)
         group_gates(row)
+        route.classify(row, trunks, landing, row.row.pins)
         join_diffusions(row, trunks)
         zone(row)
         pad_levels(row, strapped="up" in row.gutter.values())
         choose_pads(row)
 
-    # trunks over the lower row's first nMOS contact of their net
+    # the landing trunk lines the rows up over its lower row's first nMOS contact
     trunk_x = {}
-    for net in trunks:
-        lower = rows[0].diffusions(net=net, side="nmos")
-        if not lower:
-            raise LayoutError(f"{name}: trunk {net} has no nMOS contact in the lower row")
-        upper = rows[1].diffusions(net=net)
+    if landing is not None:
+        lower = rows[0].diffusions(net=landing, side="nmos")
+        upper = rows[1].diffusions(net=landing)
         if upper:
             dx = snap(lower[0].x - upper[0].x)
             if dx > 0:
                 shift(rows[1], dx)
             elif dx < 0:
                 shift(rows[0], -dx)
-        trunk_x[net] = rows[0].diffusions(net=net, side="nmos")[0].x
+        trunk_x[landing] = rows[0].diffusions(net=landing, side="nmos")[0].x
 
     widest = max(rows, key=row_width)
     needed = row_width(widest)
@@ -841,9 +975,11 @@ def plan_cell(name: str, cell_table: dict, plan: Plan):
         strips(row, trunks)
         pads(row)
         poly[row.name] = outer_pads(row, trunk_x)
-        for net in trunks:
-            trunk_landings(row, net, trunk_x[net])
+        if landing is not None:
+            trunk_landings(row, landing, trunk_x[landing])
         join_pads(row, trunks, row.row.pins)
+    trunk_x.update(route.route(name, rows, trunks, trunk_x, width))
+    for row in rows:
         pin_wires(row, width, list(trunk_x.values()))
         for net, _layer, box, _pin in row.metal:
             if box[0] < EDGE_METAL - 1e-9 or box[2] > width - EDGE_METAL + 1e-9:
@@ -908,21 +1044,18 @@ def draw(lib, name: str, cell_table: dict, plan: Plan):
 
     # GATE POLY
     for row in rows:
-        low, high = row.zone
         for column in row.columns:
             net = _column_net(column)
             boxes = _poly_boxes(row, column, column.pad)
             stem = boxes[0]
-            if column.nmos and not column.pmos and column.pad is None and not (
-                    column.bridged or _bridged_from(row, column)):
+            if column.nmos and not column.pmos and column.pad is None and not _bridged(
+                    row, column, "nmos"):
                 stem = None
             if stem is not None:
                 cell.wire(net, C.poly, *row.box((column.x + stem[0], stem[1],
                                                  column.x + stem[2], stem[3])))
-            if column.bridged:
-                following = row.columns[row.columns.index(column) + 1]
-                cell.wire(net, C.poly, *row.box((column.x - column.l / 2, low + BRIDGE[0],
-                                                 following.x + following.l / 2, low + BRIDGE[1])))
+            for side, following in column.bridges:
+                cell.wire(net, C.poly, *row.box(bridge_box(row, column, side, following)))
             if column.pad is not None:
                 x, (y1, y2) = pad_cont(row, column)
                 cell.poly_contact(net, x, row.y((y1 + y2) / 2))
@@ -938,7 +1071,7 @@ def draw(lib, name: str, cell_table: dict, plan: Plan):
         for net, _layer, box, pin in row.metal:
             cell.wire(net, C.metal1, *row.box(box), pin=pin)
         for net, x, y in row.vias:
-            cell.via1(net, x, row.y(y))
+            cell.via1(net, x, row.y(y), flat=(x, y) in row.flat)
             ends.setdefault(net, []).append(row.y(y))
     for net, x in trunk_x.items():
         ys = ends.get(net, [])

@@ -1,0 +1,48 @@
+# what-if table: a DICE latch at the placer's least contacted width, not a library cell
+
+[cells.swante_dice_dlhq_1]
+about = "DICE latch, transparent while GATE = 1: storage nodes X1..X4 cross-coupled in pairs, nMOS writes of D into X1 and X3 and of DN into X2 and X4, DN and Q inverters"
+family = "dice"
+order = "central"
+row = true
+width_sites = 12
+ports = "Q D GATE VDD VSS"
+pins = { D = "input", GATE = "input", Q = "output" }
+function = "D"
+
+# sg13_lv_nmos and sg13_lv_pmos, w and l in um, nf fingers
+# node Xi: pMOS gated by the node before it, nMOS by the node after it
+[cells.swante_dice_dlhq_1.devices]
+MP1 = { kind = "pmos", w = 0.30, l = 0.13, nf = 1, d = "X1", g = "X4", s = "VDD", b = "VDD" }
+MN1 = { kind = "nmos", w = 0.30, l = 0.13, nf = 1, d = "X1", g = "X2", s = "VSS", b = "VSS" }
+MP2 = { kind = "pmos", w = 0.30, l = 0.13, nf = 1, d = "X2", g = "X1", s = "VDD", b = "VDD" }
+MN2 = { kind = "nmos", w = 0.30, l = 0.13, nf = 1, d = "X2", g = "X3", s = "VSS", b = "VSS" }
+MP3 = { kind = "pmos", w = 0.30, l = 0.13, nf = 1, d = "X3", g = "X2", s = "VDD", b = "VDD" }
+MN3 = { kind = "nmos", w = 0.30, l = 0.13, nf = 1, d = "X3", g = "X4", s = "VSS", b = "VSS" }
+MP4 = { kind = "pmos", w = 0.30, l = 0.13, nf = 1, d = "X4", g = "X3", s = "VDD", b = "VDD" }
+MN4 = { kind = "nmos", w = 0.30, l = 0.13, nf = 1, d = "X4", g = "X1", s = "VSS", b = "VSS" }
+MW1 = { kind = "nmos", w = 0.30, l = 0.13, nf = 1, d = "X1", g = "GATE", s = "D", b = "VSS" }
+MW2 = { kind = "nmos", w = 0.30, l = 0.13, nf = 1, d = "X2", g = "GATE", s = "DN", b = "VSS" }
+MW3 = { kind = "nmos", w = 0.30, l = 0.13, nf = 1, d = "X3", g = "GATE", s = "D", b = "VSS" }
+MW4 = { kind = "nmos", w = 0.30, l = 0.13, nf = 1, d = "X4", g = "GATE", s = "DN", b = "VSS" }
+MN_DN = { kind = "nmos", w = 0.30, l = 0.13, nf = 1, d = "DN", g = "D", s = "VSS", b = "VSS" }
+MP_DN = { kind = "pmos", w = 0.30, l = 0.13, nf = 1, d = "DN", g = "D", s = "VDD", b = "VDD" }
+MN_Q = { kind = "nmos", w = 0.30, l = 0.13, nf = 1, d = "Q", g = "X4", s = "VSS", b = "VSS" }
+MP_Q = { kind = "pmos", w = 0.30, l = 0.13, nf = 1, d = "Q", g = "X4", s = "VDD", b = "VDD" }
+
+[cells.swante_dice_dlhq_1.plan]
+trunks = ["GATE", "X1", "X2", "X3", "X4", "D", "DN"]
+
+[cells.swante_dice_dlhq_1.plan.lower]
+nmos = ["MW1", "MN1", "MN2", "MW2", "MN_DN"]
+pmos = ["MP1", "MP2", "|", "MP_DN"]
+shared = [["MN_DN", "MP_DN"]]
+stacked = ["X1", "X2"]
+pins = ["D", "GATE"]
+
+[cells.swante_dice_dlhq_1.plan.upper]
+nmos = ["~", "MW3", "MN3", "MN4", "MW4", "|", "MN_Q"]
+pmos = ["~", "MP3", "MP4", "|", "MP_Q"]
+shared = [["MN_Q", "MP_Q"]]
+stacked = ["X3", "X4"]
+pins = ["Q"]

@@ -33,11 +33,15 @@ devices and nets only. Sizes and finger counts come from cells/cells.toml.
 
 | field | meaning |
 |---|---|
-| nmos, pmos | the row's devices from left to right |
+| nmos, pmos | the row's devices from left to right; `|` starts a new diffusion, `~` does too and its gap takes a share of the row's spare width |
 | shared | (nMOS, pMOS) pairs on one gate column |
+| stacked | nets whose first nMOS and first pMOS contacts share one column |
 | outer | gate nets whose pad sits in the free part of the nMOS band, reached by poly below the band |
-| pins | nets that get a Metal1 pin strip on a pin track in this row |
-| trunks | nets carried between the rows on Metal2, above the lower row's first nMOS contact of the net |
+| pins | nets that get a Metal1 pin on a pin track in this row |
+| trunks | nets carried between the rows on Metal2 |
+
+A description is either a generator's few lines of Python (swante/layout/domino.py) or a
+`plan` table in the cell's table entry, which the build draws directly.
 
 The placer works as follows:
 
@@ -50,15 +54,28 @@ The placer works as follows:
   allows two pad levels, the level and a sideways offset of each pad are chosen to add the
   least width.
 - A net with more than one nMOS contact is joined by a Metal1 strap below the band or just
-  above it, and a net with contacts in both bands by a Metal1 column between them. Fingers
-  of one device are joined by a poly bridge.
+  above it, and a net with contacts in both bands on one column by a Metal1 column between
+  them. Two gates of one net with a single diffusion between them, nMOS or pMOS, are joined
+  by a poly bridge, so device fingers are too.
+- The first trunk, when no gate of its net needs a pad between the bands, lines the rows up
+  over its lower row's first nMOS contact and lands on every contact of its net.
+- Every other net that these local joins cannot wire is routed between the bands: another
+  trunk, a gate net with several poly groups, a net whose nMOS and pMOS contacts are on
+  different columns, and a pin net with nothing else to stand on. The space between the
+  bands holds evenly spaced Metal1 tracks (five at the least contacted width of 0.30 um).
+  A trunk may stand anywhere on a half-pitch grid, at least 0.42 um from the next, and each
+  contact, pad group and pin of its net joins it on a track of its own, through a Via1 on
+  the track or on the contact. A net with no trunk takes one track through all its
+  terminals. A depth-first search with a step limit chooses trunk positions, tracks, pad
+  offsets and pin tracks against the kit's Metal1, GatPoly and Via1 spacings. When it
+  fails, the net it stopped at goes first in the next of 16 tries, and when all fail the
+  row's spare width goes into its diffusion breaks and the search runs again.
 - Each pin gets its own pin track, at least 0.415 um from any trunk so that the router can
   reach it from Metal2.
 
 A description that cannot be drawn stops the build with an error that names the device, row
-or net. Examples are a device wider than its band even at its nf, or a row wider than
-`width_sites`. pMOS fingers are not bridged yet, so a pMOS with nf above 1 stops the build with
-the error that its gate net has separate poly groups.
+or net. Examples are a device wider than its band even at its nf, a row wider than
+`width_sites`, or a routing the search cannot find, whose error names the net it stopped at.
 
 swante_dom_and2_1's generator is now the 10-line description in swante/layout/domino.py
 (24 lines in all), where it was 113 lines of coordinates (143 in all) before. The placer
@@ -69,11 +86,15 @@ carries the precharge pMOS. X leaves on a Metal2 trunk above its nMOS contact. I
 the keeper shares VDD with the output inverter, and the inverter's X pad sits below the nMOS
 band, under the trunk, so that the keeper's Y wire can pass between the bands.
 
-Inside a cell, Metal2 is only the vertical trunk across the VDD rail, and horizontal wiring
+Inside a cell, Metal2 is only vertical trunks across the VDD rail, and horizontal wiring
 stays on Metal1. The trunk cannot sit on the flow's Metal2 tracks for every placement, because
 those are 0.42 um apart from the die origin and the sites 0.48 um, so it is an obstruction in
 the LEF like any other. Pins are Metal1 shapes that the router reaches from Metal2. Sign-off's
 `routed` check passes on the block in every CI run, which shows both.
+
+| cell | Metal2 obstructions in its LEF |
+|---|---|
+| swante_dom_and2_1 | 1 (trunk X) |
 
 The finger test (tests/test_fingers.py) builds the what-if table tests/cases/fingers.toml.
 It is swante_dom_and2_1 with MN_FOOT, MN_A and MN_B at nf = 2. The placer folds the stack as
@@ -82,6 +103,25 @@ needs 9 sites. The test runs the kit's run_drc.py on it, and an LVS by Magic wit
 magicrc and Netgen with the kit's set-up against tests/cases/fingers.cdl. Both must pass.
 Other tests check that a device too wide for its band at the table's nf, and a row wider
 than its sites, fail with an error naming them.
+
+The routing test (tests/test_routing.py) builds tests/cases/cross_latch.toml, two inverters
+cross-coupled through trunks X1 and X2, one per row, with nMOS writes gated by GATE in both
+rows. It needs every new part of the placer but a jog: gates on trunks in both rows, three
+trunks, GATE's pads in two rows, and pins on trunk nets and on D, which has only one nMOS
+diffusion. At 6 sites it passes the kit's DRC with no rule fired and matches its schematic
+in LVS, and the copy with GATE and X2 swapped between two gates does not match. At 5 sites
+the search fails and names the net.
+
+The DICE what-if latch (tests/cases/dice_latch.toml, 16 devices at 0.30 um, 12 sites, seven
+trunks) is not drawn yet. Its test is a listed miss: the search stops on the third or fourth
+of the seven trunk nets in every arrangement we tried, with the node groups at opposite ends
+of each row or in opposite halves. Two parts the issue asks for are not built either: a
+crossing of two nets inside a row in poly or by a short Metal2 jumper, and a second outer pad
+track. signoff/pending lists the what-if.
+
+The placer was 949 lines in swante/layout/placer.py. It is now 1,082 lines there and 435 in
+swante/layout/route.py, the zone routing. swante_dom_and2_1 and the finger what-if come out
+of it unchanged: their GDS XOR to nothing against the ones built before the change.
 
 c4m-flexcell's ActiveColumnsCell has the same idea, but it cannot be driven on our canvas.
 It is a StdCellT, which draws its own single-row rails, wells, taps and `vdd`/`vss` nets
@@ -194,7 +234,7 @@ canvas.
 | path | contents |
 |---|---|
 | swante/template.py | every constant of the double-height template |
-| swante/layout/ | placer.py (column placer), canvas.py (PDKMaster canvas), common.py, domino.py (descriptions), build.py |
+| swante/layout/ | placer.py (column placer), route.py (zone routing), canvas.py (PDKMaster canvas), common.py, domino.py (descriptions), build.py |
 | swante/kit_checks.py | the kit's DRC (run_drc.py) and a Magic and Netgen LVS, for what-if cells and the flexcell probe |
 | swante/fallback.py | the only place that draws with klayout.db, each shape logged |
 | swante/lef.py, swante/verilog.py | LEF and Verilog writers |
