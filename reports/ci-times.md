@@ -24,3 +24,24 @@ swapped gate). The characterise step covers swante_dom_and2_1 alone, in 12 ngspi
 the study benches, the critical-charge benches and the planted faults are not built yet, so they
 are not in these runs (see signoff/pending). `make flexcell-probe` is not part of CI. Its run with
 the probe of 661896f, which builds the inverter on both canvases, took 21 s of wall time.
+
+## Commit e132f6a
+
+The placer's zone routing made two steps longer. One clean-clone run on 8 CPUs ended with
+SIGNOFF PASS and the same 13 checks.
+
+| step | wall, 8 CPUs (s) | CPU, 8 CPUs (s) | target (core-minutes) |
+|---|---|---|---|
+| install | 47.8 | 46.4 | 2 |
+| unit tests | 31.1 | 32.0 | 2 |
+| cells, with the finger and routing what-ifs | 69.5 | 71.1 | 2 |
+| routed block | 8.1 | 13.3 | 4 |
+| characterise | 29.2 | 94.1 | 37 |
+| signoff run | 19.2 | 97.1 | 19 |
+| whole run | about 205 | about 354 | 120 |
+
+The unit tests now run the zone search to its step limit where it must fail (the 5-site
+latch, about 10 s). The cells step adds the cross-coupled what-if through the kit's DRC and two
+LVS runs, and the DICE what-if's search, which fails as its listed miss (about 30 s). The
+install step downloads the pinned packages and varies with the network. The 2-CPU run was not
+repeated for this commit.
