@@ -85,6 +85,24 @@ def test_pmos_too_wide_names_it():
         placer.plan_cell(CELL, table[CELL], domino.plan())
 
 
+@pytest.mark.kit
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: the pin search keeps other nets' spacing only, so "
+                          "the Y pin strip lands 0.15 um from Y's pad wire")
+def test_pmos_fingers_pass_kit_drc(tmp_path):
+    table = tmp_path / "cells.toml"
+    text = (ROOT / "cells" / "cells.toml").read_text()
+    text = text.replace('MP_OUT = { kind = "pmos", w = 1.12, l = 0.13, nf = 1,',
+                        'MP_OUT = { kind = "pmos", w = 1.12, l = 0.13, nf = 2,')
+    text = text.replace("width_sites = 4", "width_sites = 9")
+    table.write_text(text)
+    build.build([CELL], tmp_path / "gds", tmp_path / "fallbacks.md", table)
+    gds = tmp_path / "gds" / f"{CELL}.gds"
+    pdk_root = Path(os.environ["PDK_ROOT"])
+    python = os.environ.get("PYTHON_EXE", "python3")
+    assert kit_checks.run_kit_drc(gds, CELL, tmp_path / "drc", pdk_root, python) == {}
+
+
 def test_pmos_fingers_are_bridged():
     table = library()
     table[CELL]["devices"]["MP_OUT"].update(nf=2)

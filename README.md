@@ -102,7 +102,10 @@ N1 B X B N1 A N2 A N1 and VSS CLK N2 CLK VSS, joins N1 below the band and N2 abo
 needs 9 sites. The test runs the kit's run_drc.py on it, and an LVS by Magic with the kit's
 magicrc and Netgen with the kit's set-up against tests/cases/fingers.cdl. Both must pass.
 Other tests check that a device too wide for its band at the table's nf, and a row wider
-than its sites, fail with an error naming them.
+than its sites, fail with an error naming them. With MP_OUT at nf = 2 and 9 sites, the two
+pMOS fingers are bridged and the cell is drawn, but the kit's DRC fires one M1.b between the
+Y pin strip and Y's own pad wire, because the pin search keeps the spacing to other nets only.
+That test is a listed miss in signoff/pending.
 
 The routing test (tests/test_routing.py) builds tests/cases/cross_latch.toml, two inverters
 cross-coupled through trunks X1 and X2, one per row, with nMOS writes gated by GATE in both
