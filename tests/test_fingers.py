@@ -1,11 +1,11 @@
 import copy
-import os
 from pathlib import Path
 
 import pytest
 
-from swante import cells, kit_checks
-from swante.layout import build, domino, placer
+import kit_run
+from swante import cells
+from swante.layout import domino, placer
 from test_cells import check_cell, read_cdl
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -46,17 +46,14 @@ def test_stack_is_folded_with_its_inner_nets_joined():
 
 @pytest.mark.kit
 def test_stack_at_two_fingers_passes_kit_drc_and_lvs(tmp_path):
-    build.build([CELL], tmp_path / "gds", tmp_path / "fallbacks.md", CASES / "fingers.toml")
-    gds = tmp_path / "gds" / f"{CELL}.gds"
-    pdk_root = Path(os.environ["PDK_ROOT"])
-    python = os.environ.get("PYTHON_EXE", "python3")
-    assert kit_checks.run_kit_drc(gds, CELL, tmp_path / "drc", pdk_root, python) == {}
-    assert kit_checks.run_kit_lvs(gds, CELL, CASES / "fingers.cdl", tmp_path / "lvs", pdk_root)
+    gds = kit_run.built(CELL, CASES / "fingers.toml", tmp_path)
+    assert kit_run.drc(gds, CELL, tmp_path / "drc") == {}
+    assert kit_run.lvs(gds, CELL, CASES / "fingers.cdl", tmp_path / "lvs")
 
     # the same layout against a schematic with A and B swapped on MN_A must not match
     swapped = tmp_path / "swapped.cdl"
     swapped.write_text((CASES / "fingers.cdl").read_text().replace("MN_A N1 A N2", "MN_A N1 B N2"))
-    assert not kit_checks.run_kit_lvs(gds, CELL, swapped, tmp_path / "lvs_swapped", pdk_root)
+    assert not kit_run.lvs(gds, CELL, swapped, tmp_path / "lvs_swapped")
 
 
 # LIMITS
@@ -96,11 +93,8 @@ def test_pmos_fingers_pass_kit_drc(tmp_path):
                         'MP_OUT = { kind = "pmos", w = 1.12, l = 0.13, nf = 2,')
     text = text.replace("width_sites = 4", "width_sites = 9")
     table.write_text(text)
-    build.build([CELL], tmp_path / "gds", tmp_path / "fallbacks.md", table)
-    gds = tmp_path / "gds" / f"{CELL}.gds"
-    pdk_root = Path(os.environ["PDK_ROOT"])
-    python = os.environ.get("PYTHON_EXE", "python3")
-    assert kit_checks.run_kit_drc(gds, CELL, tmp_path / "drc", pdk_root, python) == {}
+    gds = kit_run.built(CELL, table, tmp_path)
+    assert kit_run.drc(gds, CELL, tmp_path / "drc") == {}
 
 
 def test_pmos_fingers_are_bridged():

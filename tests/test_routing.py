@@ -1,11 +1,11 @@
 import copy
-import os
 from pathlib import Path
 
 import pytest
 
-from swante import cells, kit_checks
-from swante.layout import build, placer, route
+import kit_run
+from swante import cells
+from swante.layout import placer, route
 from test_cells import check_cell, read_cdl
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -137,13 +137,10 @@ def test_dice_what_if_routes():
 
 @pytest.mark.kit
 def test_cross_latch_passes_kit_drc_and_lvs(tmp_path):
-    build.build([LATCH], tmp_path / "gds", tmp_path / "fallbacks.md", CASES / "cross_latch.toml")
-    gds = tmp_path / "gds" / f"{LATCH}.gds"
-    pdk_root = Path(os.environ["PDK_ROOT"])
-    python = os.environ.get("PYTHON_EXE", "python3")
+    gds = kit_run.built(LATCH, CASES / "cross_latch.toml", tmp_path)
     cdl = CASES / "cross_latch.cdl"
-    assert kit_checks.run_kit_drc(gds, LATCH, tmp_path / "drc", pdk_root, python) == {}
-    assert kit_checks.run_kit_lvs(gds, LATCH, cdl, tmp_path / "lvs", pdk_root)
+    assert kit_run.drc(gds, LATCH, tmp_path / "drc") == {}
+    assert kit_run.lvs(gds, LATCH, cdl, tmp_path / "lvs")
 
     # GATE and X2 swapped between the gates of MW1 and MN1 must not match
     swapped = tmp_path / "swapped.cdl"
@@ -151,4 +148,4 @@ def test_cross_latch_passes_kit_drc_and_lvs(tmp_path):
         "MW1 X1 GATE D", "MW1 X1 X2 D")
     assert text != cdl.read_text()
     swapped.write_text(text)
-    assert not kit_checks.run_kit_lvs(gds, LATCH, swapped, tmp_path / "lvs_swapped", pdk_root)
+    assert not kit_run.lvs(gds, LATCH, swapped, tmp_path / "lvs_swapped")

@@ -82,7 +82,6 @@ def terminals(row, net):
 
 class State:
     def __init__(self, rows, width):
-        self.rows = rows
         self.width = width
         self.metal = {row.name: [(net, box) for net, layer, box, _pin in row.metal
                                  if layer == "Metal1"] for row in rows}
