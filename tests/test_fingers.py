@@ -150,8 +150,14 @@ def test_space_beside_a_short_line(gap, ok):
 
 
 @pytest.mark.parametrize("run, ok", [(1.0, True), (1.005, False)])
-def test_long_parallel_run_needs_the_wide_space(run, ok):
-    line = (0.0, 0.0, 0.16, run)
-    other = (0.34, 0.0, 0.50, run)
-    assert placer.clear(line, other) is ok
-    assert placer.clear(other, line) is ok
+def test_long_parallel_run_beside_a_wide_line_needs_the_wide_space(run, ok):
+    wide = (0.0, 0.0, 0.31, run)
+    other = (0.49, 0.0, 0.65, run)
+    assert placer.clear(wide, other) is ok
+    assert placer.clear(other, wide) is ok
+
+
+def test_long_parallel_run_of_narrow_lines_keeps_the_plain_space():
+    line = (0.0, 0.0, 0.16, 1.5)
+    other = (0.34, 0.0, 0.50, 1.5)
+    assert placer.clear(line, other) and placer.clear(other, line)

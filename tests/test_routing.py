@@ -50,7 +50,8 @@ def test_trunks_one_site_short_fail_by_name():
     table = what_if("cross_latch", LATCH)
     table["width_sites"] = 5
     with pytest.raises(placer.RoutingError, match=r"swante_cross_latch: no zone routing found "
-                                                 r"in \d+ tries .* stopped at (trunk|net) \w+"):
+                                                 r"in \d+ row searches .* stopped at net \w+ "
+                                                 r"in the (lower|upper) row"):
         placer.plan_cell(LATCH, table, plan_of(table))
 
 
@@ -89,11 +90,14 @@ def test_spreading_break_cannot_end_a_list():
     table = what_if("dice_latch", DICE)
     table["plan"]["upper"]["pmos"] = table["plan"]["upper"]["pmos"] + ["~"]
     with pytest.raises(placer.LayoutError, match="a spreading break ends the upper row's pmos"):
-        placer.plan_cell(DICE, table, plan_of(table))
+        placer._plan_cell(DICE, table, plan_of(table), spread=True)
 
 
 def test_spreading_break_shares_the_spare_width():
     table = what_if("dice_latch", DICE)
+    upper = table["plan"]["upper"]
+    upper["nmos"] = ["~" if name == "|" else name for name in upper["nmos"]]
+    upper["pmos"] = ["~" if name == "|" else name for name in upper["pmos"]]
     rows = [placer.RowPlan("upper", plan_of(table).upper, True)]
     rows[0].sides = {side: placer.chain("upper", side, getattr(rows[0].row, side),
                                         table["devices"], ())
@@ -123,11 +127,138 @@ def test_plan_without_an_upper_row_fails():
         plan_of(table)
 
 
+# ZONE WIRING
+
+def latch_rows():
+    table = what_if("cross_latch", LATCH)
+    return placer.plan_cell(LATCH, table, plan_of(table))
+
+
+def test_trunks_stand_in_plan_order():
+    table = what_if("cross_latch", LATCH)
+    _rows, _poly, trunk_x, _width = latch_rows()
+    xs = [trunk_x[net] for net in table["plan"]["trunks"]]
+    assert xs == sorted(xs)
+
+
+def test_wide_spacing_only_beside_a_wide_line():
+    line = (0.0, 0.0, 2.0, 0.16)
+    assert placer.clear(line, (0.0, 0.37, 2.0, 0.53))
+    at_limit = (0.0, 0.37, 2.0, 0.67)
+    wide = (0.0, 0.37, 2.0, 0.68)
+    assert placer.clear(line, at_limit) and placer.clear(at_limit, line)
+    assert not placer.clear(line, wide) and not placer.clear(wide, line)
+    assert placer.clear(line, (1.1, 0.37, 2.0, 0.68))
+
+
+def test_joint_fills_the_notch_by_a_via():
+    level = (1.0, 1.16)
+    far = route.joint(0.0, 0.405, level, placer.CONT / 2)
+    assert far == (0.0, 1.0, 0.405, 1.16)
+    near = route.joint(0.0, 0.4, level, placer.CONT / 2)
+    assert near == (-0.08, 0.975, 0.545, 1.185)
+
+
+def test_pad_on_an_arm_joins_its_gate():
+    rows, _poly, _trunk_x, _width = latch_rows()
+    row = rows[0]
+    column = next(c for c in row.columns if c.nmos and not c.pmos)
+    arm = placer.snap(placer.CONT / 2 + placer.CONT_GATE + column.l / 2)
+    assert arm in route.pad_offsets(column) and -arm in route.pad_offsets(column)
+    for offset in (arm, -arm):
+        stem, pad = placer._poly_boxes(row, column, ("track1", offset))
+        assert pad[0] <= stem[0] + 1e-9 and pad[2] >= stem[2] - 1e-9
+        assert abs((pad[0] + pad[2]) / 2 - offset) <= placer.PAD / 2
+
+
+def test_outer_tracks_keep_a_via_clear_of_the_strips():
+    rows, _poly, _trunk_x, _width = latch_rows()
+    for row in rows:
+        low, high = row.levels["low"], row.levels["high"]
+        via_low = route.via_box(0.0, low)
+        via_high = route.via_box(0.0, high)
+        assert via_low[1] - (row.zone[0] - 0.02) >= placer.M1_SPACE - 1e-9
+        assert (row.zone[1] + 0.02) - via_high[3] >= placer.M1_SPACE - 1e-9
+
+
+def test_spacing_check_agrees_in_both_orders():
+    one = route.Shapes("A", [(0.0, 1.0, 1.0, 1.16)], [], [])
+    close = route.Shapes("B", [(0.0, 1.3, 1.0, 1.46)], [], [])
+    apart = route.Shapes("B", [(0.0, 1.34, 1.0, 1.5)], [], [])
+    assert not route.compatible(one, close) and not route.compatible(close, one)
+    assert route.compatible(one, apart) and route.compatible(apart, one)
+    via = route.Shapes("A", [], [], [("A", 0.5, 1.08)])
+    near_via = route.Shapes("B", [], [], [("B", 0.5, 1.08 + 0.4)])
+    assert not route.compatible(via, near_via) and not route.compatible(near_via, via)
+
+
+def test_pin_net_tries_several_pin_tracks():
+    table = what_if("cross_latch", LATCH)
+    rows, _poly, trunk_x, width = latch_rows()
+    lower = rows[0]
+    state = route.State([lower], width)
+    state.trunk_x = dict(trunk_x)
+    base = [route.Shapes("D", *layout) for layout in route.layouts(state, lower, "D", None)]
+    found = route.choices(state, lower, "D", None, base, {})
+    assert len({choice.pin[0] for choice in found}) >= 2
+    assert "D" in table["plan"]["lower"]["pins"]
+
+
+def test_dogleg_tracks_stand_two_apart():
+    rows, _poly, trunk_x, width = latch_rows()
+    upper = rows[1]
+    state = route.State([upper], width)
+    names = [name for name, _level in route.tracks(upper)]
+    split = [layout for layout in route.layouts(state, upper, "X2", trunk_x["X2"])
+             if len(layout[4]) == 2]
+    assert split
+    for layout in split:
+        first, second = (names.index(part[0]) for part in layout[4])
+        assert abs(first - second) >= 2
+
+
 # DICE WHAT-IF
+
+def dice_rows(monkeypatch):
+    """The DICE what-if's rows as placed, before the zone routing."""
+    table = what_if("dice_latch", DICE)
+    seen = {}
+
+    def stop(name, rows, trunks, fixed_x, width):
+        seen.update(rows=rows, trunks=trunks, width=width)
+        raise placer.RoutingError("stopped for the test")
+
+    monkeypatch.setattr(placer.route, "route", stop)
+    with pytest.raises(placer.RoutingError):
+        placer._plan_cell(DICE, table, plan_of(table), spread=False)
+    return seen
+
+
+ON_CONTACTS = {"X1": 0.77, "X4": 1.28, "X2": 1.79, "DN": 2.3, "X3": 2.81, "D": 3.32,
+               "GATE": 3.805}
+
+
+def test_dice_upper_row_routes_with_trunks_on_its_contacts(monkeypatch):
+    seen = dice_rows(monkeypatch)
+    upper = seen["rows"][1]
+    assert [d.x for d in upper.diffusions(net="X4")] == [1.28, 1.28]
+    assert [d.x for d in upper.diffusions(net="X3")] == [2.81, 2.81]
+    state, failed = route._route_row(upper, seen["trunks"], ON_CONTACTS, seen["width"])
+    assert failed is None and state is not None
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the lower row of the DICE what-if does not "
+                                       "route with its trunks on the node contacts")
+def test_dice_lower_row_routes_with_trunks_on_its_contacts(monkeypatch):
+    seen = dice_rows(monkeypatch)
+    lower = seen["rows"][0]
+    state, failed = route._route_row(lower, seen["trunks"], ON_CONTACTS, seen["width"])
+    assert failed is None
 
 @pytest.mark.kit
 @pytest.mark.xfail(strict=True, raises=placer.RoutingError,
-                   reason="listed miss: the zone search finds no routing for the DICE what-if")
+                   reason="listed miss: the zone search finds no routing for the DICE what-if "
+                          "at 12 sites")
 def test_dice_what_if_routes():
     table = what_if("dice_latch", DICE)
     placer.plan_cell(DICE, table, plan_of(table))

@@ -28,12 +28,14 @@ POLY_ACTIV = 0.07                                           # Gat.d
 PAD = 0.30                                                  # GatPoly around a Cont, 0.07 each side
 M1_SPACE = C.metal1.min_space                               # M1.b
 M1_END = 0.05                                               # M1.c1
-M1_WIDE_SPACE = 0.22                                        # M1.e, lines over 0.15 wide
+M1_WIDE_SPACE = 0.22                                        # M1.e
+M1_WIDE = 0.30                                              # M1.e, lines wider than this
 M1_LONG_RUN = 1.0                                           # M1.e parallel run
 VIA_LANDING = (0.26, 0.36)                                  # Metal1 under Via1, area 0.09 (M1.d)
 TRUNK_HALF = 0.105                                          # Metal2 over Via1
 TRUNK_KEEPOUT = 0.415                                       # trunk half, M2.b, half a router wire
 TRACK_PITCH = 0.34                                          # Cont-wide wires and M1.b
+VIA_PROUD = 0.025                                           # flat Via1 landing past a Cont-wide wire
 
 # MARGINS
 # Each cell keeps half a space from its sides, the kit's cells 0.11 um of Activ.
@@ -58,11 +60,13 @@ SPREAD = "~"                    # the same, and the gap takes a share of the spa
 
 
 def clear(a, b, space=M1_SPACE) -> bool:
-    """Two (x1, y1, x2, y2) boxes far enough apart, with M1.e for long parallel runs."""
+    """Two (x1, y1, x2, y2) boxes far enough apart, with M1.e where either is a wide line
+    and they run side by side for long."""
     x_gap = max(a[0] - b[2], b[0] - a[2])
     y_gap = max(a[1] - b[3], b[1] - a[3])
     run = min(a[3], b[3]) - max(a[1], b[1]) if x_gap > y_gap else min(a[2], b[2]) - max(a[0], b[0])
-    if run > M1_LONG_RUN:
+    wide = max(min(box[2] - box[0], box[3] - box[1]) for box in (a, b)) > M1_WIDE + 1e-9
+    if run > M1_LONG_RUN and wide:
         space = max(space, M1_WIDE_SPACE)
     return max(x_gap, y_gap) >= space - 1e-9
 
@@ -491,6 +495,10 @@ def pad_levels(plan: RowPlan, strapped: bool):
     # evenly spread tracks where three or more fit, else two pad polys and Gat.b between them
     count = int((top - bottom - CONT) / TRACK_PITCH + 1e-9) + 1
     if count >= 3:
+        # the outer tracks keep a flat Via1 landing, not only the wire, clear of the strips
+        bottom = snap(bottom + VIA_PROUD)
+        top = snap(top - VIA_PROUD)
+        count = int((top - bottom - CONT) / TRACK_PITCH + 1e-9) + 1
         pitch = (top - CONT - bottom) / (count - 1)
         names = ["low"] + [f"track{k}" for k in range(1, count - 1)] + ["high"]
         plan.levels = {}
@@ -546,7 +554,9 @@ def _poly_boxes(plan: RowPlan, column: Column, state):
     boxes.append((-half, snap(stem[0]), half, snap(stem[1])))
     if state is not None:
         offset = state[1]
-        boxes.append((offset - PAD / 2, pad_low, offset + PAD / 2, pad_high))
+        # a pad beyond the gate's own width hangs on a poly arm at its level
+        boxes.append((min(offset - PAD / 2, -half), pad_low, max(offset + PAD / 2, half),
+                      pad_high))
     return boxes
 
 
@@ -1057,6 +1067,10 @@ def draw(lib, name: str, cell_table: dict, plan: Plan):
             for side, following in column.bridges:
                 cell.wire(net, C.poly, *row.box(bridge_box(row, column, side, following)))
             if column.pad is not None:
+                # the pad's own poly, with its arm when it stands off the gate
+                arm = boxes[1]
+                cell.wire(net, C.poly, *row.box((column.x + arm[0], arm[1],
+                                                 column.x + arm[2], arm[3])))
                 x, (y1, y2) = pad_cont(row, column)
                 cell.poly_contact(net, x, row.y((y1 + y2) / 2))
         for net, box in outer_poly[row.name]:

@@ -1,3 +1,5 @@
+from itertools import product
+
 from ..template import snap
 from . import placer as P
 
@@ -8,8 +10,15 @@ VIA_BOX = (0.29, 0.21)          # Metal1 under Via1 on a track, V1.c1 at the end
 VIA_WIDE = 0.45                 # the same, long enough for M1.d when nothing else joins it
 METAL1_AREA = 0.09              # M1.d
 TRUNK_PITCH = 0.42              # Metal2 0.21 wide, M2.b 0.21
-STEPS = 4000                    # options tried in one search
-TRIES = 16                      # searches, each with the last failing net first
+STEPS = 3000                    # wirings tried in one row search
+SEARCHES = 100                  # row searches in one routing
+CANDIDATES = 12                 # trunk positions tried per net
+PAD_CHOICES = 6                 # pad places tried per gate group
+COMBOS = 12                     # pad place combinations tried per track
+PIN_CHOICES = 4                 # pin tracks tried per wiring of a pin net
+PIN_LEVELS = 3                  # pin places kept per pin track
+PIN_TRACKS = 6                  # pin tracks looked at per wiring, before the trunks are known
+STUB = 0.3                      # cost of a terminal off its trunk, in um of track
 
 
 def apart(a, b, space) -> bool:
@@ -90,27 +99,25 @@ class State:
         self.pads = {}              # id(column) -> (row name, column, state)
         self.trunk_x = {}
         self.pins = {row.name: [] for row in rows}      # (net, pin track x, box)
-        self.tracks = {}            # (row name, net) -> (track, x) of a net with no trunk
 
     def fits(self, row, net, metal, poly, vias):
+        """The shapes keep the kit's spacings among themselves and to the row's shapes."""
         for index, box in enumerate(metal):
+            if box[0] < P.EDGE_METAL - 1e-9 or box[2] > self.width - P.EDGE_METAL + 1e-9:
+                return False
             for other in metal[index + 1:]:
                 if not touch(box, other) and not P.clear(box, other):
                     return False
-            if box[0] < P.EDGE_METAL - 1e-9 or box[2] > self.width - P.EDGE_METAL + 1e-9:
-                return False
             for other, placed in self.metal[row.name]:
-                if other == net:
-                    if not touch(box, placed) and not P.clear(box, placed):
-                        return False
-                elif not P.clear(box, placed):
+                if other == net and touch(box, placed):
+                    continue
+                if not P.clear(box, placed):
                     return False
         for box in poly:
             for other, placed in self.poly[row.name]:
-                if other == net:
-                    if not touch(box, placed) and not apart(box, placed, P.GATE_SPACE):
-                        return False
-                elif not apart(box, placed, P.GATE_SPACE):
+                if other == net and touch(box, placed):
+                    continue
+                if not apart(box, placed, P.GATE_SPACE):
                     return False
         for _net, x, y in vias:
             for _other, vx, vy in self.vias[row.name]:
@@ -120,22 +127,11 @@ class State:
         return True
 
     def add(self, row, net, metal, poly, vias, pads=()):
-        mark = (len(self.metal[row.name]), len(self.poly[row.name]), len(self.vias[row.name]),
-                [key for key, *_ in pads])
         self.metal[row.name] += [(net, box) for box in metal]
         self.poly[row.name] += [(net, box) for box in poly]
         self.vias[row.name] += list(vias)
         for key, column, state in pads:
             self.pads[key] = (row.name, column, state)
-        return mark
-
-    def undo(self, row, mark):
-        metal, poly, vias, keys = mark
-        del self.metal[row.name][metal:]
-        del self.poly[row.name][poly:]
-        del self.vias[row.name][vias:]
-        for key in keys:
-            self.pads.pop(key, None)
 
 
 def fixed_poly(row):
@@ -179,6 +175,15 @@ def wire(x1, x2, level):
     return (snap(min(x1, x2)), level[0], snap(max(x1, x2)), level[1])
 
 
+def joint(x, via_x, level, half):
+    """The wire from a stub or pin of half width half to a via; when the two stand closer
+    than M1.b, the wire takes the via's height so that no notch is left between them."""
+    if abs(x - via_x) - half - VIA_BOX[0] / 2 >= P.M1_SPACE - 1e-9:
+        return wire(x, via_x, level)
+    box = via_box(via_x, level)
+    return (snap(min(x - half, box[0])), box[1], snap(max(x + half, box[2])), box[3])
+
+
 def pad_shapes(row, column, name, offset):
     state = (name, offset)
     x, (y1, y2) = snap(column.x + offset), row.levels[name]
@@ -189,8 +194,10 @@ def pad_shapes(row, column, name, offset):
 
 
 def pad_offsets(column):
+    """On the gate, then over the contact on either side, on a poly arm."""
     reach = max(0.0, (P.PAD - column.l) / 2)
-    return sorted({0.0, snap(-reach), snap(reach)}, key=abs)
+    arm = snap(P.CONT / 2 + P.CONT_GATE + column.l / 2)
+    return sorted({0.0, snap(-reach), snap(reach)}, key=abs) + [-arm, arm]
 
 
 def _with_area(net, state, row, metal, x, level):
@@ -203,232 +210,434 @@ def _with_area(net, state, row, metal, x, level):
     return metal + [via_box(x, level, VIA_WIDE)]
 
 
-def branch_options(state, row, terminal, x):
-    """Ways to join one terminal to its trunk at x: (metal, poly, vias, pads, cost)."""
-    net = terminal.net
-    levels = tracks(row)
-    d = terminal.diffusion
-    if d is not None:
-        if d.side == "pmos":
-            levels = levels[::-1]
-        if abs(d.x - x) < 1e-9:
-            # the landing keeps to the band's rail side, clear of the zone tracks
-            if d.side == "nmos":
-                y2 = d.strip[1]
-                y1 = snap(y2 - P.VIA_LANDING[1])
-            else:
-                y1 = d.strip[0]
-                y2 = snap(y1 + P.VIA_LANDING[1])
-            box = (snap(x - P.VIA_LANDING[0] / 2), y1, snap(x + P.VIA_LANDING[0] / 2), y2)
-            yield [box], [], [(net, x, snap((y1 + y2) / 2))], [], 0.0
-        for rank, (_name, level) in enumerate(levels):
-            metal = [stub(row, d, level), wire(d.x, x, level), via_box(x, level)]
-            metal = _with_area(net, state, row, metal, x, level)
-            yield metal, [], [(net, x, snap(sum(level) / 2))], [], abs(d.x - x) + 0.01 * rank
-        return
-    columns = sorted(terminal.columns, key=lambda c: abs(c.x - x))
-    for rank, (name, level) in enumerate(levels):
-        for column in columns:
-            for offset in pad_offsets(column):
-                px, metal, poly, pad = pad_shapes(row, column, name, offset)
-                metal = metal + [wire(px, x, level), via_box(x, level)]
-                metal = _with_area(net, state, row, metal, x, level)
-                yield (metal, poly, [(net, x, snap(sum(level) / 2))],
-                       [(id(column), column, pad)], abs(px - x) + 0.01 * rank)
+# TRUNK POSITIONS
+
+def trunk_cost(rows, net, x):
+    """Metal1 along the tracks, with a stub for each terminal off the trunk."""
+    cost = 0.0
+    for row in rows:
+        xs = [t.x for t in terminals(row, net)] if net in row.routed else []
+        if xs:
+            cost += max(xs + [x]) - min(xs + [x])
+            cost += STUB * sum(1 for t in xs if abs(t - x) > 1e-9)
+    return cost
 
 
-def net_options(state, row, net):
-    """A net with no trunk: one track through all its terminals."""
-    found = terminals(row, net)
-    for name, level in tracks(row):
-        metal, poly, pads, xs = [], [], [], []
-        for terminal in found:
-            if terminal.diffusion is not None:
-                metal.append(stub(row, terminal.diffusion, level))
-                xs.append(terminal.x)
-                continue
-            for column in terminal.columns:
-                choice = None
-                for offset in pad_offsets(column):
-                    px, pad_metal, pad_poly, pad = pad_shapes(row, column, name, offset)
-                    if state.fits(row, net, pad_metal, pad_poly, []):
-                        choice = (px, pad_metal, pad_poly, pad, column)
-                        break
-                if choice is not None:
-                    break
-            if choice is None:
-                metal = None
-                break
-            px, pad_metal, pad_poly, pad, column = choice
-            metal += pad_metal
-            poly += pad_poly
-            pads.append((id(column), column, pad))
-            xs.append(px)
-        if metal is None:
+def trunk_candidates(rows, net, width):
+    """Terminal x's and a half-pitch grid, cheapest first."""
+    margin = P.EDGE_METAL + VIA_BOX[0] / 2
+    xs = {t.x for row in rows for t in terminals(row, net)}
+    xs.update(snap(margin + k * TRUNK_PITCH / 2)
+              for k in range(int((width - 2 * margin) / (TRUNK_PITCH / 2)) + 1))
+    xs = [x for x in xs if margin - 1e-9 <= x <= width - margin + 1e-9]
+    return sorted(xs, key=lambda x: (trunk_cost(rows, net, x), x))
+
+
+# NET LAYOUTS
+
+def on_strip(net, d, x):
+    """A Via1 on the contact's own strip, kept to the band's rail side."""
+    if d.side == "nmos":
+        y2 = d.strip[1]
+        y1 = snap(y2 - P.VIA_LANDING[1])
+    else:
+        y1 = d.strip[0]
+        y2 = snap(y1 + P.VIA_LANDING[1])
+    box = (snap(x - P.VIA_LANDING[0] / 2), y1, snap(x + P.VIA_LANDING[0] / 2), y2)
+    return box, (net, x, snap((y1 + y2) / 2))
+
+
+def pad_choices(row, columns, anchor):
+    """(column, offset) for a gate group's pad, nearest the anchor first."""
+    found = [(column, offset) for column in columns for offset in pad_offsets(column)]
+    found.sort(key=lambda choice: (abs(choice[0].x + choice[1] - anchor), abs(choice[1])))
+    return found[:PAD_CHOICES]
+
+
+def layouts(state, row, net, trunk):
+    """Ways to wire a net in a row, fewest tracks and shortest first: (metal, poly, vias,
+    pads, parts), parts giving each track used and its x span. Contacts under the trunk take
+    a Via1 on their strip. With a trunk, the terminals may split between two tracks at least
+    two apart, so that the two vias on the trunk keep V1.b."""
+    contacts, groups = [], []
+    for terminal in terminals(row, net):
+        if terminal.diffusion is None:
+            groups.append(terminal.columns)
+        else:
+            contacts.append(terminal.diffusion)
+    anchor = trunk if trunk is not None else (
+        sum(d.x for d in contacts) / len(contacts) if contacts else groups[0][0].x)
+    names = [name for name, _level in tracks(row)]
+
+    # each terminal's places, clear of the fixed shapes: (track, x, metal, poly, pad, vias),
+    # no track for a Via1 on the strip of a contact under the trunk
+    places = []
+    for d in contacts:
+        found = []
+        if trunk is not None and abs(d.x - trunk) < 1e-9:
+            box, via = on_strip(net, d, trunk)
+            found.append((None, d.x, [box], [], None, [via]))
+        for name in names:
+            level = row.levels[name]
+            metal = [stub(row, d, level)]
+            if trunk is not None:
+                metal.append(joint(d.x, trunk, level, P.CONT / 2))
+            if state.fits(row, net, metal, [], []):
+                found.append((name, d.x, metal, [], None, []))
+        places.append(found)
+    for columns in groups:
+        found = []
+        for column, offset in pad_choices(row, columns, anchor):
+            for name in names:
+                x, metal, poly, pad = pad_shapes(row, column, name, offset)
+                if state.fits(row, net, metal, poly, []):
+                    found.append((name, x, metal, poly, (id(column), column, pad), []))
+        places.append(found)
+    if places and all(found and found[0][0] is None for found in places):
+        # every terminal is a contact under the trunk
+        return [([m for found in places for m in found[0][2]], [],
+                 [v for found in places for v in found[0][5]], [], [])]
+    if not all(places):
+        return []
+    vias = [name for name in names if trunk is None or state.fits(
+        row, net, [via_box(trunk, row.levels[name])], [], [])]
+
+    sets = [(None, name) for name in vias]
+    if trunk is not None:
+        sets += [(None, a, b) for a in vias for b in vias
+                 if names.index(b) - names.index(a) >= 2]
+    chosen = []
+    for used in sets:
+        options = [[place for place in found if place[0] in used] for found in places]
+        if not all(options):
             continue
-        if len(xs) > 1:
-            metal.append(wire(min(xs), max(xs), level))
-        yield metal, poly, [], pads, ((name, level), snap(sum(xs) / len(xs)))
+        combos = []
+        for combo in product(*options):
+            if not all(any(p[0] == name for p in combo) for name in used[1:]):
+                continue
+            spans = {}
+            for place in combo:
+                if place[0] is not None:
+                    spans.setdefault(place[0], []).append(place[1])
+            cost = sum(max(xs + ([trunk] if trunk is not None else [])) -
+                       min(xs + ([trunk] if trunk is not None else []))
+                       for xs in spans.values())
+            combos.append((cost, combo))
+            if len(combos) > 4 * COMBOS:
+                combos = sorted(combos, key=lambda item: item[0])[:COMBOS]
+        combos.sort(key=lambda item: item[0])
+        chosen += [(len(used) - 1, cost, combo) for cost, combo in combos[:COMBOS]]
+    chosen.sort(key=lambda item: (item[0], item[1]))
+
+    found = []
+    for _count, _cost, combo in chosen:
+        metal, poly, vias_, pads, parts = [], [], [], [], []
+        on = {}
+        for place in combo:
+            if place[0] is None:
+                metal += place[2]
+                vias_ += place[5]
+            else:
+                on.setdefault(place[0], []).append(place)
+        for name, items in on.items():
+            level = row.levels[name]
+            xs = [place[1] for place in items] + ([trunk] if trunk is not None else [])
+            part = [wire(min(xs), max(xs), level)] if len(xs) > 1 else []
+            for _name, _x, item_metal, item_poly, pad, _vias in items:
+                part += item_metal
+                poly += item_poly
+                if pad is not None:
+                    pads.append(pad)
+            if trunk is not None:
+                part.append(via_box(trunk, level))
+                part = _with_area(net, state, row, part, trunk, level)
+                vias_.append((net, trunk, snap(sum(level) / 2)))
+            metal += part
+            parts.append((name, level, min(xs), max(xs)))
+        found.append((metal, poly, vias_, pads, parts))
+    return found
 
 
-def pin_options(state, row, net, anchor, level_of=None):
-    """A pin on a free pin track, joined on a zone track to the trunk or the net's wire."""
-    used = {x for _net, x, _box in state.pins[row.name]}
+def pin_choices(state, row, net, parts, trunk):
+    """A pin strip on each pin track, nearest first, joined to the net's wire on its track,
+    or to the trunk through a Via1 when the net has no track in the row."""
     sites = int(round(state.width / P.T.SITE_W))
-    xs = [P.T.pin_x(k) for k in range(sites)]
-    xs = [x for x in xs if x not in used and all(
-        abs(x - t) >= P.TRUNK_KEEPOUT - 1e-9 for t in state.trunk_x.values())]
-    levels = tracks(row) if level_of is None else [level_of]
     half = P.PIN_WIDTH / 2
-    for x in sorted(xs, key=lambda x: abs(x - anchor)):
-        for name, level in levels:
-            middle = (level[0] + level[1]) / 2
-            for y1 in (snap(middle - P.PIN_HEIGHT / 2), level[0], snap(level[1] - P.PIN_HEIGHT)):
+    if parts:
+        middle = sum(x1 + x2 for _name, _level, x1, x2 in parts) / (2 * len(parts))
+        ways = [(level, x1, x2, False) for _name, level, x1, x2 in parts]
+    else:
+        middle = trunk
+        ways = [(level, trunk, trunk, True) for _name, level in tracks(row)]
+    for x in sorted((P.T.pin_x(k) for k in range(sites)), key=lambda x: abs(x - middle)):
+        for level, x1, x2, via in ways:
+            reach = min(max(x, x1), x2)
+            centre = (level[0] + level[1]) / 2
+            for y1 in (snap(centre - P.PIN_HEIGHT / 2), level[0], snap(level[1] - P.PIN_HEIGHT)):
                 box = (snap(x - half), y1, snap(x + half), snap(y1 + P.PIN_HEIGHT))
                 if box[1] < P.T.PIN_Y[0][0] - 1e-9 or box[3] > P.T.PIN_Y[0][1] + 1e-9:
                     continue
-                metal = [box, wire(x, anchor, level)]
-                vias = []
-                if level_of is None:
-                    metal.append(via_box(anchor, level))
-                    vias.append((net, anchor, snap(sum(level) / 2)))
-                yield x, box, metal, vias
+                if via:
+                    metal = [box, joint(x, trunk, level, half), via_box(trunk, level)]
+                    yield x, box, metal, [(net, trunk, snap(sum(level) / 2))]
+                else:
+                    yield x, box, [box, wire(x, reach, level)], []
 
 
 # SEARCH
+# Trunk positions are chosen first, left to right in the plan's order, each net's cheapest
+# first, and a position is kept only if both rows can still be routed with the trunks placed
+# so far. A row is routed a net at a time by a depth-first search with forward checking: it
+# takes the net with the fewest wirings left, places one, drops every wiring of the other nets
+# that clashes with it, and backs up when a net has none left.
+
+class Exhausted(Exception):
+    pass
+
 
 def route(name, rows, trunks, fixed_x, width):
-    """Tracks, pads and trunk positions for every routed net. Each try is a depth-first search
-    with a step limit; the net it could not place goes first in the next try."""
-    units = [("trunk", net) for net in trunks
-             if net not in fixed_x and any(net in row.routed for row in rows)]
-    units += [("net", (row.name, net)) for row in rows for net in sorted(row.routed - set(trunks))]
-    tried = []
-    for _attempt in range(TRIES):
-        state, failed = _search(rows, units, fixed_x, width)
-        if failed is None:
-            break
-        tried.append(failed)
-        if units.index(failed[0]) == 0:
-            break
-        units.remove(failed[0])
-        units.insert(0, failed[0])
-    else:
-        failed = tried[-1]
-    if failed is not None:
-        (kind, key), where = failed
-        net = key if kind == "trunk" else key[1]
-        raise P.RoutingError(f"{name}: no zone routing found in {len(tried)} tries of {STEPS} "
-                             f"steps; the last stopped at {kind} {net}{where}")
+    """Tracks, pads, pins and trunk positions for every routed net."""
+    nets = [net for net in trunks
+            if net not in fixed_x and any(net in row.routed for row in rows)]
+    candidates = {net: trunk_candidates(rows, net, width) for net in nets}
+    memo = {}
+    shapes = {}
+    searches = [0]
+    last = [None]
+
+    def routed(row, trunk_x):
+        key = (row.name, tuple(sorted((net, x) for net, x in trunk_x.items()
+                                      if net in row.routed)))
+        if key not in memo:
+            searches[0] += 1
+            if searches[0] > SEARCHES:
+                raise Exhausted
+            state, failed = _route_row(row, trunks, trunk_x, width, shapes)
+            memo[key] = state
+            if failed is not None:
+                last[0] = (row, failed)
+        return memo[key]
+
+    def place(index, trunk_x):
+        if index == len(nets):
+            return [routed(row, trunk_x) for row in rows]
+        net = nets[index]
+        left = trunk_x[nets[index - 1]] + TRUNK_PITCH if index else 0.0
+        tried = 0
+        for x in candidates[net]:
+            if x < left - 1e-9 or any(abs(x - other) < TRUNK_PITCH - 1e-9
+                                      for other in trunk_x.values()):
+                continue
+            tried += 1
+            if tried > CANDIDATES:
+                break
+            trunk_x[net] = x
+            if pin_room(rows, trunk_x, width) and all(
+                    routed(row, trunk_x) is not None for row in rows if net in row.routed):
+                states = place(index + 1, trunk_x)
+                if states is not None:
+                    return states
+            del trunk_x[net]
+        return None
+
+    try:
+        states = place(0, dict(fixed_x))
+    except Exhausted:
+        states = None
+    if states is None:
+        if last[0] is None:
+            raise P.RoutingError(f"{name}: no trunk positions leave pin tracks for every pin")
+        row, net = last[0]
+        raise P.RoutingError(f"{name}: no zone routing found in {min(searches[0], SEARCHES)} row "
+                             f"searches of {STEPS} steps; the last stopped at net {net} in the "
+                             f"{row.name} row")
 
     # commit
-    for row in rows:
+    trunk_x = {}
+    for row, state in zip(rows, states):
+        trunk_x.update(state.trunk_x)
         start = len([m for m in row.metal if m[1] == "Metal1"])
         pins = {box for _net, _x, box in state.pins[row.name]}
         for net, box in state.metal[row.name][start:]:
             row.metal.append((net, "Metal1", box, box in pins))
-        row.flat = {(x, y) for _net, x, y in state.vias[row.name][len(row.vias):]
-                    if row.zone[0] < y < row.zone[1]}
-        row.vias = list(dict.fromkeys(state.vias[row.name]))
-    for _row_name, column, pad in state.pads.values():
-        column.pad = pad
-    return {net: x for net, x in state.trunk_x.items() if net not in fixed_x}
+        added = state.vias[row.name][len(row.vias):]
+        row.flat = {(x, y) for _net, x, y in added if row.zone[0] < y < row.zone[1]}
+        row.vias = list(dict.fromkeys(row.vias + added))
+        for _row_name, column, pad in state.pads.values():
+            column.pad = pad
+    return {net: x for net, x in trunk_x.items() if net not in fixed_x}
 
 
-def _search(rows, units, fixed_x, width):
-    state = State(rows, width)
-    state.trunk_x = dict(fixed_x)
-    by_name = {row.name: row for row in rows}
-    decisions = []
-    for unit in units:
-        kind, key = unit
-        if kind == "trunk":
-            decisions.append((unit, "trunk", None, key, None))
-            for row in rows:
-                for terminal in terminals(row, key):
-                    decisions.append((unit, "branch", row, key, terminal))
-            for row in rows:
-                if key in row.row.pins:
-                    decisions.append((unit, "pin", row, key, None))
-        else:
-            row = by_name[key[0]]
-            decisions.append((unit, "net", row, key[1], None))
-            if key[1] in row.row.pins:
-                decisions.append((unit, "pin", row, key[1], None))
-    steps = [0]
-    deepest = [-1]
+def pin_room(rows, trunk_x, width):
+    """Enough pin tracks clear of every trunk for each row's pins."""
+    sites = int(round(width / P.T.SITE_W))
+    free = [k for k in range(sites) if all(
+        abs(P.T.pin_x(k) - x) >= P.TRUNK_KEEPOUT - 1e-9 for x in trunk_x.values())]
+    return all(len(free) >= len(row.row.pins) for row in rows)
 
-    def trunk_candidates(net):
-        xs = set()
-        for row in rows:
-            for terminal in terminals(row, net):
-                xs.add(terminal.x)
-        found = terminals(rows[0], net) + terminals(rows[1], net)
-        margin = P.EDGE_METAL + VIA_BOX[0] / 2
-        # and a half-pitch grid over the whole cell
-        xs.update(snap(margin + k * TRUNK_PITCH / 2)
-                  for k in range(int((width - 2 * margin) / (TRUNK_PITCH / 2)) + 1))
-        pins = [x for placed in state.pins.values() for _net, x, _box in placed]
-        for x in sorted(xs, key=lambda x: (sum(abs(t.x - x) for t in found), x)):
-            if margin - 1e-9 <= x <= width - margin + 1e-9 and all(
-                    abs(x - other) >= TRUNK_PITCH - 1e-9 for other in state.trunk_x.values()) \
-                    and all(abs(x - pin) >= P.TRUNK_KEEPOUT - 1e-9 for pin in pins):
-                yield x
 
-    def search(index):
-        deepest[0] = max(deepest[0], index)
-        if index == len(decisions):
-            return True
-        _unit, kind, row, net, terminal = decisions[index]
-        if kind == "trunk":
-            for x in list(trunk_candidates(net)):
-                steps[0] += 1
-                if steps[0] > STEPS:
-                    return False
-                state.trunk_x[net] = x
-                if search(index + 1):
-                    return True
-                del state.trunk_x[net]
-            return False
-        if kind == "pin":
-            if net in state.trunk_x:
-                options = pin_options(state, row, net, state.trunk_x[net])
-            else:
-                level, anchor = state.tracks[(row.name, net)]
-                options = pin_options(state, row, net, anchor, level)
-            for x, box, metal, vias in list(options):
-                steps[0] += 1
-                if steps[0] > STEPS:
-                    return False
-                if not state.fits(row, net, metal, [], vias):
+class Shapes:
+    """One way to wire a net in a row, with the box around it for quick spacing checks."""
+
+    def __init__(self, net, metal, poly, vias, pads=(), parts=()):
+        self.net = net
+        self.metal = metal
+        self.poly = poly
+        self.vias = vias
+        self.pads = list(pads)
+        self.parts = list(parts)
+        boxes = metal + poly + [(x - 0.1, y - 0.1, x + 0.1, y + 0.1) for _n, x, y in vias]
+        self.reach = (min(b[0] for b in boxes), min(b[1] for b in boxes),
+                      max(b[2] for b in boxes), max(b[3] for b in boxes)) if boxes else None
+
+
+def compatible(one, other):
+    """Two nets' shapes keep Metal1, GatPoly and Via1 spacing."""
+    if one.reach is None or other.reach is None or apart(one.reach, other.reach, 0.45):
+        return True
+    for box in one.metal:
+        if apart(box, other.reach, 0.45):
+            continue
+        for placed in other.metal:
+            if not P.clear(box, placed):
+                return False
+    for box in one.poly:
+        for placed in other.poly:
+            if not apart(box, placed, P.GATE_SPACE):
+                return False
+    for _net, x, y in one.vias:
+        for _other, vx, vy in other.vias:
+            if max(abs(vx - x), abs(vy - y)) < 0.19 + VIA_SPACE - 1e-9:
+                return False
+    return True
+
+
+class Choice:
+    """A net's wiring and, for a pin net, its pin."""
+
+    def __init__(self, shapes, pin=None):
+        self.shapes = shapes
+        self.pin = pin          # (x, box, Shapes) or None
+
+
+def agree(one, other, cache):
+    def fits(a, b):
+        key = (id(a), id(b))
+        if key not in cache:
+            cache[key] = compatible(a, b)
+        return cache[key]
+
+    if not fits(one.shapes, other.shapes):
+        return False
+    if one.pin is not None and other.pin is not None and one.pin[0] == other.pin[0]:
+        return False
+    for a, b in ((one.pin, other), (other.pin, one)):
+        if a is not None:
+            if not fits(a[2], b.shapes):
+                return False
+            if b.pin is not None and not fits(a[2], b.pin[2]):
+                return False
+    return True
+
+
+def choices(state, row, net, trunk, base, memo):
+    """Every wiring of the net clear of the fixed shapes; a pin net's with a few pins on each
+    of its nearest pin tracks clear of the trunks."""
+    found = []
+    for shapes in base:
+        if net not in row.row.pins:
+            found.append(Choice(shapes))
+            continue
+        key = ("pins", id(shapes))
+        if key not in memo:
+            # every pin track, the trunks aside: those are dropped below
+            pins = []
+            per_track = {}
+            for x, box, metal, vias in pin_choices(state, row, net, shapes.parts, trunk):
+                if per_track.get(x, 0) >= PIN_LEVELS:
                     continue
-                mark = state.add(row, net, metal, [], vias)
-                state.pins[row.name].append((net, x, box))
-                if search(index + 1):
-                    return True
-                state.pins[row.name].pop()
-                state.undo(row, mark)
-            return False
-        if kind == "branch":
-            options = sorted(branch_options(state, row, terminal, state.trunk_x[net]),
-                             key=lambda option: option[4])
-        else:
-            options = list(net_options(state, row, net))
-        for metal, poly, vias, pads, extra in options:
+                if x not in per_track and len(per_track) >= PIN_TRACKS:
+                    break
+                per_track.setdefault(x, 0)
+                if not state.fits(row, net, metal, [], vias) or any(
+                        not touch(box, own) and not P.clear(box, own)
+                        for box in metal for own in shapes.metal):
+                    continue
+                pins.append((x, box, Shapes(net, metal, [], vias)))
+                per_track[x] += 1
+            memo[key] = pins
+        tracks_kept = []
+        for x, box, pin in memo[key]:
+            if any(abs(x - t) < P.TRUNK_KEEPOUT - 1e-9 for t in state.trunk_x.values()):
+                continue
+            if x not in tracks_kept:
+                if len(tracks_kept) >= PIN_CHOICES:
+                    break
+                tracks_kept.append(x)
+            found.append(Choice(shapes, (x, box, pin)))
+    return found
+
+
+def _route_row(row, trunks, trunk_x, width, memo=None):
+    """A row's nets with a placed trunk or none, by a depth-first search that takes the net with
+    the fewest wirings left next and drops every wiring that clashes with the one just placed;
+    (state, None) or (None, the net it stopped at)."""
+    memo = {} if memo is None else memo
+    nets = [net for net in row.routed if net in trunk_x or net not in trunks]
+    state = State([row], width)
+    state.trunk_x = dict(trunk_x)
+    domains = {}
+    for net in nets:
+        key = (row.name, net, trunk_x.get(net))
+        if key not in memo:
+            memo[key] = [Shapes(net, *layout) for layout in layouts(state, row, net, key[2])
+                         if state.fits(row, net, *layout[:3])]
+        domains[net] = choices(state, row, net, trunk_x.get(net), memo[key], memo)
+    cache = memo.setdefault("agree", {})
+    steps = [0]
+    worst = [None]
+
+    def search(domains, assigned):
+        if len(assigned) == len(nets):
+            return True
+        open_nets = [net for net in nets if net not in assigned]
+        net = min(open_nets, key=lambda n: (len(domains[n]), n))
+        for choice in domains[net]:
             steps[0] += 1
             if steps[0] > STEPS:
-                return False
-            if not state.fits(row, net, metal, poly, vias):
-                continue
-            mark = state.add(row, net, metal, poly, vias, pads)
-            if kind == "net":
-                state.tracks[(row.name, net)] = extra
-            if search(index + 1):
-                return True
-            state.undo(row, mark)
+                raise Exhausted
+            left = {}
+            for other in open_nets:
+                if other == net:
+                    continue
+                kept = [c for c in domains[other] if agree(choice, c, cache)]
+                if not kept:
+                    worst[0] = other
+                    break
+                left[other] = kept
+            else:
+                assigned[net] = choice
+                if search(left, assigned):
+                    return True
+                del assigned[net]
         return False
 
-    if search(0):
-        return state, None
-    unit, _kind, row, _net, _terminal = decisions[min(deepest[0], len(decisions) - 1)]
-    return state, (unit, f" in the {row.name} row" if row is not None else "")
+    empty = [net for net in nets if not domains[net]]
+    if empty:
+        return None, empty[0]
+    assigned = {}
+    try:
+        found = search(domains, assigned)
+    except Exhausted:
+        found = False
+    if not found:
+        return None, worst[0] or nets[0]
+    for net in nets:
+        choice = assigned[net]
+        shapes = choice.shapes
+        state.add(row, net, shapes.metal, shapes.poly, shapes.vias, shapes.pads)
+        if choice.pin is not None:
+            x, box, pin = choice.pin
+            state.add(row, net, pin.metal, [], pin.vias)
+            state.pins[row.name].append((net, x, box))
+    return state, None

@@ -20,7 +20,7 @@ MN2 = { kind = "nmos", w = 0.30, l = 0.13, nf = 1, d = "X2", g = "X1", s = "VSS"
 MW2 = { kind = "nmos", w = 0.30, l = 0.13, nf = 1, d = "X2", g = "GATE", s = "DN", b = "VSS" }
 
 [cells.swante_cross_latch.plan]
-trunks = ["X1", "X2", "GATE"]
+trunks = ["X1", "GATE", "X2"]
 
 [cells.swante_cross_latch.plan.lower]
 nmos = ["MW1", "MN1"]

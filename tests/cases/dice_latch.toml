@@ -31,7 +31,7 @@ MN_Q = { kind = "nmos", w = 0.30, l = 0.13, nf = 1, d = "Q", g = "X4", s = "VSS"
 MP_Q = { kind = "pmos", w = 0.30, l = 0.13, nf = 1, d = "Q", g = "X4", s = "VDD", b = "VDD" }
 
 [cells.swante_dice_dlhq_1.plan]
-trunks = ["GATE", "X1", "X2", "X3", "X4", "D", "DN"]
+trunks = ["X1", "X4", "X2", "DN", "X3", "D", "GATE"]
 
 [cells.swante_dice_dlhq_1.plan.lower]
 nmos = ["MW1", "MN1", "MN2", "MW2", "MN_DN"]
@@ -41,8 +41,8 @@ stacked = ["X1", "X2"]
 pins = ["D", "GATE"]
 
 [cells.swante_dice_dlhq_1.plan.upper]
-nmos = ["~", "MW3", "MN3", "MN4", "MW4", "|", "MN_Q"]
-pmos = ["~", "MP3", "MP4", "|", "MP_Q"]
+nmos = ["MN_Q", "MN4", "MW4", "|", "MN3", "MW3"]
+pmos = ["MP_Q", "MP4", "|", "MP3"]
 shared = [["MN_Q", "MP_Q"]]
-stacked = ["X3", "X4"]
+stacked = ["X4", "X3"]
 pins = ["Q"]

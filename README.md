@@ -38,7 +38,7 @@ devices and nets only. Sizes and finger counts come from cells/cells.toml.
 | stacked | nets whose first nMOS and first pMOS contacts share one column |
 | outer | gate nets whose pad sits in the free part of the nMOS band, reached by poly below the band |
 | pins | nets that get a Metal1 pin on a pin track in this row |
-| trunks | nets carried between the rows on Metal2 |
+| trunks | nets carried between the rows on Metal2, left to right in the order listed |
 
 A description is either a generator's few lines of Python (swante/layout/domino.py) or a
 `plan` table in the cell's table entry, which the build draws directly.
@@ -63,13 +63,22 @@ The placer works as follows:
   trunk, a gate net with several poly groups, a net whose nMOS and pMOS contacts are on
   different columns, and a pin net with nothing else to stand on. The space between the
   bands holds evenly spaced Metal1 tracks (five at the least contacted width of 0.30 um).
-  A trunk may stand anywhere on a half-pitch grid, at least 0.42 um from the next, and each
-  contact, pad group and pin of its net joins it on a track of its own, through a Via1 on
-  the track or on the contact. A net with no trunk takes one track through all its
-  terminals. A depth-first search with a step limit chooses trunk positions, tracks, pad
-  offsets and pin tracks against the kit's Metal1, GatPoly and Via1 spacings. When it
-  fails, the net it stopped at goes first in the next of 16 tries, and when all fail the
-  row's spare width goes into its diffusion breaks and the search runs again.
+  The outer tracks stand 0.025 um further in, so that a flat Via1 landing on them keeps
+  M1.b to the contact strips.
+- Trunks stand left to right in the order the plan lists them, at least 0.42 um apart, on
+  their nets' contacts and gates or on a half-pitch grid, cheapest first by the Metal1 they
+  need. A row is routed a net at a time. A net takes one track through all its contacts,
+  pads and its trunk, or, with a trunk, two tracks at least two apart that meet through
+  Via1s on the trunk. A contact under its trunk lands on it with a Via1 on its strip. A gate
+  pad may stand on its gate or over the contact on either side, where a poly arm at the
+  pad's level joins it to the gate. A pin net also takes a pin on one of its nearest free
+  pin tracks. The search takes the net with the fewest wirings left, places one, and drops
+  every wiring of the other nets that breaks the kit's Metal1, GatPoly or Via1 spacing to
+  it; it backs up when a net has none left. Each trunk position is kept only if both rows
+  can still be routed with the trunks placed so far. When the search fails, the row's spare
+  width goes into its diffusion breaks and it runs again.
+- Metal1 spacing takes M1.e (0.22 um) only beside a line wider than 0.30 um, as the kit's
+  deck does.
 - Each pin gets its own pin track, at least 0.415 um from any trunk so that the router can
   reach it from Metal2.
 
@@ -116,15 +125,21 @@ in LVS, and the copy with GATE and X2 swapped between two gates does not match. 
 the search fails and names the net.
 
 The DICE what-if latch (tests/cases/dice_latch.toml, 16 devices at 0.30 um, 12 sites, seven
-trunks) is not drawn yet. Its test is a listed miss: the search stops on the third or fourth
-of the seven trunk nets in every arrangement we tried, with the node groups at opposite ends
-of each row or in opposite halves. Two parts the issue asks for are not built either: a
-crossing of two nets inside a row in poly or by a short Metal2 jumper, and a second outer pad
-track. signoff/pending lists the what-if.
+trunks) is not drawn yet, and its test is a listed miss. Its rows are compact: X1 and X2 in
+the lower row, X4 and X3 in the upper one, each node's nMOS and pMOS contacts stacked, and
+the DN and Q inverters at the row ends. With the trunks over the node contacts, the upper row
+routes and the lower row does not (two tests in tests/test_routing.py, the second a listed
+miss). The search finds no wiring of D, GATE and X1 to X4 together in the lower row. Between
+the X1 and X2 contacts those nets need all five tracks at the two gate columns, where the
+nMOS and the pMOS pad of one column must stand two tracks apart. Arrangements with the node
+groups spread apart by spreading breaks did not route either. A crossing inside a row by a
+short Metal2 jumper and a second outer pad track are not built. signoff/pending lists the
+what-if.
 
-The placer was 949 lines in swante/layout/placer.py. It is now 1,082 lines there and 435 in
-swante/layout/route.py, the zone routing. swante_dom_and2_1 and the finger what-if come out
-of it unchanged: their GDS XOR to nothing against the ones built before the change.
+The placer was 949 lines in swante/layout/placer.py before the zone routing. It is now
+1,096 lines there and 643 in swante/layout/route.py. swante_dom_and2_1 and the finger
+what-if come out of it unchanged: their GDS XOR to nothing against the ones built before the
+change.
 
 c4m-flexcell's ActiveColumnsCell has the same idea, but it cannot be driven on our canvas.
 It is a StdCellT, which draws its own single-row rails, wells, taps and `vdd`/`vss` nets
