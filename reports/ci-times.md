@@ -45,3 +45,25 @@ latch, about 10 s). The cells step adds the cross-coupled what-if through the ki
 LVS runs, and the DICE what-if's search, which fails as its listed miss (about 30 s). The
 install step downloads the pinned packages and varies with the network. The 2-CPU run was not
 repeated for this commit.
+
+## Commit 6e0b535
+
+The zone routing was rewritten (trunks in plan order, a row routed a net at a time with
+forward checking). One clean-clone run on 8 CPUs ended with SIGNOFF PASS and the same 13
+checks. Three DICE search probes ran on the same machine during this run, so the wall times
+of the cells and characterise steps are higher than on an idle machine.
+
+| step | wall, 8 CPUs (s) | CPU, 8 CPUs (s) | target (core-minutes) |
+|---|---|---|---|
+| install | 39.4 | 37.9 | 2 |
+| unit tests | 14.3 | 14.8 | 2 |
+| cells, with the finger and routing what-ifs | 125.3 | 126.2 | 2 |
+| routed block | 7.9 | 14.1 | 4 |
+| characterise | 36.1 | 107.4 | 37 |
+| signoff run | 20.4 | 93.6 | 19 |
+| whole run | about 243 | about 394 | 120 |
+
+The cells step is over its 2 core-minute target. Most of the rise is the DICE what-if's
+search, which runs 100 row searches in each of its two passes before it fails as its listed
+miss (33.6 s in a pytest run of the kit tests alone). The unit tests are faster because the
+5-site latch now fails in about 2 s.
