@@ -83,9 +83,6 @@ def test_pmos_too_wide_names_it():
 
 
 @pytest.mark.kit
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: the pin search keeps other nets' spacing only, so "
-                          "the Y pin strip lands 0.15 um from Y's pad wire")
 def test_pmos_fingers_pass_kit_drc(tmp_path):
     table = tmp_path / "cells.toml"
     text = (ROOT / "cells" / "cells.toml").read_text()
@@ -95,6 +92,16 @@ def test_pmos_fingers_pass_kit_drc(tmp_path):
     table.write_text(text)
     gds = kit_run.built(CELL, table, tmp_path)
     assert kit_run.drc(gds, CELL, tmp_path / "drc") == {}
+
+
+@pytest.mark.parametrize("gap, filled, found", [
+    (0.175, False, True), (0.18, False, False), (0.175, True, False)])
+def test_pin_strip_notch_to_its_own_wire(gap, filled, found):
+    pin = (1.07, 1.8, 1.33, 2.16)
+    wire = (0.45, 1.8 - gap - 0.16, 1.52, 1.8 - gap)
+    boxes = [pin, wire] + ([(1.07, wire[1], 1.33, 2.16)] if filled else [])
+    assert placer.notch(pin, wire, boxes) is found
+    assert placer.notch(wire, pin, boxes) is found
 
 
 def test_pmos_fingers_are_bridged():

@@ -71,6 +71,16 @@ def clear(a, b, space=M1_SPACE) -> bool:
     return max(x_gap, y_gap) >= space - 1e-9
 
 
+def notch(a, b, boxes) -> bool:
+    """Two boxes of one net closer than M1.b with no box of the net filling the gap."""
+    if route.touch(a, b) or clear(a, b):
+        return False
+    xs = sorted((a[0], a[2], b[0], b[2]))[1:3]
+    ys = sorted((a[1], a[3], b[1], b[3]))[1:3]
+    return not any(box[0] <= xs[0] + 1e-9 and box[2] >= xs[1] - 1e-9 and
+                   box[1] <= ys[0] + 1e-9 and box[3] >= ys[1] - 1e-9 for box in boxes)
+
+
 # DESCRIPTION
 
 @dataclass(frozen=True)
@@ -779,8 +789,16 @@ def pin_wires(plan: RowPlan, width: float, trunk_x):
         low = snap(plan.zone[0] - 0.02 + M1_SPACE)
         high = snap(plan.zone[1] + 0.02 - M1_SPACE)
         middle = snap((low + high) / 2)
-        strip = (snap(middle - PIN_HEIGHT / 2), snap(middle + PIN_HEIGHT / 2))
-        requests.append([(net, snap((box[0] + box[2]) / 2), strip, strip)])
+        strips = [(snap(middle - PIN_HEIGHT / 2), snap(middle + PIN_HEIGHT / 2))]
+        # or level with one of the net's own wires off the column, so that no notch is left
+        for other, layer, wire, _pin in plan.metal:
+            if other == net and wire is not box and wire[3] - wire[1] < PIN_HEIGHT:
+                strips += [(wire[1], snap(wire[1] + PIN_HEIGHT)),
+                           (snap(wire[3] - PIN_HEIGHT), wire[3])]
+        strips = [strip for strip in dict.fromkeys(strips)
+                  if low - 1e-9 <= strip[0] and strip[1] <= high + 1e-9]
+        x = snap((box[0] + box[2]) / 2)
+        requests.append([(net, x, strip, strip) for strip in strips])
 
     sites = int(round(width / T.SITE_W))
     taken = {snap((box[0] + box[2]) / 2) for _net, _layer, box, pin in plan.metal if pin}
@@ -815,7 +833,11 @@ def pin_wires(plan: RowPlan, width: float, trunk_x):
                     continue
                 others = [box for other, _layer, box, _pin in base if other != net]
                 others += [box for other, box in placed if other != net]
-                if all(clear(box, o) for box in (wire, pin) for o in others):
+                # a strip on a contact column may leave a notch to its net's own wires
+                own = [box for other, _layer, box, _pin in base
+                       if other == net and request[2] == request[3]]
+                if all(clear(box, o) for box in (wire, pin) for o in others) and not any(
+                        notch(box, o, own + [wire, pin]) for box in (wire, pin) for o in own):
                     search(index + 1, used | {track}, placed + [(net, wire), (net, pin)],
                            cost + abs(T.pin_x(track) - request[1]))
 
