@@ -67,3 +67,21 @@ The cells step is over its 2 core-minute target. Most of the rise is the DICE wh
 search, which runs 100 row searches in each of its two passes before it fails as its listed
 miss (33.6 s in a pytest run of the kit tests alone). The unit tests are faster because the
 5-site latch now fails in about 2 s.
+
+## Commit 6c155f3
+
+The pMOS-finger what-if became a passing kit DRC test. One clean-clone run on 8 CPUs, with
+nothing else on the machine, ended with SIGNOFF PASS and the same 13 checks.
+
+| step | wall, 8 CPUs (s) | CPU, 8 CPUs (s) | target (core-minutes) |
+|---|---|---|---|
+| install | 40.7 | 39.4 | 2 |
+| unit tests | 13.4 | 14.3 | 2 |
+| cells, with the finger and routing what-ifs | 114.6 | 115.9 | 2 |
+| routed block | 6.8 | 13.4 | 4 |
+| characterise | 30.2 | 94.3 | 37 |
+| signoff run | 19.8 | 96.6 | 19 |
+| whole run | about 226 | about 374 | 120 |
+
+The cells step ran 4 kit tests and 1 listed miss. At 115.9 CPU seconds it is just inside its
+2 core-minute target, and the DICE what-if's failing search is its largest part.
