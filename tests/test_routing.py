@@ -164,7 +164,8 @@ def test_pad_on_an_arm_joins_its_gate():
     row = rows[0]
     column = next(c for c in row.columns if c.nmos and not c.pmos)
     arm = placer.snap(placer.CONT / 2 + placer.CONT_GATE + column.l / 2)
-    assert arm in route.pad_offsets(column) and -arm in route.pad_offsets(column)
+    offsets = placer.pad_offsets(column, arms=True)
+    assert arm in offsets and -arm in offsets and arm not in placer.pad_offsets(column)
     for offset in (arm, -arm):
         stem, pad = placer._poly_boxes(row, column, ("track1", offset))
         assert pad[0] <= stem[0] + 1e-9 and pad[2] >= stem[2] - 1e-9

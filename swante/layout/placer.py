@@ -570,6 +570,17 @@ def _poly_boxes(plan: RowPlan, column: Column, state):
     return boxes
 
 
+def pad_offsets(column: Column, arms: bool = False):
+    """Pad offsets on the gate, nearest first, then, with arms, over the contact on either
+    side."""
+    reach = max(0.0, (PAD - column.l) / 2)
+    offsets = sorted({0.0, snap(-reach), snap(reach)}, key=abs)
+    if arms:
+        arm = snap(CONT / 2 + CONT_GATE + column.l / 2)
+        offsets += [-arm, arm]
+    return offsets
+
+
 def _pad_column(plan: RowPlan, group: int):
     columns = [c for c in plan.columns if c.group == group]
     return columns[0]
@@ -588,9 +599,7 @@ def choose_pads(plan: RowPlan):
     def states(column):
         if id(column) not in padded:
             return [None]
-        reach = max(0.0, (PAD - column.l) / 2)
-        offsets = sorted({0.0, snap(-reach), snap(reach)}, key=abs)
-        return [(level, offset) for level in plan.levels for offset in offsets]
+        return [(level, offset) for level in plan.levels for offset in pad_offsets(column)]
 
     def need(left, left_state, right, right_state):
         if left.group == right.group:
@@ -833,9 +842,7 @@ def pin_wires(plan: RowPlan, width: float, trunk_x):
                     continue
                 others = [box for other, _layer, box, _pin in base if other != net]
                 others += [box for other, box in placed if other != net]
-                # a strip on a contact column may leave a notch to its net's own wires
-                own = [box for other, _layer, box, _pin in base
-                       if other == net and request[2] == request[3]]
+                own = [box for other, _layer, box, _pin in base if other == net]
                 if all(clear(box, o) for box in (wire, pin) for o in others) and not any(
                         notch(box, o, own + [wire, pin]) for box in (wire, pin) for o in own):
                     search(index + 1, used | {track}, placed + [(net, wire), (net, pin)],

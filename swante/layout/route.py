@@ -193,13 +193,6 @@ def pad_shapes(row, column, name, offset):
     return x, metal, poly, state
 
 
-def pad_offsets(column):
-    """On the gate, then over the contact on either side, on a poly arm."""
-    reach = max(0.0, (P.PAD - column.l) / 2)
-    arm = snap(P.CONT / 2 + P.CONT_GATE + column.l / 2)
-    return sorted({0.0, snap(-reach), snap(reach)}, key=abs) + [-arm, arm]
-
-
 def _with_area(net, state, row, metal, x, level):
     """Widen the landing when the branch is a Metal1 island short of M1.d."""
     if any(other == net and touch(box, placed) for box in metal
@@ -249,7 +242,8 @@ def on_strip(net, d, x):
 
 def pad_choices(row, columns, anchor):
     """(column, offset) for a gate group's pad, nearest the anchor first."""
-    found = [(column, offset) for column in columns for offset in pad_offsets(column)]
+    found = [(column, offset) for column in columns
+             for offset in P.pad_offsets(column, arms=True)]
     found.sort(key=lambda choice: (abs(choice[0].x + choice[1] - anchor), abs(choice[1])))
     return found[:PAD_CHOICES]
 

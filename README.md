@@ -113,8 +113,8 @@ magicrc and Netgen with the kit's set-up against tests/cases/fingers.cdl. Both m
 Other tests check that a device too wide for its band at the table's nf, and a row wider
 than its sites, fail with an error naming them. With MP_OUT at nf = 2 and 9 sites, the two
 pMOS fingers are bridged, and the cell passes the kit's DRC (LVS is not run on this variant).
-A pin strip on a contact column may stand level with one of its net's own wires, and it is
-kept clear of a notch to them.
+Every pin strip is kept clear of a notch to its net's own wires, and one on a contact column
+may stand level with one of them.
 
 The routing test (tests/test_routing.py) builds tests/cases/cross_latch.toml, two inverters
 cross-coupled through trunks X1 and X2, one per row, with nMOS writes gated by GATE in both
@@ -137,7 +137,7 @@ short Metal2 jumper and a second outer pad track are not built. signoff/pending 
 what-if.
 
 The placer was 949 lines in swante/layout/placer.py before the zone routing. It is now
-1,118 lines there and 643 in swante/layout/route.py. swante_dom_and2_1 and the finger
+1,125 lines there and 637 in swante/layout/route.py. swante_dom_and2_1 and the finger
 what-if come out of it unchanged: their GDS XOR to nothing against the ones built before the
 change.
 
