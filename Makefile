@@ -23,9 +23,10 @@ venv: .venv/installed
 cells: venv
 	$(PY) -m swante.layout.build --out build/gds --lef build/lef --log build/reports/fallbacks.md
 
-# template booleans on the built GDS, and the kit's DRC and LVS of the finger what-if
+# template booleans on the built GDS, the what-ifs through the kit's DRC and LVS, and the
+# builds under two hash seeds
 test-built: venv
-	$(PY) -m pytest -q -m "built or kit"
+	$(PY) -m pytest -q -m "built or kit or wiring"
 
 # EXTRACTION AND CHARACTERISATION
 CELLS = $(shell $(PY) -m swante.cells)
@@ -50,7 +51,7 @@ include flow/Makefile.inc
 
 # TESTS AND SIGN-OFF
 test: venv
-	$(PY) -m pytest -q -m "not built and not characterised and not kit"
+	$(PY) -m pytest -q -m "not built and not characterised and not kit and not wiring"
 
 # second simulation of the constraints, on the Liberty just written
 test-characterised: views

@@ -2,9 +2,9 @@ Design review
 =============
 
 We keep one row here for every finding of the plan's design review ("Design review of the plan",
-rounds 1 to 4). R1 to R15 are the first round's findings and C1 to C3 are the cases of the second
-round. S1 to S5 are the third round's findings, and T1 to T5 the fourth's, from the review of the
-study and core-cell work. The fix itself is carried by the plan ("SWANTE:
+rounds 1 to 5). R1 to R15 are the first round's findings and C1 to C3 are the cases of the second
+round. S1 to S5 are the third round's findings, T1 to T5 the fourth's, from the review of the
+study and core-cell work, and W1 to W5 the fifth's, from the review of the row wiring change. The fix itself is carried by the plan ("SWANTE:
 noise-tolerant domino and DICE cells for IHP SG13G2, and their test chip"). A row names the test
 or sign-off item that shows the fix in the project, and a part that is not built yet names its
 row in signoff/pending. The issue that builds a part fills in its rows.
@@ -237,3 +237,54 @@ that is seen at once, and low when the error stays at one point of a figure.
      - not built: ``plan:study:int_phases``, ``plan:study:nic_ante``, ``plan:study:awgn``,
        ``plan:study:energy``, ``plan:study:nt_sweep``, ``plan:study:qcrit_pair``,
        ``plan:study:qcrit_kit``; the study's step times will go in reports/ci-times.md
+   * - W1
+     - A spacing check of Metal1, GatPoly and Via1 only passes a stub 0.21 um right of another
+       net's trunk, whose Metal2 then touches it: a short that LVS catches, and at 0.30 um an
+       M2.b fault.
+     - high
+     - Every layer a wiring draws has its slots, Metal2 with M2.b and its 0.24 um wide case, and
+       trunks keep 0.42 um in both rows. Each stub is at least 0.686 um long for M2.d.
+     - tests/test_routing.py: ``test_stub_beside_another_nets_trunk`` (0.21 um refused, 0.42 um
+       drawn), ``test_metal2_space_and_its_wide_case``,
+       ``test_stub_and_trunk_share_a_slot_only_when_too_close``,
+       ``test_stub_is_long_enough_for_its_area``
+   * - W2
+     - A stub across the pin band leaves a pin 0.40 um away with no legal Via1, while no kit
+       rule fires, so only the block would show a pin without access.
+     - medium
+     - A pin and every Metal2 beside it over its y span share a slot 0.415 um either side of the
+       pin's centre, for pins in the model and those placed after it. The README counts free
+       pin tracks per cell.
+     - tests/test_routing.py: ``test_pin_beside_a_stub``, ``test_pin_access_slot`` (0.41 and
+       0.415 um), ``test_pins_keep_clear_of_metal2_beside_them``; the routed block for
+       swante_dom_and2_1
+   * - W3
+     - The row's nets came from a Python set and equal-cost wirings exist, so two CI runs of one
+       commit could draw different GDS and LEF, and ``rebuilt`` would fail.
+     - high
+     - The model is built in one order (nets by name, candidates by position), CP-SAT runs on one
+       worker with a fixed seed and a deterministic limit, ortools is pinned, and only a proven
+       optimum is drawn. A tie-break by rank orders equal-cost wirings.
+     - tests/test_routing.py: ``test_gds_does_not_depend_on_the_hash_seed`` (each cell and
+       what-if under hash seeds 0 and 1, GDS XOR empty), ``test_tie_break_leaves_one_optimum``
+       (no other drawing reaches the optimum of the cross-coupled and DICE what-ifs, while
+       without the tie-break one does)
+   * - W4
+     - With the cost in the model, CP-SAT returns every assumption as the core, so the error
+       would name all seven nets of a row.
+     - medium
+     - An infeasible model is solved again without the cost, with one assumption per net, and
+       each net of the core is dropped in turn while the rest stay infeasible.
+     - tests/test_routing.py: ``test_clashing_trunks_are_named`` (X1 and GATE 0.21 um apart,
+       X2 free: the error names GATE and X1)
+   * - W5
+     - One Boolean per whole wiring of a net gives about 19,000 candidates for D and GATE each in
+       the latch's lower row and 7 x 10^8 pair checks, hours against a cells step of 2
+       core-minutes.
+     - high
+     - Factored Booleans (trunk x, landing, pad, pin, track use, segment), spacing as
+       at-most-one constraints per slot from one sweep, and a limit of 30 deterministic units.
+       The DICE what-if's model has 10,256 Booleans and 50,337 constraints and solves in 0.88
+       units.
+     - ``test_model_size_and_work`` prints each model's size and work; CI step times in
+       reports/ci-times.md

@@ -36,7 +36,7 @@ def test_what_if_differs_from_the_library_only_in_stack_fingers():
 
 
 def test_stack_is_folded_with_its_inner_nets_joined():
-    rows, _poly, trunk_x, _width = placer.plan_cell(CELL, what_if()[CELL], domino.plan())
+    rows, _poly, trunk_x, _width, _model = placer.plan_cell(CELL, what_if()[CELL], domino.plan())
     lower = rows[0]
     gates = [e.instance for e in lower.sides["nmos"] if isinstance(e, placer.Gate)]
     assert gates == ["MN_B_1", "MN_B_2", "MN_A_1", "MN_A_2", "MN_FOOT_1", "MN_FOOT_2"]
@@ -108,7 +108,7 @@ def test_pmos_fingers_are_bridged():
     table = library()
     table[CELL]["devices"]["MP_OUT"].update(nf=2)
     table[CELL]["width_sites"] = 9
-    rows, _poly, _trunk_x, _width = placer.plan_cell(CELL, table[CELL], domino.plan())
+    rows, _poly, _trunk_x, _width, _model = placer.plan_cell(CELL, table[CELL], domino.plan())
     upper = rows[1]
     columns = [c for c in upper.columns if c.pmos is not None and c.pmos.device == "MP_OUT"]
     assert len(columns) == 2 and columns[0].group == columns[1].group
@@ -137,7 +137,7 @@ def test_device_left_out_of_the_rows_fails():
 
 
 def test_pins_keep_clear_of_the_trunk():
-    rows, _poly, trunk_x, _width = placer.plan_cell(CELL, library()[CELL], domino.plan())
+    rows, _poly, trunk_x, _width, _model = placer.plan_cell(CELL, library()[CELL], domino.plan())
     pins = [(net, box) for row in rows for net, _layer, box, pin in row.metal if pin]
     assert sorted(net for net, _box in pins) == ["A", "B", "CLK", "Y"]
     for _net, box in pins:

@@ -1,16 +1,22 @@
 import copy
+import os
+import subprocess
+import sys
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 import kit_run
 from swante import cells
-from swante.layout import placer, route
+from swante.layout import domino, placer, route
 from test_cells import check_cell, read_cdl
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 LATCH = "swante_cross_latch"
 DICE = "swante_dice_dlhq_1"
+DOMINO = "swante_dom_and2_1"
 
 
 def what_if(stem, name):
@@ -21,6 +27,39 @@ def plan_of(table):
     return placer.Plan.from_table(table["plan"])
 
 
+@pytest.fixture(scope="module")
+def latch():
+    table = what_if("cross_latch", LATCH)
+    return placer.plan_cell(LATCH, table, plan_of(table))
+
+
+@pytest.fixture(scope="module")
+def dice():
+    table = what_if("dice_latch", DICE)
+    return placer.plan_cell(DICE, table, plan_of(table))
+
+
+def prepared(stem, name, **changes):
+    table = what_if(stem, name)
+    table.update(changes)
+    return placer.prepare(name, table, plan_of(table))
+
+
+def router(stem, name, candidates=None, **changes):
+    rows, _poly, trunks, trunk_x, width = prepared(stem, name, **changes)
+    return route.Router(name, rows, trunks, trunk_x, width, candidates)
+
+
+def option(model, row, net, kind, track=None, x=None):
+    for found in model.options:
+        if (found.row, found.net, found.kind) == (row, net, kind) and \
+                (track is None or found.track == track) and \
+                (x is None or any(abs((box[0] + box[2]) / 2 - x) < 1e-9
+                                  for box, _band in found.metal + found.pins)):
+            return found
+    raise LookupError(f"no {kind} option of {net} in the {row} row")
+
+
 # WHAT-IF TABLES
 
 @pytest.mark.parametrize("stem, name", [("cross_latch", LATCH), ("dice_latch", DICE)])
@@ -28,38 +67,36 @@ def test_what_if_table_and_schematic_agree(stem, name):
     assert check_cell(what_if(stem, name), read_cdl(CASES / f"{stem}.cdl", name)) == []
 
 
-# TRUNKS
+# TRUNKS AND PINS
 
-def test_trunks_reach_gates_in_both_rows():
-    table = what_if("cross_latch", LATCH)
-    rows, _poly, trunk_x, _width = placer.plan_cell(LATCH, table, plan_of(table))
-    assert sorted(trunk_x) == ["GATE", "X1", "X2"]
-    lower, upper = rows
-    padded = {(row.name, placer._column_net(c)) for row in rows for c in row.columns if c.pad}
+def test_trunks_reach_gates_in_both_rows(latch):
+    assert sorted(latch.trunk_x) == ["GATE", "X1", "X2"]
+    padded = {(row.name, placer.column_net(c)) for row in latch.rows for c in row.columns
+              if c.pad}
     assert {("lower", "X2"), ("upper", "X1"), ("lower", "GATE"), ("upper", "GATE")} <= padded
-    xs = sorted(trunk_x.values())
+    xs = sorted(latch.trunk_x.values())
     assert all(b - a >= route.TRUNK_PITCH - 1e-9 for a, b in zip(xs, xs[1:]))
-    pins = [(net, box) for row in rows for net, _layer, box, pin in row.metal if pin]
-    assert sorted(net for net, _box in pins) == ["D", "DN", "GATE", "X1"]
-    for _net, box in pins:
-        middle = (box[0] + box[2]) / 2
-        assert all(abs(middle - x) >= placer.TRUNK_KEEPOUT - 1e-9 for x in xs)
 
 
-def test_trunks_one_site_short_fail_by_name():
-    table = what_if("cross_latch", LATCH)
-    table["width_sites"] = 5
-    with pytest.raises(placer.RoutingError, match=r"swante_cross_latch: no zone routing found "
-                                                 r"in \d+ row searches .* stopped at net \w+ "
-                                                 r"in the (lower|upper) row"):
-        placer.plan_cell(LATCH, table, plan_of(table))
+@pytest.mark.parametrize("planned", ["latch", "dice"])
+def test_pins_keep_clear_of_metal2_beside_them(planned, request):
+    planned = request.getfixturevalue(planned)
+    pins = 0
+    for row in planned.rows:
+        for _net, _layer, box, pin in row.metal:
+            if not pin:
+                continue
+            pins += 1
+            middle = (box[0] + box[2]) / 2
+            for x, y1, y2 in placer.metal2(row, planned.trunk_x):
+                if y1 < box[3] and box[1] < y2:
+                    assert abs(middle - x) >= placer.TRUNK_KEEPOUT - 1e-9
+    assert pins == len(planned.rows[0].row.pins) + len(planned.rows[1].row.pins)
 
 
-def test_pin_on_a_net_with_one_diffusion():
+def test_pin_on_a_net_with_one_diffusion(latch):
     # D of the latch has one nMOS contact and nothing else in its row
-    table = what_if("cross_latch", LATCH)
-    rows, _poly, _trunk_x, _width = placer.plan_cell(LATCH, table, plan_of(table))
-    lower = rows[0]
+    lower = latch.rows[0]
     assert "D" in lower.routed
     assert [d.side for d in lower.diffusions(net="D")] == ["nmos"]
     assert any(net == "D" and pin for net, _layer, _box, pin in lower.metal)
@@ -73,8 +110,7 @@ def test_break_starts_a_new_diffusion():
     plan = plan_of(table)
     lower = placer.Row(nmos=("MW1", placer.BREAK, "MN1"), pmos=plan.lower.pmos,
                        shared=plan.lower.shared, pins=plan.lower.pins)
-    rows, _poly, _trunk_x, _width = placer.plan_cell(
-        LATCH, table, placer.Plan(lower, plan.upper, plan.trunks))
+    rows = placer.plan_cell(LATCH, table, placer.Plan(lower, plan.upper, plan.trunks)).rows
     nets = [e.net for e in rows[0].sides["nmos"] if isinstance(e, placer.Diffusion)]
     assert nets == ["X1", "D", "X1", "VSS"]
 
@@ -83,21 +119,18 @@ def test_stacked_net_needs_both_contacts():
     table = what_if("dice_latch", DICE)
     table["plan"]["lower"]["stacked"] = ["X1", "D"]
     with pytest.raises(placer.LayoutError, match="D is stacked in the lower row but lacks"):
-        placer.plan_cell(DICE, table, plan_of(table))
+        placer.prepare(DICE, table, plan_of(table))
 
 
 def test_spreading_break_cannot_end_a_list():
     table = what_if("dice_latch", DICE)
     table["plan"]["upper"]["pmos"] = table["plan"]["upper"]["pmos"] + ["~"]
     with pytest.raises(placer.LayoutError, match="a spreading break ends the upper row's pmos"):
-        placer._plan_cell(DICE, table, plan_of(table), spread=True)
+        placer.prepare(DICE, table, plan_of(table))
 
 
 def test_spreading_break_shares_the_spare_width():
     table = what_if("dice_latch", DICE)
-    upper = table["plan"]["upper"]
-    upper["nmos"] = ["~" if name == "|" else name for name in upper["nmos"]]
-    upper["pmos"] = ["~" if name == "|" else name for name in upper["pmos"]]
     rows = [placer.RowPlan("upper", plan_of(table).upper, True)]
     rows[0].sides = {side: placer.chain("upper", side, getattr(rows[0].row, side),
                                         table["devices"], ())
@@ -127,19 +160,7 @@ def test_plan_without_an_upper_row_fails():
         plan_of(table)
 
 
-# ZONE WIRING
-
-def latch_rows():
-    table = what_if("cross_latch", LATCH)
-    return placer.plan_cell(LATCH, table, plan_of(table))
-
-
-def test_trunks_stand_in_plan_order():
-    table = what_if("cross_latch", LATCH)
-    _rows, _poly, trunk_x, _width = latch_rows()
-    xs = [trunk_x[net] for net in table["plan"]["trunks"]]
-    assert xs == sorted(xs)
-
+# SPACING RULES
 
 def test_wide_spacing_only_beside_a_wide_line():
     line = (0.0, 0.0, 2.0, 0.16)
@@ -151,30 +172,83 @@ def test_wide_spacing_only_beside_a_wide_line():
     assert placer.clear(line, (1.1, 0.37, 2.0, 0.68))
 
 
-def test_joint_fills_the_notch_by_a_via():
+@pytest.mark.parametrize("width, gap, ok", [
+    (0.21, 0.21, True), (0.21, 0.205, False), (0.40, 0.24, True), (0.40, 0.235, False)])
+def test_metal2_space_and_its_wide_case(width, gap, ok):
+    line = (0.0, 0.0, width, 2.0)
+    other = (width + gap, 0.0, width + gap + 0.21, 2.0)
+    assert route.spaced("Metal2", line, other) is ok
+    assert route.spaced("Metal2", other, line) is ok
+
+
+@pytest.mark.parametrize("gap, crowded", [(0.21, False), (0.205, True)])
+def test_stub_and_trunk_share_a_slot_only_when_too_close(gap, crowded):
+    trunk = (0.0, 0.0, 0.21, 3.0)
+    stub = (0.21 + gap, 1.0, 0.42 + gap, 1.8)
+    for order in ((trunk, stub), (stub, trunk)):
+        items = [(owner, None, route.slot("Metal2", box)) for owner, box in zip("AB", order)]
+        assert (route.cliques(items) == [[0, 1]]) is crowded
+
+
+def test_one_net_never_crowds_its_own_slot():
+    items = [("A", None, route.slot("Metal1", (0.0, 0.0, 1.0, 0.16))),
+             ("A", None, route.slot("Metal1", (0.5, 0.0, 1.5, 0.16)))]
+    assert route.cliques(items) == []
+
+
+def test_slots_keep_the_largest_set_only():
+    boxes = [(0.0, 0.0, 1.0, 0.16), (0.2, 0.0, 1.2, 0.16), (0.2, 0.1, 0.5, 0.5)]
+    items = [(owner, None, route.slot("Metal1", box)) for owner, box in zip("ABC", boxes)]
+    assert route.cliques(items) == [[0, 1, 2]]
+
+
+@pytest.mark.parametrize("pitch, notched", [(0.34, True), (0.68, False)])
+def test_vias_of_one_net_on_nearby_tracks(pitch, notched):
+    low, high = (1.0, 1.16), (1.0 + pitch, 1.16 + pitch)
+    a, b = route.via_box(2.0, low), route.via_box(2.0, high)
+    assert route.notched("Metal1", a, low, b, high) is notched
+    assert route.notched("Metal1", b, high, a, low) is notched
+
+
+@pytest.mark.parametrize("gap, notched", [(0.175, True), (0.18, False)])
+def test_stub_beside_a_via_on_its_own_track(gap, notched):
     level = (1.0, 1.16)
-    far = route.joint(0.0, 0.405, level, placer.CONT / 2)
-    assert far == (0.0, 1.0, 0.405, 1.16)
-    near = route.joint(0.0, 0.4, level, placer.CONT / 2)
-    assert near == (-0.08, 0.975, 0.545, 1.185)
+    via = route.via_box(2.0, level)
+    x = via[2] + gap + placer.CONT / 2
+    stub = (x - placer.CONT / 2, 0.6, x + placer.CONT / 2, level[1])
+    assert route.notched("Metal1", via, level, stub, level) is notched
+    assert route.notched("Metal1", stub, level, via, level) is notched
 
 
-def test_pad_on_an_arm_joins_its_gate():
-    rows, _poly, _trunk_x, _width = latch_rows()
-    row = rows[0]
+def test_pads_on_one_track_of_one_net_merge():
+    level = (1.0, 1.16)
+    pad = (0.0, 1.0, 0.26, 1.16)
+    other = (0.3, 1.0, 0.56, 1.16)
+    assert not route.notched("Metal1", pad, level, other, level)
+
+
+@pytest.mark.parametrize("gap, spaced", [(0.22, True), (0.215, False)])
+def test_vias_keep_their_space_in_one_net(gap, spaced):
+    a = (0.0, 0.0, route.VIA, route.VIA)
+    b = (route.VIA + gap, 0.0, 2 * route.VIA + gap, route.VIA)
+    assert route.notched("Via1", a, None, b, None) is not spaced
+    assert route.notched("Via1", b, None, a, None) is not spaced
+
+
+def test_pad_on_an_arm_joins_its_gate(latch):
+    row = latch.rows[0]
     column = next(c for c in row.columns if c.nmos and not c.pmos)
     arm = placer.snap(placer.CONT / 2 + placer.CONT_GATE + column.l / 2)
     offsets = placer.pad_offsets(column, arms=True)
     assert arm in offsets and -arm in offsets and arm not in placer.pad_offsets(column)
     for offset in (arm, -arm):
-        stem, pad = placer._poly_boxes(row, column, ("track1", offset))
+        stem, pad = placer.poly_boxes(row, column, ("track1", offset))
         assert pad[0] <= stem[0] + 1e-9 and pad[2] >= stem[2] - 1e-9
         assert abs((pad[0] + pad[2]) / 2 - offset) <= placer.PAD / 2
 
 
-def test_outer_tracks_keep_a_via_clear_of_the_strips():
-    rows, _poly, _trunk_x, _width = latch_rows()
-    for row in rows:
+def test_outer_tracks_keep_a_via_clear_of_the_strips(latch):
+    for row in latch.rows:
         low, high = row.levels["low"], row.levels["high"]
         via_low = route.via_box(0.0, low)
         via_high = route.via_box(0.0, high)
@@ -182,87 +256,138 @@ def test_outer_tracks_keep_a_via_clear_of_the_strips():
         assert (row.zone[1] + 0.02) - via_high[3] >= placer.M1_SPACE - 1e-9
 
 
-def test_spacing_check_agrees_in_both_orders():
-    one = route.Shapes("A", [(0.0, 1.0, 1.0, 1.16)], [], [])
-    close = route.Shapes("B", [(0.0, 1.3, 1.0, 1.46)], [], [])
-    apart = route.Shapes("B", [(0.0, 1.34, 1.0, 1.5)], [], [])
-    assert not route.compatible(one, close) and not route.compatible(close, one)
-    assert route.compatible(one, apart) and route.compatible(apart, one)
-    via = route.Shapes("A", [], [], [("A", 0.5, 1.08)])
-    near_via = route.Shapes("B", [], [], [("B", 0.5, 1.08 + 0.4)])
-    assert not route.compatible(via, near_via) and not route.compatible(near_via, via)
+def test_stub_is_long_enough_for_its_area():
+    box = route.metal2_box(1.0, 1.0, 1.0)
+    assert (box[2] - box[0]) * (box[3] - box[1]) >= route.METAL2_AREA - 1e-9
+    long = route.metal2_box(1.0, 0.69, 2.63)
+    assert long[1] == placer.snap(0.69 - route.METAL2_END - 0.0025)
 
 
-def test_pin_net_tries_several_pin_tracks():
+# THE WIRING MODEL
+
+@pytest.mark.parametrize("offset, refused", [(0.21, True), (0.42, False)])
+def test_stub_beside_another_nets_trunk(offset, refused):
+    # W1: D's Metal2 stub 0.21 um from GATE's trunk would touch it
+    rows, _poly, trunks, trunk_x, width = prepared("cross_latch", LATCH)
+    x = rows[0].diffusions(net="D")[0].x
+    model = route.Router(LATCH, rows, trunks, trunk_x, width,
+                         {"GATE": [placer.snap(x + offset)]})
+    stub = option(model, "lower", "D", "stub", track="track1")
+    if refused:
+        with pytest.raises(placer.RoutingError):
+            model.solve(forced=[stub.literal])
+    else:
+        model.solve(forced=[stub.literal])
+        assert ("D", x) in {(net, sx) for net, sx, _y1, _y2 in rows[0].stubs}
+
+
+@pytest.mark.parametrize("gap, crowded", [(0.41, True), (0.415, False)])
+def test_pin_access_slot(gap, crowded):
+    pin = (1.0 - placer.PIN_WIDTH / 2, 1.0, 1.0 + placer.PIN_WIDTH / 2, 1.36)
+    stub = (1.0 + gap - placer.TRUNK_HALF, 0.5, 1.0 + gap + placer.TRUNK_HALF, 1.2)
+    items = [("pin D", None, route.slot("access", pin)),
+             ("Metal2", None, route.slot("access", stub))]
+    for order in (items, items[::-1]):
+        assert (route.cliques(order) == [[0, 1]]) is crowded
+
+
+@pytest.mark.parametrize("pin_x, refused", [(0.24, True), (1.2, False)])
+def test_pin_beside_a_stub(pin_x, refused):
+    # W2: a pin within TRUNK_KEEPOUT of a stub over its y span has no via of its own
+    model = router("cross_latch", LATCH)
+    rows = model.rows
+    x = rows[0].diffusions(net="D")[0].x
+    assert abs(pin_x - x) < placer.TRUNK_KEEPOUT or not refused
+    stub = option(model, "lower", "D", "stub", track="track1")
+    pin = option(model, "lower", "D", "pin", track="track1", x=pin_x)
+    if refused:
+        with pytest.raises(placer.RoutingError):
+            model.solve(forced=[stub.literal, pin.literal])
+    else:
+        model.solve(forced=[stub.literal, pin.literal])
+
+
+def test_clashing_trunks_are_named():
+    # W4: X1 and GATE 0.21 um apart cannot both stand; X2, D and DN are free
+    x = route.TRUNK_PITCH * 4
+    model = router("cross_latch", LATCH, {"X1": [x], "GATE": [placer.snap(x + 0.21)]})
+    with pytest.raises(placer.RoutingError,
+                       match=r"swante_cross_latch: nets GATE, X1 cannot all be wired"):
+        model.solve()
+
+
+def test_undecided_model_is_never_drawn():
+    model = router("cross_latch", LATCH)
+    with pytest.raises(placer.UndecidedError, match="deterministic limit"):
+        model.solve(limit=1e-6)
+    assert not any(row.stubs or row.flat for row in model.rows)
+
+
+def test_row_one_site_short_fails_by_name():
     table = what_if("cross_latch", LATCH)
-    rows, _poly, trunk_x, width = latch_rows()
-    lower = rows[0]
-    state = route.State([lower], width)
-    state.trunk_x = dict(trunk_x)
-    base = [route.Shapes("D", *layout) for layout in route.layouts(state, lower, "D", None)]
-    found = route.choices(state, lower, "D", None, base, {})
-    assert len({choice.pin[0] for choice in found}) >= 2
-    assert "D" in table["plan"]["lower"]["pins"]
+    table["width_sites"] = 3
+    with pytest.raises(placer.LayoutError, match=r"lower row needs 1.540 um, .* it fits 4"):
+        placer.plan_cell(LATCH, table, plan_of(table))
 
 
-def test_dogleg_tracks_stand_two_apart():
-    rows, _poly, trunk_x, width = latch_rows()
-    upper = rows[1]
-    state = route.State([upper], width)
-    names = [name for name, _level in route.tracks(upper)]
-    split = [layout for layout in route.layouts(state, upper, "X2", trunk_x["X2"])
-             if len(layout[4]) == 2]
-    assert split
-    for layout in split:
-        first, second = (names.index(part[0]) for part in layout[4])
-        assert abs(first - second) >= 2
+def test_dice_two_sites_short_names_its_nets():
+    table = what_if("dice_latch", DICE)
+    table["width_sites"] = 10
+    with pytest.raises(placer.RoutingError, match=r"swante_dice_dlhq_1: nets .* cannot all"):
+        placer.plan_cell(DICE, table, plan_of(table))
+
+
+@pytest.mark.parametrize("first", [0, 1])
+def test_cost_picks_the_cheaper_trunk_whichever_is_listed_first(latch, first):
+    best, other = latch.trunk_x["X2"], 2.16
+    costs = {x: router("cross_latch", LATCH, {"X2": [x]}).solve().cost for x in (best, other)}
+    assert costs[best] < costs[other]
+    listed = [best, other] if first == 0 else [other, best]
+    answer = router("cross_latch", LATCH, {"X2": listed}).solve()
+    assert answer.trunk_x["X2"] == best and answer.cost == costs[best]
+
+
+@pytest.mark.parametrize("stem, name", [("cross_latch", LATCH), ("dice_latch", DICE)])
+def test_tie_break_leaves_one_optimum(stem, name):
+    # W3: without the tie-break other drawings cost the same
+    model = router(stem, name)
+    model.solve()
+    assert not model.rivals()
+    assert model.rivals(ties=False)
 
 
 # DICE WHAT-IF
 
-def dice_rows(monkeypatch):
-    """The DICE what-if's rows as placed, before the zone routing."""
-    table = what_if("dice_latch", DICE)
-    seen = {}
-
-    def stop(name, rows, trunks, fixed_x, width):
-        seen.update(rows=rows, trunks=trunks, width=width)
-        raise placer.RoutingError("stopped for the test")
-
-    monkeypatch.setattr(placer.route, "route", stop)
-    with pytest.raises(placer.RoutingError):
-        placer._plan_cell(DICE, table, plan_of(table), spread=False)
-    return seen
+def test_dice_what_if_is_wired(dice):
+    assert dice.width == pytest.approx(12 * 0.48)
+    assert sorted(dice.trunk_x) == ["D", "DN", "GATE", "X1", "X2", "X3", "X4"]
+    xs = sorted(dice.trunk_x.values())
+    assert all(b - a >= route.TRUNK_PITCH - 1e-9 for a, b in zip(xs, xs[1:]))
+    assert dice.model.stubs == sum(len(row.stubs) for row in dice.rows) > 0
 
 
-ON_CONTACTS = {"X1": 0.77, "X4": 1.28, "X2": 1.79, "DN": 2.3, "X3": 2.81, "D": 3.32,
-               "GATE": 3.805}
+@pytest.mark.parametrize("pair", [("X1", "X3"), ("X2", "X4")])
+def test_dice_pairs_have_their_pmos_drains_at_opposite_ends(dice, pair):
+    found = {}
+    for row in dice.rows:
+        for d in row.diffusions(side="pmos"):
+            if d.net in pair:
+                found[d.net] = d.x
+    assert abs(found[pair[0]] - found[pair[1]]) > dice.width / 2
 
 
-def test_dice_upper_row_routes_with_trunks_on_its_contacts(monkeypatch):
-    seen = dice_rows(monkeypatch)
-    upper = seen["rows"][1]
-    assert [d.x for d in upper.diffusions(net="X4")] == [1.28, 1.28]
-    assert [d.x for d in upper.diffusions(net="X3")] == [2.81, 2.81]
-    state, failed = route._route_row(upper, seen["trunks"], ON_CONTACTS, seen["width"])
-    assert failed is None and state is not None
+# MODEL SIZE AND WORK
 
-
-@pytest.mark.xfail(strict=True, reason="listed miss: the lower row of the DICE what-if does not "
-                                       "route with its trunks on the node contacts")
-def test_dice_lower_row_routes_with_trunks_on_its_contacts(monkeypatch):
-    seen = dice_rows(monkeypatch)
-    lower = seen["rows"][0]
-    state, failed = route._route_row(lower, seen["trunks"], ON_CONTACTS, seen["width"])
-    assert failed is None
-
-@pytest.mark.kit
-@pytest.mark.xfail(strict=True, raises=placer.RoutingError,
-                   reason="listed miss: the zone search finds no routing for the DICE what-if "
-                          "at 12 sites")
-def test_dice_what_if_routes():
-    table = what_if("dice_latch", DICE)
-    placer.plan_cell(DICE, table, plan_of(table))
+def test_model_size_and_work(latch, dice, capsys):
+    library = cells.cells()[DOMINO]
+    fingers = cells.cells(CASES / "fingers.toml")[DOMINO]
+    models = {DOMINO: placer.plan_cell(DOMINO, library, domino.plan()).model,
+              "fingers what-if": placer.plan_cell(DOMINO, fingers, domino.plan()).model,
+              LATCH: latch.model, DICE: dice.model}
+    with capsys.disabled():
+        for name, model in models.items():
+            print(f"\nwiring model of {name}: {model}")
+    assert models[DOMINO].booleans == 0 and models[DICE].booleans > models[LATCH].booleans
 
 
 # KIT CHECKS
@@ -281,3 +406,91 @@ def test_cross_latch_passes_kit_drc_and_lvs(tmp_path):
     assert text != cdl.read_text()
     swapped.write_text(text)
     assert not kit_run.lvs(gds, LATCH, swapped, tmp_path / "lvs_swapped")
+
+
+def drain_distance(gds: Path, planned, one: str, other: str) -> float:
+    """Least distance between the source/drain Activ (Activ outside GatPoly) under the two
+    nodes' contacts, from the GDS."""
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    activ = kdb.Region(top.begin_shapes_rec(layout.layer(1, 0)))
+    poly = kdb.Region(top.begin_shapes_rec(layout.layer(5, 0)))
+    pieces = list((activ - poly).merged().each())
+    regions = {one: kdb.Region(), other: kdb.Region()}
+    for row in planned.rows:
+        for d in row.diffusions():
+            if d.net in regions:
+                point = kdb.Point(round(d.x / layout.dbu),
+                                  round(row.y(sum(d.strip) / 2) / layout.dbu))
+                regions[d.net].insert([p for p in pieces if p.inside(point)])
+    assert all(not region.is_empty() for region in regions.values())
+    pairs = regions[one].separation_check(regions[other], round(20 / layout.dbu), False,
+                                          kdb.Metrics.Euclidian)
+    return min(pair.distance() for pair in pairs.each()) * layout.dbu
+
+
+@pytest.mark.kit
+def test_dice_what_if_passes_kit_drc_and_lvs(tmp_path, dice, capsys):
+    gds = kit_run.built(DICE, CASES / "dice_latch.toml", tmp_path)
+    cdl = CASES / "dice_latch.cdl"
+    assert kit_run.drc(gds, DICE, tmp_path / "drc") == {}
+    assert kit_run.lvs(gds, DICE, cdl, tmp_path / "lvs")
+
+    # node pairs hit together flip the latch; the aim is one row pitch between their drains
+    for pair in (("X1", "X3"), ("X2", "X4")):
+        distance = drain_distance(gds, dice, *pair)
+        with capsys.disabled():
+            print(f"\n{DICE}: drain Activ of {pair[0]} and {pair[1]} {distance:.3f} um apart")
+        assert distance >= 3.78
+
+    # X2 and X4 swapped between the gates of MN1 and MP1 must not match
+    swapped = tmp_path / "swapped.cdl"
+    text = cdl.read_text().replace("MN1 X1 X2 VSS", "MN1 X1 X4 VSS").replace(
+        "MP1 X1 X4 VDD", "MP1 X1 X2 VDD")
+    assert text != cdl.read_text()
+    swapped.write_text(text)
+    assert not kit_run.lvs(gds, DICE, swapped, tmp_path / "lvs_swapped")
+
+
+# HASH SEEDS
+
+def xor_empty(one: Path, other: Path) -> bool:
+    layouts = []
+    for path in (one, other):
+        layout = kdb.Layout()
+        layout.read(str(path))
+        layouts.append(layout)
+    infos = {(i.layer, i.datatype) for ly in layouts for i in
+             (ly.get_info(index) for index in ly.layer_indexes())}
+    for layer, datatype in sorted(infos):
+        regions = []
+        for layout in layouts:
+            index = layout.find_layer(layer, datatype)
+            regions.append(kdb.Region() if index is None else
+                           kdb.Region(layout.top_cell().begin_shapes_rec(index)))
+        if not (regions[0] ^ regions[1]).is_empty():
+            return False
+    return True
+
+
+@pytest.mark.wiring
+@pytest.mark.parametrize("table, name", [
+    (ROOT / "cells" / "cells.toml", DOMINO), (CASES / "fingers.toml", DOMINO),
+    (CASES / "cross_latch.toml", LATCH), (CASES / "dice_latch.toml", DICE)])
+def test_gds_does_not_depend_on_the_hash_seed(tmp_path, table, name, capsys):
+    # W3: the wiring model is built in one order whatever the hash seed
+    built = []
+    for seed in ("0", "1"):
+        out = tmp_path / seed
+        env = dict(os.environ, PYTHONHASHSEED=seed)
+        run = subprocess.run([sys.executable, "-m", "swante.layout.build", "--table", str(table),
+                              "--out", str(out / "gds"), "--lef", str(out / "lef"),
+                              "--log", str(out / "fallbacks.md"), name],
+                             cwd=ROOT, env=env, capture_output=True, text=True, timeout=600)
+        assert run.returncode == 0, run.stderr
+        with capsys.disabled():
+            print(f"\nhash seed {seed}: " + " ".join(
+                line for line in run.stdout.splitlines() if "wiring model" in line))
+        built.append(out / "gds" / f"{name}.gds")
+    assert xor_empty(*built)

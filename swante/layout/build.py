@@ -12,7 +12,8 @@ from . import placer as P
 FAMILIES = {"domino": domino.GENERATORS}
 
 
-def build(names, out_dir: Path, log: Path, table_path: Path = cells.TABLE):
+def build(names, out_dir: Path, log: Path, table_path: Path = cells.TABLE, models=None):
+    """GDS of the named cells; each cell's wiring model goes into `models` when given."""
     table = cells.cells(table_path)
     unknown = [n for n in names if n not in table]
     if unknown:
@@ -21,14 +22,16 @@ def build(names, out_dir: Path, log: Path, table_path: Path = cells.TABLE):
     for name in names:
         # a cell whose table entry holds its plan is drawn straight from it
         if "plan" in table[name]:
-            P.draw(lib, name, table[name], P.Plan.from_table(table[name]["plan"]))
-            continue
-        family = table[name]["family"]
-        try:
-            generator = FAMILIES[family][name]
-        except KeyError:
-            raise SystemExit(f"{name}: no generator for family {family!r}")
-        generator(lib, name, table)
+            _cell, planned = P.draw(lib, name, table[name], P.Plan.from_table(table[name]["plan"]))
+        else:
+            family = table[name]["family"]
+            try:
+                generator = FAMILIES[family][name]
+            except KeyError:
+                raise SystemExit(f"{name}: no generator for family {family!r}")
+            _cell, planned = generator(lib, name, table)
+        if models is not None:
+            models[name] = planned
     _layout, written = C.write_gds(lib, out_dir)
     log.parent.mkdir(parents=True, exist_ok=True)
     fallback.write_log(log, names)
@@ -46,8 +49,14 @@ def main(argv=None):
     args = ap.parse_args(argv)
     table = cells.cells(args.table)
     names = args.cells or list(table)
-    for path in build(names, Path(args.out), Path(args.log), args.table):
+    models = {}
+    for path in build(names, Path(args.out), Path(args.log), args.table, models):
         print(f"wrote {path}")
+    for name, planned in models.items():
+        free = P.free_pin_tracks(planned)
+        print(f"{name}: wiring model {planned.model}; trunks {', '.join(planned.trunk_x)}; "
+              f"{planned.model.stubs} stubs; free pin tracks {free['lower']} lower, "
+              f"{free['upper']} upper")
 
     lef_dir = Path(args.lef)
     lef_dir.mkdir(parents=True, exist_ok=True)

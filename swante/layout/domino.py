@@ -17,8 +17,7 @@ def plan() -> P.Plan:
 
 
 def dom_and2(lib: lbry.Library, name: str = "swante_dom_and2_1", table: dict = None):
-    cell, _rows = P.draw(lib, name, (table or C.cell_table())[name], plan())
-    return cell
+    return P.draw(lib, name, (table or C.cell_table())[name], plan())
 
 
 GENERATORS = {"swante_dom_and2_1": dom_and2}

@@ -1,193 +1,18 @@
-from dataclasses import dataclass, field
 from itertools import product
+from typing import NamedTuple
 
 from .. import template as T
 from ..template import snap
 from . import canvas as C
 from . import route
-
-
-class LayoutError(ValueError):
-    pass
-
-
-class RoutingError(LayoutError):
-    pass
-
-
-# RULES
-# From the kit's PDKMaster technology where it has them, else the kit's rule deck.
-GATE_SPACE = C.poly.min_space                               # Gat.b
-ACTIV_SPACE = C.activ.min_space                             # Act.b
-CONT = C.cont.width                                         # Cnt.a
-ACTIV_CONT = 0.07                                           # Cnt.c
-CONT_GATE = C.nmos.computed.min_contactgate_space           # Cnt.f
-ENDCAP = C.nmos.computed.min_polyactive_extension           # Gat.c
-SD_WIDTH = C.nmos.computed.min_sd_width                     # Act.c
-POLY_ACTIV = 0.07                                           # Gat.d
-PAD = 0.30                                                  # GatPoly around a Cont, 0.07 each side
-M1_SPACE = C.metal1.min_space                               # M1.b
-M1_END = 0.05                                               # M1.c1
-M1_WIDE_SPACE = 0.22                                        # M1.e
-M1_WIDE = 0.30                                              # M1.e, lines wider than this
-M1_LONG_RUN = 1.0                                           # M1.e parallel run
-VIA_LANDING = (0.26, 0.36)                                  # Metal1 under Via1, area 0.09 (M1.d)
-TRUNK_HALF = 0.105                                          # Metal2 over Via1
-TRUNK_KEEPOUT = 0.415                                       # trunk half, M2.b, half a router wire
-TRACK_PITCH = 0.34                                          # Cont-wide wires and M1.b
-VIA_PROUD = 0.025                                           # flat Via1 landing past a Cont-wide wire
-
-# MARGINS
-# Each cell keeps half a space from its sides, the kit's cells 0.11 um of Activ.
-EDGE_ACTIV = 0.11
-EDGE_POLY = 0.09
-EDGE_METAL = 0.09
-
-# ROW
-# Local y: 0 on the outer VSS rail, T.ROW_H on the VDD rail. The upper row is the mirror image.
-N_BOTTOM = 0.59                 # nMOS Activ, as in sg13g2_inv_1
-N_BAND = 0.74
-P_TOP = 3.195                   # pMOS Activ
-P_BAND = 1.12
-GUTTER_POLY = (0.26, 0.39)      # between the tap and the nMOS Activ
-GUTTER_METAL = (0.44, 0.60)     # M1.e from the rail
-BRIDGE = (POLY_ACTIV, POLY_ACTIV + 0.13)    # above the zone's lower edge
-PIN_WIDTH = 0.26
-PIN_HEIGHT = 0.36               # Metal1 area 0.09
-RAILS = {"nmos": "VSS", "pmos": "VDD"}
-BREAK = "|"                     # in a row's device list: a new diffusion starts here
-SPREAD = "~"                    # the same, and the gap takes a share of the spare width
-
-
-def clear(a, b, space=M1_SPACE) -> bool:
-    """Two (x1, y1, x2, y2) boxes far enough apart, with M1.e where either is a wide line
-    and they run side by side for long."""
-    x_gap = max(a[0] - b[2], b[0] - a[2])
-    y_gap = max(a[1] - b[3], b[1] - a[3])
-    run = min(a[3], b[3]) - max(a[1], b[1]) if x_gap > y_gap else min(a[2], b[2]) - max(a[0], b[0])
-    wide = max(min(box[2] - box[0], box[3] - box[1]) for box in (a, b)) > M1_WIDE + 1e-9
-    if run > M1_LONG_RUN and wide:
-        space = max(space, M1_WIDE_SPACE)
-    return max(x_gap, y_gap) >= space - 1e-9
-
-
-def notch(a, b, boxes) -> bool:
-    """Two boxes of one net closer than M1.b with no box of the net filling the gap."""
-    if route.touch(a, b) or clear(a, b):
-        return False
-    xs = sorted((a[0], a[2], b[0], b[2]))[1:3]
-    ys = sorted((a[1], a[3], b[1], b[3]))[1:3]
-    return not any(box[0] <= xs[0] + 1e-9 and box[2] >= xs[1] - 1e-9 and
-                   box[1] <= ys[0] + 1e-9 and box[3] >= ys[1] - 1e-9 for box in boxes)
-
-
-# DESCRIPTION
-
-@dataclass(frozen=True)
-class Row:
-    nmos: tuple = ()            # left to right, joined wherever the source/drain nets allow
-    pmos: tuple = ()
-    shared: tuple = ()          # (nMOS, pMOS) on one gate column
-    stacked: tuple = ()         # nets with their first nMOS and pMOS contacts on one column
-    outer: tuple = ()           # gate nets padded in the free nMOS band, through the gutter
-    pins: tuple = ()
-
-
-@dataclass(frozen=True)
-class Plan:
-    lower: Row
-    upper: Row
-    trunks: tuple = ()          # nets on Metal2 between the rows
-
-    @classmethod
-    def from_table(cls, table: dict):
-        """A plan written in a cell table, lists for tuples."""
-        def row(fields):
-            unknown = set(fields) - {"nmos", "pmos", "shared", "stacked", "outer", "pins"}
-            if unknown:
-                raise LayoutError(f"unknown row keys {', '.join(sorted(unknown))}")
-            return Row(**{key: tuple(tuple(v) if isinstance(v, list) else v for v in value)
-                          for key, value in fields.items()})
-        for key in ("lower", "upper"):
-            if key not in table:
-                raise LayoutError(f"the plan has no {key} row")
-        return cls(row(table["lower"]), row(table["upper"]), tuple(table.get("trunks", ())))
-
-
-# ELEMENTS
-
-@dataclass
-class Diffusion:
-    net: str
-    side: str
-    w: float
-    contacted: bool = True
-    x: float = 0.0
-    strip: tuple = None         # Metal1 (y1, y2), local
-
-
-@dataclass
-class Gate:
-    device: str
-    instance: str
-    net: str
-    side: str
-    w: float
-    l: float
-    left: str = ""
-    right: str = ""
-    x: float = 0.0
-
-
-@dataclass
-class Column:
-    x: float
-    l: float
-    nmos: Gate = None
-    pmos: Gate = None
-    group: int = -1
-    pad: tuple = None           # (level, offset) of a gate pad in the zone
-    bridges: list = field(default_factory=list)     # (side, column) joined by a poly bridge
-    outer: tuple = None         # (x, y) of a pad in the free nMOS band
-
-
-@dataclass
-class RowPlan:
-    name: str
-    row: Row
-    upper: bool
-    sides: dict = field(default_factory=dict)   # side -> [Diffusion | Gate]
-    columns: list = field(default_factory=list)
-    zone: tuple = (0.0, 0.0)
-    levels: dict = field(default_factory=dict)
-    metal: list = field(default_factory=list)   # (net, layer, box, pin), local
-    vias: list = field(default_factory=list)    # (net, x, y), local
-    gutter: dict = field(default_factory=dict)  # net -> "down" | "up"
-    routed: set = field(default_factory=set)    # nets on zone tracks
-    flat: set = field(default_factory=set)      # (x, y) of vias on zone tracks
-
-    def y(self, local: float) -> float:
-        return snap(T.SITE_H - local) if self.upper else snap(local)
-
-    def box(self, box):
-        x1, y1, x2, y2 = box
-        if self.upper:
-            y1, y2 = T.SITE_H - y2, T.SITE_H - y1
-        return tuple(snap(v) for v in (x1, y1, x2, y2))
-
-    def n_activ(self, w: float):
-        """nMOS Activ (y1, y2): on the band's bottom, or on its top when a strap runs below."""
-        if "down" in self.gutter.values():
-            return snap(N_BOTTOM + N_BAND - w), snap(N_BOTTOM + N_BAND)
-        return N_BOTTOM, snap(N_BOTTOM + w)
-
-    def elements(self):
-        for side in ("nmos", "pmos"):
-            yield from self.sides.get(side, [])
-
-    def diffusions(self, net=None, side=None):
-        return [e for e in self.elements() if isinstance(e, Diffusion) and e.contacted
-                and (net is None or e.net == net) and (side is None or e.side == side)]
+from .rows import (  # noqa: F401  the placer's names for the row plan
+    ACTIV_CONT, ACTIV_SPACE, BREAK, BRIDGE, CONT, CONT_GATE, EDGE_ACTIV, EDGE_METAL, EDGE_POLY,
+    ENDCAP, GATE_SPACE, GUTTER_METAL, GUTTER_POLY, M1_END, M1_LONG_RUN, M1_SPACE, M1_WIDE,
+    M1_WIDE_SPACE, N_BAND, N_BOTTOM, P_BAND, P_TOP, PAD, PIN_HEIGHT, PIN_WIDTH, POLY_ACTIV, RAILS,
+    SD_WIDTH, SPREAD, TRACK_PITCH, TRUNK_HALF, TRUNK_KEEPOUT, VIA_LANDING, VIA_PROUD, Column,
+    Diffusion, Gate, LayoutError, Plan, Row, RoutingError, RowPlan, UndecidedError, apart,
+    bridge_box, bridged, clear, column_net, notch, pad_cont, pad_offsets, pad_poly, poly_boxes,
+    touch)
 
 
 # CHAINS
@@ -458,17 +283,6 @@ def group_gates(plan: RowPlan):
                 _merge(plan, a.group, b.group)
 
 
-def bridge_box(plan: RowPlan, column: Column, side: str, following: Column):
-    low, high = plan.zone
-    y1, y2 = (low + BRIDGE[0], low + BRIDGE[1]) if side == "nmos" else \
-        (high - BRIDGE[1], high - BRIDGE[0])
-    return (snap(column.x - column.l / 2), snap(y1), snap(following.x + following.l / 2), snap(y2))
-
-
-def _bridged(plan: RowPlan, column: Column, side: str) -> bool:
-    return any(s == side for s, _c in column.bridges) or any(
-        s == side and c is column for other in plan.columns for s, c in other.bridges)
-
 
 def _merge(plan, a, b):
     for column in plan.columns:
@@ -482,9 +296,6 @@ def _column_of(plan, gate):
             return column
     raise LayoutError(f"{gate.instance} has no column")
 
-
-def _column_net(column):
-    return (column.nmos or column.pmos).net
 
 
 def zone(plan: RowPlan):
@@ -524,62 +335,6 @@ def pad_levels(plan: RowPlan, strapped: bool):
         raise LayoutError(f"no room for a gate pad between the bands of the {plan.name} row")
 
 
-def pad_cont(plan: RowPlan, column: Column):
-    """x and the (y1, y2) span of a zone pad's Cont, local."""
-    level, offset = column.pad
-    return snap(column.x + offset), plan.levels[level]
-
-
-def _pad_poly(plan, level):
-    y1, y2 = plan.levels[level]
-    margin = (PAD - CONT) / 2
-    return snap(y1 - margin), snap(y2 + margin)
-
-
-def _poly_boxes(plan: RowPlan, column: Column, state):
-    """Gate poly outside the devices' Activ, relative to the column's x."""
-    low, high = plan.zone
-    n_edge = plan.n_activ(column.nmos.w)[1] if column.nmos else None
-    p_edge = snap(P_TOP - column.pmos.w) if column.pmos else None
-    half = column.l / 2
-    boxes = []
-    if state is not None:
-        pad_low, pad_high = _pad_poly(plan, state[0])
-    if column.nmos and column.pmos:
-        stem = (n_edge, p_edge)
-    elif column.nmos:
-        if state:
-            top = pad_high
-        elif _bridged(plan, column, "nmos"):
-            top = low + BRIDGE[1]
-        else:
-            top = n_edge + ENDCAP
-        stem = (n_edge, top)
-    elif state:
-        stem = (pad_low, p_edge)
-    elif _bridged(plan, column, "pmos"):
-        stem = (high - BRIDGE[1], p_edge)
-    else:
-        stem = (p_edge - ENDCAP, p_edge)
-    boxes.append((-half, snap(stem[0]), half, snap(stem[1])))
-    if state is not None:
-        offset = state[1]
-        # a pad beyond the gate's own width hangs on a poly arm at its level
-        boxes.append((min(offset - PAD / 2, -half), pad_low, max(offset + PAD / 2, half),
-                      pad_high))
-    return boxes
-
-
-def pad_offsets(column: Column, arms: bool = False):
-    """Pad offsets on the gate, nearest first, then, with arms, over the contact on either
-    side."""
-    reach = max(0.0, (PAD - column.l) / 2)
-    offsets = sorted({0.0, snap(-reach), snap(reach)}, key=abs)
-    if arms:
-        arm = snap(CONT / 2 + CONT_GATE + column.l / 2)
-        offsets += [-arm, arm]
-    return offsets
-
 
 def _pad_column(plan: RowPlan, group: int):
     columns = [c for c in plan.columns if c.group == group]
@@ -593,7 +348,7 @@ def choose_pads(plan: RowPlan):
         return
     padded = set()
     for column in columns:
-        if _column_net(column) not in plan.row.outer and _column_net(column) not in plan.routed:
+        if column_net(column) not in plan.row.outer and column_net(column) not in plan.routed:
             padded.add(id(_pad_column(plan, column.group)))
 
     def states(column):
@@ -605,8 +360,8 @@ def choose_pads(plan: RowPlan):
         if left.group == right.group:
             return 0.0
         worst = 0.0
-        for a in _poly_boxes(plan, left, left_state):
-            for b in _poly_boxes(plan, right, right_state):
+        for a in poly_boxes(plan, left, left_state):
+            for b in poly_boxes(plan, right, right_state):
                 if a[1] < b[3] + GATE_SPACE - 1e-9 and b[1] < a[3] + GATE_SPACE - 1e-9:
                     worst = max(worst, a[2] - b[0] + GATE_SPACE)
         return snap(worst)
@@ -741,7 +496,7 @@ def pads(plan: RowPlan):
             continue
         x, (y1, y2) = pad_cont(plan, column)
         box = (snap(x - CONT / 2 - M1_END), y1, snap(x + CONT / 2 + M1_END), y2)
-        plan.metal.append((_column_net(column), "Metal1", box, False))
+        plan.metal.append((column_net(column), "Metal1", box, False))
 
 
 def _obstacles(plan, net):
@@ -751,7 +506,7 @@ def _obstacles(plan, net):
 def join_pads(plan: RowPlan, trunks, pins):
     """A pad joins its net's contact column at the pad's height; a pin pad may stand alone."""
     for column in plan.columns:
-        net = _column_net(column)
+        net = column_net(column)
         if column.pad is None:
             continue
         x, (y1, y2) = pad_cont(plan, column)
@@ -770,13 +525,14 @@ def join_pads(plan: RowPlan, trunks, pins):
         plan.metal.append((net, "Metal1", box, False))
 
 
-def pin_wires(plan: RowPlan, width: float, trunk_x):
-    """Each pin gets a strip on its own pin track, reached at its pad's height."""
+def pin_wires(plan: RowPlan, width: float, metal2):
+    """Each pin gets a strip on its own pin track, reached at its pad's height, and keeps
+    TRUNK_KEEPOUT in x from every Metal2 (x, y1, y2) beside its strip."""
     requests = []
     for net in plan.row.pins:
         if net in plan.routed:
             continue
-        columns = [c for c in plan.columns if _column_net(c) == net and c.pad is not None]
+        columns = [c for c in plan.columns if column_net(c) == net and c.pad is not None]
         verticals = [box for other, layer, box, _pin in plan.metal
                      if other == net and box[1] <= plan.zone[0] and box[3] >= plan.zone[1]]
         if columns and not verticals:
@@ -811,8 +567,13 @@ def pin_wires(plan: RowPlan, width: float, trunk_x):
 
     sites = int(round(width / T.SITE_W))
     taken = {snap((box[0] + box[2]) / 2) for _net, _layer, box, pin in plan.metal if pin}
-    tracks = [k for k in range(sites) if T.pin_x(k) not in taken
-              and all(abs(T.pin_x(k) - x) >= TRUNK_KEEPOUT - 1e-9 for x in trunk_x)]
+    tracks = [k for k in range(sites) if T.pin_x(k) not in taken]
+
+    def reachable(pin):
+        x = (pin[0] + pin[2]) / 2
+        return all(abs(x - mx) >= TRUNK_KEEPOUT - 1e-9 or y2 <= pin[1] + 1e-9
+                   or y1 >= pin[3] - 1e-9 for mx, y1, y2 in metal2)
+
     base = list(plan.metal)
     best = None
 
@@ -840,6 +601,8 @@ def pin_wires(plan: RowPlan, width: float, trunk_x):
                 wire, pin = shapes(request, track)
                 if pin[1] < T.PIN_Y[0][0] - 1e-9 or pin[3] > T.PIN_Y[0][1] + 1e-9:
                     continue
+                if not reachable(pin):
+                    continue
                 others = [box for other, _layer, box, _pin in base if other != net]
                 others += [box for other, box in placed if other != net]
                 own = [box for other, _layer, box, _pin in base if other == net]
@@ -866,7 +629,7 @@ def outer_pads(plan: RowPlan, trunk_x: dict):
     """Poly from the gate down into the gutter and across to a pad in the free nMOS band."""
     poly = []
     for net in plan.row.outer:
-        columns = [c for c in plan.columns if _column_net(c) == net]
+        columns = [c for c in plan.columns if column_net(c) == net]
         if not columns or columns[0].nmos is None:
             raise LayoutError(f"outer pad {net}: no nMOS gate on it in the {plan.name} row")
         if net not in trunk_x:
@@ -946,21 +709,68 @@ def landing_trunk(rows, table, trunks):
     return net
 
 
-def plan_cell(name: str, cell_table: dict, plan: Plan):
-    """Both rows placed and wired, local coordinates, ready to draw. When the zone tracks
-    cannot take the routed nets, the rows' spare width goes into their diffusion breaks and
-    the routing is tried once more."""
-    try:
-        return _plan_cell(name, cell_table, plan, spread=False)
-    except RoutingError as tight:
-        try:
-            return _plan_cell(name, cell_table, plan, spread=True)
-        except RoutingError as spread:
-            raise RoutingError(f"{tight}; with the spare width in the breaks: "
-                                     f"{str(spread).split(': ', 1)[-1]}") from None
+class Planned(NamedTuple):
+    rows: list
+    poly: dict
+    trunk_x: dict
+    width: float
+    model: object       # the wiring model's size and work (route.Answer)
 
 
-def _plan_cell(name: str, cell_table: dict, plan: Plan, spread: bool):
+class Prepared(NamedTuple):
+    rows: list
+    poly: dict
+    trunks: tuple
+    trunk_x: dict       # the landing trunk's, when the plan has one
+    width: float
+
+
+def plan_cell(name: str, cell_table: dict, plan: Plan, limit: float = route.LIMIT):
+    """Both rows placed, their spare width shared among the spreading breaks, and wired;
+    local coordinates, ready to draw."""
+    rows, poly, trunks, trunk_x, width = prepare(name, cell_table, plan)
+    answer = route.route(name, rows, trunks, trunk_x, width, limit)
+    trunk_x = dict(trunk_x, **answer.trunk_x)
+    for row in rows:
+        pin_wires(row, width, metal2(row, trunk_x))
+        for net, _layer, box, _pin in row.metal:
+            if box[0] < EDGE_METAL - 1e-9 or box[2] > width - EDGE_METAL + 1e-9:
+                if not (net in RAILS.values() and box[0] == 0.0 and box[2] == width):
+                    raise LayoutError(f"{name}: {net} Metal1 at x = {box[0]:.3f} to "
+                                      f"{box[2]:.3f} in the {row.name} row is too close to a side")
+    return Planned(rows, poly, trunk_x, width, answer)
+
+
+def metal2(row: RowPlan, trunk_x: dict):
+    """(x, y1, y2) of the Metal2 in a row: each trunk from its lowest via there to the VDD
+    rail, and the row's stubs."""
+    spans = []
+    for net, x in trunk_x.items():
+        ys = [y for other, vx, y in row.vias if other == net and abs(vx - x) < 1e-9]
+        if ys:
+            spans.append((x, snap(min(ys) - route.METAL2_END), T.ROW_H + 1.0))
+    spans += [(x, snap(y1 - route.METAL2_END), snap(y2 + route.METAL2_END))
+              for _net, x, y1, y2 in row.stubs]
+    return spans
+
+
+def free_pin_tracks(planned: Planned) -> dict:
+    """Pin tracks of each row with no pin on them and no Metal2 within TRUNK_KEEPOUT over
+    the pin band, where the router can still drop a via."""
+    sites = int(round(planned.width / T.SITE_W))
+    free = {}
+    for row in planned.rows:
+        pins = {snap((box[0] + box[2]) / 2) for _net, _layer, box, pin in row.metal if pin}
+        spans = metal2(row, planned.trunk_x)
+        low, high = T.PIN_Y[0]
+        free[row.name] = sum(1 for k in range(sites) if T.pin_x(k) not in pins and all(
+            abs(T.pin_x(k) - x) >= TRUNK_KEEPOUT - 1e-9 or y2 <= low or y1 >= high
+            for x, y1, y2 in spans))
+    return free
+
+
+def prepare(name: str, cell_table: dict, plan: Plan):
+    """Both rows placed with their local joins, before the wiring model."""
     table = cell_table["devices"]
     ports = set(cell_table["ports"].split())
     width = snap(cell_table["width_sites"] * T.SITE_W)
@@ -980,8 +790,7 @@ def _plan_cell(name: str, cell_table: dict, plan: Plan, spread: bool):
     landing = landing_trunk(rows, table, trunks)
     for row in rows:
         place(row, table)
-        if spread:
-            spread_breaks(row, width)
+        spread_breaks(row, width)
         group_gates(row)
         route.classify(row, trunks, landing, row.row.pins)
         join_diffusions(row, trunks)
@@ -1013,19 +822,11 @@ def _plan_cell(name: str, cell_table: dict, plan: Plan, spread: bool):
     for row in rows:
         strips(row, trunks)
         pads(row)
-        poly[row.name] = outer_pads(row, trunk_x)
+        poly[row.name] = row.outer_poly = outer_pads(row, trunk_x)
         if landing is not None:
             trunk_landings(row, landing, trunk_x[landing])
         join_pads(row, trunks, row.row.pins)
-    trunk_x.update(route.route(name, rows, trunks, trunk_x, width))
-    for row in rows:
-        pin_wires(row, width, list(trunk_x.values()))
-        for net, _layer, box, _pin in row.metal:
-            if box[0] < EDGE_METAL - 1e-9 or box[2] > width - EDGE_METAL + 1e-9:
-                if not (net in RAILS.values() and box[0] == 0.0 and box[2] == width):
-                    raise LayoutError(f"{name}: {net} Metal1 at x = {box[0]:.3f} to "
-                                      f"{box[2]:.3f} in the {row.name} row is too close to a side")
-    return rows, poly, trunk_x, width
+    return Prepared(rows, poly, trunks, trunk_x, width)
 
 
 def row_width(row: RowPlan) -> float:
@@ -1041,7 +842,8 @@ def row_width(row: RowPlan) -> float:
 
 
 def draw(lib, name: str, cell_table: dict, plan: Plan):
-    rows, outer_poly, trunk_x, width = plan_cell(name, cell_table, plan)
+    planned = plan_cell(name, cell_table, plan)
+    rows, outer_poly, trunk_x, width, _model = planned
     table = cell_table["devices"]
     cell = C.SwanteCell(name=name, lib=lib, width_sites=cell_table["width_sites"])
     for port in cell_table["ports"].split():
@@ -1084,10 +886,10 @@ def draw(lib, name: str, cell_table: dict, plan: Plan):
     # GATE POLY
     for row in rows:
         for column in row.columns:
-            net = _column_net(column)
-            boxes = _poly_boxes(row, column, column.pad)
+            net = column_net(column)
+            boxes = poly_boxes(row, column, column.pad)
             stem = boxes[0]
-            if column.nmos and not column.pmos and column.pad is None and not _bridged(
+            if column.nmos and not column.pmos and column.pad is None and not bridged(
                     row, column, "nmos"):
                 stem = None
             if stem is not None:
@@ -1106,7 +908,7 @@ def draw(lib, name: str, cell_table: dict, plan: Plan):
             cell.wire(net, C.poly, *row.box(box))
         for column in row.columns:
             if column.outer is not None:
-                cell.poly_contact(_column_net(column), column.outer[0], row.y(column.outer[1]))
+                cell.poly_contact(column_net(column), column.outer[0], row.y(column.outer[1]))
 
     # METAL
     ends = {}
@@ -1115,11 +917,14 @@ def draw(lib, name: str, cell_table: dict, plan: Plan):
             cell.wire(net, C.metal1, *row.box(box), pin=pin)
         for net, x, y in row.vias:
             cell.via1(net, x, row.y(y), flat=(x, y) in row.flat)
-            ends.setdefault(net, []).append(row.y(y))
+            if net in trunk_x and abs(x - trunk_x[net]) < 1e-9:
+                ends.setdefault(net, []).append(row.y(y))
+        for net, x, y1, y2 in row.stubs:
+            cell.wire(net, C.metal2, *row.box(route.metal2_box(x, y1, y2)))
     for net, x in trunk_x.items():
         ys = ends.get(net, [])
         if len(ys) < 2:
             raise LayoutError(f"{name}: trunk {net} lands fewer than twice")
         cell.wire(net, C.metal2, x - TRUNK_HALF, min(ys) - VIA_LANDING[1] / 2,
                   x + TRUNK_HALF, max(ys) + VIA_LANDING[1] / 2)
-    return cell, rows
+    return cell, planned

@@ -1,60 +1,47 @@
-from itertools import product
+from dataclasses import dataclass, field
 
+from ortools.sat.python import cp_model
+
+from .. import template as T
 from ..template import snap
-from . import placer as P
+from . import rows as R
 
 
 # RULES
+VIA = 0.19                      # V1.a
 VIA_SPACE = 0.22                # V1.b
-VIA_BOX = (0.29, 0.21)          # Metal1 under Via1 on a track, V1.c1 at the ends and V1.c at the sides
-VIA_WIDE = 0.45                 # the same, long enough for M1.d when nothing else joins it
-METAL1_AREA = 0.09              # M1.d
+VIA_BOX = (0.29, 0.21)          # Metal1 under Via1 on a track: V1.c1 at its ends, V1.c above
+METAL2_SPACE = 0.21             # M2.b
+METAL2_WIDE_SPACE = 0.24        # M2.b beside a line wider than METAL2_WIDE
+METAL2_WIDE = 0.39
+METAL2_AREA = 0.144             # M2.d
+METAL2_END = 0.18               # Metal2 past a Via1's centre, as on the trunks
 TRUNK_PITCH = 0.42              # Metal2 0.21 wide, M2.b 0.21
-STEPS = 3000                    # wirings tried in one row search
-SEARCHES = 100                  # row searches in one routing
-CANDIDATES = 12                 # trunk positions tried per net
-PAD_CHOICES = 6                 # pad places tried per gate group
-COMBOS = 12                     # pad place combinations tried per track
-PIN_CHOICES = 4                 # pin tracks tried per wiring of a pin net
-PIN_LEVELS = 3                  # pin places kept per pin track
-PIN_TRACKS = 6                  # pin tracks looked at per wiring, before the trunks are known
-STUB = 0.3                      # cost of a terminal off its trunk, in um of track
+PAD_REACH = 0.30                # a pad nearer its trunk's via leaves a Metal1 island short of M1.d
 
-
-def apart(a, b, space) -> bool:
-    x_gap = max(a[0] - b[2], b[0] - a[2])
-    y_gap = max(a[1] - b[3], b[1] - a[3])
-    return max(x_gap, y_gap) >= space - 1e-9
-
-
-def touch(a, b) -> bool:
-    return a[0] <= b[2] + 1e-9 and b[0] <= a[2] + 1e-9 and a[1] <= b[3] + 1e-9 \
-        and b[1] <= a[3] + 1e-9
-
-
-def union_area(boxes) -> float:
-    xs = sorted({v for b in boxes for v in (b[0], b[2])})
-    ys = sorted({v for b in boxes for v in (b[1], b[3])})
-    area = 0.0
-    for x1, x2 in zip(xs, xs[1:]):
-        for y1, y2 in zip(ys, ys[1:]):
-            if any(b[0] <= x1 and x2 <= b[2] and b[1] <= y1 and y2 <= b[3] for b in boxes):
-                area += (x2 - x1) * (y2 - y1)
-    return area
+# MODEL
+# CP-SAT runs on one worker with a fixed seed, and its limit is deterministic time (the
+# solver's own count of work), so a build gives the same wiring on every machine.
+LIMIT = 30.0
+SEED = 1
+VIA_COST = 0.2                  # um of Metal1
+STUB_COST = 1.0                 # um of Metal1, besides its two vias
+SCALE = 1000                    # cost units per um, a multiple of the 5 nm grid
+STEP = 2000                     # integer coordinates per um for the spacing sweep
 
 
 # ROUTED NETS
 
 def classify(row, trunks, landing, pins):
-    """Nets that the local joins cannot wire go on zone tracks."""
-    nets = {e.net for e in row.elements() if not isinstance(e, P.Diffusion) or e.contacted}
+    """Nets that the local joins cannot wire go to the row's wiring model."""
+    nets = {e.net for e in row.elements() if not isinstance(e, R.Diffusion) or e.contacted}
     routed = set()
-    for net in sorted(nets - set(P.RAILS.values())):
+    for net in sorted(nets - set(R.RAILS.values())):
         if net == landing:
             continue
         n = row.diffusions(net=net, side="nmos")
         p = row.diffusions(net=net, side="pmos")
-        groups = {c.group for c in row.columns if P._column_net(c) == net}
+        groups = {c.group for c in row.columns if R.column_net(c) == net}
         vertical = bool(n) and bool(p) and len({d.x for d in n + p}) == 1 and len(p) == 1
         if (net in trunks or len(groups) > 1 or len(p) > 1 or (n and p and not vertical)
                 or (groups and (n or p) and not vertical)
@@ -67,102 +54,25 @@ def tracks(row):
     return sorted(row.levels.items(), key=lambda item: item[1][0])
 
 
-# TERMINALS
-
-class Terminal:
-    def __init__(self, net, x, diffusion=None, columns=()):
-        self.net = net
-        self.x = x
-        self.diffusion = diffusion
-        self.columns = list(columns)
-
-
 def terminals(row, net):
-    found = [Terminal(net, d.x, diffusion=d) for d in row.diffusions(net=net)]
+    """The net's contacts and its gate groups (columns joined by poly) in the row."""
+    contacts = row.diffusions(net=net)
     groups = {}
     for column in row.columns:
-        if P._column_net(column) == net and net not in row.row.outer:
+        if R.column_net(column) == net and net not in row.row.outer:
             groups.setdefault(column.group, []).append(column)
-    found += [Terminal(net, columns[0].x, columns=columns) for columns in groups.values()]
-    return found
-
-
-# STATE
-
-class State:
-    def __init__(self, rows, width):
-        self.width = width
-        self.metal = {row.name: [(net, box) for net, layer, box, _pin in row.metal
-                                 if layer == "Metal1"] for row in rows}
-        self.poly = {row.name: fixed_poly(row) for row in rows}
-        self.vias = {row.name: list(row.vias) for row in rows}
-        self.pads = {}              # id(column) -> (row name, column, state)
-        self.trunk_x = {}
-        self.pins = {row.name: [] for row in rows}      # (net, pin track x, box)
-
-    def fits(self, row, net, metal, poly, vias):
-        """The shapes keep the kit's spacings among themselves and to the row's shapes."""
-        for index, box in enumerate(metal):
-            if box[0] < P.EDGE_METAL - 1e-9 or box[2] > self.width - P.EDGE_METAL + 1e-9:
-                return False
-            for other in metal[index + 1:]:
-                if not touch(box, other) and not P.clear(box, other):
-                    return False
-            for other, placed in self.metal[row.name]:
-                if other == net and touch(box, placed):
-                    continue
-                if not P.clear(box, placed):
-                    return False
-        for box in poly:
-            for other, placed in self.poly[row.name]:
-                if other == net and touch(box, placed):
-                    continue
-                if not apart(box, placed, P.GATE_SPACE):
-                    return False
-        for _net, x, y in vias:
-            for _other, vx, vy in self.vias[row.name]:
-                if (abs(vx - x) > 1e-9 or abs(vy - y) > 1e-9) and \
-                        max(abs(vx - x), abs(vy - y)) < 0.19 + VIA_SPACE - 1e-9:
-                    return False
-        return True
-
-    def add(self, row, net, metal, poly, vias, pads=()):
-        self.metal[row.name] += [(net, box) for box in metal]
-        self.poly[row.name] += [(net, box) for box in poly]
-        self.vias[row.name] += list(vias)
-        for key, column, state in pads:
-            self.pads[key] = (row.name, column, state)
-
-
-def fixed_poly(row):
-    """Every gate's poly as placed so far, with its pad if it has one."""
-    boxes = []
-    for column in row.columns:
-        net = P._column_net(column)
-        for box in P._poly_boxes(row, column, column.pad):
-            boxes.append((net, (snap(column.x + box[0]), box[1], snap(column.x + box[2]), box[3])))
-        for gate in (column.nmos, column.pmos):
-            if gate is None:
-                continue
-            if gate.side == "nmos":
-                y1, y2 = row.n_activ(gate.w)
-            else:
-                y1, y2 = snap(P.P_TOP - gate.w), P.P_TOP
-            boxes.append((net, (snap(column.x - column.l / 2), snap(y1 - P.ENDCAP),
-                                snap(column.x + column.l / 2), snap(y2 + P.ENDCAP))))
-        for side, following in column.bridges:
-            boxes.append((net, P.bridge_box(row, column, side, following)))
-    return boxes
+    return contacts, [groups[key] for key in sorted(groups)]
 
 
 # SHAPES
 
 def stub(row, diffusion, level):
+    """Metal1 from a contact's strip to a track."""
     y1, y2 = level
     strip = diffusion.strip
     if diffusion.side == "nmos":
-        return (snap(diffusion.x - P.CONT / 2), strip[0], snap(diffusion.x + P.CONT / 2), y2)
-    return (snap(diffusion.x - P.CONT / 2), y1, snap(diffusion.x + P.CONT / 2), strip[1])
+        return (snap(diffusion.x - R.CONT / 2), strip[0], snap(diffusion.x + R.CONT / 2), y2)
+    return (snap(diffusion.x - R.CONT / 2), y1, snap(diffusion.x + R.CONT / 2), strip[1])
 
 
 def via_box(x, level, width=VIA_BOX[0]):
@@ -175,463 +85,713 @@ def wire(x1, x2, level):
     return (snap(min(x1, x2)), level[0], snap(max(x1, x2)), level[1])
 
 
-def joint(x, via_x, level, half):
-    """The wire from a stub or pin of half width half to a via; when the two stand closer
-    than M1.b, the wire takes the via's height so that no notch is left between them."""
-    if abs(x - via_x) - half - VIA_BOX[0] / 2 >= P.M1_SPACE - 1e-9:
-        return wire(x, via_x, level)
-    box = via_box(via_x, level)
-    return (snap(min(x - half, box[0])), box[1], snap(max(x + half, box[2])), box[3])
+def on_strip(net, d, x):
+    """A Via1 on the contact's own strip, kept to the band's rail side."""
+    if d.side == "nmos":
+        y2 = d.strip[1]
+        y1 = snap(y2 - R.VIA_LANDING[1])
+    else:
+        y1 = d.strip[0]
+        y2 = snap(y1 + R.VIA_LANDING[1])
+    box = (snap(x - R.VIA_LANDING[0] / 2), y1, snap(x + R.VIA_LANDING[0] / 2), y2)
+    return box, (net, x, snap((y1 + y2) / 2))
 
 
 def pad_shapes(row, column, name, offset):
     state = (name, offset)
     x, (y1, y2) = snap(column.x + offset), row.levels[name]
-    metal = [(snap(x - P.CONT / 2 - P.M1_END), y1, snap(x + P.CONT / 2 + P.M1_END), y2)]
+    metal = [(snap(x - R.CONT / 2 - R.M1_END), y1, snap(x + R.CONT / 2 + R.M1_END), y2)]
     poly = [(snap(column.x + b[0]), b[1], snap(column.x + b[2]), b[3])
-            for b in P._poly_boxes(row, column, state)]
+            for b in R.poly_boxes(row, column, state)]
     return x, metal, poly, state
 
 
-def _with_area(net, state, row, metal, x, level):
-    """Widen the landing when the branch is a Metal1 island short of M1.d."""
-    if any(other == net and touch(box, placed) for box in metal
-           for other, placed in state.metal[row.name]):
-        return metal
-    if union_area(metal) >= METAL1_AREA - 1e-9:
-        return metal
-    return metal + [via_box(x, level, VIA_WIDE)]
+def metal2_box(x, y1, y2):
+    """Metal2 over Via1s at y1 and y2, long enough for M2.d."""
+    low, high = min(y1, y2) - METAL2_END, max(y1, y2) + METAL2_END
+    short = METAL2_AREA / (2 * R.TRUNK_HALF) - (high - low)
+    if short > 0:
+        low, high = low - short / 2, high + short / 2
+    return (snap(x - R.TRUNK_HALF), snap(low - 0.0025), snap(x + R.TRUNK_HALF), snap(high + 0.0025))
 
 
-# TRUNK POSITIONS
-
-def trunk_cost(rows, net, x):
-    """Metal1 along the tracks, with a stub for each terminal off the trunk."""
-    cost = 0.0
-    for row in rows:
-        xs = [t.x for t in terminals(row, net)] if net in row.routed else []
-        if xs:
-            cost += max(xs + [x]) - min(xs + [x])
-            cost += STUB * sum(1 for t in xs if abs(t - x) > 1e-9)
-    return cost
-
-
-def trunk_candidates(rows, net, width):
-    """Terminal x's and a half-pitch grid, cheapest first."""
-    margin = P.EDGE_METAL + VIA_BOX[0] / 2
-    xs = {t.x for row in rows for t in terminals(row, net)}
-    xs.update(snap(margin + k * TRUNK_PITCH / 2)
-              for k in range(int((width - 2 * margin) / (TRUNK_PITCH / 2)) + 1))
-    xs = [x for x in xs if margin - 1e-9 <= x <= width - margin + 1e-9]
-    return sorted(xs, key=lambda x: (trunk_cost(rows, net, x), x))
-
-
-# NET LAYOUTS
-
-def on_strip(net, d, x):
-    """A Via1 on the contact's own strip, kept to the band's rail side."""
-    if d.side == "nmos":
-        y2 = d.strip[1]
-        y1 = snap(y2 - P.VIA_LANDING[1])
-    else:
-        y1 = d.strip[0]
-        y2 = snap(y1 + P.VIA_LANDING[1])
-    box = (snap(x - P.VIA_LANDING[0] / 2), y1, snap(x + P.VIA_LANDING[0] / 2), y2)
-    return box, (net, x, snap((y1 + y2) / 2))
-
-
-def pad_choices(row, columns, anchor):
-    """(column, offset) for a gate group's pad, nearest the anchor first."""
-    found = [(column, offset) for column in columns
-             for offset in P.pad_offsets(column, arms=True)]
-    found.sort(key=lambda choice: (abs(choice[0].x + choice[1] - anchor), abs(choice[1])))
-    return found[:PAD_CHOICES]
-
-
-def layouts(state, row, net, trunk):
-    """Ways to wire a net in a row, fewest tracks and shortest first: (metal, poly, vias,
-    pads, parts), parts giving each track used and its x span. Contacts under the trunk take
-    a Via1 on their strip. With a trunk, the terminals may split between two tracks at least
-    two apart, so that the two vias on the trunk keep V1.b."""
-    contacts, groups = [], []
-    for terminal in terminals(row, net):
-        if terminal.diffusion is None:
-            groups.append(terminal.columns)
-        else:
-            contacts.append(terminal.diffusion)
-    anchor = trunk if trunk is not None else (
-        sum(d.x for d in contacts) / len(contacts) if contacts else groups[0][0].x)
-    names = [name for name, _level in tracks(row)]
-
-    # each terminal's places, clear of the fixed shapes: (track, x, metal, poly, pad, vias),
-    # no track for a Via1 on the strip of a contact under the trunk
-    places = []
-    for d in contacts:
-        found = []
-        if trunk is not None and abs(d.x - trunk) < 1e-9:
-            box, via = on_strip(net, d, trunk)
-            found.append((None, d.x, [box], [], None, [via]))
-        for name in names:
-            level = row.levels[name]
-            metal = [stub(row, d, level)]
-            if trunk is not None:
-                metal.append(joint(d.x, trunk, level, P.CONT / 2))
-            if state.fits(row, net, metal, [], []):
-                found.append((name, d.x, metal, [], None, []))
-        places.append(found)
-    for columns in groups:
-        found = []
-        for column, offset in pad_choices(row, columns, anchor):
-            for name in names:
-                x, metal, poly, pad = pad_shapes(row, column, name, offset)
-                if state.fits(row, net, metal, poly, []):
-                    found.append((name, x, metal, poly, (id(column), column, pad), []))
-        places.append(found)
-    if places and all(found and found[0][0] is None for found in places):
-        # every terminal is a contact under the trunk
-        return [([m for found in places for m in found[0][2]], [],
-                 [v for found in places for v in found[0][5]], [], [])]
-    if not all(places):
-        return []
-    vias = [name for name in names if trunk is None or state.fits(
-        row, net, [via_box(trunk, row.levels[name])], [], [])]
-
-    sets = [(None, name) for name in vias]
-    if trunk is not None:
-        sets += [(None, a, b) for a in vias for b in vias
-                 if names.index(b) - names.index(a) >= 2]
-    chosen = []
-    for used in sets:
-        options = [[place for place in found if place[0] in used] for found in places]
-        if not all(options):
-            continue
-        combos = []
-        for combo in product(*options):
-            if not all(any(p[0] == name for p in combo) for name in used[1:]):
+def fixed_poly(row):
+    """Every gate's poly as placed so far, with its pad if it has one."""
+    boxes = []
+    for column in row.columns:
+        net = R.column_net(column)
+        for box in R.poly_boxes(row, column, column.pad):
+            boxes.append((net, (snap(column.x + box[0]), box[1], snap(column.x + box[2]), box[3])))
+        for gate in (column.nmos, column.pmos):
+            if gate is None:
                 continue
-            spans = {}
-            for place in combo:
-                if place[0] is not None:
-                    spans.setdefault(place[0], []).append(place[1])
-            cost = sum(max(xs + ([trunk] if trunk is not None else [])) -
-                       min(xs + ([trunk] if trunk is not None else []))
-                       for xs in spans.values())
-            combos.append((cost, combo))
-            if len(combos) > 4 * COMBOS:
-                combos = sorted(combos, key=lambda item: item[0])[:COMBOS]
-        combos.sort(key=lambda item: item[0])
-        chosen += [(len(used) - 1, cost, combo) for cost, combo in combos[:COMBOS]]
-    chosen.sort(key=lambda item: (item[0], item[1]))
-
-    found = []
-    for _count, _cost, combo in chosen:
-        metal, poly, vias_, pads, parts = [], [], [], [], []
-        on = {}
-        for place in combo:
-            if place[0] is None:
-                metal += place[2]
-                vias_ += place[5]
+            if gate.side == "nmos":
+                y1, y2 = row.n_activ(gate.w)
             else:
-                on.setdefault(place[0], []).append(place)
-        for name, items in on.items():
-            level = row.levels[name]
-            xs = [place[1] for place in items] + ([trunk] if trunk is not None else [])
-            part = [wire(min(xs), max(xs), level)] if len(xs) > 1 else []
-            for _name, _x, item_metal, item_poly, pad, _vias in items:
-                part += item_metal
-                poly += item_poly
-                if pad is not None:
-                    pads.append(pad)
-            if trunk is not None:
-                part.append(via_box(trunk, level))
-                part = _with_area(net, state, row, part, trunk, level)
-                vias_.append((net, trunk, snap(sum(level) / 2)))
-            metal += part
-            parts.append((name, level, min(xs), max(xs)))
-        found.append((metal, poly, vias_, pads, parts))
-    return found
+                y1, y2 = snap(R.P_TOP - gate.w), R.P_TOP
+            boxes.append((net, (snap(column.x - column.l / 2), snap(y1 - R.ENDCAP),
+                                snap(column.x + column.l / 2), snap(y2 + R.ENDCAP))))
+        for side, following in column.bridges:
+            boxes.append((net, R.bridge_box(row, column, side, following)))
+    return boxes
 
 
-def pin_choices(state, row, net, parts, trunk):
-    """A pin strip on each pin track, nearest first, joined to the net's wire on its track,
-    or to the trunk through a Via1 when the net has no track in the row."""
-    sites = int(round(state.width / P.T.SITE_W))
-    half = P.PIN_WIDTH / 2
-    if parts:
-        middle = sum(x1 + x2 for _name, _level, x1, x2 in parts) / (2 * len(parts))
-        ways = [(level, x1, x2, False) for _name, level, x1, x2 in parts]
+# SPACING
+
+def _space(layer, box):
+    """Half the least space around a shape on its layer."""
+    if layer == "Metal1":
+        return R.M1_SPACE / 2
+    if layer == "GatPoly":
+        return R.GATE_SPACE / 2
+    if layer == "Via1":
+        return VIA_SPACE / 2
+    # Metal2 and the trunks' own pitch
+    wide = min(box[2] - box[0], box[3] - box[1]) > METAL2_WIDE + 1e-9
+    return METAL2_WIDE_SPACE - METAL2_SPACE / 2 if wide else METAL2_SPACE / 2
+
+
+def spaced(layer, a, b) -> bool:
+    """Two shapes of one layer keep the kit's space, M1.e and M2's wide case included."""
+    if layer == "Metal1":
+        return R.clear(a, b)
+    if layer == "Metal2":
+        return R.apart(a, b, _space(layer, a) + _space(layer, b))
+    return R.apart(a, b, 2 * _space(layer, a))
+
+
+def slot(layer, box):
+    """A shape grown by half its space, in integer steps: two shapes of different nets crowd
+    each other when their slots overlap. A pin's access slot reaches TRUNK_KEEPOUT / 2 either
+    side of its centre line, and so does each Metal2's."""
+    if layer == "access":
+        middle, half = (box[0] + box[2]) / 2, R.TRUNK_KEEPOUT / 2
+        grown = (middle - half, box[1], middle + half, box[3])
     else:
-        middle = trunk
-        ways = [(level, trunk, trunk, True) for _name, level in tracks(row)]
-    for x in sorted((P.T.pin_x(k) for k in range(sites)), key=lambda x: abs(x - middle)):
-        for level, x1, x2, via in ways:
-            reach = min(max(x, x1), x2)
-            centre = (level[0] + level[1]) / 2
-            for y1 in (snap(centre - P.PIN_HEIGHT / 2), level[0], snap(level[1] - P.PIN_HEIGHT)):
-                box = (snap(x - half), y1, snap(x + half), snap(y1 + P.PIN_HEIGHT))
-                if box[1] < P.T.PIN_Y[0][0] - 1e-9 or box[3] > P.T.PIN_Y[0][1] + 1e-9:
-                    continue
-                if via:
-                    metal = [box, joint(x, trunk, level, half), via_box(trunk, level)]
-                    yield x, box, metal, [(net, trunk, snap(sum(level) / 2))]
-                else:
-                    yield x, box, [box, wire(x, reach, level)], []
+        space = _space(layer, box)
+        grown = (box[0] - space, box[1] - space, box[2] + space, box[3] + space)
+    return tuple(round(v * STEP) for v in grown)
 
 
-# SEARCH
-# Trunk positions are chosen first, left to right in the plan's order, each net's cheapest
-# first, and a position is kept only if both rows can still be routed with the trunks placed
-# so far. A row is routed a net at a time by a depth-first search with forward checking: it
-# takes the net with the fewest wirings left, places one, drops every wiring of the other nets
-# that clashes with it, and backs up when a net has none left.
-
-class Exhausted(Exception):
-    pass
-
-
-def route(name, rows, trunks, fixed_x, width):
-    """Tracks, pads, pins and trunk positions for every routed net."""
-    nets = [net for net in trunks
-            if net not in fixed_x and any(net in row.routed for row in rows)]
-    candidates = {net: trunk_candidates(rows, net, width) for net in nets}
-    memo = {}
-    shapes = {}
-    searches = [0]
-    last = [None]
-
-    def routed(row, trunk_x):
-        key = (row.name, tuple(sorted((net, x) for net, x in trunk_x.items()
-                                      if net in row.routed)))
-        if key not in memo:
-            searches[0] += 1
-            if searches[0] > SEARCHES:
-                raise Exhausted
-            state, failed = _route_row(row, trunks, trunk_x, width, shapes)
-            memo[key] = state
-            if failed is not None:
-                last[0] = (row, failed)
-        return memo[key]
-
-    def place(index, trunk_x):
-        if index == len(nets):
-            return [routed(row, trunk_x) for row in rows]
-        net = nets[index]
-        left = trunk_x[nets[index - 1]] + TRUNK_PITCH if index else 0.0
-        tried = 0
-        for x in candidates[net]:
-            if x < left - 1e-9 or any(abs(x - other) < TRUNK_PITCH - 1e-9
-                                      for other in trunk_x.values()):
-                continue
-            tried += 1
-            if tried > CANDIDATES:
-                break
-            trunk_x[net] = x
-            if pin_room(rows, trunk_x, width) and all(
-                    routed(row, trunk_x) is not None for row in rows if net in row.routed):
-                states = place(index + 1, trunk_x)
-                if states is not None:
-                    return states
-            del trunk_x[net]
-        return None
-
-    try:
-        states = place(0, dict(fixed_x))
-    except Exhausted:
-        states = None
-    if states is None:
-        if last[0] is None:
-            raise P.RoutingError(f"{name}: no trunk positions leave pin tracks for every pin")
-        row, net = last[0]
-        raise P.RoutingError(f"{name}: no zone routing found in {min(searches[0], SEARCHES)} row "
-                             f"searches of {STEPS} steps; the last stopped at net {net} in the "
-                             f"{row.name} row")
-
-    # commit
-    trunk_x = {}
-    for row, state in zip(rows, states):
-        trunk_x.update(state.trunk_x)
-        start = len([m for m in row.metal if m[1] == "Metal1"])
-        pins = {box for _net, _x, box in state.pins[row.name]}
-        for net, box in state.metal[row.name][start:]:
-            row.metal.append((net, "Metal1", box, box in pins))
-        added = state.vias[row.name][len(row.vias):]
-        row.flat = {(x, y) for _net, x, y in added if row.zone[0] < y < row.zone[1]}
-        row.vias = list(dict.fromkeys(row.vias + added))
-        for _row_name, column, pad in state.pads.values():
-            column.pad = pad
-    return {net: x for net, x in trunk_x.items() if net not in fixed_x}
+def _outside(box, band):
+    """The parts of a box above and below its track."""
+    parts = []
+    if band is None:
+        return [box]
+    if box[1] < band[0] - 1e-9:
+        parts.append((box[0], box[1], box[2], min(box[3], band[0])))
+    if box[3] > band[1] + 1e-9:
+        parts.append((box[0], max(box[1], band[1]), box[2], box[3]))
+    return parts
 
 
-def pin_room(rows, trunk_x, width):
-    """Enough pin tracks clear of every trunk for each row's pins."""
-    sites = int(round(width / P.T.SITE_W))
-    free = [k for k in range(sites) if all(
-        abs(P.T.pin_x(k) - x) >= P.TRUNK_KEEPOUT - 1e-9 for x in trunk_x.values())]
-    return all(len(free) >= len(row.row.pins) for row in rows)
+def notched(layer, a, band_a, b, band_b) -> bool:
+    """Two shapes of one net that neither merge nor keep their space. Two shapes on one
+    track merge through the track's wire, so only their parts off the track can notch."""
+    if layer == "Via1":
+        return a != b and not spaced(layer, a, b)
+    if band_a is not None and band_a == band_b:
+        parts_a, parts_b = _outside(a, band_a), _outside(b, band_b)
+    else:
+        parts_a, parts_b = [a], [b]
+    return any(not R.touch(p, q) and not spaced(layer, p, q) for p in parts_a for q in parts_b)
 
 
-class Shapes:
-    """One way to wire a net in a row, with the box around it for quick spacing checks."""
+def cliques(items):
+    """Sets of shapes that pairwise overlap once each is grown by half its space, found by
+    sweeping x at every bottom edge, without the sets inside a larger one:
+    (owner, literal, (x1, y1, x2, y2)) in, sorted lists of item indices out."""
+    found = set()
+    for y in sorted({box[1] for _owner, _literal, box in items}):
+        events = []
+        for index, (_owner, _literal, box) in enumerate(items):
+            if box[1] <= y < box[3]:
+                events.append((box[0], 1, index))
+                events.append((box[2], 0, index))
+        events.sort()
+        active, grown = set(), False
+        for _x, kind, index in events:
+            if kind == 0:
+                if grown and len({items[i][0] for i in active}) > 1:
+                    found.add(frozenset(active))
+                grown = False
+                active.discard(index)
+            else:
+                active.add(index)
+                grown = True
+    kept, holding = [], {}
+    for clique in sorted(found, key=lambda c: (-len(c), sorted(c))):
+        first = min(clique, key=lambda i: len(holding.get(i, ())))
+        if any(clique <= kept[k] for k in holding.get(first, ())):
+            continue
+        for index in clique:
+            holding.setdefault(index, []).append(len(kept))
+        kept.append(clique)
+    return sorted(sorted(clique) for clique in kept)
 
-    def __init__(self, net, metal, poly, vias, pads=(), parts=()):
-        self.net = net
-        self.metal = metal
-        self.poly = poly
-        self.vias = vias
-        self.pads = list(pads)
-        self.parts = list(parts)
-        boxes = metal + poly + [(x - 0.1, y - 0.1, x + 0.1, y + 0.1) for _n, x, y in vias]
-        self.reach = (min(b[0] for b in boxes), min(b[1] for b in boxes),
-                      max(b[2] for b in boxes), max(b[3] for b in boxes)) if boxes else None
+
+# MODEL
+
+@dataclass
+class Option:
+    """A candidate piece of wiring, drawn when its literal is true."""
+    row: str
+    net: str
+    literal: object
+    metal: list = field(default_factory=list)      # (box, band)
+    pins: list = field(default_factory=list)       # (box, band)
+    vias: list = field(default_factory=list)       # (x, y, flat)
+    poly: list = field(default_factory=list)
+    stubs: list = field(default_factory=list)      # (x, y1, y2)
+    trunk: list = field(default_factory=list)      # (x, y) of vias on the net's trunk
+    pad: tuple = None                               # (column, state)
+    track: str = None
+    kind: str = ""
+    group: str = ""
 
 
-def compatible(one, other):
-    """Two nets' shapes keep Metal1, GatPoly and Via1 spacing."""
-    if one.reach is None or other.reach is None or apart(one.reach, other.reach, 0.45):
+@dataclass
+class Answer:
+    trunk_x: dict
+    cost: float                 # um of Metal1, with the vias and stubs at their weights
+    booleans: int
+    constraints: int
+    deterministic_time: float
+    wall_time: float
+    stubs: int = 0
+
+    def __str__(self):
+        return (f"{self.booleans} Booleans, {self.constraints} constraints, "
+                f"{self.deterministic_time:.2f} deterministic, {self.wall_time:.1f} s wall, "
+                f"cost {self.cost:.3f}")
+
+
+class Router:
+    """One CP-SAT model for a cell's routed nets: trunk positions, each terminal's landing,
+    track segments, Metal2 stubs and pins. Spacing is written as at-most-one constraints
+    over shapes that crowd one layer slot, and notches within a net as pairwise clauses."""
+
+    def __init__(self, name, rows, trunks, fixed_x, width, candidates=None):
+        self.name = name
+        self.rows = rows
+        self.width = width
+        self.model = cp_model.CpModel()
+        self.nets = sorted({net for row in rows for net in row.routed})
+        self.fixed_x = dict(fixed_x)
+        self.assume = {net: self.model.NewBoolVar(f"net {net}") for net in self.nets}
+        self.options = []
+        self.shapes = {row.name: [] for row in rows}   # (layer, owner, literal, box, band)
+        self.cost = []                                 # (weight, literal)
+        self.tie = []
+        self.segments = []                             # (row, net, level, literal, box)
+        self.trunk = {}
+        self.fixed = {row.name: self._fixed(row) for row in rows}
+        candidates = candidates or {}
+        for net in sorted(set(trunks) & set(self.nets)):
+            self._trunk(net, candidates.get(net))
+        for row in rows:
+            for net in sorted(row.routed):
+                self._net(row, net)
+        for row in rows:
+            self._spacing(row)
+
+    # FIXED SHAPES
+
+    def _fixed(self, row):
+        rail = R.RAILS
+        fixed = {"Metal1": [], "GatPoly": fixed_poly(row) + list(row.outer_poly),
+                 "Via1": [], "Metal2": []}
+        fixed["Metal1"] += [(net, box) for net, layer, box, _pin in row.metal if layer == "Metal1"]
+        half = T.RAIL_W / 2
+        fixed["Metal1"] += [(rail["nmos"], (0.0, -half, self.width, half)),
+                            (rail["pmos"], (0.0, T.ROW_H - half, self.width, T.ROW_H + half))]
+        for net, x, y in row.vias:
+            fixed["Via1"].append((net, (snap(x - VIA / 2), snap(y - VIA / 2),
+                                        snap(x + VIA / 2), snap(y + VIA / 2))))
+        for net, x in self.fixed_x.items():
+            if net not in self.nets:
+                fixed["Metal2"].append((net, self._trunk_box(x)))
+        return fixed
+
+    def _trunk_box(self, x):
+        return (snap(x - R.TRUNK_HALF), -1.0, snap(x + R.TRUNK_HALF), T.ROW_H + 1.0)
+
+    def _fits(self, row, net, layer, box):
+        if layer == "Metal1" and (box[0] < R.EDGE_METAL - 1e-9
+                                  or box[2] > self.width - R.EDGE_METAL + 1e-9):
+            return False
+        for other, placed in self.fixed[row.name][layer]:
+            if other == net:
+                if layer == "Via1":
+                    if box != placed and not spaced(layer, box, placed):
+                        return False
+                elif not R.touch(box, placed) and not spaced(layer, box, placed):
+                    return False
+            elif not spaced(layer, box, placed):
+                return False
         return True
-    for box in one.metal:
-        if apart(box, other.reach, 0.45):
-            continue
-        for placed in other.metal:
-            if not P.clear(box, placed):
-                return False
-    for box in one.poly:
-        for placed in other.poly:
-            if not apart(box, placed, P.GATE_SPACE):
-                return False
-    for _net, x, y in one.vias:
-        for _other, vx, vy in other.vias:
-            if max(abs(vx - x), abs(vy - y)) < 0.19 + VIA_SPACE - 1e-9:
-                return False
-    return True
 
+    def _access_free(self, box):
+        """A pin keeps TRUNK_KEEPOUT in x from every fixed trunk."""
+        middle = (box[0] + box[2]) / 2
+        return all(abs(middle - x) >= R.TRUNK_KEEPOUT - 1e-9
+                   for net, x in self.fixed_x.items() if net not in self.nets)
 
-class Choice:
-    """A net's wiring and, for a pin net, its pin."""
+    # OPTIONS
 
-    def __init__(self, shapes, pin=None):
-        self.shapes = shapes
-        self.pin = pin          # (x, box, Shapes) or None
+    def _layers(self, option):
+        """(layer, box, band) of every shape of an option."""
+        shapes = [("Metal1", box, band) for box, band in option.metal + option.pins]
+        shapes += [("GatPoly", box, None) for box in option.poly]
+        for x, y, _flat in option.vias:
+            shapes.append(("Via1", (snap(x - VIA / 2), snap(y - VIA / 2), snap(x + VIA / 2),
+                                    snap(y + VIA / 2)), None))
+            shapes.append(("Metal2", metal2_box(x, y, y), None))
+        shapes += [("Metal2", metal2_box(x, y1, y2), None) for x, y1, y2 in option.stubs]
+        # the trunk from its via to the VDD rail and on into the other row
+        shapes += [("Metal2", (snap(x - R.TRUNK_HALF), snap(y - METAL2_END),
+                               snap(x + R.TRUNK_HALF), T.ROW_H + 1.0), None)
+                   for x, y in option.trunk]
+        return shapes
 
+    def _option(self, row, net, label, group, cost=0.0, tie=0, **parts):
+        option = Option(row.name, net, None, group=group, **parts)
+        shapes = self._layers(option)
+        if not all(self._fits(row, net, layer, box) for layer, box, _band in shapes):
+            return None
+        if not all(self._access_free(box) for box, _band in option.pins):
+            return None
+        option.literal = self.model.NewBoolVar(f"{row.name} {net} {label}")
+        self._register(row, net, option.literal, shapes, option)
+        self.options.append(option)
+        self.cost.append((cost, option.literal))
+        self.tie.append((group, tie, option.literal))
+        return option.literal
 
-def agree(one, other, cache):
-    def fits(a, b):
-        key = (id(a), id(b))
-        if key not in cache:
-            cache[key] = compatible(a, b)
-        return cache[key]
+    def _register(self, row, net, literal, shapes, option=None, group=None):
+        group = group if group is not None else (option.group if option else "")
+        for layer, box, band in shapes:
+            self.shapes[row.name].append((layer, net, literal, box, band, group))
+        if option is not None:
+            for box, _band in option.pins:
+                self.shapes[row.name].append(("access", f"pin {net}", literal, box, None, group))
+            for layer, box, _band in shapes:
+                if layer == "Metal2":
+                    self.shapes[row.name].append(("access", "Metal2", literal, box, None, group))
 
-    if not fits(one.shapes, other.shapes):
-        return False
-    if one.pin is not None and other.pin is not None and one.pin[0] == other.pin[0]:
-        return False
-    for a, b in ((one.pin, other), (other.pin, one)):
-        if a is not None:
-            if not fits(a[2], b.shapes):
-                return False
-            if b.pin is not None and not fits(a[2], b.pin[2]):
-                return False
-    return True
+    # TRUNKS
 
+    def _trunk(self, net, listed):
+        if net in self.fixed_x:
+            xs = [self.fixed_x[net]]
+        elif listed is not None:
+            xs = list(listed)
+        else:
+            # on the net's contacts, or on a pin track, where a trunk costs one pin track
+            margin = R.EDGE_METAL + VIA_BOX[0] / 2
+            xs = {d.x for row in self.rows for d in terminals(row, net)[0]}
+            xs.update(T.pin_x(k) for k in range(int(round(self.width / T.SITE_W))))
+            xs = sorted(x for x in xs if margin - 1e-9 <= x <= self.width - margin + 1e-9)
+        xs = [x for x in xs if all(abs(x - fixed) >= TRUNK_PITCH - 1e-9
+                                   for other, fixed in self.fixed_x.items()
+                                   if other != net and other not in self.nets)]
+        self.trunk[net] = {}
+        for rank, x in enumerate(xs):
+            literal = self.model.NewBoolVar(f"trunk {net} {x:.3f}")
+            self.trunk[net][x] = literal
+            self.tie.append((f"trunk {net}", rank, literal))
+            box = self._trunk_box(x)
+            for row in self.rows:
+                self.shapes[row.name].append(("trunks", net, literal, box, None, "trunk"))
+        self.model.Add(sum(self.trunk[net].values()) == self.assume[net])
 
-def choices(state, row, net, trunk, base, memo):
-    """Every wiring of the net clear of the fixed shapes; a pin net's with a few pins on each
-    of its nearest pin tracks clear of the trunks."""
-    found = []
-    for shapes in base:
-        if net not in row.row.pins:
-            found.append(Choice(shapes))
-            continue
-        key = ("pins", id(shapes))
-        if key not in memo:
-            # every pin track, the trunks aside: those are dropped below
-            pins = []
-            per_track = {}
-            for x, box, metal, vias in pin_choices(state, row, net, shapes.parts, trunk):
-                if per_track.get(x, 0) >= PIN_LEVELS:
-                    continue
-                if x not in per_track and len(per_track) >= PIN_TRACKS:
-                    break
-                per_track.setdefault(x, 0)
-                if not state.fits(row, net, metal, [], vias) or any(
-                        not touch(box, own) and not P.clear(box, own)
-                        for box in metal for own in shapes.metal):
-                    continue
-                pins.append((x, box, Shapes(net, metal, [], vias)))
-                per_track[x] += 1
-            memo[key] = pins
-        tracks_kept = []
-        for x, box, pin in memo[key]:
-            if any(abs(x - t) < P.TRUNK_KEEPOUT - 1e-9 for t in state.trunk_x.values()):
+    # NETS
+
+    def _net(self, row, net):
+        model = self.model
+        assume = self.assume[net]
+        trunk = self.trunk.get(net)
+        levels = tracks(row)
+        points = {name: [] for name, _level in levels}
+        landings = {name: [] for name, _level in levels}
+        contacts, groups = terminals(row, net)
+
+        # CONTACTS
+        for index, d in enumerate(contacts):
+            choices = []
+            label = f"contact {index}"
+            group = f"{row.name} {net} {label}"
+            if trunk is not None and d.x in trunk:
+                box, (_net, x, y) = on_strip(net, d, d.x)
+                literal = self._option(row, net, f"{label} on trunk", group, cost=VIA_COST,
+                                       metal=[(box, None)], vias=[(x, y, False)],
+                                       trunk=[(x, y)], kind="strip")
+                if literal is not None:
+                    model.AddImplication(literal, trunk[d.x])
+                    choices.append(literal)
+            for rank, (name, level) in enumerate(levels):
+                box = stub(row, d, level)
+                literal = self._option(row, net, f"{label} metal1 {name}", group,
+                                       cost=box[3] - box[1], tie=1 + 2 * rank,
+                                       metal=[(box, level)], track=name, kind="metal1")
+                if literal is not None:
+                    choices.append(literal)
+                    points[name].append((d.x, literal))
+                    landings[name].append(literal)
+                strip, (_net, x, y) = on_strip(net, d, d.x)
+                middle = snap((level[0] + level[1]) / 2)
+                literal = self._option(
+                    row, net, f"{label} metal2 {name}", group, cost=STUB_COST + 2 * VIA_COST,
+                    tie=2 + 2 * rank, metal=[(strip, None), (via_box(d.x, level), level)],
+                    vias=[(x, y, False), (d.x, middle, True)], stubs=[(d.x, y, middle)],
+                    track=name, kind="stub")
+                if literal is not None:
+                    if trunk is not None and d.x in trunk:
+                        model.AddImplication(literal, trunk[d.x].Not())
+                    choices.append(literal)
+                    points[name].append((d.x, literal))
+                    landings[name].append(literal)
+            model.Add(sum(choices) == assume)
+
+        # GATE GROUPS
+        for index, columns in enumerate(groups):
+            choices = []
+            rank = 0
+            for column in columns:
+                for offset in R.pad_offsets(column, arms=True):
+                    for name, level in levels:
+                        x, metal, poly, state = pad_shapes(row, column, name, offset)
+                        literal = self._option(
+                            row, net, f"gate {index} {column.x:.3f} {offset:.3f} {name}",
+                            f"{row.name} {net} gate {index}", tie=rank,
+                            metal=[(box, level) for box in metal], poly=poly,
+                            pad=(column, state), track=name, kind="pad")
+                        rank += 1
+                        if literal is None:
+                            continue
+                        if trunk is not None:
+                            for x_trunk, on in trunk.items():
+                                if abs(x - x_trunk) < PAD_REACH - 1e-9:
+                                    model.AddBoolOr([literal.Not(), on.Not()])
+                        choices.append(literal)
+                        points[name].append((x, literal))
+                        landings[name].append(literal)
+            model.Add(sum(choices) == assume)
+
+        # PIN
+        if net in row.row.pins:
+            choices = []
+            half = R.PIN_WIDTH / 2
+            rank = 0
+            for k in range(int(round(self.width / T.SITE_W))):
+                x = T.pin_x(k)
+                for name, level in levels:
+                    centre = (level[0] + level[1]) / 2
+                    for y1 in sorted({snap(centre - R.PIN_HEIGHT / 2), level[0],
+                                      snap(level[1] - R.PIN_HEIGHT)}):
+                        box = (snap(x - half), y1, snap(x + half), snap(y1 + R.PIN_HEIGHT))
+                        rank += 1
+                        if box[1] < T.PIN_Y[0][0] - 1e-9 or box[3] > T.PIN_Y[0][1] + 1e-9:
+                            continue
+                        literal = self._option(row, net, f"pin {x:.3f} {name} {y1:.3f}",
+                                               f"{row.name} {net} pin", tie=rank,
+                                               pins=[(box, level)], track=name, kind="pin")
+                        if literal is not None:
+                            choices.append(literal)
+                            points[name].append((x, literal))
+                            landings[name].append(literal)
+            model.Add(sum(choices) == assume)
+
+        # TRACKS
+        used = {}
+        for name, level in levels:
+            if not landings[name]:
                 continue
-            if x not in tracks_kept:
-                if len(tracks_kept) >= PIN_CHOICES:
-                    break
-                tracks_kept.append(x)
-            found.append(Choice(shapes, (x, box, pin)))
-    return found
+            on = model.NewBoolVar(f"{row.name} {net} uses {name}")
+            for literal in landings[name]:
+                model.AddImplication(literal, on)
+            model.AddBoolOr(landings[name] + [on.Not()])
+            used[name] = (on, level)
+        if trunk is None:
+            model.Add(sum(on for on, _level in used.values()) == assume)
+        else:
+            for name, (on, level) in used.items():
+                middle = snap((level[0] + level[1]) / 2)
+                for x, at in trunk.items():
+                    option = Option(row.name, net, None, metal=[(via_box(x, level), level)],
+                                    vias=[(x, middle, True)], trunk=[(x, middle)], track=name,
+                                    kind="trunk via", group="trunk via")
+                    shapes = self._layers(option)
+                    if not all(self._fits(row, net, layer, box) for layer, box, _b in shapes):
+                        model.AddBoolOr([on.Not(), at.Not()])
+                        continue
+                    via = model.NewBoolVar(f"{row.name} {net} via {name} {x:.3f}")
+                    model.AddImplication(via, on)
+                    model.AddImplication(via, at)
+                    model.AddBoolOr([on.Not(), at.Not(), via])
+                    option.literal = via
+                    self._register(row, net, via, shapes, option)
+                    self.options.append(option)
+                    self.cost.append((VIA_COST, via))
+                    points[name].append((x, via))
+
+        # SEGMENTS
+        for name, (on, level) in used.items():
+            self._hull(row, net, name, level, points[name])
+
+    def _hull(self, row, net, name, level, points):
+        """Track wire from the leftmost to the rightmost point in use."""
+        model = self.model
+        xs = sorted({x for x, _literal in points})
+        at = {x: [literal for px, literal in points if px == x] for x in xs}
+        before, after = [], []
+        for index, x in enumerate(xs):
+            literal = model.NewBoolVar(f"{row.name} {net} {name} left of {x:.3f}")
+            owned = at[x] + ([before[-1]] if before else [])
+            for other in owned:
+                model.AddImplication(other, literal)
+            model.AddBoolOr(owned + [literal.Not()])
+            before.append(literal)
+        for index, x in reversed(list(enumerate(xs))):
+            literal = model.NewBoolVar(f"{row.name} {net} {name} right of {x:.3f}")
+            owned = at[x] + ([after[0]] if after else [])
+            for other in owned:
+                model.AddImplication(other, literal)
+            model.AddBoolOr(owned + [literal.Not()])
+            after.insert(0, literal)
+        for index in range(len(xs) - 1):
+            box = wire(xs[index], xs[index + 1], level)
+            left, right = before[index], after[index + 1]
+            if not self._fits(row, net, "Metal1", box):
+                model.AddBoolOr([left.Not(), right.Not()])
+                continue
+            segment = model.NewBoolVar(f"{row.name} {net} {name} {xs[index]:.3f}")
+            model.AddImplication(segment, left)
+            model.AddImplication(segment, right)
+            model.AddBoolOr([left.Not(), right.Not(), segment])
+            self._register(row, net, segment, [("Metal1", box, level)], group="segment")
+            self.segments.append((row.name, net, level, segment, box))
+            self.cost.append((box[2] - box[0], segment))
+
+    # SPACING
+
+    def _spacing(self, row):
+        model = self.model
+        shapes = self.shapes[row.name]
+        owned = {}
+        for layer in ("Metal1", "GatPoly", "Via1", "Metal2", "trunks", "access"):
+            items = []
+            for kind, owner, literal, box, _band, _group in shapes:
+                if kind == layer:
+                    items.append((owner, literal, slot(layer, box)))
+            for clique in cliques(items):
+                by_owner = {}
+                for index in clique:
+                    owner, literal, _box = items[index]
+                    by_owner.setdefault(owner, {})[literal.Index()] = literal
+                present = []
+                for owner in sorted(by_owner):
+                    literals = [by_owner[owner][key] for key in sorted(by_owner[owner])]
+                    if len(literals) == 1:
+                        present.append(literals[0])
+                        continue
+                    key = (layer, owner, tuple(lit.Index() for lit in literals))
+                    if key not in owned:
+                        indicator = model.NewBoolVar(f"{row.name} {layer} {owner} {len(owned)}")
+                        for literal in literals:
+                            model.AddImplication(literal, indicator)
+                        owned[key] = indicator
+                    present.append(owned[key])
+                model.AddAtMostOne(present)
+
+        # NOTCHES
+        for layer in ("Metal1", "GatPoly", "Via1", "Metal2"):
+            by_net = {}
+            for kind, owner, literal, box, band, group in shapes:
+                if kind == layer:
+                    by_net.setdefault(owner, []).append((literal, box, band, group))
+            for net in sorted(by_net):
+                items = sorted(by_net[net], key=lambda item: (item[1][0], item[1][1]))
+                reach = 2 * max((_space(layer, item[1]) for item in items), default=0.0)
+                pairs = set()
+                for i, (literal, box, band, group) in enumerate(items):
+                    for other, other_box, other_band, other_group in items[i + 1:]:
+                        if other_box[0] > box[2] + reach + 1e-9:
+                            break
+                        # one choice of a terminal excludes the others already
+                        if other.Index() == literal.Index() or (
+                                group == other_group and group not in ("trunk via", "segment")):
+                            continue
+                        key = tuple(sorted((literal.Index(), other.Index())))
+                        if key in pairs:
+                            continue
+                        if notched(layer, box, band, other_box, other_band):
+                            pairs.add(key)
+                            model.AddBoolOr([literal.Not(), other.Not()])
+
+    # SOLVE
+
+    def _objective(self, model, ties=True):
+        """Metal1 length, vias and stubs, then a tie-break by rank within each choice, so
+        that wirings of equal cost are ordered by position."""
+        weights = {}
+        for weight, literal in self.cost:
+            key = literal.Index()
+            weights[key] = weights.get(key, 0) + round(weight * SCALE)
+        ranks, spread = {}, {}
+        for group, rank, literal in self.tie:
+            key = literal.Index()
+            ranks[key] = ranks.get(key, 0) + rank
+            spread[group] = max(spread.get(group, 0), rank)
+        scale = sum(spread.values()) + 1 if ties else 1
+        terms = {key: weight * scale for key, weight in weights.items()}
+        for key, rank in ranks.items() if ties else ():
+            terms[key] = terms.get(key, 0) + rank
+        return sum(weight * model.GetBoolVarFromProtoIndex(key)
+                   for key, weight in sorted(terms.items()) if weight)
+
+    def _solver(self, limit):
+        solver = cp_model.CpSolver()
+        solver.parameters.num_workers = 1
+        solver.parameters.random_seed = SEED
+        solver.parameters.max_deterministic_time = limit
+        # the LP relaxation and presolve cost more than they save on these models: the
+        # DICE what-if solves in 1.1 deterministic units without them, 2.4 with them
+        solver.parameters.linearization_level = 0
+        solver.parameters.cp_model_presolve = False
+        return solver
+
+    def solve(self, limit=LIMIT, forced=()):
+        """The optimum wiring, drawn into the rows; RoutingError naming a small set of nets
+        that cannot all be wired; UndecidedError when the limit ends the solve first."""
+        model = self.model.clone()
+        for net in self.nets:
+            model.Add(model.GetBoolVarFromProtoIndex(self.assume[net].Index()) == 1)
+        for literal in forced:
+            model.Add(model.GetBoolVarFromProtoIndex(literal.Index()) == 1)
+        model.Minimize(self._objective(model))
+        solver = self._solver(limit)
+        status = solver.Solve(model)
+        if status == cp_model.INFEASIBLE:
+            nets = self.core(limit, forced)
+            if not nets:
+                raise R.RoutingError(f"{self.name}: the forced pieces of wiring cannot stand "
+                                     f"together")
+            if len(nets) == 1:
+                raise R.RoutingError(f"{self.name}: net {nets[0]} cannot be wired in "
+                                     f"{self._where(nets)}")
+            raise R.RoutingError(f"{self.name}: nets {', '.join(nets)} cannot all be wired in "
+                                 f"{self._where(nets)}")
+        if status != cp_model.OPTIMAL:
+            raise R.UndecidedError(
+                f"{self.name}: the wiring model is {solver.StatusName(status).lower()} after "
+                f"{solver.deterministic_time:.2f} of its {limit} deterministic limit")
+        proto = self.model.Proto()
+        self.chosen = {literal.Index(): solver.BooleanValue(literal) for literal in self._drawn()}
+        self.optimum = round(solver.ObjectiveValue())
+        self.primary = sum(round(weight * SCALE) for weight, literal in self.cost
+                           if solver.BooleanValue(literal))
+        cost = sum(weight for weight, literal in self.cost if solver.BooleanValue(literal))
+        answer = Answer({}, round(cost, 3), len(proto.variables), len(proto.constraints),
+                        solver.deterministic_time, solver.wall_time)
+        self._draw(solver, answer)
+        return answer
+
+    def _drawn(self):
+        """The literals that decide the drawing: trunk positions and every option."""
+        return [literal for xs in self.trunk.values() for literal in xs.values()] + [
+            option.literal for option in self.options]
+
+    def rivals(self, ties=True, limit=LIMIT) -> bool:
+        """Whether another drawing reaches the cost of the one solved, with or without the
+        tie-break."""
+        model = self.model.clone()
+        for net in self.nets:
+            model.Add(model.GetBoolVarFromProtoIndex(self.assume[net].Index()) == 1)
+        model.Add(self._objective(model, ties) <= (self.optimum if ties else self.primary))
+        model.AddBoolOr([model.GetBoolVarFromProtoIndex(key).Not() if value else
+                         model.GetBoolVarFromProtoIndex(key) for key, value in self.chosen.items()])
+        status = self._solver(limit).Solve(model)
+        if status not in (cp_model.INFEASIBLE, cp_model.FEASIBLE, cp_model.OPTIMAL):
+            raise R.UndecidedError(f"{self.name}: the search for a rival wiring is undecided")
+        return status != cp_model.INFEASIBLE
+
+    def _where(self, nets):
+        rows = [row.name for row in self.rows if set(nets) & row.routed]
+        return " and ".join(f"the {name} row" for name in rows) or "the cell"
+
+    def core(self, limit=LIMIT, forced=()):
+        """Nets of an infeasible core, from solves without the cost, one assumption per net,
+        each net then dropped in turn while the rest stay infeasible."""
+        def infeasible(nets):
+            model = self.model.clone()
+            for literal in forced:
+                model.Add(model.GetBoolVarFromProtoIndex(literal.Index()) == 1)
+            model.AddAssumptions([model.GetBoolVarFromProtoIndex(self.assume[net].Index())
+                                  for net in nets])
+            solver = self._solver(limit)
+            status = solver.Solve(model)
+            if status not in (cp_model.INFEASIBLE, cp_model.FEASIBLE, cp_model.OPTIMAL):
+                raise R.UndecidedError(f"{self.name}: the infeasible core is undecided at the "
+                                       f"{limit} deterministic limit")
+            if status != cp_model.INFEASIBLE:
+                return None
+            index = {self.assume[net].Index(): net for net in nets}
+            return sorted(index[i] for i in solver.SufficientAssumptionsForInfeasibility()
+                          if i in index)
+
+        found = infeasible(self.nets)
+        if found is None:
+            raise R.UndecidedError(f"{self.name}: the wiring model is infeasible with its cost "
+                                   f"and feasible without it")
+        for net in list(found):
+            smaller = [other for other in found if other != net]
+            if smaller and infeasible(smaller) is not None:
+                found = smaller
+        return found
+
+    # DRAW
+
+    def _draw(self, solver, answer):
+        rows = {row.name: row for row in self.rows}
+        for net, xs in self.trunk.items():
+            for x, literal in xs.items():
+                if solver.BooleanValue(literal):
+                    answer.trunk_x[net] = x
+        for option in self.options:
+            if not solver.BooleanValue(option.literal):
+                continue
+            row = rows[option.row]
+            for box, _band in option.metal:
+                row.metal.append((option.net, "Metal1", box, False))
+            for box, _band in option.pins:
+                row.metal.append((option.net, "Metal1", box, True))
+            for x, y, flat in option.vias:
+                row.vias.append((option.net, x, y))
+                if flat:
+                    row.flat.add((x, y))
+            for x, y1, y2 in option.stubs:
+                row.stubs.append((option.net, x, y1, y2))
+                answer.stubs += 1
+            if option.pad is not None:
+                column, state = option.pad
+                column.pad = state
+        wires = {}
+        for row_name, net, level, literal, box in self.segments:
+            if solver.BooleanValue(literal):
+                key = (row_name, net, level)
+                old = wires.get(key, box)
+                wires[key] = (min(old[0], box[0]), box[1], max(old[2], box[2]), box[3])
+        for (row_name, net, _level), box in sorted(wires.items()):
+            rows[row_name].metal.append((net, "Metal1", box, False))
+        for row in self.rows:
+            row.vias = list(dict.fromkeys(row.vias))
 
 
-def _route_row(row, trunks, trunk_x, width, memo=None):
-    """A row's nets with a placed trunk or none, by a depth-first search that takes the net with
-    the fewest wirings left next and drops every wiring that clashes with the one just placed;
-    (state, None) or (None, the net it stopped at)."""
-    memo = {} if memo is None else memo
-    nets = [net for net in row.routed if net in trunk_x or net not in trunks]
-    state = State([row], width)
-    state.trunk_x = dict(trunk_x)
-    domains = {}
-    for net in nets:
-        key = (row.name, net, trunk_x.get(net))
-        if key not in memo:
-            memo[key] = [Shapes(net, *layout) for layout in layouts(state, row, net, key[2])
-                         if state.fits(row, net, *layout[:3])]
-        domains[net] = choices(state, row, net, trunk_x.get(net), memo[key], memo)
-    cache = memo.setdefault("agree", {})
-    steps = [0]
-    worst = [None]
-
-    def search(domains, assigned):
-        if len(assigned) == len(nets):
-            return True
-        open_nets = [net for net in nets if net not in assigned]
-        net = min(open_nets, key=lambda n: (len(domains[n]), n))
-        for choice in domains[net]:
-            steps[0] += 1
-            if steps[0] > STEPS:
-                raise Exhausted
-            left = {}
-            for other in open_nets:
-                if other == net:
-                    continue
-                kept = [c for c in domains[other] if agree(choice, c, cache)]
-                if not kept:
-                    worst[0] = other
-                    break
-                left[other] = kept
-            else:
-                assigned[net] = choice
-                if search(left, assigned):
-                    return True
-                del assigned[net]
-        return False
-
-    empty = [net for net in nets if not domains[net]]
-    if empty:
-        return None, empty[0]
-    assigned = {}
-    try:
-        found = search(domains, assigned)
-    except Exhausted:
-        found = False
-    if not found:
-        return None, worst[0] or nets[0]
-    for net in nets:
-        choice = assigned[net]
-        shapes = choice.shapes
-        state.add(row, net, shapes.metal, shapes.poly, shapes.vias, shapes.pads)
-        if choice.pin is not None:
-            x, box, pin = choice.pin
-            state.add(row, net, pin.metal, [], pin.vias)
-            state.pins[row.name].append((net, x, box))
-    return state, None
+def route(name, rows, trunks, fixed_x, width, limit=LIMIT):
+    """Trunk positions, tracks, pads, stubs and pins of every routed net, drawn into the
+    rows; the model's size and work come back with the trunk positions."""
+    router = Router(name, rows, trunks, fixed_x, width)
+    answer = router.solve(limit)
+    answer.trunk_x = {net: x for net, x in answer.trunk_x.items() if net not in fixed_x}
+    return answer

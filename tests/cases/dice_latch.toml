@@ -34,15 +34,15 @@ MP_Q = { kind = "pmos", w = 0.30, l = 0.13, nf = 1, d = "Q", g = "X4", s = "VDD"
 trunks = ["X1", "X4", "X2", "DN", "X3", "D", "GATE"]
 
 [cells.swante_dice_dlhq_1.plan.lower]
-nmos = ["MW1", "MN1", "MN2", "MW2", "MN_DN"]
-pmos = ["MP1", "MP2", "|", "MP_DN"]
+nmos = ["MN1", "~", "MW1", "MN_DN", "MW2", "~", "MN2"]
+pmos = ["MP1", "~", "MP_DN", "~", "MP2"]
 shared = [["MN_DN", "MP_DN"]]
-stacked = ["X1", "X2"]
+stacked = ["X1"]
 pins = ["D", "GATE"]
 
 [cells.swante_dice_dlhq_1.plan.upper]
-nmos = ["MN_Q", "MN4", "MW4", "|", "MN3", "MW3"]
-pmos = ["MP_Q", "MP4", "|", "MP3"]
+nmos = ["MN4", "~", "MW4", "~", "MW3", "MN3", "MN_Q"]
+pmos = ["MP4", "~", "MP3", "MP_Q"]
 shared = [["MN_Q", "MP_Q"]]
 stacked = ["X4", "X3"]
 pins = ["Q"]

@@ -38,7 +38,7 @@ devices and nets only. Sizes and finger counts come from cells/cells.toml.
 | stacked | nets whose first nMOS and first pMOS contacts share one column |
 | outer | gate nets whose pad sits in the free part of the nMOS band, reached by poly below the band |
 | pins | nets that get a Metal1 pin on a pin track in this row |
-| trunks | nets carried between the rows on Metal2, left to right in the order listed |
+| trunks | nets carried between the rows on Metal2; the wiring model chooses their x |
 
 A description is either a generator's few lines of Python (swante/layout/domino.py) or a
 `plan` table in the cell's table entry, which the build draws directly.
@@ -50,41 +50,71 @@ The placer works as follows:
   diffusion that only joins two gates keeps no contact.
 - Columns are packed left to right at the kit's rules (Gat.b, Cnt.f, Act.b, and Gat.d where a
   gate stands beside a wider Activ). Contacts are then pulled against their gates.
-- Every gate pad but an outer one sits between the nMOS and pMOS bands. Where that space
-  allows two pad levels, the level and a sideways offset of each pad are chosen to add the
-  least width.
+- Every gate pad but an outer one sits between the nMOS and pMOS bands. For a net outside the
+  wiring model, where that space allows two pad levels, the level and a sideways offset of
+  each pad are chosen to add the least width.
 - A net with more than one nMOS contact is joined by a Metal1 strap below the band or just
   above it, and a net with contacts in both bands on one column by a Metal1 column between
   them. Two gates of one net with a single diffusion between them, nMOS or pMOS, are joined
   by a poly bridge, so device fingers are too.
 - The first trunk, when no gate of its net needs a pad between the bands, lines the rows up
   over its lower row's first nMOS contact and lands on every contact of its net.
-- Every other net that these local joins cannot wire is routed between the bands: another
+- Every other net that these local joins cannot wire goes to the row wiring model: another
   trunk, a gate net with several poly groups, a net whose nMOS and pMOS contacts are on
   different columns, and a pin net with nothing else to stand on. The space between the
   bands holds evenly spaced Metal1 tracks (five at the least contacted width of 0.30 um).
   The outer tracks stand 0.025 um further in, so that a flat Via1 landing on them keeps
   M1.b to the contact strips.
-- Trunks stand left to right in the order the plan lists them, at least 0.42 um apart, on
-  their nets' contacts and gates or on a half-pitch grid, cheapest first by the Metal1 they
-  need. A row is routed a net at a time. A net takes one track through all its contacts,
-  pads and its trunk, or, with a trunk, two tracks at least two apart that meet through
-  Via1s on the trunk. A contact under its trunk lands on it with a Via1 on its strip. A gate
-  pad may stand on its gate or over the contact on either side, where a poly arm at the
-  pad's level joins it to the gate. A pin net also takes a pin on one of its nearest free
-  pin tracks. The search takes the net with the fewest wirings left, places one, and drops
-  every wiring of the other nets that breaks the kit's Metal1, GatPoly or Via1 spacing to
-  it; it backs up when a net has none left. Each trunk position is kept only if both rows
-  can still be routed with the trunks placed so far. When the search fails, the row's spare
-  width goes into its diffusion breaks and it runs again.
 - Metal1 spacing takes M1.e (0.22 um) only beside a line wider than 0.30 um, as the kit's
   deck does.
-- Each pin gets its own pin track, at least 0.415 um from any trunk so that the router can
-  reach it from Metal2.
+- Each pin of a net outside the model gets its own pin track, at least 0.415 um from any
+  trunk or stub whose Metal2 reaches beside the pin, so that the router can drop a Via1 on
+  it.
+
+### Row wiring model
+
+The routed nets of both rows are wired by one OR-Tools CP-SAT model (swante/layout/route.py).
+Its Booleans are factored:
+
+| Boolean | choice |
+|---|---|
+| trunk | a trunk net's x, on one of its contacts or on a pin track (one per net) |
+| landing | each contact: a Via1 on its strip under its own trunk, a Metal1 stub up to a track, or a Metal2 stub from a Via1 on its strip to a Via1 on a track |
+| pad | each gate group: the track, the gate column and the pad's offset (on the gate, or on a poly arm over the contact on either side) |
+| pin | each pin net in the row: the pin track and the strip's height on a track |
+| track use | a trunk net joins each track it uses through a Via1 on its trunk; any other net uses one track |
+| segment | the track wire between two neighbouring x's of a net, on where its landings lie on both sides |
+
+Spacing is written as at-most-one constraints. Every candidate shape is grown by half the
+kit's space on its layer (M1.b, Gat.b, V1.b, M2.b with its 0.24 um case beside a line wider
+than 0.39 um), and one sweep over x at every bottom edge finds the sets of shapes that
+crowd one slot. At most one net may own each set. Trunks keep 0.42 um between themselves in
+both rows. A pin and every Metal2 beside it (trunks from their lowest Via1 in the row, stubs,
+Via1 landings) also share a slot, 0.415 um wide either side of the pin's centre. Shapes of
+one net that neither merge nor keep their space would leave a notch, and they are refused
+in pairs. Two shapes on one track merge through the track's wire, so only their parts off
+the track are compared. A stub is at least 0.686 um long for M2.d, and a pad stands at least
+0.30 um from its own trunk's Via1 on its track, so that no Metal1 island falls short of M1.d.
+
+The cost is Metal1 length, 0.2 um per Via1 and 1 um per stub, then a tie-break by each
+choice's rank (track from the bottom, x from the left), so that equal wirings are ordered.
+The model is built in one order (nets by name, candidates by position) whatever the hash
+seed, and CP-SAT runs on one worker with seed 1 and a limit of 30 units of deterministic
+time. LP relaxation and presolve are switched off, because they cost more than they save on
+these models.
+
+The model gives one of three answers:
+
+- a proven optimum, which is drawn;
+- infeasible, which raises RoutingError naming the nets of a small core (the model is solved
+  again without the cost, with one assumption per net, and each net of the core is dropped
+  in turn while the rest stay infeasible);
+- undecided at the limit, or feasible without a proof of optimum, which raises
+  UndecidedError and is never drawn.
 
 A description that cannot be drawn stops the build with an error that names the device, row
 or net. Examples are a device wider than its band even at its nf, a row wider than
-`width_sites`, or a routing the search cannot find, whose error names the net it stopped at.
+`width_sites`, or a row wiring with no answer, whose error names the nets of its core.
 
 swante_dom_and2_1's generator is now the 10-line description in swante/layout/domino.py
 (24 lines in all), where it was 113 lines of coordinates (143 in all) before. The placer
@@ -95,15 +125,22 @@ carries the precharge pMOS. X leaves on a Metal2 trunk above its nMOS contact. I
 the keeper shares VDD with the output inverter, and the inverter's X pad sits below the nMOS
 band, under the trunk, so that the keeper's Y wire can pass between the bands.
 
-Inside a cell, Metal2 is only vertical trunks across the VDD rail, and horizontal wiring
-stays on Metal1. The trunk cannot sit on the flow's Metal2 tracks for every placement, because
-those are 0.42 um apart from the die origin and the sites 0.48 um, so it is an obstruction in
-the LEF like any other. Pins are Metal1 shapes that the router reaches from Metal2. Sign-off's
-`routed` check passes on the block in every CI run, which shows both.
+Inside a cell, Metal2 is only vertical: trunks across the VDD rail, and short stubs inside a
+row where a contact must reach a track past other nets' wires. Horizontal wiring stays on
+Metal1. No trunk or stub can sit on the flow's Metal2 tracks for every placement, because
+those are 0.42 um apart from the die origin and the sites 0.48 um, so each is an obstruction
+in the LEF like any other. Pins are Metal1 shapes that the router reaches from Metal2.
+Sign-off's `routed` check passes on the block in every CI run, which shows both for
+swante_dom_and2_1. A free pin track below has no pin on it and no Metal2 within 0.415 um
+over the pin band, so the router can still drop a Via1 there. The figures are those printed
+by `python -m swante.layout.build` for each table, as the cells step of CI runs it.
 
-| cell | Metal2 obstructions in its LEF |
-|---|---|
-| swante_dom_and2_1 | 1 (trunk X) |
+| cell | sites | trunks | stubs | free pin tracks (lower, upper) | wiring model: Booleans, constraints, deterministic time |
+|---|---|---|---|---|---|
+| swante_dom_and2_1 | 4 | X (landing) | 0 | 0, 2 | no routed net |
+| finger what-if | 9 | X (landing) | 0 | 5, 7 | no routed net |
+| cross-coupled what-if | 6 | X1, GATE, X2 | 0 | 1, 3 | 3,458, 17,703, 0.54 |
+| DICE what-if | 12 | X1, X2, X3, X4, D, DN, GATE | 4 | 1, 0 | 10,256, 50,337, 0.88 |
 
 The finger test (tests/test_fingers.py) builds the what-if table tests/cases/fingers.toml.
 It is swante_dom_and2_1 with MN_FOOT, MN_A and MN_B at nf = 2. The placer folds the stack as
@@ -118,28 +155,38 @@ may stand level with one of them.
 
 The routing test (tests/test_routing.py) builds tests/cases/cross_latch.toml, two inverters
 cross-coupled through trunks X1 and X2, one per row, with nMOS writes gated by GATE in both
-rows. It needs every new part of the placer but a jog: gates on trunks in both rows, three
-trunks, GATE's pads in two rows, and pins on trunk nets and on D, which has only one nMOS
-diffusion. At 6 sites it passes the kit's DRC with no rule fired and matches its schematic
-in LVS, and the copy with GATE and X2 swapped between two gates does not match. At 5 sites
-the search fails and names the net.
+rows. It has gates on trunks in both rows, three trunks, GATE's pads in two rows, and pins on
+trunk nets and on D, which has only one nMOS diffusion. At 6 sites it passes the kit's DRC
+with no rule fired and matches its schematic in LVS, and the copy with GATE and X2 swapped
+between two gates does not match. The model also wires it at 5 and 4 sites. At 3 sites the
+lower row does not fit and the error names it.
 
 The DICE what-if latch (tests/cases/dice_latch.toml, 16 devices at 0.30 um, 12 sites, seven
-trunks) is not drawn yet, and its test is a listed miss. Its rows are compact: X1 and X2 in
-the lower row, X4 and X3 in the upper one, each node's nMOS and pMOS contacts stacked, and
-the DN and Q inverters at the row ends. With the trunks over the node contacts, the upper row
-routes and the lower row does not (two tests in tests/test_routing.py, the second a listed
-miss). The search finds no wiring of D, GATE and X1 to X4 together in the lower row. Between
-the X1 and X2 contacts those nets need all five tracks at the two gate columns, where the
-nMOS and the pMOS pad of one column must stand two tracks apart. Arrangements with the node
-groups spread apart by spreading breaks did not route either. A crossing inside a row by a
-short Metal2 jumper and a second outer pad track are not built. signoff/pending lists the
-what-if.
+trunks) is wired with four stubs. It passes the kit's DRC with no rule fired and matches its
+schematic in LVS, and the copy with X2 and X4 swapped between the gates of MN1 and MP1 does
+not match. The node pairs that flip the latch when hit together, X1 with X3 and X2 with X4,
+are split across the rows with their pMOS drains at opposite ends:
 
-The placer was 949 lines in swante/layout/placer.py before the zone routing. It is now
-1,125 lines there and 637 in swante/layout/route.py. swante_dom_and2_1 and the finger
-what-if come out of it unchanged: their GDS XOR to nothing against the ones built before the
-change.
+| row | left | middle | right |
+|---|---|---|---|
+| lower | X1 (MN1, MP1) | MW1, the DN inverter, MW2 | X2 (MN2, MP2) |
+| upper | X4 (MN4, MP4) | MW4 | X3 (MW3, MN3, MP3), the Q inverter |
+
+Each write device stands in the middle with a contact of its own on its node, which the
+node's wire to the far end of the row passes anyway. GATE, D and DN then stay short. The
+kit test measures the least distance between the source/drain Activ under the two nodes'
+contacts on the GDS: 3.918 um for X1 and X3, and 3.807 um for X2 and X4, both above the
+3.78 um aim. At 11 sites the model wires the latch too, and at 10 it names all seven nets
+as its core. The earlier arrangement, with X1 and X2 side by side in the lower row and the
+write devices beside their nodes, was infeasible at 12 sites with D, GATE and X1 to X4 in
+its core.
+
+Before this model the placer was 1,125 lines in swante/layout/placer.py and 637 in
+swante/layout/route.py, a depth-first search with step, search and restart counts. It is now
+930 lines in placer.py, 280 in swante/layout/rows.py (the row plan, its rules and gate poly,
+read by both) and 774 in route.py. swante_dom_and2_1 and the finger what-if have no routed
+net, so their GDS XOR to nothing against the ones built before the change, and their LEF is
+the same.
 
 c4m-flexcell's ActiveColumnsCell has the same idea, but it cannot be driven on our canvas.
 It is a StdCellT, which draws its own single-row rails, wells, taps and `vdd`/`vss` nets
@@ -192,8 +239,10 @@ grid points.
 After a change to a generator or the characteriser, `make update` copies the rebuilt LEF,
 Liberty, Verilog and fallback log from build/ into lef/, lib/, verilog/ and reports/, where they
 are committed. Sign-off's `rebuilt` check compares the two. The cells step of `make check` also
-runs the tests marked `built` (template booleans on build/gds) and `kit` (the finger test, which
-needs KLayout, Magic and Netgen, and `$PYTHON_EXE` or python3 with klayout for run_drc.py).
+runs the tests marked `built` (template booleans on build/gds), `kit` (the finger, cross-coupled
+and DICE what-ifs through the kit's DRC and LVS, which need KLayout, Magic and Netgen, and
+`$PYTHON_EXE` or python3 with klayout for run_drc.py) and `wiring` (each cell and what-if built
+under two hash seeds, whose GDS must XOR to nothing).
 
 The machine must provide python3 (3.11), GNU make, OpenROAD, KLayout, Magic, Netgen, ngspice,
 Yosys, rsync, the kit under `$PDK_ROOT/ihp-sg13g2` and the OpenROAD-flow-scripts platform under
@@ -209,13 +258,14 @@ and prints each step's wall and CPU time and signoff/pending. The lock file
 
 ## Packages
 
-The generators are built on three packages from PyPI, pinned in `.ci/requirements.txt`.
+The generators are built on four packages from PyPI, pinned in `.ci/requirements.txt`.
 
 | package | version | what it does here |
 |---|---|---|
 | PDKMaster | 0.12.1 | circuit and layouter: every device, contact and wire is placed through `Cell.new_circuitlayouter`, and `pdkmaster.io.klayout` writes the GDS |
 | c4m-pdk-ihpsg13g2 | 0.1.3 | the kit as a PDKMaster technology: primitives (Activ, GatPoly, Cont, Metal1, sg13g2_lv_nmos, ...), their rules, and the GDS layer map |
 | c4m-flexcell | 0.4.7 | installed with the kit package, but draws none of our cells (see Layout) |
+| ortools | 9.15.6755 | CP-SAT, which solves the row wiring model (see Row wiring model) |
 
 c4m-flexcell's canvas for this kit is 5.31 um tall on a 0.80 um grid, so its cells neither
 abut the kit's 3.78 um cells nor sit on the 0.48 um CoreSite. Moved to the kit's row height and
