@@ -284,7 +284,7 @@ that is seen at once, and low when the error stays at one point of a figure.
      - high
      - Factored Booleans (trunk x, landing, pad, pin, track use, segment), spacing as
        at-most-one constraints per slot from one sweep, and a limit of 30 deterministic units.
-       The DICE what-if's model has 10,256 Booleans and 50,337 constraints and solves in 0.88
+       The DICE what-if's model has 10,256 Booleans and 50,355 constraints and solves in 0.89
        units.
      - ``test_model_size_and_work`` prints each model's size and work; CI step times in
        reports/ci-times.md

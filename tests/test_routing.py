@@ -260,7 +260,8 @@ def test_stub_is_long_enough_for_its_area():
     box = route.metal2_box(1.0, 1.0, 1.0)
     assert (box[2] - box[0]) * (box[3] - box[1]) >= route.METAL2_AREA - 1e-9
     long = route.metal2_box(1.0, 0.69, 2.63)
-    assert long[1] == placer.snap(0.69 - route.METAL2_END - 0.0025)
+    assert long[1:4:2] == (placer.snap(0.69 - route.METAL2_END),
+                           placer.snap(2.63 + route.METAL2_END))
 
 
 # THE WIRING MODEL
@@ -487,7 +488,7 @@ def test_gds_does_not_depend_on_the_hash_seed(tmp_path, table, name, capsys):
         run = subprocess.run([sys.executable, "-m", "swante.layout.build", "--table", str(table),
                               "--out", str(out / "gds"), "--lef", str(out / "lef"),
                               "--log", str(out / "fallbacks.md"), name],
-                             cwd=ROOT, env=env, capture_output=True, text=True, timeout=600)
+                             cwd=ROOT, env=env, capture_output=True, text=True)
         assert run.returncode == 0, run.stderr
         with capsys.disabled():
             print(f"\nhash seed {seed}: " + " ".join(

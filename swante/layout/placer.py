@@ -5,14 +5,14 @@ from .. import template as T
 from ..template import snap
 from . import canvas as C
 from . import route
-from .rows import (  # noqa: F401  the placer's names for the row plan
-    ACTIV_CONT, ACTIV_SPACE, BREAK, BRIDGE, CONT, CONT_GATE, EDGE_ACTIV, EDGE_METAL, EDGE_POLY,
-    ENDCAP, GATE_SPACE, GUTTER_METAL, GUTTER_POLY, M1_END, M1_LONG_RUN, M1_SPACE, M1_WIDE,
-    M1_WIDE_SPACE, N_BAND, N_BOTTOM, P_BAND, P_TOP, PAD, PIN_HEIGHT, PIN_WIDTH, POLY_ACTIV, RAILS,
-    SD_WIDTH, SPREAD, TRACK_PITCH, TRUNK_HALF, TRUNK_KEEPOUT, VIA_LANDING, VIA_PROUD, Column,
-    Diffusion, Gate, LayoutError, Plan, Row, RoutingError, RowPlan, UndecidedError, apart,
-    bridge_box, bridged, clear, column_net, notch, pad_cont, pad_offsets, pad_poly, poly_boxes,
-    touch)
+# the row plan and its rules, also under the placer's name for its users
+from .rows import (  # noqa: F401
+    ACTIV_CONT, ACTIV_SPACE, BREAK, CONT, CONT_GATE, EDGE_ACTIV, EDGE_METAL, EDGE_POLY,
+    GATE_SPACE, GUTTER_METAL, GUTTER_POLY, M1_END, M1_SPACE, N_BAND, N_BOTTOM, P_BAND, P_TOP, PAD,
+    PIN_HEIGHT, PIN_WIDTH, POLY_ACTIV, RAILS, SD_WIDTH, SPREAD, TRACK_PITCH, TRUNK_HALF,
+    TRUNK_KEEPOUT, VIA_LANDING, VIA_PROUD, Column, Diffusion, Gate, LayoutError, Plan, Row,
+    RoutingError, RowPlan, UndecidedError, bridge_box, bridged, clear, column_net, notch,
+    pad_cont, pad_offsets, poly_boxes)
 
 
 # CHAINS

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
@@ -107,12 +108,14 @@ def pad_shapes(row, column, name, offset):
 
 
 def metal2_box(x, y1, y2):
-    """Metal2 over Via1s at y1 and y2, long enough for M2.d."""
+    """Metal2 over Via1s at y1 and y2, long enough for M2.d, its ends out to the grid."""
     low, high = min(y1, y2) - METAL2_END, max(y1, y2) + METAL2_END
     short = METAL2_AREA / (2 * R.TRUNK_HALF) - (high - low)
     if short > 0:
         low, high = low - short / 2, high + short / 2
-    return (snap(x - R.TRUNK_HALF), snap(low - 0.0025), snap(x + R.TRUNK_HALF), snap(high + 0.0025))
+    low = snap(math.floor(low / T.GRID + 1e-6) * T.GRID)
+    high = snap(math.ceil(high / T.GRID - 1e-6) * T.GRID)
+    return (snap(x - R.TRUNK_HALF), low, snap(x + R.TRUNK_HALF), high)
 
 
 def fixed_poly(row):
@@ -146,7 +149,7 @@ def _space(layer, box):
         return R.GATE_SPACE / 2
     if layer == "Via1":
         return VIA_SPACE / 2
-    # Metal2 and the trunks' own pitch
+    # Metal2 and the trunks' own pitch; the wide case is taken whatever the run, to be safe
     wide = min(box[2] - box[0], box[3] - box[1]) > METAL2_WIDE + 1e-9
     return METAL2_WIDE_SPACE - METAL2_SPACE / 2 if wide else METAL2_SPACE / 2
 
@@ -545,14 +548,14 @@ class Router:
         xs = sorted({x for x, _literal in points})
         at = {x: [literal for px, literal in points if px == x] for x in xs}
         before, after = [], []
-        for index, x in enumerate(xs):
+        for x in xs:
             literal = model.NewBoolVar(f"{row.name} {net} {name} left of {x:.3f}")
             owned = at[x] + ([before[-1]] if before else [])
             for other in owned:
                 model.AddImplication(other, literal)
             model.AddBoolOr(owned + [literal.Not()])
             before.append(literal)
-        for index, x in reversed(list(enumerate(xs))):
+        for x in reversed(xs):
             literal = model.NewBoolVar(f"{row.name} {net} {name} right of {x:.3f}")
             owned = at[x] + ([after[0]] if after else [])
             for other in owned:
@@ -656,7 +659,7 @@ class Router:
         solver.parameters.random_seed = SEED
         solver.parameters.max_deterministic_time = limit
         # the LP relaxation and presolve cost more than they save on these models: the
-        # DICE what-if solves in 1.1 deterministic units without them, 2.4 with them
+        # DICE what-if solves in 0.89 deterministic units without them, 2.14 with them
         solver.parameters.linearization_level = 0
         solver.parameters.cp_model_presolve = False
         return solver

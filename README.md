@@ -83,25 +83,27 @@ Its Booleans are factored:
 | pad | each gate group: the track, the gate column and the pad's offset (on the gate, or on a poly arm over the contact on either side) |
 | pin | each pin net in the row: the pin track and the strip's height on a track |
 | track use | a trunk net joins each track it uses through a Via1 on its trunk; any other net uses one track |
-| segment | the track wire between two neighbouring x's of a net, on where its landings lie on both sides |
+| segment | the track wire between two neighbouring x's of a net, drawn where the net lands on the track on both sides |
 
-Spacing is written as at-most-one constraints. Every candidate shape is grown by half the
-kit's space on its layer (M1.b, Gat.b, V1.b, M2.b with its 0.24 um case beside a line wider
-than 0.39 um), and one sweep over x at every bottom edge finds the sets of shapes that
-crowd one slot. At most one net may own each set. Trunks keep 0.42 um between themselves in
-both rows. A pin and every Metal2 beside it (trunks from their lowest Via1 in the row, stubs,
-Via1 landings) also share a slot, 0.415 um wide either side of the pin's centre. Shapes of
-one net that neither merge nor keep their space would leave a notch, and they are refused
-in pairs. Two shapes on one track merge through the track's wire, so only their parts off
-the track are compared. A stub is at least 0.686 um long for M2.d, and a pad stands at least
-0.30 um from its own trunk's Via1 on its track, so that no Metal1 island falls short of M1.d.
+Spacing is written as at-most-one constraints. Every candidate shape is grown by half the kit's
+space on its layer (M1.b, Gat.b, V1.b, M2.b with its 0.24 um case beside a line wider than
+0.39 um), and one sweep over x at every bottom edge finds the sets of shapes that crowd one
+slot. At most one net may own each set. Trunks keep 0.42 um between themselves in both rows. A
+pin and every Metal2 beside it over its y span (trunks from their lowest Via1 in the row,
+stubs, Via1 landings) keep 0.415 um between their centre lines, because each has an access slot
+0.2075 um either side of its centre line. Shapes of one net that neither merge nor keep their
+space would leave a notch, and they are refused in pairs. Two shapes on one track merge through
+the track's wire, so only their parts off the track are compared. A stub is at least 0.686 um
+long for M2.d, and a pad stands at least 0.30 um in x from its own trunk, so that a pad and a
+Via1 alone on a track never make a Metal1 island short of M1.d.
 
-The cost is Metal1 length, 0.2 um per Via1 and 1 um per stub, then a tie-break by each
-choice's rank (track from the bottom, x from the left), so that equal wirings are ordered.
-The model is built in one order (nets by name, candidates by position) whatever the hash
-seed, and CP-SAT runs on one worker with seed 1 and a limit of 30 units of deterministic
-time. LP relaxation and presolve are switched off, because they cost more than they save on
-these models.
+The cost is Metal1 length, 0.2 um per Via1 and 1 um per stub, then a tie-break by each choice's
+rank (track from the bottom, x from the left), so that equal wirings are ordered. A test shows
+that no other drawing of the cross-coupled or the DICE what-if reaches its optimum, while
+without the tie-break one does. The model is built in one order (nets by name, candidates by
+position) whatever the hash seed, and CP-SAT runs on one worker with seed 1 and a limit of 30
+units of deterministic time. LP relaxation and presolve are switched off, because they cost
+more than they save on these models.
 
 The model gives one of three answers:
 
@@ -139,8 +141,8 @@ by `python -m swante.layout.build` for each table, as the cells step of CI runs 
 |---|---|---|---|---|---|
 | swante_dom_and2_1 | 4 | X (landing) | 0 | 0, 2 | no routed net |
 | finger what-if | 9 | X (landing) | 0 | 5, 7 | no routed net |
-| cross-coupled what-if | 6 | X1, GATE, X2 | 0 | 1, 3 | 3,458, 17,703, 0.54 |
-| DICE what-if | 12 | X1, X2, X3, X4, D, DN, GATE | 4 | 1, 0 | 10,256, 50,337, 0.88 |
+| cross-coupled what-if | 6 | X1, GATE, X2 | 0 | 1, 3 | 3,458, 17,707, 0.54 |
+| DICE what-if | 12 | X1, X2, X3, X4, D, DN, GATE | 4 | 1, 0 | 10,256, 50,355, 0.89 |
 
 The finger test (tests/test_fingers.py) builds the what-if table tests/cases/fingers.toml.
 It is swante_dom_and2_1 with MN_FOOT, MN_A and MN_B at nf = 2. The placer folds the stack as

@@ -85,3 +85,30 @@ nothing else on the machine, ended with SIGNOFF PASS and the same 13 checks.
 
 The cells step ran 4 kit tests and 1 listed miss. At 115.9 CPU seconds it is just inside its
 2 core-minute target, and the DICE what-if's failing search is its largest part.
+
+## Commit a6ec1d5
+
+The row wiring became one CP-SAT model, and the DICE what-if is wired and passes the kit's DRC
+and LVS. One clean-clone run on 8 CPUs ended with SIGNOFF PASS and the same 13 checks.
+
+| step | wall, 8 CPUs (s) | CPU, 8 CPUs (s) | target (core-minutes) |
+|---|---|---|---|
+| install | 59.6 | 58.0 | 2 |
+| unit tests | 59.4 | 60.4 | 2 |
+| cells, with the what-ifs through the kit's DRC and LVS and the hash-seed builds | 151.8 | 161.0 | 2 (cells and their wiring) + 3 (the what-ifs' kit DRC and LVS) |
+| routed block | 7.8 | 14.1 | 4 |
+| characterise | 28.4 | 94.6 | 37 |
+| signoff run | 24.2 | 102.3 | 19 |
+| whole run | about 331 | about 490 | 120 |
+
+The cells step is inside its two budget lines, 5 core-minutes together. A pytest run of that
+step's tests alone with `--durations` on the same machine split it as follows. The four kit
+tests (the finger what-if's DRC and LVS, the pMOS-finger DRC, the cross-coupled and the DICE
+what-ifs' DRC and LVS) took 97.6 s, 1.6 core-minutes of their 3. The builds of the library cell
+and the three what-ifs under two hash seeds took 47.7 s, most of it the start of eight
+Python processes, and with `make cells` and the DICE solve of the kit test the cells and their
+wiring come to about 1 core-minute of their 2. The DICE what-if's model solves in 0.89
+deterministic units and 2 to 3 s of wall time. The unit tests grew from 13 s to about 60 s,
+because the routing tests solve the cross-coupled what-if about twenty times (the cost, core,
+tie-break and stub tests) and the DICE what-if three times. They are inside their 2
+core-minute target.
