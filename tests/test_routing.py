@@ -393,6 +393,17 @@ def test_model_size_and_work(latch, dice, capsys):
 
 # KIT CHECKS
 
+def swapped_lvs(gds: Path, name: str, cdl: Path, lines: dict, out: Path) -> bool:
+    """LVS against a copy of the schematic with the given device lines rewritten."""
+    text = cdl.read_text()
+    for old, new in lines.items():
+        assert old in text
+        text = text.replace(old, new)
+    swapped = out / "swapped.cdl"
+    swapped.write_text(text)
+    return kit_run.lvs(gds, name, swapped, out / "lvs_swapped")
+
+
 @pytest.mark.kit
 def test_cross_latch_passes_kit_drc_and_lvs(tmp_path):
     gds = kit_run.built(LATCH, CASES / "cross_latch.toml", tmp_path)
@@ -401,12 +412,8 @@ def test_cross_latch_passes_kit_drc_and_lvs(tmp_path):
     assert kit_run.lvs(gds, LATCH, cdl, tmp_path / "lvs")
 
     # GATE and X2 swapped between the gates of MW1 and MN1 must not match
-    swapped = tmp_path / "swapped.cdl"
-    text = cdl.read_text().replace("MN1 X1 X2 VSS", "MN1 X1 GATE VSS").replace(
-        "MW1 X1 GATE D", "MW1 X1 X2 D")
-    assert text != cdl.read_text()
-    swapped.write_text(text)
-    assert not kit_run.lvs(gds, LATCH, swapped, tmp_path / "lvs_swapped")
+    assert not swapped_lvs(gds, LATCH, cdl, {"MN1 X1 X2 VSS": "MN1 X1 GATE VSS",
+                                             "MW1 X1 GATE D": "MW1 X1 X2 D"}, tmp_path)
 
 
 def drain_distance(gds: Path, planned, one: str, other: str) -> float:
@@ -446,12 +453,8 @@ def test_dice_what_if_passes_kit_drc_and_lvs(tmp_path, dice, capsys):
         assert distance >= 3.78
 
     # X2 and X4 swapped between the gates of MN1 and MP1 must not match
-    swapped = tmp_path / "swapped.cdl"
-    text = cdl.read_text().replace("MN1 X1 X2 VSS", "MN1 X1 X4 VSS").replace(
-        "MP1 X1 X4 VDD", "MP1 X1 X2 VDD")
-    assert text != cdl.read_text()
-    swapped.write_text(text)
-    assert not kit_run.lvs(gds, DICE, swapped, tmp_path / "lvs_swapped")
+    assert not swapped_lvs(gds, DICE, cdl, {"MN1 X1 X2 VSS": "MN1 X1 X4 VSS",
+                                            "MP1 X1 X4 VDD": "MP1 X1 X2 VDD"}, tmp_path)
 
 
 # HASH SEEDS

@@ -510,11 +510,7 @@ class Router:
         for name, level in levels:
             if not landings[name]:
                 continue
-            on = model.NewBoolVar(f"{row.name} {net} uses {name}")
-            for literal in landings[name]:
-                model.AddImplication(literal, on)
-            model.AddBoolOr(landings[name] + [on.Not()])
-            used[name] = (on, level)
+            used[name] = (self._any(landings[name], f"{row.name} {net} uses {name}"), level)
         if trunk is None:
             model.Add(sum(on for on, _level in used.values()) == assume)
         else:
@@ -528,10 +524,7 @@ class Router:
                     if not all(self._fits(row, net, layer, box) for layer, box, _b in shapes):
                         model.AddBoolOr([on.Not(), at.Not()])
                         continue
-                    via = model.NewBoolVar(f"{row.name} {net} via {name} {x:.3f}")
-                    model.AddImplication(via, on)
-                    model.AddImplication(via, at)
-                    model.AddBoolOr([on.Not(), at.Not(), via])
+                    via = self._both(on, at, f"{row.name} {net} via {name} {x:.3f}")
                     option.literal = via
                     self._register(row, net, via, shapes, option)
                     self.options.append(option)
@@ -542,6 +535,22 @@ class Router:
         for name, (on, level) in used.items():
             self._hull(row, net, name, level, points[name])
 
+    def _any(self, literals, label):
+        """A literal true exactly when one of the literals is."""
+        found = self.model.NewBoolVar(label)
+        for literal in literals:
+            self.model.AddImplication(literal, found)
+        self.model.AddBoolOr(list(literals) + [found.Not()])
+        return found
+
+    def _both(self, one, other, label):
+        """A literal true exactly when both are."""
+        found = self.model.NewBoolVar(label)
+        self.model.AddImplication(found, one)
+        self.model.AddImplication(found, other)
+        self.model.AddBoolOr([one.Not(), other.Not(), found])
+        return found
+
     def _hull(self, row, net, name, level, points):
         """Track wire from the leftmost to the rightmost point in use."""
         model = self.model
@@ -549,29 +558,18 @@ class Router:
         at = {x: [literal for px, literal in points if px == x] for x in xs}
         before, after = [], []
         for x in xs:
-            literal = model.NewBoolVar(f"{row.name} {net} {name} left of {x:.3f}")
-            owned = at[x] + ([before[-1]] if before else [])
-            for other in owned:
-                model.AddImplication(other, literal)
-            model.AddBoolOr(owned + [literal.Not()])
-            before.append(literal)
+            before.append(self._any(at[x] + before[-1:],
+                                    f"{row.name} {net} {name} left of {x:.3f}"))
         for x in reversed(xs):
-            literal = model.NewBoolVar(f"{row.name} {net} {name} right of {x:.3f}")
-            owned = at[x] + ([after[0]] if after else [])
-            for other in owned:
-                model.AddImplication(other, literal)
-            model.AddBoolOr(owned + [literal.Not()])
-            after.insert(0, literal)
+            after.insert(0, self._any(at[x] + after[:1],
+                                      f"{row.name} {net} {name} right of {x:.3f}"))
         for index in range(len(xs) - 1):
             box = wire(xs[index], xs[index + 1], level)
             left, right = before[index], after[index + 1]
             if not self._fits(row, net, "Metal1", box):
                 model.AddBoolOr([left.Not(), right.Not()])
                 continue
-            segment = model.NewBoolVar(f"{row.name} {net} {name} {xs[index]:.3f}")
-            model.AddImplication(segment, left)
-            model.AddImplication(segment, right)
-            model.AddBoolOr([left.Not(), right.Not(), segment])
+            segment = self._both(left, right, f"{row.name} {net} {name} {xs[index]:.3f}")
             self._register(row, net, segment, [("Metal1", box, level)], group="segment")
             self.segments.append((row.name, net, level, segment, box))
             self.cost.append((box[2] - box[0], segment))
