@@ -308,6 +308,21 @@ def test_pin_beside_a_stub(pin_x, refused):
         model.solve(forced=[stub.literal, pin.literal])
 
 
+@pytest.mark.parametrize("offset, refused", [(0.295, True), (0.30, False)])
+def test_pad_keeps_its_distance_from_its_trunk(offset, refused):
+    # a pad and its trunk's Via1 alone on a track would make a Metal1 island short of M1.d
+    rows, _poly, trunks, trunk_x, width = prepared("cross_latch", LATCH)
+    column = next(c.x for c in rows[0].columns if placer.column_net(c) == "X2")
+    model = route.Router(LATCH, rows, trunks, trunk_x, width,
+                         {"X2": [placer.snap(column + offset)]})
+    pad = option(model, "lower", "X2", "pad", track="low", x=column)
+    if refused:
+        with pytest.raises(placer.RoutingError):
+            model.solve(forced=[pad.literal])
+    else:
+        model.solve(forced=[pad.literal])
+
+
 def test_clashing_trunks_are_named():
     # W4: X1 and GATE 0.21 um apart cannot both stand; X2, D and DN are free
     x = route.TRUNK_PITCH * 4

@@ -418,6 +418,7 @@ class Router:
         points = {name: [] for name, _level in levels}
         landings = {name: [] for name, _level in levels}
         contacts, groups = terminals(row, net)
+        stubbed = []
 
         # CONTACTS
         for index, d in enumerate(contacts):
@@ -451,6 +452,7 @@ class Router:
                 if literal is not None:
                     if trunk is not None and d.x in trunk:
                         model.AddImplication(literal, trunk[d.x].Not())
+                    stubbed.append((name, d.x, literal))
                     choices.append(literal)
                     points[name].append((d.x, literal))
                     landings[name].append(literal)
@@ -472,10 +474,14 @@ class Router:
                         rank += 1
                         if literal is None:
                             continue
+                        # nor beside a stub's Via1 on its track, for the same reason
                         if trunk is not None:
                             for x_trunk, on in trunk.items():
                                 if abs(x - x_trunk) < PAD_REACH - 1e-9:
                                     model.AddBoolOr([literal.Not(), on.Not()])
+                        for track, x_stub, stub_literal in stubbed:
+                            if track == name and abs(x - x_stub) < PAD_REACH - 1e-9:
+                                model.AddBoolOr([literal.Not(), stub_literal.Not()])
                         choices.append(literal)
                         points[name].append((x, literal))
                         landings[name].append(literal)

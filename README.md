@@ -94,8 +94,9 @@ stubs, Via1 landings) keep 0.415 um between their centre lines, because each has
 0.2075 um either side of its centre line. Shapes of one net that neither merge nor keep their
 space would leave a notch, and they are refused in pairs. Two shapes on one track merge through
 the track's wire, so only their parts off the track are compared. A stub is at least 0.686 um
-long for M2.d, and a pad stands at least 0.30 um in x from its own trunk, so that a pad and a
-Via1 alone on a track never make a Metal1 island short of M1.d.
+long for M2.d, and a pad stands at least 0.30 um in x from its own trunk and from its net's
+stubs on its track, so that a pad and a Via1 alone on a track never make a Metal1 island short
+of M1.d.
 
 The cost is Metal1 length, 0.2 um per Via1 and 1 um per stub, then a tie-break by each choice's
 rank (track from the bottom, x from the left), so that equal wirings are ordered. A test shows
