@@ -12,8 +12,8 @@ from . import placer as P
 FAMILIES = {"domino": domino.GENERATORS}
 
 
-def build(names, out_dir: Path, log: Path, table_path: Path = cells.TABLE, models=None):
-    """GDS of the named cells; each cell's wiring model goes into `models` when given."""
+def build(names, out_dir: Path, log: Path, table_path: Path = cells.TABLE, plans=None):
+    """GDS of the named cells; each cell's wired plan goes into `plans` when given."""
     table = cells.cells(table_path)
     unknown = [n for n in names if n not in table]
     if unknown:
@@ -30,8 +30,8 @@ def build(names, out_dir: Path, log: Path, table_path: Path = cells.TABLE, model
             except KeyError:
                 raise SystemExit(f"{name}: no generator for family {family!r}")
             _cell, planned = generator(lib, name, table)
-        if models is not None:
-            models[name] = planned
+        if plans is not None:
+            plans[name] = planned
     _layout, written = C.write_gds(lib, out_dir)
     log.parent.mkdir(parents=True, exist_ok=True)
     fallback.write_log(log, names)
@@ -49,10 +49,10 @@ def main(argv=None):
     args = ap.parse_args(argv)
     table = cells.cells(args.table)
     names = args.cells or list(table)
-    models = {}
-    for path in build(names, Path(args.out), Path(args.log), args.table, models):
+    plans = {}
+    for path in build(names, Path(args.out), Path(args.log), args.table, plans):
         print(f"wrote {path}")
-    for name, planned in models.items():
+    for name, planned in plans.items():
         free = P.free_pin_tracks(planned)
         print(f"{name}: wiring model {planned.model}; trunks {', '.join(planned.trunk_x)}; "
               f"{planned.model.stubs} stubs; free pin tracks {free['lower']} lower, "

@@ -744,14 +744,13 @@ def plan_cell(name: str, cell_table: dict, plan: Plan, limit: float = route.LIMI
 def metal2(row: RowPlan, trunk_x: dict):
     """(x, y1, y2) of the Metal2 in a row: each trunk from its lowest via there to the VDD
     rail, and the row's stubs."""
-    spans = []
+    boxes = []
     for net, x in trunk_x.items():
         ys = [y for other, vx, y in row.vias if other == net and abs(vx - x) < 1e-9]
         if ys:
-            spans.append((x, snap(min(ys) - route.METAL2_END), T.ROW_H + 1.0))
-    spans += [(x, snap(y1 - route.METAL2_END), snap(y2 + route.METAL2_END))
-              for _net, x, y1, y2 in row.stubs]
-    return spans
+            boxes.append(route.trunk_box(x, min(ys)))
+    boxes += [route.metal2_box(x, y1, y2) for _net, x, y1, y2 in row.stubs]
+    return [((box[0] + box[2]) / 2, box[1], box[3]) for box in boxes]
 
 
 def free_pin_tracks(planned: Planned) -> dict:

@@ -118,6 +118,11 @@ def metal2_box(x, y1, y2):
     return (snap(x - R.TRUNK_HALF), low, snap(x + R.TRUNK_HALF), high)
 
 
+def trunk_box(x, y):
+    """A trunk's Metal2 from its Via1 at y to the VDD rail and on into the other row."""
+    return (snap(x - R.TRUNK_HALF), snap(y - METAL2_END), snap(x + R.TRUNK_HALF), T.ROW_H + 1.0)
+
+
 def fixed_poly(row):
     """Every gate's poly as placed so far, with its pad if it has one."""
     boxes = []
@@ -351,10 +356,7 @@ class Router:
                                     snap(y + VIA / 2)), None))
             shapes.append(("Metal2", metal2_box(x, y, y), None))
         shapes += [("Metal2", metal2_box(x, y1, y2), None) for x, y1, y2 in option.stubs]
-        # the trunk from its via to the VDD rail and on into the other row
-        shapes += [("Metal2", (snap(x - R.TRUNK_HALF), snap(y - METAL2_END),
-                               snap(x + R.TRUNK_HALF), T.ROW_H + 1.0), None)
-                   for x, y in option.trunk]
+        shapes += [("Metal2", trunk_box(x, y), None) for x, y in option.trunk]
         return shapes
 
     def _option(self, row, net, label, group, cost=0.0, tie=0, **parts):
