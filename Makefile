@@ -29,7 +29,9 @@ test-built: venv
 	$(PY) -m pytest -q -m "built or kit or wiring"
 
 # EXTRACTION AND CHARACTERISATION
-CELLS = $(shell $(PY) -m swante.cells)
+# Read once, on first use, because loading the table checks it against the kit. A table that
+# fails to load stops make rather than leaving an empty list.
+CELLS = $(eval CELLS := $$(or $$(shell $(PY) -m swante.cells),$$(error the cell table lists no cells)))$(CELLS)
 
 extract: venv
 	signoff extract signoff/swante.toml $(CELLS)

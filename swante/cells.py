@@ -1,3 +1,5 @@
+import functools
+import re
 import tomllib
 from pathlib import Path
 
@@ -5,23 +7,95 @@ ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "cells" / "cells.toml"
 CELL_KEYS = ("ports", "pins", "devices", "family", "width_sites")
 DEVICE_KEYS = ("kind", "w", "l", "d", "g", "s", "b")
+RAILS = {"nmos": "VSS", "pmos": "VDD"}
+NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+
+
+@functools.cache
+def least_sizes() -> dict:
+    """The kit's least lv width and length in um for each kind, from its PDKMaster technology."""
+    from c4m.pdk import ihpsg13g2 as kit
+
+    sizes = {}
+    for kind in RAILS:
+        computed = kit.tech.primitives[f"sg13g2_lv_{kind}"].computed
+        sizes[kind] = {"w": computed.min_w, "l": computed.min_l}
+    return sizes
+
+
+def number(value) -> bool:
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def device_problem(fields: dict) -> tuple | None:
+    """The first (field, value, limit) that breaks the device rules, or None."""
+    kind = fields["kind"]
+    if not isinstance(kind, str) or kind not in RAILS:
+        return "kind", kind, "nmos or pmos"
+    if fields["b"] != RAILS[kind]:
+        return "b", fields["b"], f"the {kind} rail {RAILS[kind]}"
+
+    # sizes
+    for field in ("w", "l"):
+        least = least_sizes()[kind][field]
+        value = fields[field]
+        what = "width" if field == "w" else "length"
+        if not number(value) or value < least - 1e-9:
+            return field, value, f"a number of at least {least} um, the kit's least lv {kind} {what}"
+    nf = fields.get("nf", 1)
+    if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1:
+        return "nf", nf, "a whole number of at least 1"
+
+    # nets
+    for field in ("d", "g", "s", "b"):
+        value = fields[field]
+        if not isinstance(value, str) or not NET.fullmatch(value):
+            return field, value, "a net name: a letter, then letters, digits or _"
+    return None
+
+
+def check(path: Path, name: str, cell: dict):
+    for key in CELL_KEYS:
+        if key not in cell:
+            raise ValueError(f"{path}: {name} has no {key}")
+    if not isinstance(cell["devices"], dict) or not cell["devices"]:
+        raise ValueError(f"{path}: {name} devices = {cell['devices']!r}, must be a table of devices")
+    nets = set()
+    for device, fields in cell["devices"].items():
+        if not isinstance(fields, dict):
+            raise ValueError(f"{path}: {name}.{device} = {fields!r}, must be a table of fields")
+        for key in DEVICE_KEYS:
+            if key not in fields:
+                raise ValueError(f"{path}: {name}.{device} has no {key}")
+        problem = device_problem(fields)
+        if problem:
+            field, value, limit = problem
+            raise ValueError(f"{path}: {name}.{device} {field} = {value!r}, must be {limit}")
+        nets |= {fields[key] for key in ("d", "g", "s", "b")}
+
+    # ports
+    ports = cell["ports"]
+    if not isinstance(ports, str):
+        raise ValueError(f"{path}: {name} ports = {ports!r}, must be port names in one string")
+    for port in ports.split():
+        if port not in RAILS.values() and port not in nets:
+            raise ValueError(f"{path}: {name} port {port} is on no device, "
+                             "must be a d, g, s or b net of some device")
 
 
 def load(path: Path = TABLE) -> dict:
-    """The whole table, top-level keys too. Raises ValueError on a missing key."""
+    """The whole table, top-level keys too. Raises ValueError on a missing key or a bad device."""
     with open(path, "rb") as f:
         table = tomllib.load(f)
     cells = table.get("cells")
     if not cells:
         raise ValueError(f"{path}: no [cells.*] tables")
+    unit = table.get("nt_unit_w_um", least_sizes()["nmos"]["w"])
+    if not number(unit) or unit < least_sizes()["nmos"]["w"] - 1e-9:
+        raise ValueError(f"{path}: nt_unit_w_um = {unit!r}, must be a number of at least "
+                         f"{least_sizes()['nmos']['w']} um, the kit's least lv nmos width")
     for name, cell in cells.items():
-        for key in CELL_KEYS:
-            if key not in cell:
-                raise ValueError(f"{path}: {name} has no {key}")
-        for device, fields in cell["devices"].items():
-            for key in DEVICE_KEYS:
-                if key not in fields:
-                    raise ValueError(f"{path}: {name}.{device} has no {key}")
+        check(path, name, cell)
     return table
 
 

@@ -1,3 +1,5 @@
+import json
+import os
 import re
 import tomllib
 from pathlib import Path
@@ -104,3 +106,126 @@ def test_garbled_cdl_fails(tmp_path):
         read_cdl(p, "x")
     with pytest.raises(ValueError, match="no .SUBCKT"):
         read_cdl(p, "y")
+
+
+# DEVICE RULES
+LEAST = swante_cells.least_sizes()
+
+
+def edited(tmp_path, device: str, field: str, value: str) -> Path:
+    """A copy of the library table with one field of one device set to the TOML text `value`."""
+    text = (ROOT / "cells" / "cells.toml").read_text()
+    line = re.compile(rf"^({device} = {{.*?\b{field} = )([^,}}]+)", re.M)
+    text, count = line.subn(lambda m: m.group(1) + value, text)
+    assert count == 1, f"{device}.{field} not found once"
+    path = tmp_path / "cells.toml"
+    path.write_text(text)
+    return path
+
+
+def refusal(path: Path) -> str:
+    with pytest.raises(ValueError) as error:
+        swante_cells.cells(path)
+    return str(error.value)
+
+
+def test_least_sizes_match_rule_deck():
+    deck = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks"
+    rules = json.loads((deck / "sg13g2_tech_default.json").read_text())["drc_rules"]
+    assert LEAST["nmos"] == {"w": pytest.approx(rules["Act_a"]), "l": pytest.approx(rules["Gat_a1"])}
+    assert LEAST["pmos"] == {"w": pytest.approx(rules["Act_a"]), "l": pytest.approx(rules["Gat_a2"])}
+
+
+@pytest.mark.parametrize("device, field, value, limit", [
+    ("MN_A", "nf", "0", "a whole number of at least 1"),
+    ("MN_A", "nf", "-1", "a whole number of at least 1"),
+    ("MN_A", "nf", "1.5", "a whole number of at least 1"),
+    ("MP_KEEP", "w", '"wide"', "a number of at least 0.15 um"),
+    ("MP_KEEP", "w", "true", "a number of at least 0.15 um"),
+    ("MP_KEEP", "w", "-0.30", "a number of at least 0.15 um"),
+    ("MP_KEEP", "w", "0.05", "a number of at least 0.15 um, the kit's least lv pmos width"),
+    ("MP_KEEP", "w", "0.145", "a number of at least 0.15 um, the kit's least lv pmos width"),
+    ("MN_A", "w", "0.145", "a number of at least 0.15 um, the kit's least lv nmos width"),
+    ("MN_A", "w", "0.01", "a number of at least 0.15 um"),
+    ("MP_KEEP", "l", "0.02", "a number of at least 0.13 um, the kit's least lv pmos length"),
+    ("MP_KEEP", "l", "0.125", "a number of at least 0.13 um, the kit's least lv pmos length"),
+    ("MN_A", "l", "0.125", "a number of at least 0.13 um, the kit's least lv nmos length"),
+    ("MN_A", "kind", '"nfet"', "nmos or pmos"),
+    ("MN_A", "kind", '["nmos"]', "nmos or pmos"),
+    ("MN_A", "b", '"VDD"', "the nmos rail VSS"),
+    ("MP_KEEP", "b", '"VSS"', "the pmos rail VDD"),
+    ("MN_A", "d", '""', "a net name"),
+    ("MN_A", "g", "3", "a net name"),
+    ("MN_A", "s", '"N 2"', "a net name"),
+])
+def test_bad_device_is_refused(tmp_path, device, field, value, limit):
+    message = refusal(edited(tmp_path, device, field, value))
+    path = tmp_path / "cells.toml"
+    assert message.startswith(f"{path}: swante_dom_and2_1.{device} {field} = ")
+    assert limit in message
+
+
+@pytest.mark.parametrize("device, field, value", [
+    ("MN_A", "nf", "1"),
+    ("MN_A", "nf", "2"),
+    ("MP_KEEP", "w", "0.15"),
+    ("MN_A", "w", "0.15"),
+    ("MP_KEEP", "w", "1"),
+    ("MP_KEEP", "l", "0.13"),
+    ("MN_A", "l", "0.13"),
+    ("MN_A", "b", '"VSS"'),
+    ("MP_KEEP", "b", '"VDD"'),
+    ("MN_A", "d", '"N1_b"'),
+])
+def test_device_at_limit_is_taken(tmp_path, device, field, value):
+    table = swante_cells.cells(edited(tmp_path, device, field, value))
+    assert str(table["swante_dom_and2_1"]["devices"][device][field]) == value.strip('"')
+
+
+def test_unused_port_is_refused(tmp_path):
+    text = (ROOT / "cells" / "cells.toml").read_text()
+    path = tmp_path / "cells.toml"
+    path.write_text(text.replace('ports = "Y A B CLK VDD VSS"', 'ports = "Y A B C CLK VDD VSS"', 1))
+    message = refusal(path)
+    assert message.startswith(f"{path}: swante_dom_and2_1 port C is on no device")
+
+    # a port left only on the rails is unused too
+    path.write_text(text.replace('g = "B"', 'g = "VSS"', 1))
+    assert refusal(path).startswith(f"{path}: swante_dom_and2_1 port B is on no device")
+
+
+def test_nt_unit_width(tmp_path):
+    text = (ROOT / "cells" / "cells.toml").read_text()
+    path = tmp_path / "cells.toml"
+    path.write_text(text.replace("nt_unit_w_um = 0.15", "nt_unit_w_um = 0.145", 1))
+    assert refusal(path).startswith(f"{path}: nt_unit_w_um = 0.145, must be a number of at least 0.15")
+    path.write_text(text.replace("nt_unit_w_um = 0.15", 'nt_unit_w_um = "least"', 1))
+    assert "nt_unit_w_um = 'least'" in refusal(path)
+    path.write_text(text.replace("nt_unit_w_um = 0.15", "nt_unit_w_um = 0.20", 1))
+    assert swante_cells.load(path)["nt_unit_w_um"] == 0.20
+
+
+def test_garbled_devices_are_refused(tmp_path):
+    text = (ROOT / "cells" / "cells.toml").read_text()
+    path = tmp_path / "cells.toml"
+    path.write_text(re.sub(r"^MN_A = .*$", "MN_A = 3", text, count=1, flags=re.M))
+    assert "swante_dom_and2_1.MN_A = 3, must be a table of fields" in refusal(path)
+    path.write_text(text.replace('ports = "Y A B CLK VDD VSS"', 'ports = ["Y", "A"]', 1))
+    assert "must be port names in one string" in refusal(path)
+    path.write_text(re.sub(r"^M[NP]_\w+ = .*\n", "", text, flags=re.M))
+    assert "swante_dom_and2_1 devices = {}, must be a table of devices" in refusal(path)
+
+
+@pytest.mark.parametrize("stem", ["cross_latch", "dice_latch", "fingers"])
+def test_what_if_tables_pass(stem):
+    assert swante_cells.cells(ROOT / "tests" / "cases" / f"{stem}.toml")
+
+
+def test_build_stops_on_bad_table(tmp_path):
+    from swante.layout import build
+
+    path = edited(tmp_path, "MN_A", "nf", "0")
+    with pytest.raises(SystemExit, match=r"^build: .*swante_dom_and2_1\.MN_A nf = 0, must be"):
+        build.main(["--table", str(path), "--out", str(tmp_path / "gds"),
+                    "--lef", str(tmp_path / "lef"), "--log", str(tmp_path / "log.md")])
+    assert not (tmp_path / "gds").exists()

@@ -47,7 +47,10 @@ def main(argv=None):
                     help="cell table (default cells/cells.toml)")
     ap.add_argument("cells", nargs="*")
     args = ap.parse_args(argv)
-    table = cells.cells(args.table)
+    try:
+        table = cells.cells(args.table)
+    except ValueError as error:
+        raise SystemExit(f"build: {error}")
     names = args.cells or list(table)
     plans = {}
     for path in build(names, Path(args.out), Path(args.log), args.table, plans):

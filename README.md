@@ -25,6 +25,30 @@ cannot recharge before the next precharge. The Verilog model drives Y to x in th
 
 The cells still to be built, with the study and the chip, are listed in signoff/pending.
 
+### Cell table
+
+cells/cells.toml holds every cell's ports, pins and devices. What-if tables under tests/cases
+have the same form. Loading a table (swante/cells.py) checks every device, the ports and the
+NT unit width against the rules below. It stops at the first break with a ValueError that names
+the table, the cell, the device, the field, its value and the limit. The least sizes are read
+from the kit's PDKMaster technology (`computed.min_w` and `computed.min_l` of sg13g2_lv_nmos
+and sg13g2_lv_pmos), and a unit test compares them with Act.a, Gat.a1 and Gat.a2 of the kit's
+rule deck.
+
+| field | rule |
+|---|---|
+| kind | nmos or pmos |
+| w | a number, at least 0.15 um |
+| l | a number, at least 0.13 um |
+| nf | a whole number, at least 1 (1 when left out) |
+| d, g, s, b | a net name, a letter followed by letters, digits or `_` |
+| b | VSS for nmos, VDD for pmos |
+| ports | every port but VDD and VSS is a net of some device |
+| nt_unit_w_um | a number, at least 0.15 um (the kit's least lv nMOS width) |
+
+The build stops on the first such error before it draws anything. The Makefile lists the
+cells from the table once per make run and stops when the table does not load.
+
 ## Layout
 
 Each cell is described as columns in its two rows and drawn by one placer,
