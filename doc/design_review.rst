@@ -4,10 +4,11 @@ Design review
 We keep one row here for every finding of the plan's design review ("Design review of the plan",
 rounds 1 to 5). R1 to R15 are the first round's findings and C1 to C3 are the cases of the second
 round. S1 to S5 are the third round's findings, T1 to T5 the fourth's, from the review of the
-study and core-cell work, and W1 to W5 the fifth's, from the review of the row wiring change. The fix itself is carried by the plan ("SWANTE:
-noise-tolerant domino and DICE cells for IHP SG13G2, and their test chip"). A row names the test
-or sign-off item that shows the fix in the project, and a part that is not built yet names its
-row in signoff/pending. The issue that builds a part fills in its rows.
+study and core-cell work, and W1 to W5 the fifth's, from the review of the row wiring change. The
+fix itself is carried by the plan ("SWANTE: noise-tolerant domino and DICE cells for IHP SG13G2,
+and their test chip"). A row names the test or sign-off item that shows the fix in the project,
+and a part that is not built yet names its row in signoff/pending. The issue that builds a part
+fills in its rows.
 
 Severity is high when the failing case would give a wrong study result, a structure that cannot
 measure, or a CI run that cannot finish. It is medium when a check or a view would fail in a way

@@ -292,6 +292,18 @@ def test_pin_access_slot(gap, crowded):
         assert (route.cliques(order) == [[0, 1]]) is crowded
 
 
+@pytest.mark.parametrize("gap, low, high, access", [
+    (0.41, 0.5, 1.2, False), (0.415, 0.5, 1.2, True),
+    (0.0, 0.5, 1.0, True), (0.0, 0.5, 1.005, False),
+    (0.0, 1.36, 2.0, True), (0.0, 1.355, 2.0, False)])
+def test_pin_access_beside_metal2(gap, low, high, access):
+    # the pin strip spans y 1.0 to 1.36; Metal2 left and right of it
+    for side in (1, -1):
+        metal2 = [(1.0 + side * gap, low, high), (3.0, 0.0, 3.0)]
+        assert placer.pin_access(1.0, 1.0, 1.36, metal2) is access
+        assert placer.pin_access(1.0, 1.0, 1.36, metal2[::-1]) is access
+
+
 @pytest.mark.parametrize("pin_x, refused", [(0.24, True), (1.2, False)])
 def test_pin_beside_a_stub(pin_x, refused):
     # W2: a pin within TRUNK_KEEPOUT of a stub over its y span has no via of its own

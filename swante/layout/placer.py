@@ -12,7 +12,7 @@ from .rows import (  # noqa: F401
     PIN_HEIGHT, PIN_WIDTH, POLY_ACTIV, RAILS, SD_WIDTH, SPREAD, TRACK_PITCH, TRUNK_HALF,
     TRUNK_KEEPOUT, VIA_LANDING, VIA_PROUD, Column, Diffusion, Gate, LayoutError, Plan, Row,
     RoutingError, RowPlan, UndecidedError, bridge_box, bridged, clear, column_net, notch,
-    pad_cont, pad_offsets, poly_boxes)
+    pad_cont, pad_offsets, pin_access, poly_boxes)
 
 
 # CHAINS
@@ -40,7 +40,7 @@ def chain(row_name, side, devices, table, trunks):
         device = table[name]
         if device["kind"] != side:
             raise LayoutError(f"{name} is a {device['kind']}, listed with the {side} devices")
-        fingers = int(device.get("nf", 1))
+        fingers = device.get("nf", 1)
         w = snap(device["w"] / fingers)
         if w > band + 1e-9:
             raise LayoutError(
@@ -569,11 +569,6 @@ def pin_wires(plan: RowPlan, width: float, metal2):
     taken = {snap((box[0] + box[2]) / 2) for _net, _layer, box, pin in plan.metal if pin}
     tracks = [k for k in range(sites) if T.pin_x(k) not in taken]
 
-    def reachable(pin):
-        x = (pin[0] + pin[2]) / 2
-        return all(abs(x - mx) >= TRUNK_KEEPOUT - 1e-9 or y2 <= pin[1] + 1e-9
-                   or y1 >= pin[3] - 1e-9 for mx, y1, y2 in metal2)
-
     base = list(plan.metal)
     best = None
 
@@ -601,7 +596,7 @@ def pin_wires(plan: RowPlan, width: float, metal2):
                 wire, pin = shapes(request, track)
                 if pin[1] < T.PIN_Y[0][0] - 1e-9 or pin[3] > T.PIN_Y[0][1] + 1e-9:
                     continue
-                if not reachable(pin):
+                if not pin_access((pin[0] + pin[2]) / 2, pin[1], pin[3], metal2):
                     continue
                 others = [box for other, _layer, box, _pin in base if other != net]
                 others += [box for other, box in placed if other != net]
@@ -762,9 +757,8 @@ def free_pin_tracks(planned: Planned) -> dict:
         pins = {snap((box[0] + box[2]) / 2) for _net, _layer, box, pin in row.metal if pin}
         spans = metal2(row, planned.trunk_x)
         low, high = T.PIN_Y[0]
-        free[row.name] = sum(1 for k in range(sites) if T.pin_x(k) not in pins and all(
-            abs(T.pin_x(k) - x) >= TRUNK_KEEPOUT - 1e-9 or y2 <= low or y1 >= high
-            for x, y1, y2 in spans))
+        free[row.name] = sum(1 for k in range(sites) if T.pin_x(k) not in pins
+                             and pin_access(T.pin_x(k), low, high, spans))
     return free
 
 
@@ -924,6 +918,6 @@ def draw(lib, name: str, cell_table: dict, plan: Plan):
         ys = ends.get(net, [])
         if len(ys) < 2:
             raise LayoutError(f"{name}: trunk {net} lands fewer than twice")
-        cell.wire(net, C.metal2, x - TRUNK_HALF, min(ys) - VIA_LANDING[1] / 2,
-                  x + TRUNK_HALF, max(ys) + VIA_LANDING[1] / 2)
+        cell.wire(net, C.metal2, x - TRUNK_HALF, min(ys) - route.METAL2_END,
+                  x + TRUNK_HALF, max(ys) + route.METAL2_END)
     return cell, planned

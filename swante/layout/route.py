@@ -341,9 +341,9 @@ class Router:
 
     def _access_free(self, box):
         """A pin keeps TRUNK_KEEPOUT in x from every fixed trunk."""
-        middle = (box[0] + box[2]) / 2
-        return all(abs(middle - x) >= R.TRUNK_KEEPOUT - 1e-9
-                   for net, x in self.fixed_x.items() if net not in self.nets)
+        trunks = [(x, -1.0, T.ROW_H + 1.0) for net, x in self.fixed_x.items()
+                  if net not in self.nets]
+        return R.pin_access((box[0] + box[2]) / 2, box[1], box[3], trunks)
 
     # OPTIONS
 

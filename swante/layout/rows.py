@@ -1,6 +1,7 @@
 from dataclasses import dataclass, field
 
 from .. import template as T
+from ..cells import RAILS
 from ..template import snap
 from . import canvas as C
 
@@ -56,7 +57,6 @@ GUTTER_METAL = (0.44, 0.60)     # M1.e from the rail
 BRIDGE = (POLY_ACTIV, POLY_ACTIV + 0.13)    # above the zone's lower edge
 PIN_WIDTH = 0.26
 PIN_HEIGHT = 0.36               # Metal1 area 0.09
-RAILS = {"nmos": "VSS", "pmos": "VDD"}
 BREAK = "|"                     # in a row's device list: a new diffusion starts here
 SPREAD = "~"                    # the same, and the gap takes a share of the spare width
 
@@ -82,6 +82,13 @@ def clear(a, b, space=M1_SPACE) -> bool:
     if run > M1_LONG_RUN and wide:
         space = max(space, M1_WIDE_SPACE)
     return max(x_gap, y_gap) >= space - 1e-9
+
+
+def pin_access(x, y1, y2, metal2) -> bool:
+    """A pin strip at x over (y1, y2) keeps TRUNK_KEEPOUT in x from every Metal2
+    (x, y1, y2) that runs beside it, so that a router wire can still drop a Via1 on it."""
+    return all(abs(x - mx) >= TRUNK_KEEPOUT - 1e-9 or my2 <= y1 + 1e-9 or my1 >= y2 - 1e-9
+               for mx, my1, my2 in metal2)
 
 
 def notch(a, b, boxes) -> bool:
