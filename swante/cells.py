@@ -23,8 +23,10 @@ def least_sizes() -> dict:
     return sizes
 
 
-def number(value) -> bool:
-    return isinstance(value, (int, float)) and not isinstance(value, bool)
+def short(value, least) -> bool:
+    """Not a number, or a number under `least`."""
+    number = isinstance(value, (int, float)) and not isinstance(value, bool)
+    return not number or value < least - 1e-9
 
 
 def device_problem(fields: dict) -> tuple | None:
@@ -36,15 +38,18 @@ def device_problem(fields: dict) -> tuple | None:
         return "b", fields["b"], f"the {kind} rail {RAILS[kind]}"
 
     # sizes
-    for field in ("w", "l"):
-        least = least_sizes()[kind][field]
-        value = fields[field]
-        what = "width" if field == "w" else "length"
-        if not number(value) or value < least - 1e-9:
-            return field, value, f"a number of at least {least} um, the kit's least lv {kind} {what}"
+    least = least_sizes()[kind]
+    for field, what in (("w", "width"), ("l", "length")):
+        if short(fields[field], least[field]):
+            return (field, fields[field],
+                    f"a number of at least {least[field]} um, the kit's least lv {kind} {what}")
     nf = fields.get("nf", 1)
     if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1:
         return "nf", nf, "a whole number of at least 1"
+    # the placer draws w / nf per finger
+    if short(fields["w"] / nf, least["w"]):
+        return ("w", fields["w"], f"at least {nf} x {least['w']} um, so that each of its {nf} "
+                f"fingers has the kit's least lv {kind} width")
 
     # nets
     for field in ("d", "g", "s", "b"):
@@ -90,10 +95,11 @@ def load(path: Path = TABLE) -> dict:
     cells = table.get("cells")
     if not cells:
         raise ValueError(f"{path}: no [cells.*] tables")
-    unit = table.get("nt_unit_w_um", least_sizes()["nmos"]["w"])
-    if not number(unit) or unit < least_sizes()["nmos"]["w"] - 1e-9:
+    least = least_sizes()["nmos"]["w"]
+    unit = table.get("nt_unit_w_um", least)
+    if short(unit, least):
         raise ValueError(f"{path}: nt_unit_w_um = {unit!r}, must be a number of at least "
-                         f"{least_sizes()['nmos']['w']} um, the kit's least lv nmos width")
+                         f"{least} um, the kit's least lv nmos width")
     for name, cell in cells.items():
         check(path, name, cell)
     return table

@@ -110,14 +110,18 @@ def test_garbled_cdl_fails(tmp_path):
 
 # DEVICE RULES
 LEAST = swante_cells.least_sizes()
+LIBRARY = (ROOT / "cells" / "cells.toml").read_text()
 
 
-def edited(tmp_path, device: str, field: str, value: str) -> Path:
-    """A copy of the library table with one field of one device set to the TOML text `value`."""
-    text = (ROOT / "cells" / "cells.toml").read_text()
-    line = re.compile(rf"^({device} = {{.*?\b{field} = )([^,}}]+)", re.M)
-    text, count = line.subn(lambda m: m.group(1) + value, text)
-    assert count == 1, f"{device}.{field} not found once"
+def edited(tmp_path, device: str, field: str, value: str, *more) -> Path:
+    """A copy of the library table with fields of a device set to TOML texts: a field and
+    its value, then further pairs."""
+    text = LIBRARY
+    changes = (field, value) + more
+    for field, value in zip(changes[::2], changes[1::2]):
+        line = re.compile(rf"^({device} = {{.*?\b{field} = )([^,}}]+)", re.M)
+        text, count = line.subn(lambda m: m.group(1) + value, text)
+        assert count == 1, f"{device}.{field} not found once"
     path = tmp_path / "cells.toml"
     path.write_text(text)
     return path
@@ -182,8 +186,20 @@ def test_device_at_limit_is_taken(tmp_path, device, field, value):
     assert str(table["swante_dom_and2_1"]["devices"][device][field]) == value.strip('"')
 
 
+@pytest.mark.parametrize("device, w, nf, refused", [
+    ("MP_KEEP", "0.295", "2", True), ("MP_KEEP", "0.30", "2", False),
+    ("MN_A", "0.74", "5", True), ("MN_A", "0.74", "4", False), ("MN_A", "0.445", "3", True)])
+def test_each_finger_has_the_least_width(tmp_path, device, w, nf, refused):
+    path = edited(tmp_path, device, "w", w, "nf", nf)
+    if refused:
+        assert refusal(path).startswith(
+            f"{path}: swante_dom_and2_1.{device} w = {w}, must be at least {nf} x 0.15 um")
+    else:
+        assert swante_cells.cells(path)["swante_dom_and2_1"]["devices"][device]["nf"] == int(nf)
+
+
 def test_unused_port_is_refused(tmp_path):
-    text = (ROOT / "cells" / "cells.toml").read_text()
+    text = LIBRARY
     path = tmp_path / "cells.toml"
     path.write_text(text.replace('ports = "Y A B CLK VDD VSS"', 'ports = "Y A B C CLK VDD VSS"', 1))
     message = refusal(path)
@@ -195,7 +211,7 @@ def test_unused_port_is_refused(tmp_path):
 
 
 def test_nt_unit_width(tmp_path):
-    text = (ROOT / "cells" / "cells.toml").read_text()
+    text = LIBRARY
     path = tmp_path / "cells.toml"
     path.write_text(text.replace("nt_unit_w_um = 0.15", "nt_unit_w_um = 0.145", 1))
     assert refusal(path).startswith(f"{path}: nt_unit_w_um = 0.145, must be a number of at least 0.15")
@@ -206,7 +222,7 @@ def test_nt_unit_width(tmp_path):
 
 
 def test_garbled_devices_are_refused(tmp_path):
-    text = (ROOT / "cells" / "cells.toml").read_text()
+    text = LIBRARY
     path = tmp_path / "cells.toml"
     path.write_text(re.sub(r"^MN_A = .*$", "MN_A = 3", text, count=1, flags=re.M))
     assert "swante_dom_and2_1.MN_A = 3, must be a table of fields" in refusal(path)

@@ -41,6 +41,7 @@ rule deck.
 | w | a number, at least 0.15 um |
 | l | a number, at least 0.13 um |
 | nf | a whole number, at least 1 (1 when left out) |
+| w / nf | at least 0.15 um, the width of each finger |
 | d, g, s, b | a net name, a letter followed by letters, digits or `_` |
 | b | VSS for nmos, VDD for pmos |
 | ports | every port but VDD and VSS is a net of some device |
