@@ -61,8 +61,8 @@ that is seen at once, and low when the error stays at one point of a figure.
        run.
      - medium
      - The block is routed after the last cell and holds every row cell of the cell table.
-     - tests/test_block_netlist.py; sign-off ``routed`` in every CI run, with
-       swante_dom_and2_1 the only row cell built so far
+     - tests/test_block_netlist.py; sign-off ``routed`` in every CI run, with the three row
+       cells built so far (swante_dom_and2_1, swante_twin_and2_1, swante_int_and2_1)
    * - R7
      - AWGN at 20 ps samples with whole runs for every k costs over 500 core-minutes against
        120.
@@ -77,8 +77,8 @@ that is seen at once, and low when the error stays at one point of a figure.
      - Constraint runs start from a saved state with seeded brackets, and the target is 30
        core-minutes. The grid is kept. The domino arcs need no bisection, one transient per
        grid point.
-     - characterise step in reports/ci-times.md (swante_dom_and2_1, full 7 x 7 grid at tt and
-       ss); the DICE constraints are not built: ``plan:cell:swante_dice_dlhq_1``,
+     - characterise step in reports/ci-times.md (the three domino AND2 cells, full 7 x 7 grid at
+       tt and ss); the DICE constraints are not built: ``plan:cell:swante_dice_dlhq_1``,
        ``plan:cell:swante_dice_dfrbp_1``
    * - R9
      - Critical charge at 100 bisections per corner costs about 23 core-minutes, and the
@@ -233,9 +233,11 @@ that is seen at once, and low when the error stays at one point of a figure.
      - A tt-only bench reads ``$SIGNOFF_CORNER`` and at any other corner exits 0 at once with a
        line saying that it ran nothing. Its spec rows carry ``corners = ["typ_1p20V_25C"]`` with
        the reason, and ``signoff run --only spec`` must show the slow pass empty. The kit cell's
-       critical charge is its own bench, ``qcrit_kit``. The two benches built so far, dom_hold
-       and dom_chain, are decks whose rows hold at tt and ss by design.
-     - not built: ``plan:study:int_phases``, ``plan:study:nic_ante``, ``plan:study:awgn``,
+       critical charge is its own bench, ``qcrit_kit``. The benches built so far, dom_hold,
+       dom_chain and int_phases, hold at tt and ss by design. int_phases runs at both corners,
+       as the issue that built it asks, where the plan lists the phases among the tt-only
+       benches; its two ngspice runs take a few seconds a corner.
+     - not built: ``plan:study:nic_ante``, ``plan:study:awgn``,
        ``plan:study:energy``, ``plan:study:nt_sweep``, ``plan:study:qcrit_pair``,
        ``plan:study:qcrit_kit``; the study's step times will go in reports/ci-times.md
    * - W1

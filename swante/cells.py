@@ -88,6 +88,43 @@ def check(path: Path, name: str, cell: dict):
                              "must be a d, g, s or b net of some device")
 
 
+def nt_widths(path: Path, name: str, cell: dict, unit: float):
+    """Give each NT device (nt = true) its width, the cell's nt_k times the NT unit width."""
+    devices = cell.get("devices")
+    if not isinstance(devices, dict):
+        return
+    marked = [device for device, fields in devices.items()
+              if isinstance(fields, dict) and "nt" in fields]
+    if not marked:
+        return
+    k = cell.get("nt_k")
+    if not isinstance(k, int) or isinstance(k, bool) or k < 1:
+        raise ValueError(f"{path}: {name} nt_k = {k!r}, must be a whole number of at least 1")
+    for device in marked:
+        fields = devices[device]
+        if fields["nt"] is not True:
+            raise ValueError(f"{path}: {name}.{device} nt = {fields['nt']!r}, must be true")
+        if "w" in fields:
+            raise ValueError(f"{path}: {name}.{device} w = {fields['w']!r}, must be left out "
+                             "of an NT device, whose width is nt_k x nt_unit_w_um")
+        fields["w"] = round(k * unit, 6)
+
+
+def keeper_problem(cell: dict) -> str | None:
+    """The stated keeper size against the device MP_KEEP."""
+    keeper = cell.get("keeper")
+    if keeper is None:
+        return None
+    device = cell["devices"].get("MP_KEEP")
+    if not isinstance(keeper, dict) or device is None:
+        return f"keeper = {keeper!r}, must be {{w, l}} of a device MP_KEEP"
+    for field in ("w", "l"):
+        if keeper.get(field) != device[field]:
+            return (f"keeper {field} = {keeper.get(field)!r}, must equal MP_KEEP "
+                    f"{field} = {device[field]!r}")
+    return None
+
+
 def load(path: Path = TABLE) -> dict:
     """The whole table, top-level keys too. Raises ValueError on a missing key or a bad device."""
     with open(path, "rb") as f:
@@ -101,7 +138,11 @@ def load(path: Path = TABLE) -> dict:
         raise ValueError(f"{path}: nt_unit_w_um = {unit!r}, must be a number of at least "
                          f"{least} um, the kit's least lv nmos width")
     for name, cell in cells.items():
+        nt_widths(path, name, cell, unit)
         check(path, name, cell)
+        problem = keeper_problem(cell)
+        if problem:
+            raise ValueError(f"{path}: {name} {problem}")
     return table
 
 

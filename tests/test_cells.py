@@ -116,14 +116,19 @@ LIBRARY = (ROOT / "cells" / "cells.toml").read_text()
 def edited(tmp_path, device: str, field: str, value: str, *more) -> Path:
     """A copy of the library table with fields of a device set to TOML texts: a field and
     its value, then further pairs."""
-    text = LIBRARY
+    # swante_dom_and2_1 comes first; the edits stay in its entry
+    text, rest = LIBRARY.split("[cells.swante_twin_and2_1]")
     changes = (field, value) + more
     for field, value in zip(changes[::2], changes[1::2]):
         line = re.compile(rf"^({device} = {{.*?\b{field} = )([^,}}]+)", re.M)
         text, count = line.subn(lambda m: m.group(1) + value, text)
         assert count == 1, f"{device}.{field} not found once"
+        # the stated keeper size follows its device
+        if device == "MP_KEEP" and field in ("w", "l"):
+            keeper = re.compile(rf"^(keeper = {{.*?\b{field} = )([^,}}]+)", re.M)
+            text = keeper.sub(lambda m: m.group(1) + value, text, count=1)
     path = tmp_path / "cells.toml"
-    path.write_text(text)
+    path.write_text(text + "[cells.swante_twin_and2_1]" + rest)
     return path
 
 
@@ -219,6 +224,60 @@ def test_nt_unit_width(tmp_path):
     assert "nt_unit_w_um = 'least'" in refusal(path)
     path.write_text(text.replace("nt_unit_w_um = 0.15", "nt_unit_w_um = 0.20", 1))
     assert swante_cells.load(path)["nt_unit_w_um"] == 0.20
+
+
+# NT DEVICES
+
+def test_nt_width_is_k_units():
+    table = swante_cells.cells()
+    for name, device in (("swante_twin_and2_1", "MT_A"), ("swante_twin_and2_1", "MT_B"),
+                         ("swante_int_and2_1", "MNT1")):
+        assert table[name]["devices"][device]["w"] == pytest.approx(3 * 0.15)
+
+
+def test_nt_width_follows_unit_and_k(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text(LIBRARY.replace("nt_unit_w_um = 0.15", "nt_unit_w_um = 0.20", 1)
+                    .replace("nt_k = 3", "nt_k = 4", 1))
+    table = swante_cells.cells(path)
+    assert table["swante_twin_and2_1"]["devices"]["MT_A"]["w"] == pytest.approx(0.80)
+    assert table["swante_int_and2_1"]["devices"]["MNT1"]["w"] == pytest.approx(0.60)
+
+
+@pytest.mark.parametrize("k, shown", [("0", "0"), ("1.5", "1.5"), ('"three"', "'three'"),
+                                      ("true", "True")])
+def test_bad_nt_k_is_refused(tmp_path, k, shown):
+    path = tmp_path / "cells.toml"
+    path.write_text(LIBRARY.replace("nt_k = 3", f"nt_k = {k}", 1))
+    assert refusal(path) == (f"{path}: swante_twin_and2_1 nt_k = {shown}, must be a whole "
+                             "number of at least 1")
+
+
+def test_missing_nt_k_is_refused(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text(LIBRARY.replace("nt_k = 3\n", "", 1))
+    assert refusal(path) == (f"{path}: swante_twin_and2_1 nt_k = None, must be a whole number "
+                             "of at least 1")
+
+
+def test_nt_device_with_width_is_refused(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text(LIBRARY.replace('MT_A = { kind = "nmos", nt = true,',
+                                    'MT_A = { kind = "nmos", nt = true, w = 0.45,', 1))
+    assert refusal(path).startswith(f"{path}: swante_twin_and2_1.MT_A w = 0.45, must be left out")
+    path.write_text(LIBRARY.replace('MT_A = { kind = "nmos", nt = true,',
+                                    'MT_A = { kind = "nmos", nt = 1,', 1))
+    assert refusal(path).startswith(f"{path}: swante_twin_and2_1.MT_A nt = 1, must be true")
+
+
+@pytest.mark.parametrize("field, value", [("w", "0.29"), ("l", "0.27"), ("w", "0.31")])
+def test_keeper_must_match_its_device(tmp_path, field, value):
+    path = tmp_path / "cells.toml"
+    old = "keeper = { w = 0.30, l = 0.26 }"
+    new = old.replace(f"{field} = {'0.30' if field == 'w' else '0.26'}", f"{field} = {value}")
+    path.write_text(LIBRARY.replace(old, new, 1))
+    assert refusal(path).startswith(f"{path}: swante_dom_and2_1 keeper {field} = {value}, "
+                                    f"must equal MP_KEEP {field} = ")
 
 
 def test_garbled_devices_are_refused(tmp_path):

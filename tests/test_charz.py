@@ -1,4 +1,5 @@
 import itertools
+import re
 
 import pytest
 
@@ -146,8 +147,23 @@ def test_capacitances(and2, low_first):
         assert pin["fall_capacitance"] == pytest.approx(0.004)
 
 
+def test_capacitance_is_taken_over_the_ramp(and2):
+    corner = spice.Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
+    part = domino.capacitance_part("swante_dom_and2_1", and2, corner, "x.spice")
+    ramp = domino.ramp_ns(domino.CAPACITANCE_SLEW_NS)
+    window = domino.window_ns(domino.CAPACITANCE_SLEW_NS, domino.LOADS_PF[0])
+    spans = [tuple(float(t) for t in re.findall(r"(?:from|to)=(\S+)", line))
+             for line in part.control if " integ " in line]
+    assert len(spans) == 20
+    # the rise from 0.6 ns, the fall one window later, each for its ramp alone
+    wanted = [(0.6, 0.6 + ramp), (0.6 + window, 0.6 + window + ramp)]
+    assert sorted({span for span in spans}) == [
+        (pytest.approx(start * 1e-9, rel=1e-5), pytest.approx(end * 1e-9, rel=1e-5))
+        for start, end in wanted]
+
+
 def test_capacitance_no_fall(and2):
-    values = {k: v for k, v in charges(True).items() if not k.startswith("B_") or k.endswith("_rise")}
+    values = {k: v for k, v in charges(True).items() if not (k.startswith("B_") and "_fall" in k)}
     with pytest.raises(spice.SimulationError, match="B: no charge"):
         domino.capacitances(values, and2, VDD)
 

@@ -1,4 +1,5 @@
 import copy
+import dataclasses
 import os
 import subprocess
 import sys
@@ -17,6 +18,8 @@ CASES = ROOT / "tests" / "cases"
 LATCH = "swante_cross_latch"
 DICE = "swante_dice_dlhq_1"
 DOMINO = "swante_dom_and2_1"
+TWIN = "swante_twin_and2_1"
+INT = "swante_int_and2_1"
 
 
 def what_if(stem, name):
@@ -507,7 +510,8 @@ def xor_empty(one: Path, other: Path) -> bool:
 
 @pytest.mark.wiring
 @pytest.mark.parametrize("table, name", [
-    (ROOT / "cells" / "cells.toml", DOMINO), (CASES / "fingers.toml", DOMINO),
+    (ROOT / "cells" / "cells.toml", DOMINO), (ROOT / "cells" / "cells.toml", TWIN),
+    (ROOT / "cells" / "cells.toml", INT), (CASES / "fingers.toml", DOMINO),
     (CASES / "cross_latch.toml", LATCH), (CASES / "dice_latch.toml", DICE)])
 def test_gds_does_not_depend_on_the_hash_seed(tmp_path, table, name, capsys):
     # W3: the wiring model is built in one order whatever the hash seed
@@ -525,3 +529,36 @@ def test_gds_does_not_depend_on_the_hash_seed(tmp_path, table, name, capsys):
                 line for line in run.stdout.splitlines() if "wiring model" in line))
         built.append(out / "gds" / f"{name}.gds")
     assert xor_empty(*built)
+
+
+# LANDED TRUNK WITH PADDED GATES
+
+@pytest.mark.parametrize("name, plan", [(TWIN, domino.twin_plan()), (INT, domino.int_plan())])
+def test_landed_trunk_is_wired_by_the_model(name, plan):
+    table = copy.deepcopy(cells.cells()[name])
+    planned = placer.plan_cell(name, table, plan)
+    lower, upper = planned.rows
+    x = lower.diffusions(net="X", side="nmos")[0].x
+    # X lines the rows up over its lower nMOS contact and keeps that x
+    assert planned.trunk_x["X"] == x
+    assert any(d.x == x for d in upper.diffusions(net="X"))
+    # the model lands every X contact and pad: each X contact has a Via1 or a wire of its own
+    vias = [(vx, vy) for net, vx, vy in lower.vias if net == "X"]
+    assert any(abs(vx - x) < 1e-9 for vx, _vy in vias)
+    assert "X" in lower.routed
+
+
+@pytest.mark.parametrize("name, plan", [(TWIN, domino.twin_plan()), (INT, domino.int_plan())])
+def test_padded_trunk_without_landing_is_not_wired(name, plan):
+    table = copy.deepcopy(cells.cells()[name])
+    # the twin's outer X pad has no trunk to sit under, the INT's X has no wiring
+    with pytest.raises(placer.LayoutError, match=r"\bX\b"):
+        placer.plan_cell(name, table, dataclasses.replace(plan, land=False))
+
+
+def test_plan_table_takes_land():
+    table = {"lower": {"nmos": ["MN_A"]}, "upper": {"pmos": ["MP_A"]}, "trunks": ["X"],
+             "land": True}
+    assert placer.Plan.from_table(table).land
+    with pytest.raises(placer.LayoutError, match="unknown plan keys lands"):
+        placer.Plan.from_table(dict(table, lands=True))

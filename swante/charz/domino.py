@@ -33,7 +33,11 @@ def output_pin(cell: dict) -> str:
 
 
 def dynamic_node(cell: dict) -> str:
-    nodes = {d["d"] for d in cell["devices"].values() if d["kind"] == "pmos" and d["g"] == CLOCK}
+    """The node that a CLK-gated pMOS precharges; an inverter's output of CLK is not one."""
+    clocked = {d[key] for d in cell["devices"].values() if d["kind"] == "nmos" and
+               d["g"] == CLOCK for key in ("d", "s")}
+    nodes = {d["d"] for d in cell["devices"].values()
+             if d["kind"] == "pmos" and d["g"] == CLOCK and d["d"] not in clocked}
     if len(nodes) != 1:
         raise ValueError(f"expected one precharged node, found {sorted(nodes)}")
     return nodes.pop()
@@ -192,8 +196,9 @@ def data_part(name, cell, corner, netlist, pin) -> spice.Part:
 
 
 def capacitance_part(name, cell, corner, netlist) -> spice.Part:
-    """Charge over swing of each input, in each state of the others. A data input only rises
-    while CLK = 1, so its fall is taken in precharge."""
+    """Charge over swing of each input during its ramp, in each state of the others. A data
+    input only rises while CLK = 1, so its fall is taken in precharge. Charge after the ramp is
+    left out, because the twin cell's inputs keep drawing current through their twins."""
     ctl, vdd = Control(), corner.vdd
     ramp = ramp_ns(CAPACITANCE_SLEW_NS)
     window = window_ns(CAPACITANCE_SLEW_NS, LOADS_PF[0])
@@ -213,9 +218,9 @@ def capacitance_part(name, cell, corner, netlist) -> spice.Part:
             ctl.run(sources, LOADS_PF[0], fall + window, step_ns(CAPACITANCE_SLEW_NS, LOADS_PF[0]))
             key = f"{pin}_{state_name(levels)}"
             source = f"i(v{pin.lower()})"
-            ctl.measure(f"{key}_rise", f"integ {source} from={_at(rise)} to={_at(fall)}")
+            ctl.measure(f"{key}_rise", f"integ {source} from={_at(rise)} to={_at(rise + ramp)}")
             if len(edges) == 2:
-                ctl.measure(f"{key}_fall", f"integ {source} from={_at(fall)} to={_at(fall + window)}")
+                ctl.measure(f"{key}_fall", f"integ {source} from={_at(fall)} to={_at(fall + ramp)}")
             ctl.done()
     return spice.Part(f"{name}.capacitance", corner, [netlist], circuit(name, cell), ctl.lines,
                       ctl.keys)

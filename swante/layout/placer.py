@@ -666,8 +666,10 @@ def outer_pads(plan: RowPlan, trunk_x: dict):
 
 # TRUNKS
 
-def trunk_landings(plan: RowPlan, net: str, x: float):
-    for d in plan.diffusions(net=net):
+def trunk_landings(plan: RowPlan, net: str, x: float, contacts: bool = True):
+    """Metal1 from each contact of the net to its trunk, and a landing under each of its
+    Via1s; only the landings when the wiring model joins the contacts."""
+    for d in plan.diffusions(net=net) if contacts else ():
         y = snap((d.strip[0] + d.strip[1]) / 2)
         if abs(d.x - x) > 1e-9:
             box = (snap(min(d.x, x) - TRUNK_HALF), snap(y - VIA_LANDING[1] / 2),
@@ -690,12 +692,13 @@ def trunk_landings(plan: RowPlan, net: str, x: float):
 
 # CELL
 
-def landing_trunk(rows, table, trunks):
-    """The first trunk lands on its net's contacts when no gate of it is padded in a zone."""
+def landing_trunk(rows, table, trunks, land=False):
+    """The first trunk lands on its net's contacts when no gate of it is padded in a zone. A
+    plan that lands it anyway fixes its x there and leaves its wiring to the model."""
     if not trunks:
         return None
     net = trunks[0]
-    for row in rows:
+    for row in rows if not land else ():
         for device in row.row.nmos + row.row.pmos:
             if device not in (BREAK, SPREAD) and table[device]["g"] == net and net not in row.row.outer:
                 return None
@@ -780,12 +783,12 @@ def prepare(name: str, cell_table: dict, plan: Plan):
                      for side in ("nmos", "pmos")}
     mark_contacts(rows, table, ports)
 
-    landing = landing_trunk(rows, table, trunks)
+    landing = landing_trunk(rows, table, trunks, plan.land)
     for row in rows:
         place(row, table)
         spread_breaks(row, width)
         group_gates(row)
-        route.classify(row, trunks, landing, row.row.pins)
+        route.classify(row, trunks, None if plan.land else landing, row.row.pins)
         join_diffusions(row, trunks)
         zone(row)
         pad_levels(row, strapped="up" in row.gutter.values())
@@ -817,7 +820,7 @@ def prepare(name: str, cell_table: dict, plan: Plan):
         pads(row)
         poly[row.name] = row.outer_poly = outer_pads(row, trunk_x)
         if landing is not None:
-            trunk_landings(row, landing, trunk_x[landing])
+            trunk_landings(row, landing, trunk_x[landing], contacts=not plan.land)
         join_pads(row, trunks, row.row.pins)
     return Prepared(rows, poly, trunks, trunk_x, width)
 

@@ -118,6 +118,7 @@ class Plan:
     lower: Row
     upper: Row
     trunks: tuple = ()          # nets on Metal2 between the rows
+    land: bool = False          # the first trunk lands even where gates of its net are padded
 
     @classmethod
     def from_table(cls, table: dict):
@@ -131,7 +132,11 @@ class Plan:
         for key in ("lower", "upper"):
             if key not in table:
                 raise LayoutError(f"the plan has no {key} row")
-        return cls(row(table["lower"]), row(table["upper"]), tuple(table.get("trunks", ())))
+        unknown = set(table) - {"lower", "upper", "trunks", "land"}
+        if unknown:
+            raise LayoutError(f"unknown plan keys {', '.join(sorted(unknown))}")
+        return cls(row(table["lower"]), row(table["upper"]), tuple(table.get("trunks", ())),
+                   bool(table.get("land", False)))
 
 
 # ELEMENTS

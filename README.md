@@ -10,6 +10,8 @@ abuts the kit's sg13g2_stdcell cells, and it is placed and routed by OpenROAD in
 | cell | function | size (um) | state |
 |---|---|---|---|
 | swante_dom_and2_1 | footed domino AND2 with a weak keeper, Y = CLK & A & B | 1.92 x 7.56 | layout, LEF, Liberty (tt, ss), Verilog, routed block |
+| swante_twin_and2_1 | swante_dom_and2_1 with a twin nMOS for MN_B and MN_A | 4.80 x 7.56 | layout, LEF, Liberty (tt, ss), Verilog, routed block |
+| swante_int_and2_1 | swante_dom_and2_1 with the INT paper's MNT1 to MNT4 and a CLKB inverter | 4.32 x 7.56 | layout, LEF, Liberty (tt, ss), Verilog, routed block, phase bench |
 
 The domino cells precharge while CLK = 0 (Y = 0) and evaluate while CLK = 1. A data input may
 rise during evaluation but must not fall once the function was true, because the dynamic node
@@ -24,6 +26,78 @@ cannot recharge before the next precharge. The Verilog model drives Y to x in th
 | VSS | inout | rails at y = 0 and 7.56 um, one port |
 
 The cells still to be built, with the study and the chip, are listed in signoff/pending.
+
+### Noise-tolerant AND2 cells
+
+The two noise-tolerant cells keep the stack, keeper and output inverter of swante_dom_and2_1 at
+the same sizes, so that the study compares techniques and not sizing. Their added nMOS follow
+the words of "A New Noise-Tolerant Dynamic Circuit Design with Enhanced PDP Performance under Low
+SNR Environment". Its figures are not in the text we have, so each CDL header gives our reading
+of every added connection with the paper's sentence for it. The NT devices (MT_A, MT_B and
+MNT1) are nt_k = 3 units of 0.15 um wide, the INT paper's NT size for its own gate at 3.2 dB.
+
+| device | cell | drain | gate | source | W (um) | role |
+|---|---|---|---|---|---|---|
+| MT_B, MT_A | twin | B, A | X | N1, N2 | 0.45 | carry noise on the input to the source of MN_B, MN_A while X is high |
+| MNT1 | INT | B | VG | VS | 0.45 | carries noise on B to VS, the source of MN_B |
+| MNT2 | INT | CLKB | CLKB | VG | 0.30 | precharges VG to VDD less its threshold while CLK = 0 |
+| MNT3 | INT | VG | Y | VSS | 0.30 | empties VG once Y rises |
+| MNT4 | INT | VG | VG | X | 0.30 | holds VG within a threshold of X, so an input edge in precharge cannot lift it far |
+| MN_CKB, MP_CKB | INT | CLKB | CLK | VSS, VDD | 0.30, 0.45 | the internal CLKB inverter |
+
+In the INT cell B takes the place of the paper's single buffer input, because B is the upper
+input of the stack and the one the study's worst-case pattern (A = 1, B = 0, noise on B) puts
+noise on. With A = 1, VS joins the foot's drain through MN_A.
+
+Note that the twin cell has a static path from A to B through MT_A, MN_A and MT_B while X is
+high and A differs from B, and one from A through MT_A and the foot to VSS in evaluation.
+Its Liberty leakage shows it (about 30 uW averaged over the input states at tt), and so will
+the study's energy figures.
+
+The INT phase bench (benches/int_phases.py, a `[[bench]]` command) runs the extracted
+swante_int_and2_1 at both corners over three cycles of 1 ns precharge and 5 ns evaluation with
+A = 1. Cycle 1 evaluates with B = 1 and empties VG. B falls in the next precharge, and cycle 2
+evaluates with B = 0 under a 0.6 V, 0.5 ns pulse that starts 100 ps after CLK rises. B rises
+200 ps into the third precharge, as a flip-flop on CLK's falling edge sends it, and cycle 3
+evaluates with B = 1. The same bench runs the extracted netlist less MNT4 (the nMOS with gate
+and one terminal on VG and the other on X) and prints its peaks beside. A figure that ngspice
+did not give stops the bench with an error.
+
+The figures below are those of `signoff run` on the extracted cell with the issue that added
+the bench (its spec/int_phases logs).
+
+| spec row | figure | limit | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|---|---|
+| int_vg_precharged | VG at the end of the second precharge over VDD | at least 0.5 | 0.576 | 0.527 |
+| int_vg_held | VG at the end of cycle 2 over VG after precharge | at least 0.75 | 0.902 | 0.891 |
+| int_vg_discharged | VG at the end of cycle 3 over VDD | at most 0.1 | 5.8e-9 | 2.2e-9 |
+| int_vg_peak | VDD + 0.1 V less the VG peak from the second precharge on (V) | at least 0 | 0.310 | 0.336 |
+| printed | VG after precharge (V) | | 0.692 | 0.569 |
+| printed | VG peak, without MNT4 (V) | | 0.990, 1.004 | 0.844, 0.857 |
+| printed | VG peak in the third precharge, after B's rise, without MNT4 (V) | | 0.825, 0.834 | 0.685, 0.693 |
+
+The peak is taken from the second precharge on, because the first evaluation starts from the
+operating point, where VG sits near VDD. On the extracted cell the peak comes as CLK rises into
+the third evaluation, and MNT4 lowers it by about 14 mV. VG carries 3.0 fF of wiring
+capacitance there, 1.3 fF of it to X, which the schematic lacks. On the schematic, B's rise in
+the third precharge lifts VG through the gate of MNT1 to 1.168 V, and to 1.307 V without MNT4,
+past VDD + 0.1 V (the characterised test in tests/test_int_phases.py prints and checks both).
+MNT4 therefore shows its effect on the schematic, not on the extracted cell at this pulse.
+
+VG after precharge is checked against a hand calculation in tests/test_int_phases.py. MNT2 is an
+nMOS from CLKB, at VDD in precharge, so VG = VDD - Vth(VSB = VG). The threshold comes from a
+one-device DC run at 100 nA x W / L and 50 mV, iterated twice from 0.6 V, which gives 0.661 V.
+The bench on the schematic gives 0.726 V at tt, and the test allows 0.1 V.
+
+### Planted fault
+
+tests/faults/int_and2_no_vg_contact.patch is a `[[fault]]` of signoff/swante.toml with
+`fails = "lvs"`. Applied to a copy, it leaves out the Cont of VG's pad on MNT1's gate in the
+lower row, and `make cells` redraws the cells. Sign-off's `faults` check passes only when the
+kit's LVS of that copy then fails. Note that VG has four contacts in the clean layout, not one:
+the pad on MNT1's gate in the lower row, and in the upper row the pad on MNT4's gate and the
+contact columns of the MNT3-MNT4 and MNT2 diffusions. The patch removes the lower row's
+only one, which alone joins MNT1's gate to VG.
 
 ### Cell table
 
@@ -46,6 +120,9 @@ rule deck.
 | b | VSS for nmos, VDD for pmos |
 | ports | every port but VDD and VSS is a net of some device |
 | nt_unit_w_um | a number, at least 0.15 um (the kit's least lv nMOS width) |
+| nt = true | an NT device: w is left out and taken as the cell's nt_k times nt_unit_w_um |
+| nt_k | a whole number, at least 1, in a cell with an NT device |
+| keeper | w and l equal to those of the cell's MP_KEEP |
 
 The build stops on the first such error before it draws anything. The Makefile lists the
 cells from the table once per make run and stops when the table does not load.
@@ -64,6 +141,7 @@ devices and nets only. Sizes and finger counts come from cells/cells.toml.
 | outer | gate nets whose pad sits in the free part of the nMOS band, reached by poly below the band |
 | pins | nets that get a Metal1 pin on a pin track in this row |
 | trunks | nets carried between the rows on Metal2; the wiring model chooses their x |
+| land | the first trunk is lined up over its lower row's first nMOS contact even where gates of its net are padded; the wiring model then wires its contacts and pads to that x |
 
 A description is either a generator's few lines of Python (swante/layout/domino.py) or a
 `plan` table in the cell's table entry, which the build draws directly.
@@ -83,7 +161,10 @@ The placer works as follows:
   them. Two gates of one net with a single diffusion between them, nMOS or pMOS, are joined
   by a poly bridge, so device fingers are too.
 - The first trunk, when no gate of its net needs a pad between the bands, lines the rows up
-  over its lower row's first nMOS contact and lands on every contact of its net.
+  over its lower row's first nMOS contact and lands on every contact of its net. With `land`
+  it lines the rows up there too, and the wiring model joins its contacts and pads to it at
+  that fixed x. An outer pad needs this trunk, so the twin and INT cells, whose lower rows have
+  gates on X, use `land`.
 - Every other net that these local joins cannot wire goes to the row wiring model: another
   trunk, a gate net with several poly groups, a net whose nMOS and pMOS contacts are on
   different columns, and a pin net with nothing else to stand on. The space between the
@@ -144,14 +225,29 @@ A description that cannot be drawn stops the build with an error that names the 
 or net. Examples are a device wider than its band even at its nf, a row wider than
 `width_sites`, or a row wiring with no answer, whose error names the nets of its core.
 
-swante_dom_and2_1's generator is now the 10-line description in swante/layout/domino.py
-(24 lines in all), where it was 113 lines of coordinates (143 in all) before. The placer
+swante_dom_and2_1's generator is the 10-line description in swante/layout/domino.py, where it
+was 113 lines of coordinates before. The placer
 reaches the 4-site goal. The lower row needs 1.65 um and the upper row 1.70 um of the 1.92 um,
 so the cell is 14.52 um2 (1.60 times the kit's sg13g2_and2_1), down from 6 sites and
 21.77 um2. In the lower row the stack runs from X on the left to the foot, whose gate column
 carries the precharge pMOS. X leaves on a Metal2 trunk above its nMOS contact. In the upper row
 the keeper shares VDD with the output inverter, and the inverter's X pad sits below the nMOS
 band, under the trunk, so that the keeper's Y wire can pass between the bands.
+
+The twin and INT cells have five and four gates in the lower row's nMOS band, where
+swante_dom_and2_1 has three, and each gate but the foot needs a pad between the bands next to
+the A, B and CLK pins. At the stack's 0.74 um and the precharge pMOS's 0.84 um, that space holds
+three tracks, and no order of the lower row's devices could be wired. We therefore draw the
+precharge pMOS as two fingers of 0.42 um (still 0.84 um), which gives a fourth track, and stack
+X's nMOS and pMOS contacts on one column under the trunk. The INT cell also draws MP_OUT as two
+fingers of 0.56 um, so that the upper row has room for the pads of X, Y and VG beside the Y
+pin. In the twin's lower row the foot comes first, then MT_A beside N2, MN_A, MN_B and MT_B
+beside N1, and X at the right end under the trunk. In the INT cell the lower row holds the
+stack and MNT1, and the upper row the output inverter, MNT3, MNT4 on VG, MNT2 and the CLKB
+inverter, with VG and CLK on trunks of their own. Both cells pass the kit's DRC with no rule
+fired and match their schematics in LVS (sign-off's `drc` and `lvs`). Neither fits one site
+less: the twin at 9 sites has no wiring for A, B, CLK and X, and the INT's upper row needs
+4.28 um, more than the 3.84 um of 8 sites.
 
 Inside a cell, Metal2 is only vertical: trunks across the VDD rail, and short stubs inside a
 row where a contact must reach a track past other nets' wires. Horizontal wiring stays on
@@ -166,6 +262,8 @@ by `python -m swante.layout.build` for each table, as the cells step of CI runs 
 | cell | sites | trunks | stubs | free pin tracks (lower, upper) | wiring model: Booleans, constraints, deterministic time |
 |---|---|---|---|---|---|
 | swante_dom_and2_1 | 4 | X (landing) | 0 | 0, 2 | no routed net |
+| swante_twin_and2_1 | 10 | X (land) | 0 | 6, 7 | 1,602, 7,126, 0.05 |
+| swante_int_and2_1 | 9 | X (land), VG, CLK | 0 | 2, 1 | 2,854, 13,107, 0.05 |
 | finger what-if | 9 | X (landing) | 0 | 5, 7 | no routed net |
 | cross-coupled what-if | 6 | X1, GATE, X2 | 0 | 1, 3 | 3,458, 17,707, 0.54 |
 | DICE what-if | 12 | X1, X2, X3, X4, D, DN, GATE | 4 | 1, 0 | 10,256, 50,355, 0.89 |
@@ -211,7 +309,7 @@ its core.
 
 Before this model the placer was 1,125 lines in swante/layout/placer.py and 637 in
 swante/layout/route.py, a depth-first search with step, search and restart counts. It is now
-923 lines in placer.py, 287 in swante/layout/rows.py (the row plan, its rules and gate poly,
+926 lines in placer.py, 292 in swante/layout/rows.py (the row plan, its rules and gate poly,
 read by both) and 806 in route.py. swante_dom_and2_1 and the finger what-if have no routed
 net, so their GDS XOR to nothing against the ones built before the change, and their LEF is
 the same.
@@ -236,23 +334,31 @@ run, an unparsed line or a missing measurement stops the build.
 | delay, slew | 50 % delays and 20-80 % slews on the kit's 7 x 7 grid (slews 0.0186 to 2.5074 ns, loads 0.001 to 0.3 pF), driven by a straight ramp; the slowest side state at each point |
 | arcs | CLK->Y rise (A = B = 1) and fall (precharge); A->Y and B->Y rise with CLK = 1 and the other input high, as `combinational_rise` |
 | internal energy | energy from VDD over the edge's window, less leakage and, on a rise, the charge the load took |
-| pin capacitance | charge over swing, the largest over the states of the other inputs; a data input falls only in precharge |
+| pin capacitance | charge over swing during the input's ramp, the largest over the states of the other inputs; a data input falls only in precharge. The ramp alone is taken because the twin cell's inputs keep drawing current through their twins after the edge |
 | leakage | operating point in each input state, with the dynamic node at the level that precharge and evaluation leave; the power of VDD and of every input held at VDD |
 | falling-input setup | latest fall of A or B before CLK rises that keeps Y below 10 % VDD, by 8 bisection steps at slew 0.3294 ns and load 0.0648 pF |
 | falling-input hold | 0 at the 50 % points: Y falls with CLK wherever the input's fall lies, so an input falling before CLK is only wrong by the function |
 
 The corners are the locked typ_1p20V_25C (tt, 1.2 V, 25 C) and slow_1p08V_125C (ss, 1.08 V,
-125 C). These figures of swante_dom_and2_1 are read from lib/ as committed, at 0.0966 ns input
-slew and 0.0234 pF load, the point that the Verilog specify delays use.
+125 C). These figures are read from lib/ as committed with the issue that added the twin and
+INT cells, at 0.0966 ns input slew and 0.0234 pF load, the point that the Verilog specify delays
+use.
 
-| figure | typ_1p20V_25C | slow_1p08V_125C |
-|---|---|---|
-| CLK->Y rise, fall (ps) | 206.1, 152.3 | 317.3, 222.4 |
-| A->Y, B->Y rise (ps) | 204.3, 200.0 | 311.3, 300.8 |
-| internal energy, CLK rise plus fall (fJ) | 20.0 | 16.1 |
-| capacitance A, B, CLK (fF) | 1.79, 1.63, 2.74 | 1.73, 1.57, 2.63 |
-| leakage, mean of 8 states (pW) | 121 | 553 |
-| setup of A, B falling to CLK rising (ps) | -310, -332 | -397, -416 |
+| figure | dom, tt | twin, tt | INT, tt | dom, ss | twin, ss | INT, ss |
+|---|---|---|---|---|---|---|
+| CLK->Y rise, fall (ps) | 206.1, 152.3 | 257.0, 169.1 | 238.9, 172.8 | 317.3, 222.4 | 400.0, 249.7 | 373.8, 255.8 |
+| A->Y, B->Y rise (ps) | 204.3, 200.0 | 260.8, 266.0 | 237.1, 242.7 | 311.3, 300.8 | 399.8, 403.0 | 368.5, 368.1 |
+| internal energy, CLK rise plus fall (fJ) | 20.0 | 23.8 | 34.5 | 16.1 | 19.3 | 27.6 |
+| capacitance A, B, CLK (fF) | 1.59, 1.24, 2.54 | 14.87, 6.69, 2.99 | 1.50, 6.66, 5.92 | 1.52, 1.13, 2.36 | 9.65, 4.84, 2.74 | 1.44, 4.64, 5.44 |
+| leakage, mean of 8 states (pW) | 121 | 2.98e7 | 164 | 553 | 1.44e7 | 719 |
+| setup of A, B falling to CLK rising (ps) | -310, -332 | -371, -397 | -337, -365 | -397, -416 | -475, -497 | -436, -462 |
+
+The twin's large input capacitance and leakage come from its twins. An input that rises while
+X is still high drives current through its twin into the stack until X falls, and what flows
+during the ramp is counted. The INT cell's B carries MNT1's drain, and its CLK the CLKB
+inverter. The dom cell's capacitances are about 0.2 fF lower than before, because the charge is
+now taken over the input's ramp alone; sign-off's `arcs` check, which simulates each pin in its
+own way, passes on all three cells at both corners.
 
 reports/kit-comparison.md sets the delays and energy against the kit's sg13g2_and2_1 at the same
 grid points.
@@ -341,7 +447,7 @@ canvas.
 | cells/cells.toml | the cell table: devices, W, L, fingers, keeper |
 | cells/netlists/ | schematics (CDL), written from the cell table |
 | flow/ | the routed block (block_netlist.py, block.tcl, def2gds.py) and the flexcell probe |
-| benches/ | SPICE benches of the sign-off spec rows |
+| benches/ | SPICE benches of the sign-off spec rows, and int_phases.py, the INT phase bench |
 | signoff/ | swante.toml, the locked swante.limits.toml, pending |
 | tests/ | pytest, with cases/ (own inputs), fixtures/ (files from elsewhere) and faults/ |
 | doc/design_review.rst | the design review table |
