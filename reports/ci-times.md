@@ -112,3 +112,25 @@ deterministic units and 2 to 3 s of wall time. The unit tests grew from 13 s to 
 because the routing tests solve the cross-coupled what-if about twenty times (the cost, core,
 tie-break and stub tests) and the DICE what-if three times. They are inside their 2
 core-minute target.
+
+## Commit 8bfa7a4
+
+swante_twin_and2_1 and swante_int_and2_1 joined the library, with the INT phase bench and the
+VG-contact fault. One clean-clone run on 8 CPUs ended with SIGNOFF PASS and 14 checks, faults
+now among them.
+
+| step | wall, 8 CPUs (s) | CPU, 8 CPUs (s) | target (core-minutes) |
+|---|---|---|---|
+| install | 73.4 | 70.0 | 2 |
+| unit tests | 68.1 | 68.7 | 2 |
+| cells, with the what-ifs through the kit's DRC and LVS and the hash-seed builds | 208.7 | 220.9 | 2 (cells and their wiring) + 3 (the what-ifs' kit DRC and LVS) |
+| routed block | 11.1 | 27.8 | 4 |
+| characterise | 90.1 | 405.8 | 37 |
+| signoff run | 43.8 | 189.3 | 19 + 4 (study) |
+| whole run | about 495 | about 982 | 120 |
+
+Every step is inside its target, and the whole run takes about 16 core-minutes of 120. The
+cells step grew by about 1 core-minute, most of it the two new cells built under two hash seeds
+in four more Python processes. Characterisation covers three cells now, in 36 ngspice sessions,
+and sign-off's `faults` check redraws every cell in a copy of the project for the VG-contact
+patch, which takes 12.8 s of wall time. The INT phase bench takes a few seconds a corner.
