@@ -47,7 +47,10 @@ MNT1) are nt_k = 3 units of 0.15 um wide, the INT paper's NT size for its own ga
 
 In the INT cell B takes the place of the paper's single buffer input, because B is the upper
 input of the stack and the one the study's worst-case pattern (A = 1, B = 0, noise on B) puts
-noise on. With A = 1, VS joins the foot's drain through MN_A.
+noise on. With A = 1, VS joins the foot's drain through MN_A. MNT2 takes its drain from CLKB
+and MNT4 reaches X rather than VDD, because the placer draws no VDD contact on an nMOS diffusion
+and ties no gate to VDD. CLKB is at VDD whenever MNT2 conducts, and X is at VDD while VG is
+isolated.
 
 Note that the twin cell has a static path from A to B through MT_A, MN_A and MT_B while X is
 high and A differs from B, and one from A through MT_A and the foot to VSS in evaluation.
