@@ -1,8 +1,11 @@
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
+
+# sign-off starts the bench from the project's root as a script, so swante is found from there
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from swante import spice  # noqa: E402
 
 CELL = "swante_int_and2_1"
 PRECHARGE_NS = 1.0
@@ -18,7 +21,6 @@ LOAD_FF = 5.0
 STEP_PS = 5
 
 FIGURES = ("vg_pre", "vg_held", "vg_true", "vg_peak", "vg_edge_peak")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class BenchError(RuntimeError):
@@ -78,7 +80,7 @@ def deck(header: str, netlist: str, vdd: float, title: str) -> str:
              f"XDUT y a b clk vdd vss {CELL}", f"CL y 0 {LOAD_FF}f",
              f".tran {STEP_PS}p {end:.4g}n", ".control", "set num_threads=1", "run",
              *measures()]
-    lines += [f'echo "RESULT {name} $&{name}"' for name in FIGURES]
+    lines += [f'echo "{spice.RESULT} {name} $&{name}"' for name in FIGURES]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -101,27 +103,17 @@ def without_mnt4(text: str) -> str:
     return "\n".join(kept) + "\n"
 
 
-def parse(output: str) -> dict:
-    """Each figure from its RESULT line; a figure that ngspice did not give is an error."""
-    values = {}
-    for name in FIGURES:
-        found = re.findall(rf"^RESULT {name} ({NUMBER})\s*$", output, re.M)
-        if len(found) != 1:
-            raise BenchError(f"ngspice gave no value for {name}")
-        values[name] = float(found[0])
-    return values
-
-
 def simulate(folder: Path, stem: str, text: str) -> dict:
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{stem}.sp"
     path.write_text(text)
     run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                         text=True, timeout=600)
+                         text=True)
     (folder / f"{stem}.out").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise BenchError(f"ngspice failed on {stem}, exit {run.returncode}")
-    return parse(run.stdout)
+    # a figure that ngspice did not give, or gave twice, is an error
+    return spice.parse(run.stdout, FIGURES)
 
 
 def figures(values: dict, vdd: float) -> dict:
@@ -149,7 +141,7 @@ def main() -> int:
         what_if.write_text(without_mnt4(netlist.read_text()))
         bare = simulate(folder, "int_phases_without_mnt4",
                         deck(header, str(what_if), vdd, f"int_phases {CELL} less MNT4 at {corner}"))
-    except (BenchError, subprocess.TimeoutExpired, OSError) as error:
+    except (BenchError, spice.SimulationError, OSError) as error:
         print(f"int_phases: {error}", file=sys.stderr)
         return 1
     for name, value in figures(real, vdd).items():

@@ -120,8 +120,7 @@ def report(corners, commit: str, cells=(OURS,)) -> str:
     ]
     for cell in cells:
         for corner, ours_lib, kit_lib in corners:
-            heading = f"## {corner}" if len(cells) == 1 else f"## {cell} at {corner}"
-            lines += ["", heading, "", HEADER, "|" + "---|" * HEADER.count(" |")]
+            lines += ["", f"## {cell} at {corner}", "", HEADER, "|" + "---|" * HEADER.count(" |")]
             lines += _corner_rows(corner, ours_lib, kit_lib, cell)
     lines += [
         "",

@@ -1,7 +1,6 @@
 import importlib.util
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -45,26 +44,42 @@ def test_without_mnt4_needs_exactly_one(text):
 
 
 # OUTPUT
+# A stand-in ngspice prints the bench's result lines, one of them broken or doubled.
 
-GOOD = "\n".join(f"RESULT {name} 0.5" for name in int_phases.FIGURES)
+def fake_ngspice(tmp_path, monkeypatch, lines):
+    tool = tmp_path / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text("#!/bin/sh\ncat <<'END'\n" + "\n".join(lines) + "\nEND\n")
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}:{os.environ['PATH']}")
 
 
-def test_parse_reads_every_figure():
-    assert int_phases.parse(GOOD) == {name: 0.5 for name in int_phases.FIGURES}
+GOOD = [f"{spice.RESULT} {name} 0.5" for name in int_phases.FIGURES]
+
+
+def test_simulate_reads_every_figure(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, GOOD)
+    values = int_phases.simulate(tmp_path / "run", "int_phases", "* deck\n")
+    assert values == {name: 0.5 for name in int_phases.FIGURES}
 
 
 @pytest.mark.parametrize("name", int_phases.FIGURES)
-def test_missing_figure_fails(name):
-    text = re.sub(rf"^RESULT {name} .*$", f"RESULT {name} ", GOOD, flags=re.M)
-    with pytest.raises(int_phases.BenchError, match=f"no value for {name}"):
-        int_phases.parse(text)
-    with pytest.raises(int_phases.BenchError, match=f"no value for {name}"):
-        int_phases.parse(text.replace(f"RESULT {name} ", f"RESULT {name} failed"))
+@pytest.mark.parametrize("broken", ["", "failed", None])
+def test_missing_figure_fails(tmp_path, monkeypatch, name, broken):
+    # ngspice echoes nothing or a word for a failed measure; None drops the line
+    lines = [line for line in GOOD if broken is not None or f" {name} " not in line]
+    if broken is not None:
+        lines = [f"{spice.RESULT} {name} {broken}".rstrip() if f" {name} " in line else line
+                 for line in lines]
+    fake_ngspice(tmp_path, monkeypatch, lines)
+    with pytest.raises(spice.SimulationError):
+        int_phases.simulate(tmp_path / "run", "int_phases", "* deck\n")
 
 
-def test_doubled_figure_fails():
-    with pytest.raises(int_phases.BenchError, match="no value for vg_pre"):
-        int_phases.parse(GOOD + "\nRESULT vg_pre 0.6")
+def test_doubled_figure_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, GOOD + [f"{spice.RESULT} vg_pre 0.6"])
+    with pytest.raises(spice.SimulationError, match="vg_pre printed twice"):
+        int_phases.simulate(tmp_path / "run", "int_phases", "* deck\n")
 
 
 def test_figures_from_values():
@@ -92,39 +107,18 @@ def test_stimulus_phases():
 # one-device DC run at 100 nA x W / L and Vds = 50 mV, and the two are iterated twice.
 
 W_UM, L_UM, VDD = 0.30, 0.13, 1.2
-
-
-def _run(folder: Path, text: str) -> str:
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spice.spiceinit(spice.kit()))
-    (folder / "deck.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                         text=True, timeout=300)
-    assert run.returncode == 0, run.stdout + run.stderr
-    return run.stdout
+TT = spice.Corner("typ_1p20V_25C", "tt", VDD, 25.0)
 
 
 def threshold(folder: Path, source: float) -> float:
-    models = spice.kit() / "libs.tech" / "ngspice" / "models"
     current = 100e-9 * W_UM / L_UM
-    text = f"""* threshold of MNT2 at its body bias
-.lib {models / 'cornerMOSlv.lib'} mos_tt
-.temp 25
-VD d 0 {source + 0.05}
-VG g 0 {source}
-VS s 0 {source}
-XM d g s 0 sg13_lv_nmos w={W_UM}u l={L_UM}u
-.control
-set num_threads=1
-dc vg {source} {source + 1.2} 0.001
-let id = -i(vd)
-meas dc vg_on find v(g) when id={current}
-echo "RESULT vth $&vg_on"
-.endc
-.end
-"""
-    found = re.findall(r"^RESULT vth (\S+)$", _run(folder, text), re.M)
-    return float(found[0]) - source
+    circuit = [f"VD d 0 {source + 0.05}", f"VG g 0 {source}", f"VS s 0 {source}",
+               f"XM d g s 0 sg13_lv_nmos w={W_UM}u l={L_UM}u"]
+    control = [f"dc vg {source} {source + 1.2} 0.001", "let id = -i(vd)",
+               f"meas dc vg_on find v(g) when id={current}",
+               f'echo "{spice.RESULT} vth $&vg_on"']
+    part = spice.Part("threshold", TT, [], circuit, control, ["vth"])
+    return spice.run(part, folder, spice.kit())["vth"] - source
 
 
 @pytest.mark.characterised

@@ -666,10 +666,9 @@ def outer_pads(plan: RowPlan, trunk_x: dict):
 
 # TRUNKS
 
-def trunk_landings(plan: RowPlan, net: str, x: float, contacts: bool = True):
-    """Metal1 from each contact of the net to its trunk, and a landing under each of its
-    Via1s; only the landings when the wiring model joins the contacts."""
-    for d in plan.diffusions(net=net) if contacts else ():
+def trunk_landings(plan: RowPlan, net: str, x: float):
+    """Metal1 from each contact of the net to its trunk, with a Via1 there."""
+    for d in plan.diffusions(net=net):
         y = snap((d.strip[0] + d.strip[1]) / 2)
         if abs(d.x - x) > 1e-9:
             box = (snap(min(d.x, x) - TRUNK_HALF), snap(y - VIA_LANDING[1] / 2),
@@ -679,6 +678,10 @@ def trunk_landings(plan: RowPlan, net: str, x: float, contacts: bool = True):
                                   f"cannot reach its trunk at x = {x:.3f}")
             plan.metal.append((net, "Metal1", box, False))
         plan.vias.append((net, x, y))
+
+
+def via_landings(plan: RowPlan, net: str):
+    """Metal1 under each Via1 of the net placed so far."""
     for net_, vx, vy in list(plan.vias):
         if net_ == net:
             box = (snap(vx - VIA_LANDING[0] / 2), snap(vy - VIA_LANDING[1] / 2),
@@ -698,10 +701,11 @@ def landing_trunk(rows, table, trunks, land=False):
     if not trunks:
         return None
     net = trunks[0]
-    for row in rows if not land else ():
-        for device in row.row.nmos + row.row.pmos:
-            if device not in (BREAK, SPREAD) and table[device]["g"] == net and net not in row.row.outer:
-                return None
+    padded = any(device not in (BREAK, SPREAD) and table[device]["g"] == net
+                 and net not in row.row.outer
+                 for row in rows for device in row.row.nmos + row.row.pmos)
+    if padded and not land:
+        return None
     if not rows[0].diffusions(net=net, side="nmos"):
         return None
     return net
@@ -820,7 +824,10 @@ def prepare(name: str, cell_table: dict, plan: Plan):
         pads(row)
         poly[row.name] = row.outer_poly = outer_pads(row, trunk_x)
         if landing is not None:
-            trunk_landings(row, landing, trunk_x[landing], contacts=not plan.land)
+            # with land, the wiring model joins the contacts
+            if not plan.land:
+                trunk_landings(row, landing, trunk_x[landing])
+            via_landings(row, landing)
         join_pads(row, trunks, row.row.pins)
     return Prepared(rows, poly, trunks, trunk_x, width)
 

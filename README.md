@@ -312,7 +312,7 @@ its core.
 
 Before this model the placer was 1,125 lines in swante/layout/placer.py and 637 in
 swante/layout/route.py, a depth-first search with step, search and restart counts. It is now
-926 lines in placer.py, 292 in swante/layout/rows.py (the row plan, its rules and gate poly,
+933 lines in placer.py, 292 in swante/layout/rows.py (the row plan, its rules and gate poly,
 read by both) and 806 in route.py. swante_dom_and2_1 and the finger what-if have no routed
 net, so their GDS XOR to nothing against the ones built before the change, and their LEF is
 the same.
