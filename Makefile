@@ -7,8 +7,8 @@ PYTHON_VENV := .venv/bin/python
 PY := $(PYTHON_VENV)
 STEP := python3 .ci/step
 
-.PHONY: all venv cells extract lib views block test test-built test-characterised check signoff \
-	update clean flexcell-probe kit-comparison
+.PHONY: all venv cells whatif-cells whatif extract lib views block test test-built test-whatif \
+	test-characterised check signoff update clean flexcell-probe kit-comparison
 
 all: cells block views
 
@@ -20,13 +20,30 @@ venv: .venv/installed
 	touch $@
 
 # CELLS AND VIEWS
+# Hash seed 0 here and in whatif, so that the hash-seed test builds seed 1 only.
 cells: venv
-	$(PY) -m swante.layout.build --out build/gds --lef build/lef --log build/reports/fallbacks.md
+	PYTHONHASHSEED=0 $(PY) -m swante.layout.build --out build/gds --lef build/lef \
+		--log build/reports/fallbacks.md
 
-# template booleans on the built GDS, the what-ifs through the kit's DRC and LVS, and the
-# builds under two hash seeds
+# template booleans on the built GDS and the library cells under a second hash seed
 test-built: venv
-	$(PY) -m pytest -q -m "built or kit or wiring"
+	$(PY) -m pytest -q -m "(built or wiring) and not whatif"
+
+# WHAT-IF CELLS
+# Each table is built on its own. A refused one leaves build/whatif/NAME.refused and no GDS,
+# so that sign-off fails its items instead of the step stopping before it runs.
+WHATIF_TABLES := $(sort $(wildcard tests/cases/whatif_*.toml))
+
+whatif-cells: venv
+	$(PY) -m swante.layout.whatif --out build/whatif $(WHATIF_TABLES)
+
+# PARTIAL by design: only these four checks apply to a cell outside the library
+whatif: whatif-cells
+	signoff run signoff/whatif.toml --only drc,lvs,lef,original
+
+# drain distances of the DICE what-if and the what-ifs under a second hash seed
+test-whatif: venv
+	$(PY) -m pytest -q -m whatif
 
 # EXTRACTION AND CHARACTERISATION
 # Read once, on first use, because loading the table checks it against the kit. A table that
@@ -53,7 +70,7 @@ include flow/Makefile.inc
 
 # TESTS AND SIGN-OFF
 test: venv
-	$(PY) -m pytest -q -m "not built and not characterised and not kit and not wiring"
+	$(PY) -m pytest -q -m "not built and not characterised and not wiring and not whatif"
 
 # second simulation of the constraints, on the Liberty just written
 test-characterised: views
@@ -62,11 +79,13 @@ test-characterised: views
 signoff:
 	signoff run signoff/swante.toml
 
-# CI order: unit tests, every cell, the block after the last cell, characterisation, sign-off
+# CI order: unit tests, every cell, the what-ifs, the block after the last cell,
+# characterisation, sign-off
 check: venv
 	rm -f build/ci-times.tsv
 	$(STEP) unit-tests -- $(MAKE) --no-print-directory test
 	$(STEP) cells -- $(MAKE) --no-print-directory cells test-built
+	$(STEP) whatif -- $(MAKE) --no-print-directory whatif-cells test-whatif whatif
 	$(STEP) block -- $(MAKE) --no-print-directory block
 	$(STEP) characterise -- $(MAKE) --no-print-directory views test-characterised
 	$(STEP) signoff -- $(MAKE) --no-print-directory signoff
@@ -80,9 +99,13 @@ update: cells views
 
 # C4M-FLEXCELL PROBE
 # Not in CI. Builds c4m-flexcell's inverter on its stock canvas and on the kit's 3.78 um row,
-# and prints the DRC rules that fire on each.
+# and prints the rules that sign-off's drc fires on each. Its verdict is FAIL by design, so only
+# an exit past 1 (a configuration sign-off cannot read) stops here.
 flexcell-probe: venv
 	$(PY) flow/flexcell_probe.py --out build/flexcell
+	rm -f build/signoff/flexcell/report.json
+	signoff run signoff/flexcell.toml --only drc || test $$? -le 1
+	$(PY) flow/flexcell_probe.py --report build/signoff/flexcell/report.json
 
 clean:
 	rm -rf build

@@ -2,9 +2,11 @@ Design review
 =============
 
 We keep one row here for every finding of the plan's design review ("Design review of the plan",
-rounds 1 to 5). R1 to R15 are the first round's findings and C1 to C3 are the cases of the second
+rounds 1 to 7). R1 to R15 are the first round's findings and C1 to C3 are the cases of the second
 round. S1 to S5 are the third round's findings, T1 to T5 the fourth's, from the review of the
-study and core-cell work, and W1 to W5 the fifth's, from the review of the row wiring change. The
+study and core-cell work, and W1 to W5 the fifth's, from the review of the row wiring change.
+V1 to V5 come from the sixth round, the review of the what-if sign-off, and X1 to X3 from the
+seventh, the review of the power-grid via step. The
 fix itself is carried by the plan ("SWANTE: noise-tolerant domino and DICE cells for IHP SG13G2,
 and their test chip"). A row names the test or sign-off item that shows the fix in the project,
 and a part that is not built yet names its row in signoff/pending. The issue that builds a part
@@ -268,8 +270,10 @@ that is seen at once, and low when the error stays at one point of a figure.
      - The model is built in one order (nets by name, candidates by position), CP-SAT runs on one
        worker with a fixed seed and a deterministic limit, ortools is pinned, and only a proven
        optimum is drawn. A tie-break by rank orders equal-cost wirings.
-     - tests/test_routing.py: ``test_gds_does_not_depend_on_the_hash_seed`` (each cell and
-       what-if under hash seeds 0 and 1, GDS XOR empty), ``test_tie_break_leaves_one_optimum``
+     - tests/test_routing.py: ``test_library_gds_does_not_depend_on_the_hash_seed`` and
+       ``test_what_if_gds_does_not_depend_on_the_hash_seed`` (each cell and what-if built under
+       hash seed 1, GDS XOR empty against the seed-0 builds of ``make cells`` and
+       ``make whatif-cells``), ``test_tie_break_leaves_one_optimum``
        (no other drawing reaches the optimum of the cross-coupled and DICE what-ifs, while
        without the tie-break one does)
    * - W4
@@ -291,3 +295,74 @@ that is seen at once, and low when the error stays at one point of a figure.
        units.
      - ``test_model_size_and_work`` prints each model's size and work; CI step times in
        reports/ci-times.md
+   * - V1
+     - The DICE what-if was drawn as swante_dice_dlhq_1 and the finger what-if as
+       swante_dom_and2_1, the names of central cell 4 and of a library cell. Once the latch
+       lands, two layouts and two schematics would share a name.
+     - medium
+     - Every what-if is swante_whatif_NAME in tests/cases/whatif_NAME.toml and .cdl. The build of
+       the what-ifs stops on a name that is a library cell or a ``plan:cell`` row of
+       signoff/pending.
+     - tests/test_whatif.py: ``test_no_what_if_takes_a_library_or_planned_name``,
+       ``test_a_taken_name_is_refused`` (a library name and a planned name),
+       ``test_table_and_cell_name_must_agree``
+   * - V2
+     - A what-if refused by the placer stopped ``make`` before sign-off ran, so no what-if was
+       judged and no pending row could hold the refusal.
+     - medium
+     - ``make whatif-cells`` builds each table in its own process after deleting its old GDS
+       and LEF, writes a refusal to build/whatif/NAME.refused and goes on. ``make whatif`` then
+       runs sign-off, which fails the refused cell's items. Any other failure of a build stops
+       the step.
+     - tests/test_whatif.py: ``test_a_refused_table_leaves_its_message_and_the_rest_are_built``
+       (the finger what-if at 8 sites beside the pMOS-finger one),
+       ``test_a_build_that_fails_otherwise_stops_the_step``
+   * - V3
+     - Removing the kit tests would have removed the only check of the DICE pairs' drain
+       distance, and a row drawn inside a test would get no DRC or LVS at all.
+     - medium
+     - The distance stays a test over the GDS of the whatif step. Every what-if is a table under
+       tests/cases/ (the pMOS-finger row that a test drew from an edited table is now
+       whatif_pmos_fingers.toml), and signoff/whatif.toml lists each with its ports.
+     - tests/test_routing.py: ``test_dice_pairs_keep_a_row_pitch_between_their_drains``
+       (3.918 and 3.807 um); tests/test_whatif.py: ``test_configuration_lists_every_table``,
+       ``test_configuration_takes_ports_and_schematic_from_each_table``
+   * - V4
+     - The flexcell probe's inverters have no LEF and are row cells by default, so ``drc``
+       failed them before the deck ran and printed no rule.
+     - low
+     - signoff/flexcell.toml gives each inverter ``row = false`` and is run with
+       ``--only drc``. The target reads report.json and fails on an error item or on a cell with
+       neither a pass item nor a rule item.
+     - ``make flexcell-probe`` (Gat.d 2 and NW.d 5 on the moved inverter, none on the stock
+       one); tests/test_flexcell_probe.py
+   * - V5
+     - The cells step took 220.9 s of CPU at 8bfa7a4, over its 2 core-minutes once the
+       flip-flop's solve and the hash-seed builds are added, and a ``whatif`` prerequisite of
+       ``check`` would be timed by no step.
+     - low
+     - ``whatif`` is a step of its own, after ``cells``. ``make cells`` and
+       ``make whatif-cells`` build under hash seed 0, and the hash-seed tests build seed 1 only.
+       The plan gives the cells step 3 core-minutes and the whatif step 3.
+     - CI step times in reports/ci-times.md
+   * - X1
+     - Hooked after detailed placement, the power-grid via step runs before CTS and global-route
+       repair, which can resize a twin into a footed domino and clone it under a kept pad.
+     - high
+     - The step runs before detailed routing, and the project's flows set_dont_touch our
+       instances.
+     - not built: ``plan:flow:pdn_clear``
+   * - X2
+     - Trimming a via stack to the cuts that keep clear can leave a lone cut or a pair, whose
+       pads break Mn.d.
+     - medium
+     - A stack is removed, or trimmed only to one contiguous run whose pads meet every layer's
+       least area.
+     - not built: ``plan:flow:pdn_clear``
+   * - X3
+     - A sweep in R0 and MX under one stripe sees one stripe phase and misses MY, R180 and the
+       second phase, one of which alone gives swante_int_and2_1's 0.195 um gap.
+     - medium
+     - The clash rule is tested on every cell, orientation, phase and offset from the LEFs, and
+       the routed block places each kind of case in R0 and MY under two adjacent stripes.
+     - not built: ``plan:flow:pdn_clear``

@@ -291,9 +291,10 @@ def test_garbled_devices_are_refused(tmp_path):
     assert "swante_dom_and2_1 devices = {}, must be a table of devices" in refusal(path)
 
 
-@pytest.mark.parametrize("stem", ["cross_latch", "dice_latch", "fingers"])
-def test_what_if_tables_pass(stem):
-    assert swante_cells.cells(ROOT / "tests" / "cases" / f"{stem}.toml")
+@pytest.mark.parametrize("table", sorted((ROOT / "tests" / "cases").glob("whatif_*.toml")),
+                         ids=lambda path: path.stem)
+def test_what_if_tables_pass(table):
+    assert swante_cells.cells(table)
 
 
 def test_build_stops_on_bad_table(tmp_path):

@@ -3,7 +3,6 @@ from pathlib import Path
 
 import pytest
 
-import kit_run
 from swante import cells
 from swante.layout import domino, placer
 from test_cells import check_cell, read_cdl
@@ -11,49 +10,53 @@ from test_cells import check_cell, read_cdl
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 CELL = "swante_dom_and2_1"
+FINGERS = "swante_whatif_fingers"
+PMOS_FINGERS = "swante_whatif_pmos_fingers"
 STACK = ("MN_FOOT", "MN_A", "MN_B")
 
 
-def what_if():
-    return cells.cells(CASES / "fingers.toml")
+def what_if(name=FINGERS):
+    return copy.deepcopy(cells.cells(CASES / f"{name.removeprefix('swante_')}.toml")[name])
+
+
+def plan_of(table):
+    return placer.Plan.from_table(table["plan"])
 
 
 def library():
     return copy.deepcopy(cells.cells())
 
 
-# WHAT-IF TABLE
+# WHAT-IF TABLES
 
-def test_what_if_table_and_schematic_agree():
-    assert check_cell(what_if()[CELL], read_cdl(CASES / "fingers.cdl", CELL)) == []
+@pytest.mark.parametrize("name", [FINGERS, PMOS_FINGERS])
+def test_what_if_table_and_schematic_agree(name):
+    cdl = CASES / f"{name.removeprefix('swante_')}.cdl"
+    assert check_cell(what_if(name), read_cdl(cdl, name)) == []
 
 
-def test_what_if_differs_from_the_library_only_in_stack_fingers():
-    table, base = what_if()[CELL], library()[CELL]
-    for name, device in base["devices"].items():
-        changed = dict(device, nf=2) if name in STACK else device
-        assert table["devices"][name] == changed
+@pytest.mark.parametrize("name, changed", [(FINGERS, STACK), (PMOS_FINGERS, ("MP_OUT",))])
+def test_what_if_differs_from_the_library_only_in_fingers(name, changed):
+    table, base = what_if(name), library()[CELL]
+    assert set(table["devices"]) == set(base["devices"])
+    for device, fields in base["devices"].items():
+        expected = dict(fields, nf=2) if device in changed else fields
+        assert table["devices"][device] == expected
+
+
+@pytest.mark.parametrize("name", [FINGERS, PMOS_FINGERS])
+def test_what_if_plan_is_the_library_plan(name):
+    assert plan_of(what_if(name)) == domino.plan()
 
 
 def test_stack_is_folded_with_its_inner_nets_joined():
-    rows, _poly, trunk_x, _width, _model = placer.plan_cell(CELL, what_if()[CELL], domino.plan())
+    table = what_if()
+    rows, _poly, trunk_x, _width, _model = placer.plan_cell(FINGERS, table, plan_of(table))
     lower = rows[0]
     gates = [e.instance for e in lower.sides["nmos"] if isinstance(e, placer.Gate)]
     assert gates == ["MN_B_1", "MN_B_2", "MN_A_1", "MN_A_2", "MN_FOOT_1", "MN_FOOT_2"]
     assert lower.gutter == {"N1": "down", "N2": "up"}
     assert trunk_x["X"] == lower.diffusions(net="X", side="nmos")[0].x
-
-
-@pytest.mark.kit
-def test_stack_at_two_fingers_passes_kit_drc_and_lvs(tmp_path):
-    gds = kit_run.built(CELL, CASES / "fingers.toml", tmp_path)
-    assert kit_run.drc(gds, CELL, tmp_path / "drc") == {}
-    assert kit_run.lvs(gds, CELL, CASES / "fingers.cdl", tmp_path / "lvs")
-
-    # the same layout against a schematic with A and B swapped on MN_A must not match
-    swapped = tmp_path / "swapped.cdl"
-    swapped.write_text((CASES / "fingers.cdl").read_text().replace("MN_A N1 A N2", "MN_A N1 B N2"))
-    assert not kit_run.lvs(gds, CELL, swapped, tmp_path / "lvs_swapped")
 
 
 # LIMITS
@@ -82,18 +85,6 @@ def test_pmos_too_wide_names_it():
         placer.plan_cell(CELL, table[CELL], domino.plan())
 
 
-@pytest.mark.kit
-def test_pmos_fingers_pass_kit_drc(tmp_path):
-    table = tmp_path / "cells.toml"
-    text = (ROOT / "cells" / "cells.toml").read_text()
-    text = text.replace('MP_OUT = { kind = "pmos", w = 1.12, l = 0.13, nf = 1,',
-                        'MP_OUT = { kind = "pmos", w = 1.12, l = 0.13, nf = 2,')
-    text = text.replace("width_sites = 4", "width_sites = 9")
-    table.write_text(text)
-    gds = kit_run.built(CELL, table, tmp_path)
-    assert kit_run.drc(gds, CELL, tmp_path / "drc") == {}
-
-
 @pytest.mark.parametrize("gap, filled, found", [
     (0.175, False, True), (0.18, False, False), (0.175, True, False)])
 def test_pin_strip_notch_to_its_own_wire(gap, filled, found):
@@ -105,10 +96,8 @@ def test_pin_strip_notch_to_its_own_wire(gap, filled, found):
 
 
 def test_pmos_fingers_are_bridged():
-    table = library()
-    table[CELL]["devices"]["MP_OUT"].update(nf=2)
-    table[CELL]["width_sites"] = 9
-    rows, _poly, _trunk_x, _width, _model = placer.plan_cell(CELL, table[CELL], domino.plan())
+    table = what_if(PMOS_FINGERS)
+    rows, _poly, _trunk_x, _width, _model = placer.plan_cell(PMOS_FINGERS, table, plan_of(table))
     upper = rows[1]
     columns = [c for c in upper.columns if c.pmos is not None and c.pmos.device == "MP_OUT"]
     assert len(columns) == 2 and columns[0].group == columns[1].group
@@ -124,9 +113,9 @@ def test_narrow_cell_names_the_row_and_the_sites_it_needs():
 
 def test_what_if_one_site_short_fails():
     table = what_if()
-    table[CELL]["width_sites"] = 8
+    table["width_sites"] = 8
     with pytest.raises(placer.LayoutError, match=r"lower row needs 4.090 um, .* it fits 9"):
-        placer.plan_cell(CELL, table[CELL], domino.plan())
+        placer.plan_cell(FINGERS, table, plan_of(table))
 
 
 def test_device_left_out_of_the_rows_fails():

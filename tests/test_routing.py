@@ -8,18 +8,19 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-import kit_run
 from swante import cells
 from swante.layout import domino, placer, route
 from test_cells import check_cell, read_cdl
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-LATCH = "swante_cross_latch"
-DICE = "swante_dice_dlhq_1"
+WHATIF = ROOT / "build" / "whatif"
+LATCH = "swante_whatif_cross_latch"
+DICE = "swante_whatif_dice_latch"
 DOMINO = "swante_dom_and2_1"
 TWIN = "swante_twin_and2_1"
 INT = "swante_int_and2_1"
+FINGERS = "swante_whatif_fingers"
 
 
 def what_if(stem, name):
@@ -32,13 +33,13 @@ def plan_of(table):
 
 @pytest.fixture(scope="module")
 def latch():
-    table = what_if("cross_latch", LATCH)
+    table = what_if("whatif_cross_latch", LATCH)
     return placer.plan_cell(LATCH, table, plan_of(table))
 
 
 @pytest.fixture(scope="module")
 def dice():
-    table = what_if("dice_latch", DICE)
+    table = what_if("whatif_dice_latch", DICE)
     return placer.plan_cell(DICE, table, plan_of(table))
 
 
@@ -65,7 +66,7 @@ def option(model, row, net, kind, track=None, x=None):
 
 # WHAT-IF TABLES
 
-@pytest.mark.parametrize("stem, name", [("cross_latch", LATCH), ("dice_latch", DICE)])
+@pytest.mark.parametrize("stem, name", [("whatif_cross_latch", LATCH), ("whatif_dice_latch", DICE)])
 def test_what_if_table_and_schematic_agree(stem, name):
     assert check_cell(what_if(stem, name), read_cdl(CASES / f"{stem}.cdl", name)) == []
 
@@ -108,7 +109,7 @@ def test_pin_on_a_net_with_one_diffusion(latch):
 # DIFFUSION BREAKS AND STACKS
 
 def test_break_starts_a_new_diffusion():
-    table = what_if("cross_latch", LATCH)
+    table = what_if("whatif_cross_latch", LATCH)
     table["width_sites"] = 8
     plan = plan_of(table)
     lower = placer.Row(nmos=("MW1", placer.BREAK, "MN1"), pmos=plan.lower.pmos,
@@ -119,21 +120,21 @@ def test_break_starts_a_new_diffusion():
 
 
 def test_stacked_net_needs_both_contacts():
-    table = what_if("dice_latch", DICE)
+    table = what_if("whatif_dice_latch", DICE)
     table["plan"]["lower"]["stacked"] = ["X1", "D"]
     with pytest.raises(placer.LayoutError, match="D is stacked in the lower row but lacks"):
         placer.prepare(DICE, table, plan_of(table))
 
 
 def test_spreading_break_cannot_end_a_list():
-    table = what_if("dice_latch", DICE)
+    table = what_if("whatif_dice_latch", DICE)
     table["plan"]["upper"]["pmos"] = table["plan"]["upper"]["pmos"] + ["~"]
     with pytest.raises(placer.LayoutError, match="a spreading break ends the upper row's pmos"):
         placer.prepare(DICE, table, plan_of(table))
 
 
 def test_spreading_break_shares_the_spare_width():
-    table = what_if("dice_latch", DICE)
+    table = what_if("whatif_dice_latch", DICE)
     rows = [placer.RowPlan("upper", plan_of(table).upper, True)]
     rows[0].sides = {side: placer.chain("upper", side, getattr(rows[0].row, side),
                                         table["devices"], ())
@@ -150,14 +151,14 @@ def test_spreading_break_shares_the_spare_width():
 # PLANS IN A TABLE
 
 def test_plan_with_an_unknown_row_key_fails():
-    table = what_if("cross_latch", LATCH)
+    table = what_if("whatif_cross_latch", LATCH)
     table["plan"]["lower"]["gates"] = ["MN1"]
     with pytest.raises(placer.LayoutError, match="unknown row keys gates"):
         plan_of(table)
 
 
 def test_plan_without_an_upper_row_fails():
-    table = what_if("cross_latch", LATCH)
+    table = what_if("whatif_cross_latch", LATCH)
     del table["plan"]["upper"]
     with pytest.raises(placer.LayoutError, match="the plan has no upper row"):
         plan_of(table)
@@ -272,7 +273,7 @@ def test_stub_is_long_enough_for_its_area():
 @pytest.mark.parametrize("offset, refused", [(0.21, True), (0.42, False)])
 def test_stub_beside_another_nets_trunk(offset, refused):
     # W1: D's Metal2 stub 0.21 um from GATE's trunk would touch it
-    rows, _poly, trunks, trunk_x, width = prepared("cross_latch", LATCH)
+    rows, _poly, trunks, trunk_x, width = prepared("whatif_cross_latch", LATCH)
     x = rows[0].diffusions(net="D")[0].x
     model = route.Router(LATCH, rows, trunks, trunk_x, width,
                          {"GATE": [placer.snap(x + offset)]})
@@ -310,7 +311,7 @@ def test_pin_access_beside_metal2(gap, low, high, access):
 @pytest.mark.parametrize("pin_x, refused", [(0.24, True), (1.2, False)])
 def test_pin_beside_a_stub(pin_x, refused):
     # W2: a pin within TRUNK_KEEPOUT of a stub over its y span has no via of its own
-    model = router("cross_latch", LATCH)
+    model = router("whatif_cross_latch", LATCH)
     rows = model.rows
     x = rows[0].diffusions(net="D")[0].x
     assert abs(pin_x - x) < placer.TRUNK_KEEPOUT or not refused
@@ -326,7 +327,7 @@ def test_pin_beside_a_stub(pin_x, refused):
 @pytest.mark.parametrize("offset, refused", [(0.295, True), (0.30, False)])
 def test_pad_keeps_its_distance_from_its_trunk(offset, refused):
     # a pad and its trunk's Via1 alone on a track would make a Metal1 island short of M1.d
-    rows, _poly, trunks, trunk_x, width = prepared("cross_latch", LATCH)
+    rows, _poly, trunks, trunk_x, width = prepared("whatif_cross_latch", LATCH)
     column = next(c.x for c in rows[0].columns if placer.column_net(c) == "X2")
     model = route.Router(LATCH, rows, trunks, trunk_x, width,
                          {"X2": [placer.snap(column + offset)]})
@@ -341,44 +342,44 @@ def test_pad_keeps_its_distance_from_its_trunk(offset, refused):
 def test_clashing_trunks_are_named():
     # W4: X1 and GATE 0.21 um apart cannot both stand; X2, D and DN are free
     x = route.TRUNK_PITCH * 4
-    model = router("cross_latch", LATCH, {"X1": [x], "GATE": [placer.snap(x + 0.21)]})
+    model = router("whatif_cross_latch", LATCH, {"X1": [x], "GATE": [placer.snap(x + 0.21)]})
     with pytest.raises(placer.RoutingError,
-                       match=r"swante_cross_latch: nets GATE, X1 cannot all be wired"):
+                       match=r"swante_whatif_cross_latch: nets GATE, X1 cannot all be wired"):
         model.solve()
 
 
 def test_undecided_model_is_never_drawn():
-    model = router("cross_latch", LATCH)
+    model = router("whatif_cross_latch", LATCH)
     with pytest.raises(placer.UndecidedError, match="deterministic limit"):
         model.solve(limit=1e-6)
     assert not any(row.stubs or row.flat for row in model.rows)
 
 
 def test_row_one_site_short_fails_by_name():
-    table = what_if("cross_latch", LATCH)
+    table = what_if("whatif_cross_latch", LATCH)
     table["width_sites"] = 3
     with pytest.raises(placer.LayoutError, match=r"lower row needs 1.540 um, .* it fits 4"):
         placer.plan_cell(LATCH, table, plan_of(table))
 
 
 def test_dice_two_sites_short_names_its_nets():
-    table = what_if("dice_latch", DICE)
+    table = what_if("whatif_dice_latch", DICE)
     table["width_sites"] = 10
-    with pytest.raises(placer.RoutingError, match=r"swante_dice_dlhq_1: nets .* cannot all"):
+    with pytest.raises(placer.RoutingError, match=r"swante_whatif_dice_latch: nets .* cannot all"):
         placer.plan_cell(DICE, table, plan_of(table))
 
 
 @pytest.mark.parametrize("first", [0, 1])
 def test_cost_picks_the_cheaper_trunk_whichever_is_listed_first(latch, first):
     best, other = latch.trunk_x["X2"], 2.16
-    costs = {x: router("cross_latch", LATCH, {"X2": [x]}).solve().cost for x in (best, other)}
+    costs = {x: router("whatif_cross_latch", LATCH, {"X2": [x]}).solve().cost for x in (best, other)}
     assert costs[best] < costs[other]
     listed = [best, other] if first == 0 else [other, best]
-    answer = router("cross_latch", LATCH, {"X2": listed}).solve()
+    answer = router("whatif_cross_latch", LATCH, {"X2": listed}).solve()
     assert answer.trunk_x["X2"] == best and answer.cost == costs[best]
 
 
-@pytest.mark.parametrize("stem, name", [("cross_latch", LATCH), ("dice_latch", DICE)])
+@pytest.mark.parametrize("stem, name", [("whatif_cross_latch", LATCH), ("whatif_dice_latch", DICE)])
 def test_tie_break_leaves_one_optimum(stem, name):
     # W3: without the tie-break other drawings cost the same
     model = router(stem, name)
@@ -411,9 +412,9 @@ def test_dice_pairs_have_their_pmos_drains_at_opposite_ends(dice, pair):
 
 def test_model_size_and_work(latch, dice, capsys):
     library = cells.cells()[DOMINO]
-    fingers = cells.cells(CASES / "fingers.toml")[DOMINO]
+    fingers = what_if("whatif_fingers", FINGERS)
     models = {DOMINO: placer.plan_cell(DOMINO, library, domino.plan()).model,
-              "fingers what-if": placer.plan_cell(DOMINO, fingers, domino.plan()).model,
+              FINGERS: placer.plan_cell(FINGERS, fingers, plan_of(fingers)).model,
               LATCH: latch.model, DICE: dice.model}
     with capsys.disabled():
         for name, model in models.items():
@@ -421,30 +422,7 @@ def test_model_size_and_work(latch, dice, capsys):
     assert models[DOMINO].booleans == 0 and models[DICE].booleans > models[LATCH].booleans
 
 
-# KIT CHECKS
-
-def swapped_lvs(gds: Path, name: str, cdl: Path, lines: dict, out: Path) -> bool:
-    """LVS against a copy of the schematic with the given device lines rewritten."""
-    text = cdl.read_text()
-    for old, new in lines.items():
-        assert old in text
-        text = text.replace(old, new)
-    swapped = out / "swapped.cdl"
-    swapped.write_text(text)
-    return kit_run.lvs(gds, name, swapped, out / "lvs_swapped")
-
-
-@pytest.mark.kit
-def test_cross_latch_passes_kit_drc_and_lvs(tmp_path):
-    gds = kit_run.built(LATCH, CASES / "cross_latch.toml", tmp_path)
-    cdl = CASES / "cross_latch.cdl"
-    assert kit_run.drc(gds, LATCH, tmp_path / "drc") == {}
-    assert kit_run.lvs(gds, LATCH, cdl, tmp_path / "lvs")
-
-    # GATE and X2 swapped between the gates of MW1 and MN1 must not match
-    assert not swapped_lvs(gds, LATCH, cdl, {"MN1 X1 X2 VSS": "MN1 X1 GATE VSS",
-                                             "MW1 X1 GATE D": "MW1 X1 X2 D"}, tmp_path)
-
+# DRAIN DISTANCE
 
 def drain_distance(gds: Path, planned, one: str, other: str) -> float:
     """Least distance between the source/drain Activ (Activ outside GatPoly) under the two
@@ -468,23 +446,17 @@ def drain_distance(gds: Path, planned, one: str, other: str) -> float:
     return min(pair.distance() for pair in pairs.each()) * layout.dbu
 
 
-@pytest.mark.kit
-def test_dice_what_if_passes_kit_drc_and_lvs(tmp_path, dice, capsys):
-    gds = kit_run.built(DICE, CASES / "dice_latch.toml", tmp_path)
-    cdl = CASES / "dice_latch.cdl"
-    assert kit_run.drc(gds, DICE, tmp_path / "drc") == {}
-    assert kit_run.lvs(gds, DICE, cdl, tmp_path / "lvs")
-
+@pytest.mark.built
+@pytest.mark.whatif
+@pytest.mark.parametrize("pair", [("X1", "X3"), ("X2", "X4")])
+def test_dice_pairs_keep_a_row_pitch_between_their_drains(dice, pair, capsys):
     # node pairs hit together flip the latch; the aim is one row pitch between their drains
-    for pair in (("X1", "X3"), ("X2", "X4")):
-        distance = drain_distance(gds, dice, *pair)
-        with capsys.disabled():
-            print(f"\n{DICE}: drain Activ of {pair[0]} and {pair[1]} {distance:.3f} um apart")
-        assert distance >= 3.78
-
-    # X2 and X4 swapped between the gates of MN1 and MP1 must not match
-    assert not swapped_lvs(gds, DICE, cdl, {"MN1 X1 X2 VSS": "MN1 X1 X4 VSS",
-                                            "MP1 X1 X4 VDD": "MP1 X1 X2 VDD"}, tmp_path)
+    gds = WHATIF / f"{DICE}.gds"
+    assert gds.exists(), f"{gds} is not built; make whatif-cells builds it"
+    distance = drain_distance(gds, dice, *pair)
+    with capsys.disabled():
+        print(f"\n{DICE}: drain Activ of {pair[0]} and {pair[1]} {distance:.3f} um apart")
+    assert distance >= 3.78
 
 
 # HASH SEEDS
@@ -508,27 +480,35 @@ def xor_empty(one: Path, other: Path) -> bool:
     return True
 
 
+def built_again(table: Path, name: str, out: Path) -> Path:
+    """The cell built under hash seed 1."""
+    env = dict(os.environ, PYTHONHASHSEED="1")
+    run = subprocess.run([sys.executable, "-m", "swante.layout.build", "--table", str(table),
+                          "--out", str(out / "gds"), "--lef", str(out / "lef"),
+                          "--log", str(out / "fallbacks.md"), name],
+                         cwd=ROOT, env=env, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    return out / "gds" / f"{name}.gds"
+
+
+# W3: the wiring model is built in one order whatever the hash seed. `make cells` and
+# `make whatif-cells` build under seed 0.
 @pytest.mark.wiring
-@pytest.mark.parametrize("table, name", [
-    (ROOT / "cells" / "cells.toml", DOMINO), (ROOT / "cells" / "cells.toml", TWIN),
-    (ROOT / "cells" / "cells.toml", INT), (CASES / "fingers.toml", DOMINO),
-    (CASES / "cross_latch.toml", LATCH), (CASES / "dice_latch.toml", DICE)])
-def test_gds_does_not_depend_on_the_hash_seed(tmp_path, table, name, capsys):
-    # W3: the wiring model is built in one order whatever the hash seed
-    built = []
-    for seed in ("0", "1"):
-        out = tmp_path / seed
-        env = dict(os.environ, PYTHONHASHSEED=seed)
-        run = subprocess.run([sys.executable, "-m", "swante.layout.build", "--table", str(table),
-                              "--out", str(out / "gds"), "--lef", str(out / "lef"),
-                              "--log", str(out / "fallbacks.md"), name],
-                             cwd=ROOT, env=env, capture_output=True, text=True)
-        assert run.returncode == 0, run.stderr
-        with capsys.disabled():
-            print(f"\nhash seed {seed}: " + " ".join(
-                line for line in run.stdout.splitlines() if "wiring model" in line))
-        built.append(out / "gds" / f"{name}.gds")
-    assert xor_empty(*built)
+@pytest.mark.parametrize("name", [DOMINO, TWIN, INT])
+def test_library_gds_does_not_depend_on_the_hash_seed(tmp_path, name):
+    first = ROOT / "build" / "gds" / f"{name}.gds"
+    assert first.exists(), f"{first} is not built; make cells builds it"
+    assert xor_empty(first, built_again(ROOT / "cells" / "cells.toml", name, tmp_path))
+
+
+@pytest.mark.wiring
+@pytest.mark.whatif
+@pytest.mark.parametrize("table", sorted(CASES.glob("whatif_*.toml")), ids=lambda p: p.stem)
+def test_what_if_gds_does_not_depend_on_the_hash_seed(tmp_path, table):
+    name = "swante_" + table.stem
+    first = WHATIF / f"{name}.gds"
+    assert first.exists(), f"{first} is not built; make whatif-cells builds it"
+    assert xor_empty(first, built_again(table, name, tmp_path))
 
 
 # LANDED TRUNK WITH PADDED GATES

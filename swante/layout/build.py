@@ -10,6 +10,7 @@ from . import domino
 from . import placer as P
 
 FAMILIES = {"domino": domino.GENERATORS}
+REFUSED = 3  # exit status for a description that the placer cannot draw
 
 
 def build(names, out_dir: Path, log: Path, table_path: Path = cells.TABLE, plans=None):
@@ -53,7 +54,12 @@ def main(argv=None):
         raise SystemExit(f"build: {error}")
     names = args.cells or list(table)
     plans = {}
-    for path in build(names, Path(args.out), Path(args.log), args.table, plans):
+    try:
+        written = build(names, Path(args.out), Path(args.log), args.table, plans)
+    except P.LayoutError as error:
+        print(f"build: refused: {error}", file=sys.stderr)
+        return REFUSED
+    for path in written:
         print(f"wrote {path}")
     for name, planned in plans.items():
         free = P.free_pin_tracks(planned)

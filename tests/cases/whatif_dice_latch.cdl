@@ -1,5 +1,5 @@
-* swante_dice_dlhq_1 at the placer's least contacted width, a what-if schematic
-.SUBCKT swante_dice_dlhq_1 Q D GATE VDD VSS
+* swante_whatif_dice_latch at the placer's least contacted width, a what-if schematic
+.SUBCKT swante_whatif_dice_latch Q D GATE VDD VSS
 *.PININFO D:I GATE:I Q:O VDD:B VSS:B
 MP1 X1 X4 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 MN1 X1 X2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
@@ -17,4 +17,4 @@ MN_DN DN D VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 MP_DN DN D VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 MN_Q Q X4 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 MP_Q Q X4 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
-.ENDS swante_dice_dlhq_1
+.ENDS swante_whatif_dice_latch

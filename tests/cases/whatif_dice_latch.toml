@@ -1,6 +1,6 @@
 # what-if table: a DICE latch at the placer's least contacted width, not a library cell
 
-[cells.swante_dice_dlhq_1]
+[cells.swante_whatif_dice_latch]
 about = "DICE latch, transparent while GATE = 1: storage nodes X1..X4 cross-coupled in pairs, nMOS writes of D into X1 and X3 and of DN into X2 and X4, DN and Q inverters"
 family = "dice"
 order = "central"
@@ -12,7 +12,7 @@ function = "D"
 
 # sg13_lv_nmos and sg13_lv_pmos, w and l in um, nf fingers
 # node Xi: pMOS gated by the node before it, nMOS by the node after it
-[cells.swante_dice_dlhq_1.devices]
+[cells.swante_whatif_dice_latch.devices]
 MP1 = { kind = "pmos", w = 0.30, l = 0.13, nf = 1, d = "X1", g = "X4", s = "VDD", b = "VDD" }
 MN1 = { kind = "nmos", w = 0.30, l = 0.13, nf = 1, d = "X1", g = "X2", s = "VSS", b = "VSS" }
 MP2 = { kind = "pmos", w = 0.30, l = 0.13, nf = 1, d = "X2", g = "X1", s = "VDD", b = "VDD" }
@@ -30,17 +30,17 @@ MP_DN = { kind = "pmos", w = 0.30, l = 0.13, nf = 1, d = "DN", g = "D", s = "VDD
 MN_Q = { kind = "nmos", w = 0.30, l = 0.13, nf = 1, d = "Q", g = "X4", s = "VSS", b = "VSS" }
 MP_Q = { kind = "pmos", w = 0.30, l = 0.13, nf = 1, d = "Q", g = "X4", s = "VDD", b = "VDD" }
 
-[cells.swante_dice_dlhq_1.plan]
+[cells.swante_whatif_dice_latch.plan]
 trunks = ["X1", "X4", "X2", "DN", "X3", "D", "GATE"]
 
-[cells.swante_dice_dlhq_1.plan.lower]
+[cells.swante_whatif_dice_latch.plan.lower]
 nmos = ["MN1", "~", "MW1", "MN_DN", "MW2", "~", "MN2"]
 pmos = ["MP1", "~", "MP_DN", "~", "MP2"]
 shared = [["MN_DN", "MP_DN"]]
 stacked = ["X1"]
 pins = ["D", "GATE"]
 
-[cells.swante_dice_dlhq_1.plan.upper]
+[cells.swante_whatif_dice_latch.plan.upper]
 nmos = ["MN4", "~", "MW4", "~", "MW3", "MN3", "MN_Q"]
 pmos = ["MP4", "~", "MP3", "MP_Q"]
 shared = [["MN_Q", "MP_Q"]]

@@ -260,41 +260,61 @@ in the LEF like any other. Pins are Metal1 shapes that the router reaches from M
 Sign-off's `routed` check passes on the block in every CI run, which shows both for
 swante_dom_and2_1. A free pin track below has no pin on it and no Metal2 within 0.415 um
 over the pin band, so the router can still drop a Via1 there. The figures are those printed
-by `python -m swante.layout.build` for each table, as the cells step of CI runs it.
+by `python -m swante.layout.build` for each table, as the cells and whatif steps of CI run it.
 
 | cell | sites | trunks | stubs | free pin tracks (lower, upper) | wiring model: Booleans, constraints, deterministic time |
 |---|---|---|---|---|---|
 | swante_dom_and2_1 | 4 | X (landing) | 0 | 0, 2 | no routed net |
 | swante_twin_and2_1 | 10 | X (land) | 0 | 6, 7 | 1,602, 7,126, 0.05 |
-| swante_int_and2_1 | 9 | X (land), VG, CLK | 0 | 2, 1 | 2,854, 13,107, 0.05 |
-| finger what-if | 9 | X (landing) | 0 | 5, 7 | no routed net |
-| cross-coupled what-if | 6 | X1, GATE, X2 | 0 | 1, 3 | 3,458, 17,707, 0.54 |
-| DICE what-if | 12 | X1, X2, X3, X4, D, DN, GATE | 4 | 1, 0 | 10,256, 50,355, 0.89 |
+| swante_int_and2_1 | 9 | X (land), VG, CLK | 3 | 2, 1 | 2,854, 13,107, 0.05 |
+| swante_whatif_fingers | 9 | X (landing) | 0 | 5, 7 | no routed net |
+| swante_whatif_pmos_fingers | 9 | X (landing) | 0 | 5, 7 | no routed net |
+| swante_whatif_cross_latch | 6 | X1, GATE, X2 | 0 | 1, 3 | 3,458, 17,707, 0.54 |
+| swante_whatif_dice_latch | 12 | X1, X2, X3, X4, D, DN, GATE | 4 | 1, 0 | 10,256, 50,355, 0.89 |
 
-The finger test (tests/test_fingers.py) builds the what-if table tests/cases/fingers.toml.
-It is swante_dom_and2_1 with MN_FOOT, MN_A and MN_B at nf = 2. The placer folds the stack as
-N1 B X B N1 A N2 A N1 and VSS CLK N2 CLK VSS, joins N1 below the band and N2 above it, and
-needs 9 sites. The test runs the kit's run_drc.py on it, and an LVS by Magic with the kit's
-magicrc and Netgen with the kit's set-up against tests/cases/fingers.cdl. Both must pass.
-Other tests check that a device too wide for its band at the table's nf, and a row wider
-than its sites, fail with an error naming them. With MP_OUT at nf = 2 and 9 sites, the two
-pMOS fingers are bridged, and the cell passes the kit's DRC (LVS is not run on this variant).
-Every pin strip is kept clear of a notch to its net's own wires, and one on a contact column
-may stand level with one of them.
+### What-if cells
 
-The routing test (tests/test_routing.py) builds tests/cases/cross_latch.toml, two inverters
-cross-coupled through trunks X1 and X2, one per row, with nMOS writes gated by GATE in both
-rows. It has gates on trunks in both rows, three trunks, GATE's pads in two rows, and pins on
-trunk nets and on D, which has only one nMOS diffusion. At 6 sites it passes the kit's DRC
-with no rule fired and matches its schematic in LVS, and the copy with GATE and X2 swapped
-between two gates does not match. The model also wires it at 5 and 4 sites. At 3 sites the
-lower row does not fit and the error names it.
+A what-if is a cell that tries the placer on a case the library does not have yet. Each is a
+table under tests/cases/ (whatif_NAME.toml, with its plan) and a schematic beside it
+(whatif_NAME.cdl), and its cell is swante_whatif_NAME. No what-if takes the name of a library
+cell or of a `plan:cell` row in signoff/pending, and `make whatif` stops if one does. When a
+what-if becomes a library cell, its plan moves to cells/cells.toml.
 
-The DICE what-if latch (tests/cases/dice_latch.toml, 16 devices at 0.30 um, 12 sites, seven
-trunks) is wired with four stubs. It passes the kit's DRC with no rule fired and matches its
-schematic in LVS, and the copy with X2 and X4 swapped between the gates of MN1 and MP1 does
-not match. The node pairs that flip the latch when hit together, X1 with X3 and X2 with X4,
-are split across the rows with their pMOS drains at opposite ends:
+`make whatif-cells` builds each table in a process of its own, under hash seed 0, into
+build/whatif/, after deleting that table's old GDS and LEF. A table that the placer refuses
+(an infeasible or undecided row, a pad that cannot reach its net) leaves its message in
+build/whatif/NAME.refused and no GDS, and the other tables are still built. Any other failure
+stops the step. `make whatif` then runs
+
+    signoff run signoff/whatif.toml --only drc,lvs,lef,original
+
+and exits with its status. Only these four checks apply to a cell outside the library, so the
+verdict is SIGNOFF PARTIAL by design, with exit 0. A failed check gives SIGNOFF FAIL and
+exit 1, and a refused what-if fails its items there. signoff/whatif.toml lists every table's
+cell with its schematic, `ports` and `joined`, and a unit test keeps the two sets equal.
+Without `ports`, `lvs` fails the cell on its port order, since the LEF's pins come in another
+order.
+
+| what-if | what it tries |
+|---|---|
+| swante_whatif_fingers | swante_dom_and2_1 with MN_FOOT, MN_A and MN_B at nf = 2. The placer folds the stack as N1 B X B N1 A N2 A N1 and VSS CLK N2 CLK VSS, joins N1 below the band and N2 above it, and needs 9 sites. |
+| swante_whatif_pmos_fingers | swante_dom_and2_1 with MP_OUT at nf = 2 at 9 sites. The two pMOS fingers are bridged. |
+| swante_whatif_cross_latch | two inverters cross-coupled through trunks X1 and X2, one per row, with nMOS writes gated by GATE in both rows. It has gates on trunks in both rows, three trunks, GATE's pads in two rows, and pins on trunk nets and on D, which has only one nMOS diffusion. |
+| swante_whatif_dice_latch | a DICE latch of 16 devices at 0.30 um, with seven trunks and four stubs at 12 sites |
+
+In the run of `make whatif` with the issue that added the configuration, every what-if
+passed `drc` (no rule fired), `lvs`, `lef` and `original`, in 11 s of wall time for the
+sign-off run.
+
+The placer's own tests stay unit tests: the model, its slots, pin access, hash seeds, cores
+and the undecided limit. The finger tests check that a device too wide for its band at the
+table's nf, and a row wider than its sites, fail with an error naming them, and that every
+pin strip is kept clear of a notch to its net's own wires (one on a contact column may stand
+level with one of them). The cross-coupled latch is also wired at 5 and 4 sites, and at 3
+sites the lower row does not fit and the error names it.
+
+In the DICE what-if the node pairs that flip the latch when hit together, X1 with X3 and X2
+with X4, are split across the rows with their pMOS drains at opposite ends:
 
 | row | left | middle | right |
 |---|---|---|---|
@@ -302,13 +322,14 @@ are split across the rows with their pMOS drains at opposite ends:
 | upper | X4 (MN4, MP4) | MW4 | X3 (MW3, MN3, MP3), the Q inverter |
 
 Each write device stands in the middle with a contact of its own on its node, which the
-node's wire to the far end of the row passes anyway. GATE, D and DN then stay short. The
-kit test measures the least distance between the source/drain Activ under the two nodes'
-contacts on the GDS: 3.918 um for X1 and X3, and 3.807 um for X2 and X4, both above the
-3.78 um aim. At 11 sites the model wires the latch too, and at 10 it names all seven nets
-as its core. The earlier arrangement, with X1 and X2 side by side in the lower row and the
-write devices beside their nodes, was infeasible at 12 sites with D, GATE and X1 to X4 in
-its core.
+node's wire to the far end of the row passes anyway. GATE, D and DN then stay short.
+Sign-off does not measure how far apart two nodes are, so a `whatif` test over the GDS in
+build/whatif does. It takes the least distance between the source/drain Activ under the two
+nodes' contacts: 3.918 um for X1 and X3, and 3.807 um for X2 and X4, both above the 3.78 um
+aim. The latch needs its 12 sites. At 11 the model finds no wiring and names all seven
+trunk nets as its core, and at 10 it names D, GATE and X1 to X4 (a run of plan_cell at both
+widths with the issue that added the what-if configuration). The earlier arrangement, with X1 and X2 side by side in the lower row and the write
+devices beside their nodes, was infeasible at 12 sites with D, GATE and X1 to X4 in its core.
 
 Before this model the placer was 1,125 lines in swante/layout/placer.py and 637 in
 swante/layout/route.py, a depth-first search with step, search and restart counts. It is now
@@ -369,17 +390,25 @@ grid points.
 ## Build and test
 
     make          # cells (GDS, LEF, fallback log), the routed block, Liberty and Verilog
+    make whatif   # the what-if cells, then signoff run signoff/whatif.toml on them
     make lib      # signoff extract, then characterisation and Liberty at both corners
     make check    # unit tests, then the build in CI order, then signoff run
 
 `make` creates the venv `.venv` from the pinned packages of `.ci/requirements.txt` on first use.
 After a change to a generator or the characteriser, `make update` copies the rebuilt LEF,
 Liberty, Verilog and fallback log from build/ into lef/, lib/, verilog/ and reports/, where they
-are committed. Sign-off's `rebuilt` check compares the two. The cells step of `make check` also
-runs the tests marked `built` (template booleans on build/gds), `kit` (the finger, cross-coupled
-and DICE what-ifs through the kit's DRC and LVS, which need KLayout, Magic and Netgen, and
-`$PYTHON_EXE` or python3 with klayout for run_drc.py) and `wiring` (each cell and what-if built
-under two hash seeds, whose GDS must XOR to nothing).
+are committed. Sign-off's `rebuilt` check compares the two.
+
+`make cells` and `make whatif-cells` build under hash seed 0. The steps of `make check` are:
+
+| step | make targets | tests |
+|---|---|---|
+| unit-tests | test | every test without a marker |
+| cells | cells, test-built | `built` (template booleans on build/gds) and `wiring` (each library cell built again under hash seed 1, whose GDS must XOR to nothing against build/gds) |
+| whatif | whatif-cells, test-whatif, whatif | `whatif` (the DICE pairs' drain distance, and each what-if built again under hash seed 1 against build/whatif), then the what-if sign-off |
+| block | block | |
+| characterise | views, test-characterised | `characterised` (the second simulation of a falling-input constraint) |
+| signoff | signoff | |
 
 The machine must provide python3 (3.11), GNU make, OpenROAD, KLayout, Magic, Netgen, ngspice,
 Yosys, rsync, the kit under `$PDK_ROOT/ihp-sg13g2` and the OpenROAD-flow-scripts platform under
@@ -409,27 +438,31 @@ abut the kit's 3.78 um cells nor sit on the 0.48 um CoreSite. Moved to the kit's
 grid, it still draws an inverter, but the kit's DRC flags it. We therefore place every
 device ourselves with PDKMaster's layouter, on our own template.
 
-`make flexcell-probe` (not part of CI) shows this. It builds c4m-flexcell's inverter (inv_x1)
-twice, on the kit package's stock canvas and on a copy with three values changed. It runs the
-kit's KLayout DRC (run_drc.py, one thread, density off) on each and prints every rule that
-fires.
+`make flexcell-probe` (not part of CI) shows this. flow/flexcell_probe.py builds
+c4m-flexcell's inverter twice, on the kit package's stock canvas (flexcell_inv_x1_stock) and
+on a copy with three values changed (flexcell_inv_x1_moved). Sign-off's `drc` then judges both
+through signoff/flexcell.toml, where each cell has `row = false` because the probe writes no
+LEF, and the run is `--only drc`. Its verdict is SIGNOFF FAIL by design. The target then reads
+build/signoff/flexcell/report.json and prints each `CELL/RULE` item with its markers. It fails
+on a missing or unread report, on an error item, and on a cell with neither a pass item nor a
+rule item.
 
-| canvas value | stock | probe |
+| canvas value | stock | moved |
 |---|---|---|
 | cell_height | 5.31 um | 3.78 um |
 | cell_horplacement_grid | 0.80 um | 0.48 um |
 | well_edge_height | 2.66 um | 1.89 um (half the height, as in the stock canvas) |
 
 The well edge has to move as well, because at 2.66 um the canvas has no room for a pMOS under
-the VDD rail. The run of `make flexcell-probe` with the probe of commit 661896f, which added the
-stock canvas (21 s), gave these rules. The probe inverter is 1.44 x 3.78 um and the stock one 1.60 x 5.31 um
-(the GDS extent less the 0.31 um of NWell past each side).
+the VDD rail. The moved inverter is 1.44 x 3.78 um and the stock one 1.60 x 5.31 um (the GDS
+extent less the 0.31 um of NWell past each side). The run of `make flexcell-probe` with the
+issue that moved the probe to sign-off (25 s of wall time) gave these rules.
 
-| canvas | rule | markers | what it asks |
+| cell | rule | markers | what it asks |
 |---|---|---|---|
-| stock | none | 0 | |
-| probe | Gat.d | 2 | GatPoly to Activ spacing of at least 0.07 um |
-| probe | NW.d | 5 | NWell to N+ Activ spacing of at least 0.31 um |
+| flexcell_inv_x1_stock | none | 0 | |
+| flexcell_inv_x1_moved | Gat.d | 2 | GatPoly to Activ spacing of at least 0.07 um |
+| flexcell_inv_x1_moved | NW.d | 5 | NWell to N+ Activ spacing of at least 0.31 um |
 
 The probe builds the inverter only, so c4m-flexcell's flip-flops were not checked on the moved
 canvas.
@@ -439,8 +472,7 @@ canvas.
 | path | contents |
 |---|---|
 | swante/template.py | every constant of the double-height template |
-| swante/layout/ | placer.py (column placer), route.py (zone routing), canvas.py (PDKMaster canvas), common.py, domino.py (descriptions), build.py |
-| swante/kit_checks.py | the kit's DRC (run_drc.py) and a Magic and Netgen LVS, for what-if cells and the flexcell probe |
+| swante/layout/ | placer.py (column placer), rows.py (row plan and its rules), route.py (row wiring model), canvas.py (PDKMaster canvas), common.py, domino.py (descriptions), build.py, whatif.py (builds each what-if table on its own) |
 | swante/fallback.py | the only place that draws with klayout.db, each shape logged |
 | swante/lef.py, swante/verilog.py | LEF and Verilog writers |
 | swante/spice/ | bench writer: decks, run folders and parallel ngspice sessions |
@@ -451,7 +483,7 @@ canvas.
 | cells/netlists/ | schematics (CDL), written from the cell table |
 | flow/ | the routed block (block_netlist.py, block.tcl, def2gds.py) and the flexcell probe |
 | benches/ | SPICE benches of the sign-off spec rows, and int_phases.py, the INT phase bench |
-| signoff/ | swante.toml, the locked swante.limits.toml, pending |
-| tests/ | pytest, with cases/ (own inputs), fixtures/ (files from elsewhere) and faults/ |
+| signoff/ | swante.toml, the locked swante.limits.toml, pending, whatif.toml (the what-if cells), flexcell.toml (the flexcell probe) |
+| tests/ | pytest, with cases/ (own inputs, the what-if tables among them), fixtures/ (files from elsewhere) and faults/ |
 | doc/design_review.rst | the design review table |
 | lef/, lib/, verilog/, reports/ | committed views and short reports |
