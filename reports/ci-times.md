@@ -134,3 +134,28 @@ cells step grew by about 1 core-minute, most of it the two new cells built under
 in four more Python processes. Characterisation covers three cells now, in 36 ngspice sessions,
 and sign-off's `faults` check redraws every cell in a copy of the project for the VG-contact
 patch, which takes 12.8 s of wall time. The INT phase bench takes a few seconds a corner.
+
+## Commit 8d4bc66
+
+The what-ifs left the cells step for a `whatif` step of their own, where sign-off judges them
+(signoff/whatif.toml, `--only drc,lvs,lef,original`), and the project's own DRC and LVS runs
+were removed. One clean-clone run on 8 CPUs, beside the specification's lock, ended with SIGNOFF
+PASS and 14 checks, lock and faults among them. The `whatif` step's sign-off ended SIGNOFF
+PARTIAL with drc, lvs, lef and original passed for the four what-ifs.
+
+| step | wall, 8 CPUs (s) | CPU, 8 CPUs (s) | target (core-minutes) |
+|---|---|---|---|
+| install | 51.4 | 49.9 | 2 |
+| unit tests | 58.0 | 61.6 | 2 |
+| cells: the library cells, LEF, fallback log, template booleans, the library cells under hash seed 1 | 21.9 | 26.6 | 3 |
+| whatif: the four what-ifs, their drain distances and hash-seed builds, the what-if sign-off | 58.7 | 82.7 | 3 |
+| routed block | 9.3 | 27.7 | 4 |
+| characterise | 64.2 | 289.6 | 37 |
+| signoff run | 33.7 | 115.7 | 19 + 4 (study) |
+| whole run | about 297 | about 654 | 120 |
+
+Before this change the cells step held the what-ifs too. Run alone on the same machine in a
+worktree of 51a6c38 (`make cells test-built` with its kit tests), it took 207.1 s of wall time
+and 209.5 s of CPU. The cells and whatif steps now take 109.3 s of CPU together, and the
+what-if sign-off itself about 11 s of wall time. An earlier clean-clone run of the same commit,
+outside the lock's folder, took 34.6 s of CPU in the cells step and 103.3 s in the whatif step.
