@@ -27,7 +27,7 @@ cells: venv
 
 # template booleans on the built GDS and the library cells under a second hash seed
 test-built: venv
-	$(PY) -m pytest -q -m "(built or wiring) and not whatif"
+	$(PY) -m pytest -q -m "built or wiring"
 
 # WHAT-IF CELLS
 # Each table is built on its own. A refused one leaves build/whatif/NAME.refused and no GDS,

@@ -1,15 +1,12 @@
 import copy
 import dataclasses
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
 from swante import cells
-from swante.layout import domino, placer, route
+from swante.layout import domino, placer, route, whatif
 from test_cells import check_cell, read_cdl
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -446,7 +443,6 @@ def drain_distance(gds: Path, planned, one: str, other: str) -> float:
     return min(pair.distance() for pair in pairs.each()) * layout.dbu
 
 
-@pytest.mark.built
 @pytest.mark.whatif
 @pytest.mark.parametrize("pair", [("X1", "X3"), ("X2", "X4")])
 def test_dice_pairs_keep_a_row_pitch_between_their_drains(dice, pair, capsys):
@@ -482,13 +478,10 @@ def xor_empty(one: Path, other: Path) -> bool:
 
 def built_again(table: Path, name: str, out: Path) -> Path:
     """The cell built under hash seed 1."""
-    env = dict(os.environ, PYTHONHASHSEED="1")
-    run = subprocess.run([sys.executable, "-m", "swante.layout.build", "--table", str(table),
-                          "--out", str(out / "gds"), "--lef", str(out / "lef"),
-                          "--log", str(out / "fallbacks.md"), name],
-                         cwd=ROOT, env=env, capture_output=True, text=True)
+    out.mkdir(parents=True, exist_ok=True)
+    run = whatif.run_build(table, name, out, "1")
     assert run.returncode == 0, run.stderr
-    return out / "gds" / f"{name}.gds"
+    return out / f"{name}.gds"
 
 
 # W3: the wiring model is built in one order whatever the hash seed. `make cells` and
@@ -501,7 +494,6 @@ def test_library_gds_does_not_depend_on_the_hash_seed(tmp_path, name):
     assert xor_empty(first, built_again(ROOT / "cells" / "cells.toml", name, tmp_path))
 
 
-@pytest.mark.wiring
 @pytest.mark.whatif
 @pytest.mark.parametrize("table", sorted(CASES.glob("whatif_*.toml")), ids=lambda p: p.stem)
 def test_what_if_gds_does_not_depend_on_the_hash_seed(tmp_path, table):

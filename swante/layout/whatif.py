@@ -44,18 +44,22 @@ def clashes(names, library: set, planned: set) -> list:
     return found
 
 
-def build(table: Path, out: Path) -> bool:
+def run_build(table: Path, name: str, out: Path, seed: str) -> subprocess.CompletedProcess:
+    """python -m swante.layout.build of one cell under a given hash seed, GDS and LEF in out."""
+    env = dict(os.environ, PYTHONHASHSEED=seed)
+    return subprocess.run([sys.executable, "-m", "swante.layout.build", "--table", str(table),
+                           "--out", str(out), "--lef", str(out),
+                           "--log", str(out / f"{name}.fallbacks.md"), name],
+                          cwd=cells.ROOT, env=env, capture_output=True, text=True)
+
+
+def build(table: Path, name: str, out: Path) -> bool:
     """Build one table in a process of its own; False when the placer refuses it."""
-    name = cell_name(table)
     for suffix in (".gds", ".lef", ".refused"):
         (out / f"{name}{suffix}").unlink(missing_ok=True)
 
     # seed 0, as for the library cells, so that the hash-seed test compares against it
-    env = dict(os.environ, PYTHONHASHSEED="0")
-    run = subprocess.run([sys.executable, "-m", "swante.layout.build", "--table", str(table),
-                          "--out", str(out), "--lef", str(out),
-                          "--log", str(out / f"{name}.fallbacks.md"), name],
-                         env=env, capture_output=True, text=True)
+    run = run_build(table, name, out, "0")
     sys.stdout.write(run.stdout)
     if run.returncode == REFUSED:
         refused = out / f"{name}.refused"
@@ -84,7 +88,7 @@ def main(argv=None):
         raise SystemExit("whatif: " + "; ".join(taken))
 
     # a refusal is left for sign-off to fail, so the other tables are still built
-    refused = [name for name, table in zip(names, args.tables) if not build(table, args.out)]
+    refused = [name for name, table in zip(names, args.tables) if not build(table, name, args.out)]
     print(f"whatif: {len(names) - len(refused)} built, {len(refused)} refused"
           + (f" ({', '.join(refused)})" if refused else ""))
     return 0
