@@ -8,7 +8,7 @@ PY := $(PYTHON_VENV)
 STEP := python3 .ci/step
 
 .PHONY: all venv cells whatif-cells whatif extract lib views block test test-built test-whatif \
-	test-characterised check signoff update clean flexcell-probe kit-comparison
+	test-characterised test-block check signoff update clean flexcell-probe kit-comparison
 
 all: cells block views
 
@@ -70,7 +70,11 @@ include flow/Makefile.inc
 
 # TESTS AND SIGN-OFF
 test: venv
-	$(PY) -m pytest -q -m "not built and not characterised and not wiring and not whatif"
+	$(PY) -m pytest -q -m "not built and not characterised and not wiring and not whatif and not block"
+
+# the step's removals in the routed block against the clash test's table
+test-block: venv
+	$(PY) -m pytest -q -m block
 
 # second simulation of the constraints, on the Liberty just written
 test-characterised: views
@@ -86,7 +90,7 @@ check: venv
 	$(STEP) unit-tests -- $(MAKE) --no-print-directory test
 	$(STEP) cells -- $(MAKE) --no-print-directory cells test-built
 	$(STEP) whatif -- $(MAKE) --no-print-directory whatif-cells test-whatif whatif
-	$(STEP) block -- $(MAKE) --no-print-directory block
+	$(STEP) block -- $(MAKE) --no-print-directory block test-block
 	$(STEP) characterise -- $(MAKE) --no-print-directory views test-characterised
 	$(STEP) signoff -- $(MAKE) --no-print-directory signoff
 

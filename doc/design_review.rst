@@ -6,7 +6,8 @@ rounds 1 to 7). R1 to R15 are the first round's findings and C1 to C3 are the ca
 round. S1 to S5 are the third round's findings, T1 to T5 the fourth's, from the review of the
 study and core-cell work, and W1 to W5 the fifth's, from the review of the row wiring change.
 V1 to V5 come from the sixth round, the review of the what-if sign-off, and X1 to X3 from the
-seventh, the review of the power-grid via step. The
+seventh, the review of the power-grid via step. G1 is the defect that the seventh round
+reviewed the fix of: trunks shorted to VDD by the platform grid's via stacks. The
 fix itself is carried by the plan ("SWANTE: noise-tolerant domino and DICE cells for IHP SG13G2,
 and their test chip"). A row names the test or sign-off item that shows the fix in the project,
 and a part that is not built yet names its row in signoff/pending. The issue that builds a part
@@ -345,24 +346,40 @@ that is seen at once, and low when the error stays at one point of a figure.
        ``make whatif-cells`` build under hash seed 0, and the hash-seed tests build seed 1 only.
        The plan gives the cells step 3 core-minutes and the whatif step 3.
      - CI step times in reports/ci-times.md
+   * - G1
+     - In a block built with the platform's power grid, a VDD stripe over one of our Metal2
+       trunks drops a via stack whose Metal2 pad shorts the trunk's net to VDD, and a stripe
+       beside a trunk breaks M2.b. The kit's DRC reports the gap but not the short.
+     - high
+     - flow/pdn_clear.tcl removes every stack whose pads or cuts touch a swante cell's shapes
+       above Metal1 or come within the layer's spacing, and fails if a rail keeps no stack. The
+       routed block uses the platform's pdn.tcl and holds a stripe sweep of 18 fixed cells.
+     - sign-off's ``routed`` (12 of 116 stacks removed, 6 short and 6 spacing); the planted
+       fault tests/faults/pdn_clear_left_out.patch, under which ``routed`` fails on LVS and
+       M2.b; tests/test_pdn_clear.py
    * - X1
      - Hooked after detailed placement, the power-grid via step runs before CTS and global-route
        repair, which can resize a twin into a footed domino and clone it under a kept pad.
      - high
-     - The step runs before detailed routing, and the project's flows set_dont_touch our
-       instances.
-     - not built: ``plan:flow:pdn_clear``
+     - The step runs after global routing and before detailed routing (PRE_DETAIL_ROUTE_TCL in
+       OpenROAD-flow-scripts). flow/block.tcl sets dont_touch on every swante instance and
+       stops if the flag does not take, and the README gives users the hook, DONT_USE_CELLS
+       and set_dont_touch.
+     - the README's recipe; block.log (``21 swante instances set dont_touch`` and the step's
+       counts)
    * - X2
      - Trimming a via stack to the cuts that keep clear can leave a lone cut or a pair, whose
        pads break Mn.d.
      - medium
-     - A stack is removed, or trimmed only to one contiguous run whose pads meet every layer's
-       least area.
-     - not built: ``plan:flow:pdn_clear``
+     - The step never trims. It removes the whole stack, and the rail keeps its other stacks.
+     - tests/test_pdn_clear.py: ``test_stripe_right_of_int_removes_the_stack`` (swante_int_and2_1
+       with the stripe centred 3.88 um right of its origin: short on Metal2, no via left)
    * - X3
      - A sweep in R0 and MX under one stripe sees one stripe phase and misses MY, R180 and the
        second phase, one of which alone gives swante_int_and2_1's 0.195 um gap.
      - medium
      - The clash rule is tested on every cell, orientation, phase and offset from the LEFs, and
        the routed block places each kind of case in R0 and MY under two adjacent stripes.
-     - not built: ``plan:flow:pdn_clear``
+     - tests/test_pdn_clear.py: ``test_sweep_covers_every_cell_orientation_and_phase``,
+       ``test_sweep_against_hand_calculation``, ``test_block_removes_what_the_sweep_predicts``;
+       sign-off's ``routed``

@@ -11,15 +11,22 @@ set threads [expr {[info exists ::env(NUM_CORES)] ? $::env(NUM_CORES) : [exec np
 set_thread_count $threads
 
 set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
 set blk $::env(BLOCK_DIR)
+set flow [file dirname [file normalize [info script]]]
+source $flow/pdn_rule.tcl
 set top swante_block
 set dh_site swante_dh
 set kit_site CoreSite
 set fill_cells {sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1}
+set tie_cell sg13g2_tielo
+set sweep_orients {R0 MY}
+set sweep_kinds {short spacing clean}
 
 # INPUTS
 foreach f [list $kit/lef/sg13g2_tech.lef $kit/lef/sg13g2_stdcell.lef {*}$::env(BLOCK_LEFS) \
-             $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib $blk/block.v] {
+             $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib $blk/block.v $platform/pdn.tcl \
+             $platform/make_tracks.tcl] {
   if {![file exists $f]} { die "missing input $f" }
 }
 
@@ -68,28 +75,30 @@ if {[llength $dh_insts] == 0} { die "no instance on site $dh_site in $blk/block.
 puts "block.tcl: [llength $dh_insts] double-height instances, [llength [$block getInsts]] in all"
 
 # FLOORPLAN
-# square core at 40% utilisation
+# Square core at 40% utilisation, wide enough for the double-height cells with gaps between them
+# and for two VDD stripes of the platform's grid, which repeat every 75.6 um from 51.4 um. Every
+# good row takes two sweep cells, one under each of those stripes, so the sweep needs three rows
+# per row cell, one more for the fixed columns and one spare.
 set side [expr {sqrt($area / 0.40)}]
-
-# wide enough for the double-height cells with gaps between them
-set core_w [expr {max($side, 2.0 * $dh_width + [llength $dh_insts] * 4 * $site_w)}]
+set core_w [expr {max($side, 2.0 * $dh_width + [llength $dh_insts] * 4 * $site_w, 140.0 * $dbu)}]
 set nsites [expr {int(ceil($core_w / $site_w))}]
-set nrows [expr {int(ceil($side / $row_h))}]
+set dh_masters [lsort -unique [lmap inst $dh_insts {[$inst getMaster] getName}]]
+set sweep_rows [expr {[llength $sweep_kinds] * [llength $sweep_orients] * [llength $dh_masters] / 2}]
+set nrows [expr {max(int(ceil($side / $row_h)), 2 * ($sweep_rows + 2))}]
 
 # even number of CoreSite rows
 if {$nrows % 2} { incr nrows }
-set nrows [expr {max($nrows, 4)}]
 
-# pin margin of ten sites and two rows
-set mx [expr {10 * $site_w}]
-set my [expr {2 * $row_h}]
+# margin for the platform's core ring, 16.5 um wide, and the pins outside it
+set mx [expr {40 * $site_w}]
+set my [expr {6 * $row_h}]
 set cx1 [expr {$mx + $nsites * $site_w}]
 set cy1 [expr {$my + $nrows * $row_h}]
 proc um {v} { return [expr {double($v) / $::dbu}] }
 initialize_floorplan -site $kit_site -additional_sites $dh_site \
   -die_area [list 0 0 [um [expr {$cx1 + $mx}]] [um [expr {$cy1 + $my}]]] \
   -core_area [list [um $mx] [um $my] [um $cx1] [um $cy1]]
-source $::env(FLOW_HOME)/platforms/ihp-sg13g2/make_tracks.tcl
+source $platform/make_tracks.tcl
 
 # ROWS
 # Keep only the swante_dh rows whose lower half is an R0 CoreSite row. That puts VSS at the
@@ -135,26 +144,116 @@ foreach inst $dh_insts {
 }
 
 # POWER
-# supplies by pin name
-add_global_connection -net VDD -pin_pattern {^VDD$} -power
-add_global_connection -net VSS -pin_pattern {^VSS$} -ground
-global_connect
-set_voltage_domain -name CORE -power VDD -ground VSS
-
-# Metal1 rails as wide as sg13g2_fill_1's
-set fill1 [$db findMaster sg13g2_fill_1]
-set rail_w [[[lindex [[$fill1 findMTerm VSS] getMPins] 0] getBBox] dy]
-
-# TopMetal1 stripes
-set tm1 [$tech findLayer TopMetal1]
-set tm1_w [expr {2 * [$tm1 getWidth]}]
-set stripe_pitch [expr {(($nsites * $site_w / 2) / $site_w) * $site_w}]
-define_pdn_grid -name core -voltage_domains CORE -pins TopMetal1
-add_pdn_stripe -grid core -layer Metal1 -width [um $rail_w] -followpins
-add_pdn_stripe -grid core -layer TopMetal1 -width [um $tm1_w] -pitch [um $stripe_pitch] \
-  -offset [um [expr {$stripe_pitch / 4}]] -extend_to_core_ring
-add_pdn_connect -grid core -layers {Metal1 TopMetal1}
+# the platform's grid: Metal1 rails, TopMetal1 and TopMetal2 stripes, and a core ring
+source $platform/pdn.tcl
 pdngen
+
+# STRIPE SWEEP
+# Under each of the first two VDD stripes, whose centres fall at two phases on the site grid,
+# one fixed cell per row cell, orientation and kind of clash (short, spacing, clean), so that
+# the routed block shows flow/pdn_clear.tcl at work. A kind that one phase lacks goes under the
+# other stripe; otherwise the emptier one takes it.
+set vdd_centres {}
+foreach swire [[$block findNet VDD] getSWires] {
+  foreach sbox [$swire getWires] {
+    if {[$sbox isVia] || [$sbox getWireShapeType] ne "STRIPE"} { continue }
+    if {[[$sbox getTechLayer] getName] ne "TopMetal1"} { continue }
+    lappend vdd_centres [expr {([$sbox xMin] + [$sbox xMax]) / 2}]
+  }
+}
+set vdd_centres [lrange [lsort -integer -unique $vdd_centres] 0 1]
+if {[llength $vdd_centres] != 2} { die "the grid has [llength $vdd_centres] VDD stripes, two wanted" }
+set stacks [pdn_rule::stacks $block]
+proc stack_at {x y} {
+  foreach stack $::stacks {
+    if {[dict get $stack net] eq "VDD" && [dict get $stack x] == $x && [dict get $stack y] == $y} {
+      return $stack
+    }
+  }
+  die "no VDD via stack at ([um $x], [um $y])"
+}
+
+set free_rows {}
+foreach r $good_rows {
+  if {[lindex $r 0] != $y} { lappend free_rows $r }
+}
+set tie_net [odb::dbNet_create $block sweep_tie]
+set tie [odb::dbInst_create $block [$db findMaster $tie_cell] sweep_tie]
+[$tie findITerm L_LO] connect $tie_net
+
+set sweep {}
+set used {0 0}
+foreach master_name $dh_masters {
+  set master [$db findMaster $master_name]
+  foreach orient $sweep_orients {
+    # offsets of each kind under each stripe, from the first free row
+    lassign [lindex $free_rows 0] probe_y probe_x
+    set probe [odb::dbInst_create $block $master sweep_probe]
+    $probe setOrient $orient
+    $probe setLocation $probe_x $probe_y
+    set found {}
+    foreach centre $vdd_centres {
+      set stack [stack_at $centre [expr {$probe_y + $row_h}]]
+      set best [dict create]
+      foreach hit [pdn_rule::sweep $tech $probe $stack $probe_x $site_w] {
+        lassign $hit hx kind layer
+        set miss [expr {abs($hx + [$master getWidth] / 2 - $centre)}]
+        if {![dict exists $best $kind] || $miss < [lindex [dict get $best $kind] 1]} {
+          dict set best $kind [list [expr {$hx - $probe_x}] $miss]
+        }
+      }
+      lappend found $best
+    }
+    odb::dbInst_destroy $probe
+
+    foreach kind $sweep_kinds {
+      set choices {}
+      foreach index {0 1} {
+        if {[dict exists [lindex $found $index] $kind]} { lappend choices $index }
+      }
+      if {[llength $choices] == 0} {
+        puts "block.tcl: sweep $master_name $orient: no $kind placement under either stripe"
+        continue
+      }
+      set pick [lindex $choices 0]
+      if {[llength $choices] == 2 && [lindex $used 1] < [lindex $used 0]} { set pick 1 }
+      set row_index [lindex $used $pick]
+      if {$row_index >= [llength $free_rows]} { die "no free row left for the stripe sweep" }
+      lset used $pick [expr {$row_index + 1}]
+      lassign [lindex $free_rows $row_index] ry rx
+      set name sweep_${master_name}_${orient}_$kind
+      set inst [odb::dbInst_create $block $master $name]
+      foreach mterm [$master getMTerms] {
+        if {[$mterm getSigType] eq "SIGNAL" && [$mterm getIoType] eq "INPUT"} {
+          [$inst findITerm [$mterm getName]] connect $tie_net
+        }
+      }
+      set centre [lindex $vdd_centres $pick]
+      $inst setOrient $orient
+      $inst setLocation [expr {$rx + [lindex [dict get [lindex $found $pick] $kind] 0]}] $ry
+      $inst setPlacementStatus FIRM
+      set phase [expr {($centre - $rx) % $site_w}]
+      lassign [$inst getLocation] ix
+      set offset [expr {($ix - ($centre - $phase)) / $site_w}]
+      puts "block.tcl: sweep $name at ([um $ix], [um $ry]) $orient under the VDD stripe at\
+        [um $centre], phase [um $phase], offset $offset sites: $kind"
+      dict set dh_loc $name [list $ix $ry $orient]
+      lappend sweep $inst
+    }
+  }
+}
+global_connect
+puts "block.tcl: [llength $sweep] sweep cells, [lindex $used 0] and [lindex $used 1] under the two stripes"
+
+# The three AND2 cells share one function, so a resizer may swap or clone them; none may change.
+set untouched 0
+foreach inst [$block getInsts] {
+  if {![string match swante_* [[$inst getMaster] getName]]} { continue }
+  set_dont_touch [$inst getName]
+  if {![$inst isDoNotTouch]} { die "set_dont_touch did not take on [$inst getName]" }
+  incr untouched
+}
+puts "block.tcl: $untouched swante instances set dont_touch"
 
 # PLACEMENT
 place_pins -hor_layers Metal3 -ver_layers Metal2 -corner_avoidance [um $my] -min_distance 1
@@ -163,10 +262,9 @@ detailed_placement
 if {[catch {check_placement -verbose} err]} { die "check_placement: $err" }
 
 # fixed cells still in place
-foreach inst $dh_insts {
-  if {[list {*}[$inst getLocation] [$inst getOrient]] ne [dict get $dh_loc [$inst getName]]} {
-    die "[$inst getName] was moved"
-  }
+dict for {name where} $dh_loc {
+  set inst [$block findInst $name]
+  if {[list {*}[$inst getLocation] [$inst getOrient]] ne $where} { die "$name was moved" }
 }
 puts "block.tcl: check_placement passed"
 
@@ -176,8 +274,11 @@ if {[catch {check_placement -verbose} err]} { die "check_placement after fill: $
 puts "block.tcl: check_placement passed after fill"
 
 # ROUTING
+# Every resize and legalization is done, so the grid's via stacks can be cleared.
 set_routing_layers -signal Metal2-Metal5
 global_route -allow_congestion -verbose
+set ::env(SWANTE_LEFS) $::env(BLOCK_LEFS)
+if {[catch {source $flow/pdn_clear.tcl} err]} { die $err }
 detailed_route -output_drc $blk/5_route_drc.rpt -verbose 1
 set drvs [detailed_route_num_drvs]
 puts "block.tcl: detailed_route left $drvs violations"

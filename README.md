@@ -344,6 +344,88 @@ when its width is set, and it places its columns in that one row. Our cells have
 the upper one mirrored, with the template's continuous taps and a Metal2 trunk between them.
 We therefore wrote the placer on PDKMaster's layouter.
 
+## Routed block
+
+flow/block.tcl places and routes every row cell of cells/cells.toml in one block with
+OpenROAD, between sg13g2_dfrbp_1 flip-flops that launch its inputs and capture its output. The
+row cells sit in fixed columns on the swante_dh rows whose lower half is an R0 CoreSite row,
+and the kit cells are placed around them. The block uses the platform's own power grid
+(`$FLOW_HOME/platforms/ihp-sg13g2/pdn.tcl`, unchanged): Metal1 rails, 2.2 um TopMetal1 and
+TopMetal2 stripes every 75.6 um and a core ring. flow/def2gds.py merges the routed DEF with
+the cells' GDS, and sign-off's `routed` check runs the kit's DRC and LVS on the result.
+
+### Power-grid vias
+
+Wherever a stripe crosses a rail, pdngen drops a via stack from Metal1 to TopMetal1. Under a
+2.2 um stripe its Metal2 pad is 1.84 um long and 0.29 um tall, centred on the rail. pdngen
+does not see a cell's Metal2, and neither placement nor detailed routing reports a clash
+between two fixed shapes. Kit cells keep Metal2 clear of their rails, but our trunks cross the
+VDD rail on Metal2, so a stripe over a trunk shorts that net to VDD and a stripe beside one
+breaks M2.b. The kit's DRC reports the gap but not the short, which only LVS of the block finds.
+
+flow/pdn_clear.tcl removes every such stack. For each placed swante_* instance it takes the
+master's shapes above Metal1 (Metal2 and up, and the cuts from Via1 up) in the instance's
+orientation, and compares them with each stack's pads and cuts on the same layer. A stack is
+removed when a pad touches a cell shape or comes within the layer's spacing, which is read
+from the tech LEF's table for the wider shape and the run the two share (Metal2 0.21 um, or
+0.24 um beside a shape wider than 0.39 um over more than 1 um). The step never trims a stack
+to fewer cuts. A trimmed stack keeps Mn.d only with a run of three cuts or more, and the grid
+keeps the rail's other stacks. The step fails if a rail keeps no stack, if a stack's Metal1
+pad lies off its rail, if a swante instance is unplaced, or if its master is in none of the
+LEFs it is given (SWANTE_LEFS, or else ADDITIONAL_LEFS). It prints each stack it removes and a
+count.
+
+The step runs after global routing and before detailed routing, when no later step resizes,
+clones or moves a cell. The block sets dont_touch on every swante instance, because the three
+AND2 cells share one function and a timing repair could swap one for another.
+
+The block also holds a stripe sweep: under each of the first two VDD stripes, whose centres
+fall 0.04 and 0.28 um past a site edge, fixed cells of each row cell in R0 and MY, one for each
+kind of case (short, spacing, clean). A kind that one phase lacks goes under the other stripe.
+The sweep cells' inputs are tied low by one sg13g2_tielo. In the block built by `make block`
+for the commit that added the step, the step removed 12 of 116 stacks (6 short, 6 spacing)
+and every one of the 23 rails kept a via. With the step left out (the planted fault
+tests/faults/pdn_clear_left_out.patch) the routed check fails: LVS finds trunks on VDD and the
+kit's DRC reports the six spacing cases as M2.b.
+
+The clash rule is tested against every cell's LEF (tests/pdn_cases.tcl, case `sweep`), at
+each site offset where the cell comes within the widest spacing of a stack, in all four
+orientations and at both stripe phases. MX gives the same kinds as R0 and R180 the same as
+MY, because the pad and the cell's frame are both symmetric about the VDD rail. Counts are
+given as short, spacing and clean placements:
+
+| cell | orientation | phase 0.04 um | phase 0.28 um |
+|---|---|---|---|
+| swante_dom_and2_1 | R0, MX | 4, 2, 5 | 5, 0, 5 |
+| swante_dom_and2_1 | MY, R180 | 4, 1, 6 | 5, 0, 5 |
+| swante_twin_and2_1 | R0, MX | 4, 1, 12 | 4, 1, 11 |
+| swante_twin_and2_1 | MY, R180 | 5, 0, 12 | 4, 2, 10 |
+| swante_int_and2_1 | R0, MX | 9, 0, 7 | 9, 1, 5 |
+| swante_int_and2_1 | MY, R180 | 8, 2, 6 | 9, 0, 6 |
+
+For swante_dom_and2_1 and swante_twin_and2_1, which have one trunk each, a unit test works out
+every offset's kind from the trunk's x in the LEF and the pad's 1.84 um, and gets the same
+table. The test of the block (marker `block`) looks up each sweep cell's placement in this
+table and checks that the step removed exactly the stacks of the short and spacing cases.
+
+### Using the cells in OpenROAD-flow-scripts
+
+A design that holds our cells needs three settings in its config.mk:
+
+    export ADDITIONAL_LEFS = lef/swante_site.lef lef/swante_dom_and2_1.lef ...
+    export PRE_DETAIL_ROUTE_TCL = $(SWANTE)/flow/pdn_clear.tcl
+    export DONT_USE_CELLS += swante_*
+
+PRE_DETAIL_ROUTE_TCL runs after CTS, global-route repair and their legalization, which can
+move, resize or clone cells. Hooked any earlier, the step would clear stacks over cells that
+later move. DONT_USE_CELLS keeps synthesis and repair from choosing a domino cell for a static
+gate. Our instances also need set_dont_touch once they are placed, for example from a
+POST_FLOORPLAN_TCL script:
+
+    foreach inst [[ord::get_db_block] getInsts] {
+      if {[string match swante_* [[$inst getMaster] getName]]} { set_dont_touch [$inst getName] }
+    }
+
 ## Characterisation
 
 We characterise each cell with our own ngspice runs on the netlist that `signoff extract`
@@ -406,7 +488,7 @@ are committed. Sign-off's `rebuilt` check compares the two.
 | unit-tests | test | every test without a marker |
 | cells | cells, test-built | `built` (template booleans on build/gds) and `wiring` (each library cell built again under hash seed 1, whose GDS must XOR to nothing against build/gds) |
 | whatif | whatif-cells, test-whatif, whatif | `whatif` (the DICE pairs' drain distance, and each what-if built again under hash seed 1 against build/whatif), then the what-if sign-off |
-| block | block | |
+| block | block, test-block | `block` (the power-grid via step's removals in the routed block against the clash test) |
 | characterise | views, test-characterised | `characterised` (the second simulation of a falling-input constraint) |
 | signoff | signoff | |
 
@@ -481,7 +563,7 @@ canvas.
 | swante/kit_comparison.py | reports/kit-comparison.md |
 | cells/cells.toml | the cell table: devices, W, L, fingers, keeper |
 | cells/netlists/ | schematics (CDL), written from the cell table |
-| flow/ | the routed block (block_netlist.py, block.tcl, def2gds.py) and the flexcell probe |
+| flow/ | the routed block (block_netlist.py, block.tcl, def2gds.py), the power-grid via step (pdn_clear.tcl, with its rule in pdn_rule.tcl) and the flexcell probe |
 | benches/ | SPICE benches of the sign-off spec rows, and int_phases.py, the INT phase bench |
 | signoff/ | swante.toml, the locked swante.limits.toml, pending, whatif.toml (the what-if cells), flexcell.toml (the flexcell probe) |
 | tests/ | pytest, with cases/ (own inputs, the what-if tables among them), fixtures/ (files from elsewhere) and faults/ |
