@@ -6,8 +6,8 @@ rounds 1 to 7). R1 to R15 are the first round's findings and C1 to C3 are the ca
 round. S1 to S5 are the third round's findings, T1 to T5 the fourth's, from the review of the
 study and core-cell work, and W1 to W5 the fifth's, from the review of the row wiring change.
 V1 to V5 come from the sixth round, the review of the what-if sign-off, and X1 to X3 from the
-seventh, the review of the power-grid via step. G1 is the defect that the seventh round
-reviewed the fix of: trunks shorted to VDD by the platform grid's via stacks. The
+seventh, the review of the power-grid via step. G1 is the defect behind the seventh round:
+trunks shorted to VDD by the platform grid's via stacks. The
 fix itself is carried by the plan ("SWANTE: noise-tolerant domino and DICE cells for IHP SG13G2,
 and their test chip"). A row names the test or sign-off item that shows the fix in the project,
 and a part that is not built yet names its row in signoff/pending. The issue that builds a part

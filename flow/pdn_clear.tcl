@@ -1,7 +1,6 @@
-# Run before detailed routing, once no step will resize, clone or move a cell. SWANTE_LEFS, or
-# else ADDITIONAL_LEFS, names the LEFs of our cells.
 source [file join [file dirname [info script]] pdn_rule.tcl]
 
+# LEFS OF OUR CELLS
 if {[info exists ::env(SWANTE_LEFS)] && $::env(SWANTE_LEFS) ne ""} {
   pdn_rule::clear $::env(SWANTE_LEFS)
 } elseif {[info exists ::env(ADDITIONAL_LEFS)] && $::env(ADDITIONAL_LEFS) ne ""} {

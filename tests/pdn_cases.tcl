@@ -1,9 +1,8 @@
-# Cases of flow/pdn_clear.tcl and its clash rule. CASE picks one, RUN_DIR is its own folder, and
-# SWANTE_LEF_DIR holds swante_site.lef and the cells' LEFs. Each line of interest starts with
-# "case:"; an error ends the run with a nonzero status.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source $root/flow/pdn_rule.tcl
 
+# SETUP
+# SWANTE_LEF_DIR holds swante_site.lef and the cells' LEFs. Results go out as "case:" lines.
 foreach v {PDK_ROOT FLOW_HOME CASE RUN_DIR SWANTE_LEF_DIR} {
   if {![info exists ::env($v)] || $::env($v) eq ""} { error "$v is not set" }
 }

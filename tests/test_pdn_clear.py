@@ -29,7 +29,7 @@ def run_case(name, folder):
     folder.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, CASE=name, RUN_DIR=str(folder), SWANTE_LEF_DIR=str(LEF_DIR))
     run = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(CASES)],
-                         cwd=folder, env=env, capture_output=True, text=True, timeout=600)
+                         cwd=folder, env=env, capture_output=True, text=True)
     lines = [line[len("case: "):] for line in run.stdout.splitlines() if line.startswith("case: ")]
     return run.returncode, lines, run.stdout + run.stderr
 

@@ -382,11 +382,13 @@ AND2 cells share one function and a timing repair could swap one for another.
 The block also holds a stripe sweep: under each of the first two VDD stripes, whose centres
 fall 0.04 and 0.28 um past a site edge, fixed cells of each row cell in R0 and MY, one for each
 kind of case (short, spacing, clean). A kind that one phase lacks goes under the other stripe.
-The sweep cells' inputs are tied low by one sg13g2_tielo. In the block built by `make block`
-for the commit that added the step, the step removed 12 of 116 stacks (6 short, 6 spacing)
-and every one of the 23 rails kept a via. With the step left out (the planted fault
-tests/faults/pdn_clear_left_out.patch) the routed check fails: LVS finds trunks on VDD and the
-kit's DRC reports the six spacing cases as M2.b.
+The sweep cells' inputs are tied low by one sg13g2_tielo. In the routed block of the
+clean-clone CI run of 4f675a6, the step removed 12 of 116 stacks (6 short, 6 spacing) and
+every one of the 23 rails kept a via. With the step left out (the planted fault
+tests/faults/pdn_clear_left_out.patch) the routed check fails. In that CI run sign-off's
+`faults` check caught it in LVS, which found trunk nets joined to VDD, and `signoff run
+--only routed` on a copy without the step also had the kit's DRC report the six spacing cases
+as M2.b.
 
 The clash rule is tested against every cell's LEF (tests/pdn_cases.tcl, case `sweep`), at
 each site offset where the cell comes within the widest spacing of a stack, in all four
@@ -419,8 +421,8 @@ A design that holds our cells needs three settings in its config.mk:
 PRE_DETAIL_ROUTE_TCL runs after CTS, global-route repair and their legalization, which can
 move, resize or clone cells. Hooked any earlier, the step would clear stacks over cells that
 later move. DONT_USE_CELLS keeps synthesis and repair from choosing a domino cell for a static
-gate. Our instances also need set_dont_touch once they are placed, for example from a
-POST_FLOORPLAN_TCL script:
+gate. Our instances also need set_dont_touch before the first timing repair, which the
+floorplan stage already runs, so from a PRE_FLOORPLAN_TCL script:
 
     foreach inst [[ord::get_db_block] getInsts] {
       if {[string match swante_* [[$inst getMaster] getName]]} { set_dont_touch [$inst getName] }
