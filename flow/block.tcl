@@ -83,7 +83,8 @@ set side [expr {sqrt($area / 0.40)}]
 set core_w [expr {max($side, 2.0 * $dh_width + [llength $dh_insts] * 4 * $site_w, 140.0 * $dbu)}]
 set nsites [expr {int(ceil($core_w / $site_w))}]
 set dh_masters [lsort -unique [lmap inst $dh_insts {[$inst getMaster] getName}]]
-set sweep_rows [expr {[llength $sweep_kinds] * [llength $sweep_orients] * [llength $dh_masters] / 2}]
+set sweep_cells [expr {[llength $sweep_kinds] * [llength $sweep_orients] * [llength $dh_masters]}]
+set sweep_rows [expr {$sweep_cells / 2}]
 set nrows [expr {max(int(ceil($side / $row_h)), 2 * ($sweep_rows + 2))}]
 
 # even number of CoreSite rows
@@ -153,25 +154,11 @@ pdngen
 # one fixed cell per row cell, orientation and kind of clash (short, spacing, clean), so that
 # the routed block shows flow/pdn_clear.tcl at work. A kind that one phase lacks goes under the
 # other stripe; otherwise the emptier one takes it.
-set vdd_centres {}
-foreach swire [[$block findNet VDD] getSWires] {
-  foreach sbox [$swire getWires] {
-    if {[$sbox isVia] || [$sbox getWireShapeType] ne "STRIPE"} { continue }
-    if {[[$sbox getTechLayer] getName] ne "TopMetal1"} { continue }
-    lappend vdd_centres [expr {([$sbox xMin] + [$sbox xMax]) / 2}]
-  }
+set vdd_centres [lrange [pdn_rule::stripe_centres $block VDD TopMetal1] 0 1]
+if {[llength $vdd_centres] != 2} {
+  die "the grid has [llength $vdd_centres] VDD stripes, two wanted"
 }
-set vdd_centres [lrange [lsort -integer -unique $vdd_centres] 0 1]
-if {[llength $vdd_centres] != 2} { die "the grid has [llength $vdd_centres] VDD stripes, two wanted" }
 set stacks [pdn_rule::stacks $block]
-proc stack_at {x y} {
-  foreach stack $::stacks {
-    if {[dict get $stack net] eq "VDD" && [dict get $stack x] == $x && [dict get $stack y] == $y} {
-      return $stack
-    }
-  }
-  die "no VDD via stack at ([um $x], [um $y])"
-}
 
 set free_rows {}
 foreach r $good_rows {
@@ -193,7 +180,9 @@ foreach master_name $dh_masters {
     $probe setLocation $probe_x $probe_y
     set found {}
     foreach centre $vdd_centres {
-      set stack [stack_at $centre [expr {$probe_y + $row_h}]]
+      if {[catch {pdn_rule::stack_at $stacks VDD $centre [expr {$probe_y + $row_h}]} stack]} {
+        die $stack
+      }
       set best [dict create]
       foreach hit [pdn_rule::sweep $tech $probe $stack $probe_x $site_w] {
         lassign $hit hx kind layer
@@ -243,7 +232,8 @@ foreach master_name $dh_masters {
   }
 }
 global_connect
-puts "block.tcl: [llength $sweep] sweep cells, [lindex $used 0] and [lindex $used 1] under the two stripes"
+puts "block.tcl: [llength $sweep] sweep cells, [lindex $used 0] and [lindex $used 1] under the\
+  two stripes"
 
 # The three AND2 cells share one function, so a resizer may swap or clone them; none may change.
 set untouched 0

@@ -190,6 +190,28 @@ proc pdn_rule::stacks {block} {
   return $out
 }
 
+proc pdn_rule::stack_at {stacks net x y} {
+  foreach stack $stacks {
+    if {[dict get $stack net] eq $net && [dict get $stack x] == $x && [dict get $stack y] == $y} {
+      return $stack
+    }
+  }
+  fail "no $net via stack at ($x, $y)"
+}
+
+# centres of a net's stripes on one layer, left first
+proc pdn_rule::stripe_centres {block net_name layer_name} {
+  set out {}
+  foreach swire [[$block findNet $net_name] getSWires] {
+    foreach sbox [$swire getWires] {
+      if {[$sbox isVia] || [$sbox getWireShapeType] ne "STRIPE"} { continue }
+      if {[[$sbox getTechLayer] getName] ne $layer_name} { continue }
+      lappend out [expr {([$sbox xMin] + [$sbox xMax]) / 2}]
+    }
+  }
+  return [lsort -integer -unique $out]
+}
+
 proc pdn_rule::near {a b margin} {
   if {$a eq {} || $b eq {}} { return 0 }
   lassign $a ax0 ay0 ax1 ay1

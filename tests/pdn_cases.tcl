@@ -79,27 +79,12 @@ proc good_rows {} {
   return $out
 }
 
-# TopMetal1 stripes of a net, left first: centre x
-proc stripes {net_name} {
-  set out {}
-  set net [[ord::get_db_block] findNet $net_name]
-  foreach swire [$net getSWires] {
-    foreach sbox [$swire getWires] {
-      if {[$sbox isVia] || [$sbox getWireShapeType] ne "STRIPE"} { continue }
-      if {[[$sbox getTechLayer] getName] ne "TopMetal1"} { continue }
-      lappend out [expr {([$sbox xMin] + [$sbox xMax]) / 2}]
-    }
-  }
-  return [lsort -integer -unique $out]
+proc vdd_centres {} {
+  return [pdn_rule::stripe_centres [ord::get_db_block] VDD TopMetal1]
 }
 
-proc stack_at {net x y} {
-  foreach stack [pdn_rule::stacks [ord::get_db_block]] {
-    if {[dict get $stack net] eq $net && [dict get $stack x] == $x && [dict get $stack y] == $y} {
-      return $stack
-    }
-  }
-  error "no $net stack at ($x, $y)"
+proc vdd_stack {x y} {
+  return [pdn_rule::stack_at [pdn_rule::stacks [ord::get_db_block]] VDD $x $y]
 }
 
 proc vias_at {net x y} {
@@ -166,10 +151,10 @@ switch $::env(CASE) {
     set site_w [[[lindex [$block getRows] 0] getSite] getWidth]
     lassign [lindex [good_rows] 1] row_y row_x
     set rail_y [expr {$row_y + 3780}]
-    set centres [lrange [stripes VDD] 0 1]
+    set centres [lrange [vdd_centres] 0 1]
     if {[llength $centres] != 2} { error "two VDD stripes wanted, found [llength $centres]" }
     foreach centre $centres {
-      set stack [stack_at VDD $centre $rail_y]
+      set stack [vdd_stack $centre $rail_y]
       set phase [expr {($centre - $row_x) % $site_w}]
       set edge [expr {$centre - $phase}]
       puts "case: stripe [um $centre] phase [um $phase]"
@@ -179,7 +164,8 @@ switch $::env(CASE) {
           place sweep_$cell $edge $row_y $orient
           foreach hit [pdn_rule::sweep $tech $inst $stack $row_x $site_w] {
             lassign $hit x kind layer
-            puts "case: sweep $cell $orient [um $phase] [expr {($x - $edge) / $site_w}] $kind $layer"
+            set offset [expr {($x - $edge) / $site_w}]
+            puts "case: sweep $cell $orient [um $phase] $offset $kind $layer"
           }
         }
       }
@@ -189,9 +175,9 @@ switch $::env(CASE) {
     # STRIPE 3.88 UM RIGHT OF THE INT CELL
     setup {x2 swante_int_and2_1} 160.32 platform
     lassign [lindex [good_rows] 1] row_y row_x
-    set centre [lindex [stripes VDD] 0]
+    set centre [lindex [vdd_centres] 0]
     place x2 [expr {$centre - 3880}] $row_y R0
-    set stack [stack_at VDD $centre [expr {$row_y + 3780}]]
+    set stack [vdd_stack $centre [expr {$row_y + 3780}]]
     puts "case: x2 origin [um [expr {$centre - 3880 - $row_x}]] kind\
       [pdn_rule::stack_kind [[ord::get_db] getTech] $stack [[ord::get_db_block] findInst x2]]"
 
@@ -201,7 +187,8 @@ switch $::env(CASE) {
     lassign [lindex [pdn_rule::inst_shapes $inst] 0] layer x0 y0 x1 y1
     set spacing [list $layer [expr {$x1 + 100}] $y0 [expr {$x1 + 300}] $y1]
     set short [list $layer $x0 $y0 $x1 $y1]
-    foreach {name shapes} [list spacing_first [list $spacing $short] short_first [list $short $spacing]] {
+    set orders [list spacing_first [list $spacing $short] short_first [list $short $spacing]]
+    foreach {name shapes} $orders {
       set stack [dict create shapes $shapes]
       puts "case: worst $name [lindex [pdn_rule::stack_kind $tech $stack $inst] 0]"
     }
@@ -212,10 +199,12 @@ switch $::env(CASE) {
   order - order_swapped {
     # SHORT AND SPACING ON ONE STACK, EITHER INSTANCE FIRST
     set insts {wide swante_twin_and2_1 narrow swante_dom_and2_1}
-    if {$::env(CASE) eq "order_swapped"} { set insts {narrow swante_dom_and2_1 wide swante_twin_and2_1} }
+    if {$::env(CASE) eq "order_swapped"} {
+      set insts {narrow swante_dom_and2_1 wide swante_twin_and2_1}
+    }
     setup $insts 160.32 platform
     lassign [lindex [good_rows] 1] row_y row_x
-    set centre [lindex [stripes VDD] 0]
+    set centre [lindex [vdd_centres] 0]
     set edge [expr {$centre - ($centre - $row_x) % 480}]
     place wide [expr {$edge - 8 * 480}] $row_y R0
     place narrow $edge $row_y R0
@@ -225,7 +214,7 @@ switch $::env(CASE) {
     # THE RAIL'S ONE VIA
     setup {lone swante_int_and2_1} 20.16 single
     lassign [lindex [good_rows] 1] row_y row_x
-    set centre [lindex [stripes VDD] 0]
+    set centre [lindex [vdd_centres] 0]
     place lone [expr {$centre - 3880}] $row_y R0 $row_x
     set ::env(SWANTE_LEFS) [cell_lefs $cells]
     report only_via { source $root/flow/pdn_clear.tcl }
@@ -233,7 +222,7 @@ switch $::env(CASE) {
   only_via_clean {
     setup {lone swante_int_and2_1} 20.16 single
     lassign [lindex [good_rows] 1] row_y row_x
-    set centre [lindex [stripes VDD] 0]
+    set centre [lindex [vdd_centres] 0]
     place lone [expr {$centre + 4800}] $row_y R0 $row_x
     set ::env(SWANTE_LEFS) [cell_lefs $cells]
     report only_via_clean { source $root/flow/pdn_clear.tcl }

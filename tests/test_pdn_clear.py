@@ -230,8 +230,8 @@ def test_block_removes_what_the_sweep_predicts(sweep_only):
     assert BLOCK_LOG.is_file(), f"{BLOCK_LOG} is missing: run make block"
     text = BLOCK_LOG.read_text()
     table, _ = sweep_table(sweep_only)
-    placed = re.findall(r"^block\.tcl: sweep (\S+) at \(\S+, \S+\) (\S+) under the VDD stripe at \S+,"
-                        r" phase (\S+), offset (-?\d+) sites: (\S+)$", text, re.M)
+    placed = re.findall(r"^block\.tcl: sweep (\S+) at \(\S+, \S+\) (\S+) under the VDD stripe"
+                        r" at \S+, phase (\S+), offset (-?\d+) sites: (\S+)$", text, re.M)
     assert len(placed) >= 3 * len(ROW_CELLS) * 2, placed
     expected = set()
     for name, orient, phase, offset, kind in placed:

@@ -159,3 +159,29 @@ worktree of 51a6c38 (`make cells test-built` with its kit tests), it took 207.1 
 and 209.5 s of CPU. The cells and whatif steps now take 109.3 s of CPU together, and the
 what-if sign-off itself about 11 s of wall time. An earlier clean-clone run of the same commit,
 outside the lock's folder, took 34.6 s of CPU in the cells step and 103.3 s in the whatif step.
+
+## Commit 9f35a06
+
+The routed block now uses the platform's power grid and holds the stripe sweep, 18 fixed
+cells under two VDD stripes, and runs flow/pdn_clear.tcl before detailed routing. The block
+step also runs the `block` test. Sign-off has a second planted fault, the block without the
+step, which `faults` rebuilds with `make block` in a copy and judges with `routed`. One
+clean-clone run on 8 CPUs, beside the specification's lock, ended with SIGNOFF PASS and 14
+checks.
+
+| step | wall, 8 CPUs (s) | CPU, 8 CPUs (s) | target (core-minutes) |
+|---|---|---|---|
+| install | 67.5 | 65.7 | 2 |
+| unit tests, with the power-grid via cases (12 OpenROAD runs) | 75.2 | 82.9 | 2 |
+| cells | 26.2 | 30.7 | 3 |
+| whatif | 72.7 | 102.1 | 3 |
+| routed block, with the step and the `block` test | 18.1 | 54.8 | 4 |
+| characterise | 91.3 | 417.0 | 37 |
+| signoff run, with two planted faults | 89.1 | 256.6 | 19 + 4 (study) + 6 (faults) |
+| whole run | about 440 | about 1010 | 120 |
+
+The routed block takes 0.9 core-minutes of its 4. In the same run sign-off's `faults` check
+took 58.3 s of wall time for both faults. The run of 4f675a6, whose code differs from
+9f35a06 only in comments, the README and the case runner's time limit, ran beside a probe of
+a dense block on the same machine and measured 55.7 s of CPU for the block step and 257.5 s
+for sign-off.
