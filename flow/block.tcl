@@ -15,6 +15,7 @@ set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
 set blk $::env(BLOCK_DIR)
 set flow [file dirname [file normalize [info script]]]
 source $flow/pdn_rule.tcl
+source $flow/rows.tcl
 set top swante_block
 set dh_site swante_dh
 set kit_site CoreSite
@@ -102,27 +103,8 @@ initialize_floorplan -site $kit_site -additional_sites $dh_site \
 source $platform/make_tracks.tcl
 
 # ROWS
-# Keep only the swante_dh rows whose lower half is an R0 CoreSite row. That puts VSS at the
-# bottom, so the double-height cell's VSS rails lie on the outside.
-set core_rows {}
-set dh_rows {}
-foreach row [$block getRows] {
-  set o [$row getOrigin]
-  if {[[$row getSite] getName] eq $dh_site} {
-    lappend dh_rows [list [lindex $o 1] [lindex $o 0] [$row getOrient] $row]
-  } else {
-    dict set core_rows [lindex $o 1] [$row getOrient]
-  }
-}
-set good_rows {}
-foreach r [lsort -integer -index 0 $dh_rows] {
-  lassign $r y x orient row
-  if {[dict exists $core_rows $y] && [dict get $core_rows $y] eq "R0"} {
-    lappend good_rows $r
-  }
-}
-puts "block.tcl: [dict size $core_rows] $kit_site rows, [llength $dh_rows] $dh_site rows,\
-  [llength $good_rows] with VSS at the bottom"
+set good_rows [good_dh_rows $block $dh_site]
+puts "block.tcl: [llength $good_rows] $dh_site rows with VSS at the bottom"
 if {[llength $good_rows] == 0} { die "no $dh_site row with an R0 $kit_site row at its origin" }
 
 # FIXED COLUMNS

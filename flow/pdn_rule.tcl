@@ -1,6 +1,4 @@
-namespace eval pdn_rule {
-  variable kinds {short spacing clean}
-}
+namespace eval pdn_rule {}
 
 proc pdn_rule::fail {msg} {
   error "pdn_clear: $msg"
@@ -19,14 +17,23 @@ proc pdn_rule::checked_layer {layer} {
   return 0
 }
 
+# widest spacing of a layer, the farthest a clash can reach
+proc pdn_rule::reach {layer} {
+  return [expr {max([$layer getSpacing 1000000 1000000], [$layer getSpacing])}]
+}
+
 proc pdn_rule::margin {tech} {
   set most 0
   foreach layer [$tech getLayers] {
-    if {[checked_layer $layer]} {
-      set most [expr {max($most, [$layer getSpacing 1000000 1000000], [$layer getSpacing])}]
-    }
+    if {[checked_layer $layer]} { set most [expr {max($most, [reach $layer])}] }
   }
   return $most
+}
+
+proc pdn_rule::via_of {box} {
+  set via [$box getTechVia]
+  if {$via eq "NULL"} { set via [$box getBlockVia] }
+  return $via
 }
 
 # GAP RULE
@@ -64,10 +71,8 @@ proc pdn_rule::gap_kind {layer a b} {
 proc pdn_rule::box_shapes {box} {
   set out {}
   if {[$box isVia]} {
-    set via [$box getTechVia]
-    if {$via eq "NULL"} { set via [$box getBlockVia] }
     lassign [$box getViaXY] vx vy
-    foreach part [$via getBoxes] {
+    foreach part [[via_of $box] getBoxes] {
       lappend out {*}[box_shapes_at $part $vx $vy]
     }
     return $out
@@ -160,9 +165,7 @@ proc pdn_rule::stacks {block} {
     set shapes {}
     set rail_pads {}
     foreach sbox $vias {
-      set via [$sbox getTechVia]
-      if {$via eq "NULL"} { set via [$sbox getBlockVia] }
-      foreach part [$via getBoxes] {
+      foreach part [[via_of $sbox] getBoxes] {
         set layer [$part getTechLayer]
         set rect [list [expr {[$part xMin] + $vx}] [expr {[$part yMin] + $vy}] \
                       [expr {[$part xMax] + $vx}] [expr {[$part yMax] + $vy}]]
@@ -256,9 +259,7 @@ proc pdn_rule::within_reach {tech stack inst} {
   foreach pad [dict get $stack shapes] {
     set name [lindex $pad 0]
     if {![dict exists $layers $name]} { continue }
-    set layer [$tech findLayer $name]
-    set reach [expr {max([$layer getSpacing 1000000 1000000], [$layer getSpacing])}]
-    if {[near $box [lrange $pad 1 end] $reach]} { return 1 }
+    if {[near $box [lrange $pad 1 end] [reach [$tech findLayer $name]]]} { return 1 }
   }
   return 0
 }

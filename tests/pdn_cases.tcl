@@ -1,5 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source $root/flow/pdn_rule.tcl
+source $root/flow/rows.tcl
 
 # SETUP
 # SWANTE_LEF_DIR holds swante_site.lef and the cells' LEFs. Results go out as "case:" lines.
@@ -57,26 +58,9 @@ proc setup {insts core_w grid} {
   pdngen
 }
 
-# swante_dh rows whose lower CoreSite row is R0, bottom first: {y x}
+# {y x} of each good swante_dh row, bottom first
 proc good_rows {} {
-  set block [ord::get_db_block]
-  set core [dict create]
-  set dh {}
-  foreach row [$block getRows] {
-    lassign [$row getOrigin] x y
-    if {[[$row getSite] getName] eq "swante_dh"} {
-      lappend dh [list $y $x]
-    } else {
-      dict set core $y [$row getOrient]
-    }
-  }
-  set out {}
-  foreach r [lsort -integer -index 0 $dh] {
-    if {[dict exists $core [lindex $r 0]] && [dict get $core [lindex $r 0]] eq "R0"} {
-      lappend out $r
-    }
-  }
-  return $out
+  return [lmap r [good_dh_rows [ord::get_db_block] swante_dh] {lrange $r 0 1}]
 }
 
 proc vdd_centres {} {
@@ -88,13 +72,10 @@ proc vdd_stack {x y} {
 }
 
 proc vias_at {net x y} {
-  set count 0
-  foreach stack [pdn_rule::stacks [ord::get_db_block]] {
-    if {[dict get $stack net] eq $net && [dict get $stack x] == $x && [dict get $stack y] == $y} {
-      incr count [llength [dict get $stack vias]]
-    }
+  if {[catch {pdn_rule::stack_at [pdn_rule::stacks [ord::get_db_block]] $net $x $y} stack]} {
+    return 0
   }
-  return $count
+  return [llength [dict get $stack vias]]
 }
 
 # on the site grid of the row at row_x

@@ -565,7 +565,7 @@ canvas.
 | swante/kit_comparison.py | reports/kit-comparison.md |
 | cells/cells.toml | the cell table: devices, W, L, fingers, keeper |
 | cells/netlists/ | schematics (CDL), written from the cell table |
-| flow/ | the routed block (block_netlist.py, block.tcl, def2gds.py), the power-grid via step (pdn_clear.tcl, with its rule in pdn_rule.tcl) and the flexcell probe |
+| flow/ | the routed block (block_netlist.py, block.tcl, def2gds.py), the power-grid via step (pdn_clear.tcl, with its rule in pdn_rule.tcl), rows.tcl (the double-height rows with VSS at the bottom) and the flexcell probe |
 | benches/ | SPICE benches of the sign-off spec rows, and int_phases.py, the INT phase bench |
 | signoff/ | swante.toml, the locked swante.limits.toml, pending, whatif.toml (the what-if cells), flexcell.toml (the flexcell probe) |
 | tests/ | pytest, with cases/ (own inputs, the what-if tables among them), fixtures/ (files from elsewhere) and faults/ |
