@@ -1,6 +1,6 @@
-# swante_dh rows whose lower half is an R0 CoreSite row, bottom first, as {y x orient row}. That
-# puts VSS at the bottom, so the double-height cell's VSS rails lie on the outside.
 proc good_dh_rows {block dh_site} {
+  # swante_dh rows whose lower half is an R0 CoreSite row, bottom first, as {y x orient row}.
+  # That puts VSS at the bottom, so the double-height cell's VSS rails lie on the outside.
   set core_rows [dict create]
   set dh_rows {}
   foreach row [$block getRows] {

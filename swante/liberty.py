@@ -10,11 +10,17 @@ from . import charz, liberty_reader, spice
 
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"
+CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
+PULSE_TEMPLATE = "mpw_CONSTRAINT_4x4"
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 
 # falling data input against CLK
 NON_SEQUENTIAL = {"setup_rising": "non_seq_setup_rising", "hold_falling": "non_seq_hold_falling"}
+
+# latch data input against the closing edge of its enable, in the kit's order
+LATCH_CONSTRAINTS = ("hold_falling", "setup_falling")
 
 # kit header attributes that name the kit's wire-load models or its release
 _DROPPED = re.compile(r"^(comment|date|revision|default_wire_load.*|default_operating_conditions)$")
@@ -49,15 +55,19 @@ def _row(values) -> str:
     return ", ".join(_number(v) for v in values)
 
 
-def _table(kind: str, template: str, values, pad: str) -> list:
-    if len(values) != len(charz.SLEWS_NS) or \
-            any(len(row) != len(charz.LOADS_PF) for row in values):
-        raise ValueError(f"{kind}: table is not {len(charz.SLEWS_NS)} x {len(charz.LOADS_PF)}")
-    lines = [f"{pad}{kind} ({template}) {{",
-             f'{pad}  index_1 ("{_row(charz.SLEWS_NS)}");',
-             f'{pad}  index_2 ("{_row(charz.LOADS_PF)}");',
-             f"{pad}  values ( \\"]
-    rows = [f'{pad}    "{_row(row)}"' for row in values]
+def _table(kind: str, template: str, values, pad: str,
+           index_1=charz.SLEWS_NS, index_2=charz.LOADS_PF) -> list:
+    """With index_2 None, a 1-D table: one row over index_1."""
+    shape = (1, len(index_1)) if index_2 is None else (len(index_1), len(index_2))
+    rows = [values] if index_2 is None else values
+    if not isinstance(values, list) or len(rows) != shape[0] or \
+            any(not isinstance(row, list) or len(row) != shape[1] for row in rows):
+        raise ValueError(f"{kind}: table is not {shape[0]} x {shape[1]}")
+    lines = [f"{pad}{kind} ({template}) {{", f'{pad}  index_1 ("{_row(index_1)}");']
+    if index_2 is not None:
+        lines.append(f'{pad}  index_2 ("{_row(index_2)}");')
+    lines.append(f"{pad}  values ( \\")
+    rows = [f'{pad}    "{_row(row)}"' for row in rows]
     lines += [r + ", \\" for r in rows[:-1]] + [rows[-1] + " \\", f"{pad}  );", f"{pad}}}"]
     return lines
 
@@ -72,7 +82,8 @@ def _template(group) -> list:
 
 # HEADER
 
-def header(library: str, corner: spice.Corner, kit) -> list:
+def header(library: str, corner: spice.Corner, kit, constraint_slews=None) -> list:
+    """constraint_slews, the latches' constraint index, adds the kit's constraint templates."""
     lines = [f"library ({library}) {{"]
     for key, value in kit.attributes.items():
         if _DROPPED.match(key):
@@ -92,19 +103,86 @@ def header(library: str, corner: spice.Corner, kit) -> list:
               f"    temperature : {_number(corner.temp)};",
               f"    voltage : {_number(corner.vdd)};",
               "  }"]
-    for kind, name in (("lu_table_template", DELAY_TEMPLATE), ("power_lut_template", POWER_TEMPLATE)):
+    grid = (charz.SLEWS_NS, charz.LOADS_PF)
+    templates = [("lu_table_template", DELAY_TEMPLATE, grid), ("power_lut_template", POWER_TEMPLATE, grid)]
+    if constraint_slews is not None:
+        slews = tuple(constraint_slews)
+        templates += [("lu_table_template", CONSTRAINT_TEMPLATE, (slews, slews)),
+                      ("lu_table_template", PULSE_TEMPLATE, (slews,))]
+    for kind, name, indices in templates:
         found = kit.find(kind, name)
         if len(found) != 1:
             raise ValueError(f"kit Liberty has no single {kind} {name}")
-        index_1, index_2 = (tuple(float(x) for x in found[0].complex[k][0][0].split(","))
-                            for k in ("index_1", "index_2"))
-        if index_1 != charz.SLEWS_NS or index_2 != charz.LOADS_PF:
+        calls = found[0].complex
+        kit_indices = tuple(tuple(float(x) for x in calls[f"index_{i}"][0][0].split(","))
+                            for i in (1, 2, 3) if f"index_{i}" in calls)
+        if kit_indices != indices:
             raise ValueError(f"{name}: the kit's grid differs from the characterised grid")
         lines += _template(found[0])
     return lines
 
 
 # CELL
+
+def _check_latch(result: dict):
+    name, latch = result["cell"], result["latch"]
+    for key in ("constraint_slews_ns", "min_pulse_width"):
+        if key not in result:
+            raise ValueError(f"{name}: measurements have no {key}")
+    if not isinstance(latch, dict) or set(latch) != {"data_in", "enable"}:
+        raise ValueError(f"{name}: latch {latch!r} must name data_in and enable")
+    data, enable = latch["data_in"], latch["enable"]
+    if {data, enable} != set(result["pins"]) or data == enable:
+        raise ValueError(f"{name}: latch pins {data}, {enable} are not the inputs {sorted(result['pins'])}")
+    if result["function"] != "IQ":
+        raise ValueError(f"{name}: a latch output has function IQ, not {result['function']!r}")
+
+    # arcs
+    expected = {data: ("combinational", "positive_unate"), enable: ("rising_edge", "non_unate")}
+    found = {arc.get("related_pin"): (arc.get("timing_type"), arc.get("timing_sense"))
+             for arc in result["arcs"]}
+    if len(result["arcs"]) != 2 or found != expected:
+        raise ValueError(f"{name}: latch arcs {found}, expected {expected}")
+    for arc in result["arcs"]:
+        missing = [k for k in TIMING_TABLES + POWER_TABLES if k not in arc]
+        if missing:
+            raise ValueError(f"{name}: arc from {arc['related_pin']} has no {', '.join(missing)}")
+
+    # constraints
+    constraints, pulse = result["constraints"], result["min_pulse_width"]
+    if not isinstance(constraints, dict) or set(constraints) != {data} or \
+            not isinstance(constraints[data], dict) or set(constraints[data]) != set(LATCH_CONSTRAINTS):
+        raise ValueError(f"{name}: constraints must be {', '.join(LATCH_CONSTRAINTS)} of {data}")
+    for kind, tables in constraints[data].items():
+        if not isinstance(tables, dict) or set(tables) != set(CONSTRAINT_TABLES):
+            raise ValueError(f"{name}: {data} {kind} needs exactly {' and '.join(CONSTRAINT_TABLES)}")
+    if not isinstance(pulse, dict) or set(pulse) != {enable} or \
+            not isinstance(pulse[enable], dict) or set(pulse[enable]) != {"rise_constraint"}:
+        raise ValueError(f"{name}: min_pulse_width must be the rise_constraint of {enable}")
+
+
+def _latch_timing(result: dict, pin: str) -> list:
+    latch, slews = result["latch"], result["constraint_slews_ns"]
+    lines = []
+    if pin == latch["data_in"]:
+        for kind in LATCH_CONSTRAINTS:
+            lines += ["      timing () {",
+                      f'        related_pin : "{latch["enable"]}";',
+                      "        sdf_edges : both_edges;",
+                      f"        timing_type : {kind};"]
+            for sense in CONSTRAINT_TABLES:
+                lines += _table(sense, CONSTRAINT_TEMPLATE, result["constraints"][pin][kind][sense],
+                                "        ", slews, slews)
+            lines.append("      }")
+    else:
+        lines += ["      timing () {",
+                  f'        related_pin : "{pin}";',
+                  "        timing_type : min_pulse_width;"]
+        lines += _table("rise_constraint", PULSE_TEMPLATE, result["min_pulse_width"][pin]["rise_constraint"],
+                        "        ", slews, None)
+        lines.append("      }")
+    return lines
+
 
 def cell(result: dict, area: float) -> list:
     for key in ("cell", "output", "function", "arcs", "pins", "leakage_pw", "slews_ns", "loads_pf",
@@ -113,6 +191,9 @@ def cell(result: dict, area: float) -> list:
             raise ValueError(f"measurements have no {key}")
     if tuple(result["slews_ns"]) != charz.SLEWS_NS or tuple(result["loads_pf"]) != charz.LOADS_PF:
         raise ValueError(f"{result['cell']}: measured on another grid")
+    latch = result.get("latch")
+    if latch is not None:
+        _check_latch(result)
     leakage = result["leakage_pw"]
     if not leakage:
         raise ValueError(f"{result['cell']}: no leakage states")
@@ -127,13 +208,14 @@ def cell(result: dict, area: float) -> list:
     function = result["function"].replace(" ", "")
     lines += [f"    pin ({result['output']}) {{",
               '      direction : "output";',
-              f'      function : "({function})";',
+              f'      function : "{function}";' if latch else f'      function : "({function})";',
               f"      min_capacitance : {_number(charz.LOADS_PF[0])};",
               f"      max_capacitance : {_number(charz.LOADS_PF[-1])};"]
     for arc in result["arcs"]:
-        lines += ["      timing () {",
-                  f'        related_pin : "{arc["related_pin"]}";',
-                  f"        timing_sense : {arc['timing_sense']};",
+        lines += ["      timing () {", f'        related_pin : "{arc["related_pin"]}";']
+        if arc["timing_type"] == "rising_edge":
+            lines.append("        sdf_edges : start_edge;")
+        lines += [f"        timing_sense : {arc['timing_sense']};",
                   f"        timing_type : {arc['timing_type']};"]
         present = [k for k in TIMING_TABLES if k in arc]
         if not present:
@@ -155,31 +237,56 @@ def cell(result: dict, area: float) -> list:
     constraints = result["constraints"]
     for pin, caps in result["pins"].items():
         rise, fall = caps["rise_capacitance"], caps["fall_capacitance"]
-        lines += [f"    pin ({pin}) {{",
-                  '      direction : "input";',
+        lines.append(f"    pin ({pin}) {{")
+        if latch and pin == latch["enable"]:
+            lines.append("      clock : true;")
+        lines += ['      direction : "input";',
                   f"      max_transition : {_number(charz.SLEWS_NS[-1])};",
                   f"      capacitance : {_number(max(rise, fall))};",
                   f"      rise_capacitance : {_number(rise)};",
                   f"      fall_capacitance : {_number(fall)};"]
-        for kind, value in constraints.get(pin, {}).items():
-            if kind not in NON_SEQUENTIAL:
-                raise ValueError(f"{pin}: unknown constraint {kind}")
-            lines += ["      timing () {",
-                      '        related_pin : "CLK";',
-                      f"        timing_type : {NON_SEQUENTIAL[kind]};",
-                      "        fall_constraint (scalar) {",
-                      f'          values ("{_number(value)}");',
-                      "        }",
-                      "      }"]
+        if latch:
+            lines += _latch_timing(result, pin)
+        else:
+            for kind, value in constraints.get(pin, {}).items():
+                if kind not in NON_SEQUENTIAL:
+                    raise ValueError(f"{pin}: unknown constraint {kind}")
+                lines += ["      timing () {",
+                          '        related_pin : "CLK";',
+                          f"        timing_type : {NON_SEQUENTIAL[kind]};",
+                          "        fall_constraint (scalar) {",
+                          f'          values ("{_number(value)}");',
+                          "        }",
+                          "      }"]
         lines.append("    }")
+    if latch:
+        lines += ["    latch (IQ,IQN) {",
+                  f'      data_in : "{latch["data_in"]}";',
+                  f'      enable : "{latch["enable"]}";',
+                  "    }"]
     return lines + ["  }"]
+
+
+def _constraint_slews(results: list):
+    """The constraint index that every latch was measured on, or None without a latch."""
+    slews = None
+    for result in results:
+        if "latch" not in result:
+            continue
+        found = result.get("constraint_slews_ns")
+        if not isinstance(found, list) or not found:
+            raise ValueError(f"{result.get('cell')}: constraint_slews_ns {found!r} is not a list of slews")
+        if slews is not None and found != slews:
+            raise ValueError(f"{result.get('cell')}: constraint slews {found} differ from {slews}")
+        slews = found
+    return slews
 
 
 def library(corner: spice.Corner, results: list, areas: dict, kit) -> str:
     name = f"swante_{corner.name}"
     lines = [f"/* Generated by swante/liberty.py from the characterisation in build/charz; "
              f"do not edit by hand. */"]
-    lines += header(name, corner, kit)
+    lines += header(name, corner, kit, _constraint_slews(results))
     for result in results:
         if result.get("corner") != corner.name:
             raise ValueError(f"{result.get('cell')}: measured at {result.get('corner')}, "

@@ -3,14 +3,15 @@ source $root/flow/pdn_rule.tcl
 source $root/flow/rows.tcl
 
 # SETUP
-# SWANTE_LEF_DIR holds swante_site.lef and the cells' LEFs. Results go out as "case:" lines.
-foreach v {PDK_ROOT FLOW_HOME CASE RUN_DIR SWANTE_LEF_DIR} {
+# SWANTE_LEF_DIR holds swante_site.lef and the LEFs of the row cells in SWANTE_CELLS. Results go
+# out as "case:" lines.
+foreach v {PDK_ROOT FLOW_HOME CASE RUN_DIR SWANTE_LEF_DIR SWANTE_CELLS} {
   if {![info exists ::env($v)] || $::env($v) eq ""} { error "$v is not set" }
 }
 set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 set lef_dir $::env(SWANTE_LEF_DIR)
 set run_dir $::env(RUN_DIR)
-set cells {swante_dom_and2_1 swante_twin_and2_1 swante_int_and2_1}
+set cells $::env(SWANTE_CELLS)
 
 proc cell_lefs {names} {
   set out {}

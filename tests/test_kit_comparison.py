@@ -1,10 +1,12 @@
+import json
 import os
 import re
 from pathlib import Path
 
 import pytest
 
-from swante import kit_comparison, liberty_reader as liberty
+from swante import kit_comparison, liberty_reader as liberty, spice
+from swante import liberty as swante_liberty
 
 CASE = Path(__file__).parent / "cases" / "liberty_swante_typ.lib"
 KIT_DIR = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
@@ -77,3 +79,91 @@ def test_git_failure_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(kit_comparison, "ROOT", tmp_path)
     with pytest.raises(SystemExit, match="git describe"):
         kit_comparison.describe()
+
+
+# LATCH
+LATCH_CASE = Path(__file__).parent / "cases" / "latch_result_typ.json"
+
+
+@pytest.fixture(scope="module")
+def latch_text(kit):
+    """Our typical Liberty with swante_dice_dlhq_1 only, from the made-up result in tests/cases."""
+    corner = next(c for c in spice.corners() if c.name == "typ_1p20V_25C")
+    result = json.loads(LATCH_CASE.read_text())
+    return swante_liberty.library(corner, [result], {"swante_dice_dlhq_1": 47.1744}, kit)
+
+
+@pytest.fixture(scope="module")
+def latch_library(latch_text):
+    return liberty.parse(latch_text)
+
+
+def _latch_report(ours, kit):
+    return kit_comparison.report([("typ_1p20V_25C", ours, kit)], "abc1234", (), kit_comparison.LATCHES)
+
+
+def _rows(text, heading):
+    lines = text.splitlines()
+    start = lines.index(heading)
+    rows = {}
+    for line in lines[start + 2:]:
+        if not line.startswith("| "):
+            break
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        rows[cells[0]] = cells[1:]
+    return rows
+
+
+def test_latch_section(kit, latch_library):
+    text = _latch_report(latch_library, kit)
+    assert "## swante_dice_dlhq_1 against sg13g2_dlhq_1" in text.splitlines()
+    heading = "swante_dice_dlhq_1 in swante_typ_1p20V_25C | sg13g2_dlhq_1 in sg13g2_stdcell_typ_1p20V_25C"
+    figures = _rows(text, f"| figure | {heading} | ratio |")
+    constraints = _rows(text, f"| constraint (ps) | {heading} | difference (ps) |")
+
+    # by hand from the kit's sg13g2_dlhq_1 and our test input: GATE->Q rise at (0.3294 ns,
+    # 0.0648 pF) is 0.420151 ns for the kit and 0.423869 ns for ours
+    assert figures["GATE->Q rise (ps)"] == ["423.9", "420.2", "1.01"]
+
+    # setup of D rising at 0.51636 ns for both slews, 0.18718 ns ours, 0.190985 ns the kit's
+    assert constraints["setup, D rising"] == ["187.2", "191.0", "-3.8"]
+    assert figures["area (um2)"] == ["47.1744", "30.8448", "1.53"]
+    assert figures["leakage, cell_leakage_power (pW)"] == ["483.6", "368.5", "1.31"]
+    assert set(figures) == {"area (um2)", "GATE->Q rise (ps)", "GATE->Q fall (ps)", "D->Q rise (ps)",
+                            "D->Q fall (ps)", "leakage, cell_leakage_power (pW)"}
+    assert set(constraints) == {"setup, D rising", "setup, D falling", "hold, D rising", "hold, D falling"}
+
+
+def test_latch_values_follow_the_kit_text(kit, latch_library):
+    text = KIT_TYP.read_text()
+    text = text[text.index("cell (sg13g2_dlhq_1)"):]
+    text = text[text.index("timing_type : hold_falling;"):]
+    text = text[text.index("fall_constraint ("):]
+    text = text[text.index("values"):]
+    rows = re.findall(r'"([^"]+)"', text[:text.index(");")])
+    constraints = _rows(_latch_report(latch_library, kit), "| constraint (ps) | swante_dice_dlhq_1 in "
+                        "swante_typ_1p20V_25C | sg13g2_dlhq_1 in sg13g2_stdcell_typ_1p20V_25C | difference (ps) |")
+    assert constraints["hold, D falling"][1] == f"{float(rows[1].split(',')[1]) * 1e3:.1f}"
+
+
+def test_latch_missing_fails(kit):
+    with pytest.raises(ValueError, match="swante_dice_dlhq_1"):
+        _latch_report(liberty.read(CASE), kit)
+
+
+def test_latch_constraint_off_the_point_fails(kit, latch_text):
+    header, cell = latch_text.split("  cell (")
+    cell = cell.replace('index_2 ("0.0186, 0.51636, 1.263, 2.5074");', 'index_2 ("0.0186, 0.52, 1.263, 2.5074");')
+    with pytest.raises(ValueError, match="not a point"):
+        _latch_report(liberty.parse(header + "  cell (" + cell), kit)
+
+
+def test_latch_leakage_unit_fails(kit, latch_text):
+    ours = liberty.parse(latch_text.replace('leakage_power_unit : "1pW";', 'leakage_power_unit : "1nW";'))
+    with pytest.raises(ValueError, match="leakage_power_unit"):
+        _latch_report(ours, kit)
+
+
+def test_domino_report_has_no_latch_section(kit):
+    text = kit_comparison.report([("typ_1p20V_25C", liberty.read(CASE), kit)], "abc1234")
+    assert "dlhq" not in text

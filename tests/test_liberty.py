@@ -1,5 +1,9 @@
 import json
 import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -112,3 +116,280 @@ def test_no_kit_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(ValueError, match="PDK_ROOT"):
         liberty.kit_library(CORNER.name)
+
+
+# LATCH
+LATCH_CASE = Path(__file__).parent / "cases" / "latch_result_typ.json"
+LATCH_AREA = 47.1744
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def _latch():
+    """A made-up result for swante_dice_dlhq_1 with plausible numbers on the kit's grids, a test
+    input only and no measurement."""
+    return json.loads(LATCH_CASE.read_text())
+
+
+def _latch_library(kit, result=None):
+    return liberty.library(CORNER, [result or _latch()], {"swante_dice_dlhq_1": LATCH_AREA}, kit)
+
+
+def test_latch_reads_back(kit):
+    result = _latch()
+    library = liberty_reader.parse(_latch_library(kit))
+    cell = liberty_reader.cell(library, "swante_dice_dlhq_1")
+    [latch] = cell.find("latch")
+    assert latch.args == ["IQ", "IQN"]
+    assert latch.attributes == {"data_in": "D", "enable": "GATE"}
+    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(483.623, abs=5e-4)
+
+    # output
+    q = liberty_reader.pin(cell, "Q")
+    assert q.attributes["function"] == "IQ"
+    data = liberty_reader.timing(cell, "Q", "D", "combinational")
+    assert data.attributes["timing_sense"] == "positive_unate"
+    enable = liberty_reader.timing(cell, "Q", "GATE", "rising_edge")
+    assert enable.attributes["timing_sense"] == "non_unate"
+    for arc in (data, enable):
+        for kind in liberty.TIMING_TABLES:
+            slews, loads, _ = liberty_reader.table(arc, kind)
+            assert (tuple(slews), tuple(loads)) == (charz.SLEWS_NS, charz.LOADS_PF)
+    assert liberty_reader.table(enable, "cell_fall")[2][3][2] == result["arcs"][1]["cell_fall"][3][2]
+    for related in ("D", "GATE"):
+        assert liberty_reader.power(cell, "Q", related).find("fall_power")
+
+    # constraints of D
+    slews = result["constraint_slews_ns"]
+    for kind in ("setup_falling", "hold_falling"):
+        arc = liberty_reader.timing(cell, "D", "GATE", kind)
+        for sense in liberty.CONSTRAINT_TABLES:
+            assert arc.find(sense)[0].args == ["CONSTRAINT_4x4"]
+            index_1, index_2, values = liberty_reader.table(arc, sense)
+            assert index_1 == index_2 == slews
+            assert values == result["constraints"]["D"][kind][sense]
+
+    # capacitance, the greater of rise (GATE) and fall (D)
+    assert float(liberty_reader.pin(cell, "D").attributes["capacitance"]) == 0.00301472
+    gate = liberty_reader.pin(cell, "GATE")
+    assert float(gate.attributes["capacitance"]) == 0.00214387
+
+    # GATE
+    assert gate.attributes["clock"] == "true"
+    assert "clock" not in liberty_reader.pin(cell, "D").attributes
+    width = liberty_reader.timing(cell, "GATE", "GATE", "min_pulse_width")
+    table = width.find("rise_constraint")[0]
+    assert table.args == ["mpw_CONSTRAINT_4x4"] and "index_2" not in table.complex
+    assert table.complex["values"] == [["0.140356, 0.947374, 2.1579, 4.17545"]]
+
+    # templates
+    for name, indices in (("CONSTRAINT_4x4", ("index_1", "index_2")), ("mpw_CONSTRAINT_4x4", ("index_1",))):
+        [template] = library.find("lu_table_template", name)
+        assert sorted(template.complex) == list(indices)
+
+
+def _sta(path):
+    """Exit status and output of OpenSTA, or of OpenROAD's, reading the library at path."""
+    tool = shutil.which("sta") or shutil.which("openroad")
+    if tool is None:
+        pytest.fail("neither sta nor openroad is on PATH")
+    flags = ["-no_init", "-no_splash", "-exit"] + (["-threads", "1"] if tool.endswith("openroad") else [])
+    script = path.with_suffix(".tcl")
+    script.write_text(f"read_liberty {path}\nreport_lib_cell swante_typ_1p20V_25C/swante_dice_dlhq_1\n")
+    run = subprocess.run([tool, *flags, str(script)], cwd=path.parent, capture_output=True, text=True)
+    return run.returncode, run.stdout + run.stderr
+
+
+def _yosys(path, script):
+    if shutil.which("yosys") is None:
+        pytest.fail("yosys is not on PATH")
+    run = subprocess.run(["yosys", "-p", script.format(path)], cwd=path.parent, capture_output=True, text=True)
+    return run.returncode, run.stdout + run.stderr
+
+
+def test_latch_library_in_opensta(kit, tmp_path):
+    path = tmp_path / "latch.lib"
+    path.write_text(_latch_library(kit))
+    status, out = _sta(path)
+    assert status == 0 and "warning" not in out.lower() and "error" not in out.lower(), out
+    for arc in ("Latch D to Q", "Latch En to Q", "setup", "hold", "width"):
+        assert arc in out, out
+
+    # control: a related pin that the cell lacks is reported
+    path.write_text(path.read_text().replace('related_pin : "GATE";', 'related_pin : "GATEX";'))
+    status, out = _sta(path)
+    assert status != 0 or "warning" in out.lower()
+
+
+def test_latch_library_in_yosys(kit, tmp_path):
+    path = tmp_path / "latch.lib"
+    path.write_text(_latch_library(kit))
+    status, out = _yosys(path, "read_liberty -lib {}")
+    assert status == 0 and "warning" not in out.lower() and "Imported 1 cell types" in out, out
+
+    # Yosys models the cell as a latch open while GATE = 1
+    model = tmp_path / "model.v"
+    status, out = _yosys(path, f"read_liberty {{}}; write_verilog -noattr {model}")
+    assert status == 0, out
+    assert "if (GATE) IQ = D;" in model.read_text() and "assign Q = IQ;" in model.read_text()
+    path.write_text(path.read_text().replace('enable : "GATE";', 'enable : "!GATE";'))
+    _yosys(path, f"read_liberty {{}}; write_verilog -noattr {model}")
+    assert "if (GATE) IQ = D;" not in model.read_text()
+
+
+def test_latch_constraint_template_must_match_the_kit(kit):
+    result = _latch()
+    result["constraint_slews_ns"][1] = 0.52
+    with pytest.raises(ValueError, match="CONSTRAINT_4x4"):
+        _latch_library(kit, result)
+
+
+def test_latches_on_two_constraint_indices_fail(kit):
+    other = dict(_latch(), cell="swante_dice_dlhq_2", constraint_slews_ns=[0.0186, 0.51636, 1.263, 2.5])
+    with pytest.raises(ValueError, match="differ"):
+        liberty.library(CORNER, [_latch(), other],
+                        {"swante_dice_dlhq_1": LATCH_AREA, "swante_dice_dlhq_2": LATCH_AREA}, kit)
+
+
+def _constraint(result):
+    return result["constraints"]["D"]["setup_falling"]["fall_constraint"]
+
+
+@pytest.mark.parametrize("damage", [
+    "three columns", "five columns", "three rows", "five rows", "nan", "text", "scalar",
+    "missing sense", "extra sense", "missing kind", "unknown kind", "constraint on GATE",
+    "pulse of three", "pulse of five", "pulse as a table", "missing pulse", "no constraint slews",
+    "arc type", "arc sense", "missing transition", "function", "latch pin",
+])
+def test_garbled_latch_fails(kit, damage):
+    result = _latch()
+    table = _constraint(result)
+    constraints = result["constraints"]["D"]
+    pulse = result["min_pulse_width"]["GATE"]
+    if damage == "three columns":
+        table[2].pop()
+    elif damage == "five columns":
+        table[2].append(0.3)
+    elif damage == "three rows":
+        table.pop()
+    elif damage == "five rows":
+        table.append(list(table[0]))
+    elif damage == "nan":
+        table[1][1] = math.nan
+    elif damage == "text":
+        table[1][1] = "0.1"
+    elif damage == "scalar":
+        constraints["setup_falling"]["fall_constraint"] = 0.1
+    elif damage == "missing sense":
+        del constraints["hold_falling"]["rise_constraint"]
+    elif damage == "extra sense":
+        constraints["hold_falling"]["both_constraint"] = table
+    elif damage == "missing kind":
+        del constraints["hold_falling"]
+    elif damage == "unknown kind":
+        constraints["recovery_falling"] = constraints["hold_falling"]
+    elif damage == "constraint on GATE":
+        result["constraints"]["GATE"] = {}
+    elif damage == "pulse of three":
+        pulse["rise_constraint"].pop()
+    elif damage == "pulse of five":
+        pulse["rise_constraint"].append(5.0)
+    elif damage == "pulse as a table":
+        pulse["rise_constraint"] = [pulse["rise_constraint"]]
+    elif damage == "missing pulse":
+        del result["min_pulse_width"]
+    elif damage == "no constraint slews":
+        del result["constraint_slews_ns"]
+    elif damage == "arc type":
+        result["arcs"][1]["timing_type"] = "combinational"
+    elif damage == "arc sense":
+        result["arcs"][0]["timing_sense"] = "negative_unate"
+    elif damage == "missing transition":
+        del result["arcs"][1]["fall_transition"]
+    elif damage == "function":
+        result["function"] = "D"
+    else:
+        result["latch"]["enable"] = "CLK"
+    with pytest.raises(ValueError):
+        _latch_library(kit, result)
+
+
+def test_latch_beside_a_domino_cell(kit):
+    text = liberty.library(CORNER, [_result(), _latch()],
+                           {"swante_dom_and2_1": 21.7728, "swante_dice_dlhq_1": LATCH_AREA}, kit)
+    library = liberty_reader.parse(text)
+    assert [c.args[0] for c in library.find("cell")] == ["swante_dom_and2_1", "swante_dice_dlhq_1"]
+    domino = liberty_reader.cell(library, "swante_dom_and2_1")
+    assert not domino.find("latch") and "clock" not in liberty_reader.pin(domino, "CLK").attributes
+
+
+# DOMINO OUTPUT UNCHANGED
+
+def _results_from(library):
+    """The measurements that a written library holds for its domino cells."""
+    results, areas = [], {}
+    unseq = {v: k for k, v in liberty.NON_SEQUENTIAL.items()}
+    for cell in library.find("cell"):
+        if cell.find("latch"):
+            continue
+        name = cell.args[0]
+        areas[name] = float(cell.attributes["area"])
+        output = next(p for p in cell.find("pin") if p.attributes["direction"] == "output")
+        arcs = []
+        for timing in output.find("timing"):
+            arc = {k: timing.attributes[k] for k in ("related_pin", "timing_sense", "timing_type")}
+            arc.update({k: liberty_reader.table(timing, k)[2] for k in liberty.TIMING_TABLES if timing.find(k)})
+            arcs.append(arc)
+        for power in output.find("internal_power"):
+            arc = next(a for a in arcs if a["related_pin"] == power.attributes["related_pin"])
+            arc.update({k: liberty_reader.table(power, k)[2] for k in liberty.POWER_TABLES if power.find(k)})
+        pins, constraints = {}, {}
+        for pin in cell.find("pin"):
+            if pin is output:
+                continue
+            pins[pin.args[0]] = {k: float(pin.attributes[k]) for k in ("rise_capacitance", "fall_capacitance")}
+            for timing in pin.find("timing"):
+                value = float(timing.find("fall_constraint")[0].complex["values"][0][0])
+                constraints.setdefault(pin.args[0], {})[unseq[timing.attributes["timing_type"]]] = value
+        results.append({
+            "cell": name, "corner": library.args[0].removeprefix("swante_"),
+            "function": output.attributes["function"].strip("()"), "output": output.args[0],
+            "slews_ns": list(charz.SLEWS_NS), "loads_pf": list(charz.LOADS_PF), "arcs": arcs, "pins": pins,
+            "leakage_pw": {g.attributes["when"]: float(g.attributes["value"]) for g in cell.find("leakage_power")},
+            "constraints": constraints})
+    return results, areas
+
+
+def _cell_lines(text: str, names) -> list:
+    """The lines of the named cells' groups, in the order written."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        if line.startswith("  cell ("):
+            inside = line[len("  cell ("):].split(")")[0] in names
+        elif not line.startswith("  "):
+            inside = False
+        if inside:
+            lines.append(line)
+    return lines
+
+
+@pytest.mark.parametrize("corner", spice.corners(), ids=lambda corner: corner.name)
+def test_committed_domino_cells_come_out_the_same(corner):
+    path = ROOT / "lib" / f"swante_{corner.name}.lib"
+    committed = path.read_text()
+    results, areas = _results_from(liberty_reader.parse(committed))
+    names = [r["cell"] for r in results]
+    assert names == ["swante_dom_and2_1", "swante_twin_and2_1", "swante_int_and2_1"]
+    written = liberty.library(corner, results, areas,
+                              liberty_reader.read(liberty.kit_library(corner.name)))
+
+    # The mean leakage is taken again from the 6-digit state values, so its last digit can move.
+    pattern = re.compile(r"^(\s*cell_leakage_power : )(\S+);$")
+    old_lines, new_lines = _cell_lines(committed, names), _cell_lines(written, names)
+    assert old_lines
+    for old, new in zip(old_lines, new_lines, strict=True):
+        old_match, new_match = pattern.match(old), pattern.match(new)
+        if old_match and new_match:
+            assert float(new_match.group(2)) == pytest.approx(float(old_match.group(2)), rel=1e-5)
+        else:
+            assert new == old
+    assert "CONSTRAINT_4x4" not in written

@@ -8,11 +8,13 @@ from pathlib import Path
 
 import pytest
 
+from swante import cells
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "pdn_cases.tcl"
 LEF_DIR = ROOT / "lef"
 BLOCK_LOG = ROOT / "build" / "block" / "block.log"
-ROW_CELLS = ("swante_dom_and2_1", "swante_twin_and2_1", "swante_int_and2_1")
+ROW_CELLS = tuple(name for name, cell in cells.cells().items() if cell.get("row", True))
 ORIENTS = ("R0", "MX", "MY", "R180")
 PHASES = ("0.04", "0.28")
 CASE_NAMES = ("gaps", "sweep", "x2", "order", "order_swapped", "only_via", "only_via_clean",
@@ -27,7 +29,8 @@ SITE = 480
 
 def run_case(name, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, CASE=name, RUN_DIR=str(folder), SWANTE_LEF_DIR=str(LEF_DIR))
+    env = dict(os.environ, CASE=name, RUN_DIR=str(folder), SWANTE_LEF_DIR=str(LEF_DIR),
+               SWANTE_CELLS=" ".join(ROW_CELLS))
     run = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(CASES)],
                          cwd=folder, env=env, capture_output=True, text=True)
     lines = [line[len("case: "):] for line in run.stdout.splitlines() if line.startswith("case: ")]
@@ -232,7 +235,11 @@ def test_block_removes_what_the_sweep_predicts(sweep_only):
     table, _ = sweep_table(sweep_only)
     placed = re.findall(r"^block\.tcl: sweep (\S+) at \(\S+, \S+\) (\S+) under the VDD stripe"
                         r" at \S+, phase (\S+), offset (-?\d+) sites: (\S+)$", text, re.M)
-    assert len(placed) >= 3 * len(ROW_CELLS) * 2, placed
+    # one of each kind that the table holds for a cell and orientation, clean always
+    kinds = {(cell, orient, kind) for (cell, orient, _phase, _offset), kind in table.items()}
+    wanted = sum(1 + sum((cell, orient, kind) in kinds for kind in ("short", "spacing"))
+                 for cell in ROW_CELLS for orient in ("R0", "MY"))
+    assert len(placed) == wanted, placed
     expected = set()
     for name, orient, phase, offset, kind in placed:
         cell = re.match(r"sweep_(swante_\w+?)_(R0|MY)_", name).group(1)

@@ -6,14 +6,17 @@ import klayout.db as kdb
 import pytest
 
 from swante import cells
+from swante.layout import dice as dice_layout
 from swante.layout import domino, placer, route, whatif
 from test_cells import check_cell, read_cdl
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 WHATIF = ROOT / "build" / "whatif"
+GDS = ROOT / "build" / "gds"
 LATCH = "swante_whatif_cross_latch"
 DICE = "swante_whatif_dice_latch"
+DLHQ = "swante_dice_dlhq_1"
 DOMINO = "swante_dom_and2_1"
 TWIN = "swante_twin_and2_1"
 INT = "swante_int_and2_1"
@@ -32,6 +35,11 @@ def plan_of(table):
 def latch():
     table = what_if("whatif_cross_latch", LATCH)
     return placer.plan_cell(LATCH, table, plan_of(table))
+
+
+@pytest.fixture(scope="module")
+def dlhq():
+    return placer.plan_cell(DLHQ, cells.cells()[DLHQ], dice_layout.latch_plan())
 
 
 @pytest.fixture(scope="module")
@@ -405,6 +413,24 @@ def test_dice_pairs_have_their_pmos_drains_at_opposite_ends(dice, pair):
     assert abs(found[pair[0]] - found[pair[1]]) > dice.width / 2
 
 
+# DICE LATCH
+
+def test_dice_latch_is_wired(dlhq):
+    assert dlhq.width == pytest.approx(cells.cells()[DLHQ]["width_sites"] * 0.48)
+    assert sorted(dlhq.trunk_x) == ["D", "DN", "GATE", "X1", "X2", "X3", "X4"]
+
+
+@pytest.mark.parametrize("pair", [("X1", "X3"), ("X2", "X4")])
+def test_dice_latch_pairs_are_split_across_rows_and_ends(dlhq, pair):
+    rows, xs = {}, {}
+    for row in dlhq.rows:
+        for d in row.diffusions(side="pmos"):
+            if d.net in pair:
+                rows[d.net], xs[d.net] = row.name, d.x
+    assert rows[pair[0]] != rows[pair[1]]
+    assert abs(xs[pair[0]] - xs[pair[1]]) > dlhq.width / 2
+
+
 # MODEL SIZE AND WORK
 
 def test_model_size_and_work(latch, dice, capsys):
@@ -443,16 +469,26 @@ def drain_distance(gds: Path, planned, one: str, other: str) -> float:
     return min(pair.distance() for pair in pairs.each()) * layout.dbu
 
 
+def row_pitch_apart(gds: Path, planned, pair, target: str) -> bool:
+    """Node pairs hit together flip the latch; the aim is one row pitch between their drains."""
+    assert gds.exists(), f"{gds} is not built; make {target} builds it"
+    distance = drain_distance(gds, planned, *pair)
+    print(f"\n{gds.stem}: drain Activ of {pair[0]} and {pair[1]} {distance:.3f} um apart")
+    return distance >= 3.78
+
+
 @pytest.mark.whatif
 @pytest.mark.parametrize("pair", [("X1", "X3"), ("X2", "X4")])
 def test_dice_pairs_keep_a_row_pitch_between_their_drains(dice, pair, capsys):
-    # node pairs hit together flip the latch; the aim is one row pitch between their drains
-    gds = WHATIF / f"{DICE}.gds"
-    assert gds.exists(), f"{gds} is not built; make whatif-cells builds it"
-    distance = drain_distance(gds, dice, *pair)
     with capsys.disabled():
-        print(f"\n{DICE}: drain Activ of {pair[0]} and {pair[1]} {distance:.3f} um apart")
-    assert distance >= 3.78
+        assert row_pitch_apart(WHATIF / f"{DICE}.gds", dice, pair, "whatif-cells")
+
+
+@pytest.mark.built
+@pytest.mark.parametrize("pair", [("X1", "X3"), ("X2", "X4")])
+def test_dice_latch_pairs_keep_a_row_pitch_between_their_drains(dlhq, pair, capsys):
+    with capsys.disabled():
+        assert row_pitch_apart(GDS / f"{DLHQ}.gds", dlhq, pair, "cells")
 
 
 # HASH SEEDS

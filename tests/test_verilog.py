@@ -1,10 +1,12 @@
+import json
+import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from swante import liberty_reader, verilog
+from swante import liberty, liberty_reader, spice, verilog
 
 CASE = Path(__file__).parent / "cases" / "liberty_swante_typ.lib"
 DELAYS = {"A": (0.21, None), "B": (0.2, None), "CLK": (0.2, 0.15)}
@@ -160,3 +162,192 @@ endmodule
 def test_specify_delay_in_icarus(tmp_path):
     result = _run(tmp_path, verilog.model("t", DOM, DELAYS), TB_DELAY, ["-gspecify"])
     assert result == {"early": "0", "late": "1"}
+
+
+# LATCH
+LATCH_CASE = Path(__file__).parent / "cases" / "latch_result_typ.json"
+LATCH = {
+    "about": "test latch",
+    "family": "dice",
+    "ports": "Q D GATE VDD VSS",
+    "pins": {"D": "input", "GATE": "input", "Q": "output"},
+    "function": "IQ",
+    "latch": {"data_in": "D", "enable": "GATE"},
+}
+
+
+@pytest.fixture(scope="module")
+def latch_library():
+    """The typical Liberty written from the made-up latch result in tests/cases."""
+    corner = next(c for c in spice.corners() if c.name == "typ_1p20V_25C")
+    kit = liberty_reader.read(liberty.kit_library(corner.name))
+    result = json.loads(LATCH_CASE.read_text())
+    return liberty_reader.parse(liberty.library(corner, [result], {"swante_dice_dlhq_1": 47.1744}, kit))
+
+
+def _latch_model(library, cell=LATCH):
+    delays = verilog.specify_delays(library, "swante_dice_dlhq_1", "Q")
+    checks = verilog.specify_checks(library, "swante_dice_dlhq_1", cell["latch"])
+    return verilog.model("t", cell, delays, checks)
+
+
+def test_latch_specify_lines(latch_library):
+    text = _latch_model(latch_library)
+    assert "    (D => Q) = (0.2907, 0.2485);" in text
+    assert "    (posedge GATE => (Q +: D)) = (0.2745, 0.2560);" in text
+    assert "    $setuphold(negedge GATE, posedge D, 0.1872, -0.1161, notifier);" in text
+    assert "    $setuphold(negedge GATE, negedge D, 0.0649, -0.0140, notifier);" in text
+    assert "    $width(posedge GATE, 0.9474, 0, notifier);" in text
+
+
+def test_latch_specify_values_lie_in_their_tables(latch_library):
+    text = _latch_model(latch_library)
+    cell = liberty_reader.cell(latch_library, "swante_dice_dlhq_1")
+    lines = [line for line in text.split("  specify", 1)[1].splitlines() if not line.strip().startswith("//")]
+    numbers = [float(n) for n in re.findall(r"-?\d+\.\d{4}", "\n".join(lines))]
+    tables = [liberty_reader.table(liberty_reader.timing(cell, "Q", related), kind, latch_library)[2]
+              for related in ("D", "GATE") for kind in ("cell_rise", "cell_fall")]
+    tables += [liberty_reader.table(liberty_reader.timing(cell, "D", "GATE", kind), sense, latch_library)[2]
+               for sense in ("rise_constraint", "fall_constraint") for kind in ("setup_falling", "hold_falling")]
+    width = liberty_reader.timing(cell, "GATE", "GATE", "min_pulse_width").find("rise_constraint")[0]
+    tables.append([[float(v) for v in width.complex["values"][0][0].split(",")]])
+    assert len(numbers) == len(tables) == 9
+    for number, table in zip(numbers, tables):
+        flat = [v for row in table for v in row]
+        assert min(flat) <= number <= max(flat)
+
+
+def test_latch_checks_read_at_the_stated_point(latch_library):
+    checks = verilog.specify_checks(latch_library, "swante_dice_dlhq_1", LATCH["latch"])
+    result = json.loads(LATCH_CASE.read_text())
+    assert verilog.SPECIFY_CONSTRAINT_SLEW_NS == result["constraint_slews_ns"][1]
+    assert checks["setup_falling", "fall_constraint"] == \
+        result["constraints"]["D"]["setup_falling"]["fall_constraint"][1][1]
+    assert checks["min_pulse_width", "rise_constraint"] == result["min_pulse_width"]["GATE"]["rise_constraint"][1]
+
+
+def test_latch_check_off_the_index_fails(latch_library, monkeypatch):
+    monkeypatch.setattr(verilog, "SPECIFY_CONSTRAINT_SLEW_NS", 0.5)
+    with pytest.raises(ValueError, match="no point"):
+        verilog.specify_checks(latch_library, "swante_dice_dlhq_1", LATCH["latch"])
+
+
+def test_value_outside_its_table_fails():
+    # written as 0.1270, just past the top of a table that ends at 0.126951
+    with pytest.raises(ValueError, match="outside"):
+        verilog._written(0.126951, [[0.1, 0.126951]], "test")
+    assert verilog._written(0.126949, [[0.1, 0.126951]], "test") == 0.126949
+    with pytest.raises(ValueError, match="outside"):
+        verilog._written(0.100049, [[0.100049, 0.2]], "test")
+
+
+PULSE_LIBRARY = """library (l) {
+  lu_table_template (mpw_CONSTRAINT_4x4) { index_1 ("0.0186, 0.51636, 1.263, 2.5074"); }
+  cell (c) {
+    pin (GATE) {
+      timing () {
+        related_pin : "GATE";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4x4) { TABLE }
+      }
+    }
+  }
+}
+"""
+
+
+def _pulse_arc(table):
+    library = liberty_reader.parse(PULSE_LIBRARY.replace("TABLE", table))
+    return liberty_reader.timing(liberty_reader.cell(library, "c"), "GATE", "GATE"), library
+
+
+def test_pulse_table_index_from_the_template():
+    arc, library = _pulse_arc('values ("0.1, 0.2, 0.3, 0.4");')
+    assert verilog._pulse_table(arc, "rise_constraint", library) == \
+        ([0.0186, 0.51636, 1.263, 2.5074], [0.1, 0.2, 0.3, 0.4])
+
+
+@pytest.mark.parametrize("table", [
+    'values ("0.1, 0.2, 0.3, 0.4", "0.1, 0.2, 0.3, 0.4");',
+    'values ("0.1, 0.2, 0.3");',
+    'values ("0.1, 0.2, 0.3, 0.4, 0.5");',
+    'values ("0.1, nan, 0.3, 0.4");',
+    'values ("0.1, x, 0.3, 0.4");',
+    'index_2 ("1, 2, 3, 4"); values ("0.1, 0.2, 0.3, 0.4");',
+    'index_1 ("1, 2, 3, 4");',
+], ids=["two rows", "three", "five", "nan", "text", "index_2", "no values"])
+def test_garbled_pulse_table_fails(table):
+    arc, library = _pulse_arc(table)
+    with pytest.raises(ValueError):
+        verilog._pulse_table(arc, "rise_constraint", library)
+
+
+def test_latch_needs_its_checks(latch_library):
+    delays = verilog.specify_delays(latch_library, "swante_dice_dlhq_1", "Q")
+    with pytest.raises(ValueError, match="timing checks"):
+        verilog.model("t", LATCH, delays)
+    with pytest.raises(ValueError, match="latch"):
+        verilog.model("t", dict(LATCH, latch={"data_in": "D", "enable": "CLK"}), delays, {})
+
+
+TB_LATCH = """
+`timescale 1ns/10ps
+module tb;
+  reg D, GATE; wire Q;
+  t dut (.Q(Q), .D(D), .GATE(GATE));
+  initial begin
+    GATE = 1; D = 1; #2 $display("write1 %b", Q);
+    D = 0;    #2 $display("write0 %b", Q);
+    D = 1;    #2 $display("follow %b", Q);
+    GATE = 0; #2 D = 0; #2 $display("hold1 %b", Q);
+    D = 1; #1 D = 0; #2 $display("hold1_pulse %b", Q);
+    GATE = 1; #2 $display("open %b", Q);
+    GATE = 0; #2 D = 1; #2 $display("hold0 %b", Q);
+    GATE = 1'bx; #2 $display("gate_x %b", Q);
+    GATE = 1; #2 GATE = 0; #2 dut.notifier = 1'b0; #2 $display("violation %b", Q);
+    D = 0; #2 $display("violation_held %b", Q);
+    GATE = 1; #2 $display("rewritten %b", Q);
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("flags", [(), ("-gspecify",)], ids=["plain", "specify"])
+def test_latch_model_in_icarus(tmp_path, latch_library, flags):
+    r = _run(tmp_path, _latch_model(latch_library), TB_LATCH, flags)
+    assert (r["write1"], r["write0"], r["follow"]) == ("1", "0", "1")
+
+    # GATE = 0 holds, through a change and a pulse on D
+    assert r["hold1"] == "1" and r["hold1_pulse"] == "1"
+    assert r["open"] == "0" and r["hold0"] == "0"
+
+    # GATE unknown with D unlike the stored bit
+    assert r["gate_x"] == "x"
+
+    # Icarus runs no timing checks, so the bench toggles notifier as a violation would
+    assert r["violation"] == "x" and r["violation_held"] == "x" and r["rewritten"] == "0"
+
+
+TB_LATCH_DELAY = """
+`timescale 1ns/1ps
+module tb;
+  reg D, GATE; wire Q;
+  t dut (.Q(Q), .D(D), .GATE(GATE));
+  initial begin
+    GATE = 1; D = 0; #2 D = 1;
+    #0.28 $display("d_early %b", Q);
+    #0.02 $display("d_late %b", Q);
+    GATE = 0; #2 D = 0; #2 GATE = 1;
+    #0.25 $display("gate_early %b", Q);
+    #0.02 $display("gate_late %b", Q);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_latch_specify_delay_in_icarus(tmp_path, latch_library):
+    # D->Q rise 0.2907 ns and GATE->Q fall 0.2560 ns, simulated at the model's 10 ps precision
+    result = _run(tmp_path, _latch_model(latch_library), TB_LATCH_DELAY, ["-gspecify"])
+    assert result == {"d_early": "0", "d_late": "1", "gate_early": "1", "gate_late": "0"}

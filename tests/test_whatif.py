@@ -36,10 +36,10 @@ def test_a_taken_name_is_refused(library, planned, found):
 def test_planned_cells_are_read_from_their_rows(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text("# plan:cell:swante_commented not a row\n\n"
-                       "plan:cell:swante_dice_dlhq_1    not built yet\n"
+                       "plan:cell:swante_dice_dfrbp_1    not built yet\n"
                        "plan:fault:dice_cut_coupling    not built yet\n")
-    assert whatif.planned_cells(pending) == {"swante_dice_dlhq_1"}
-    assert "swante_dice_dlhq_1" in whatif.planned_cells(whatif.PENDING)
+    assert whatif.planned_cells(pending) == {"swante_dice_dfrbp_1"}
+    assert "swante_dice_dfrbp_1" in whatif.planned_cells(whatif.PENDING)
 
 
 def test_table_and_cell_name_must_agree(tmp_path):

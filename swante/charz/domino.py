@@ -2,7 +2,7 @@ import itertools
 import re
 
 from .. import spice
-from . import LOADS_PF, SLEW_HIGH, SLEW_LOW, SLEWS_NS, ramp_ns, worst
+from . import LOADS_PF, SLEW_HIGH, SLEW_LOW, SLEWS_NS, missing_values, ramp_ns, worst
 
 CLOCK = "CLK"
 CLOCK_RAMP_NS = ramp_ns(SLEWS_NS[0])
@@ -392,15 +392,9 @@ def parts(name: str, cell: dict, corner, netlist) -> list:
             setup_part(name, cell, corner, netlist)]
 
 
+@missing_values
 def assemble(name: str, cell: dict, corner, results: dict) -> dict:
     """The cell's tables from its parts' values; results maps part name to values."""
-    try:
-        return _assemble(name, cell, corner, results)
-    except KeyError as error:
-        raise spice.SimulationError(f"{name} at {corner.name}: no value {error}") from None
-
-
-def _assemble(name: str, cell: dict, corner, results: dict) -> dict:
     vdd = corner.vdd
     clock = results[f"{name}.{CLOCK}"]
     arcs = [{"related_pin": CLOCK, "timing_sense": "positive_unate", "timing_type": "combinational",

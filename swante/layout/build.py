@@ -6,10 +6,10 @@ from pdkmaster.design import library as lbry
 
 from .. import cells, fallback, lef
 from . import canvas as C
-from . import domino
+from . import dice, domino
 from . import placer as P
 
-FAMILIES = {"domino": domino.GENERATORS}
+FAMILIES = {"domino": domino.GENERATORS, "dice": dice.GENERATORS}
 REFUSED = 3  # exit status for a description that the placer cannot draw
 
 

@@ -12,6 +12,7 @@ abuts the kit's sg13g2_stdcell cells, and it is placed and routed by OpenROAD in
 | swante_dom_and2_1 | footed domino AND2 with a weak keeper, Y = CLK & A & B | 1.92 x 7.56 | layout, LEF, Liberty (tt, ss), Verilog, routed block |
 | swante_twin_and2_1 | swante_dom_and2_1 with a twin nMOS for MN_B and MN_A | 4.80 x 7.56 | layout, LEF, Liberty (tt, ss), Verilog, routed block |
 | swante_int_and2_1 | swante_dom_and2_1 with the INT paper's MNT1 to MNT4 and a CLKB inverter | 4.32 x 7.56 | layout, LEF, Liberty (tt, ss), Verilog, routed block, phase bench |
+| swante_dice_dlhq_1 | DICE latch, transparent while GATE = 1, Q = D | 6.72 x 7.56 | layout, LEF, Liberty (tt, ss), Verilog, routed block |
 
 The domino cells precharge while CLK = 0 (Y = 0) and evaluate while CLK = 1. A data input may
 rise during evaluation but must not fall once the function was true, because the dynamic node
@@ -91,6 +92,44 @@ VG after precharge is checked against a hand calculation in tests/test_int_phase
 nMOS from CLKB, at VDD in precharge, so VG = VDD - Vth(VSB = VG). The threshold comes from a
 one-device DC run at 100 nA x W / L and 50 mV, iterated twice from 0.6 V, which gives 0.661 V.
 The bench on the schematic gives 0.726 V at tt, and the test allows 0.1 V.
+
+### DICE latch
+
+swante_dice_dlhq_1 stores its bit on four nodes X1 to X4 in a ring. Each node is pulled up by a
+pMOS gated by the node before it and pulled down by an nMOS gated by the node after it, so that
+X1 = X3 and X2 = X4 = !X1. A strike on one node turns on a device that the node's two
+neighbours hold against, and the node recovers. X1 with X3 and X2 with X4 hold one level each,
+so a strike on both nodes of such a pair flips the latch. The CDL header names these pairs.
+
+| pin | direction | use |
+|---|---|---|
+| D | input | data, drives the pass devices of X1 and X3 and the DN inverter |
+| GATE | input | transparent at 1, holds at 0 |
+| Q | output | inverted from X4 (Q = D) |
+| VDD, VSS | inout | rails as in the domino cells |
+
+While GATE = 1, nMOS pass devices write D into X1 and X3 and DN = !D into X2 and X4. The nodes
+written low lead, because a pass nMOS carries a 0 at full strength against the node's 0.30 um
+pMOS, and the ring then raises the other two. D drives MW1 and MW3 without a buffer, so the D pin
+sees X1 and X3 through them while GATE = 1, and its Liberty capacitance is the larger of the two
+GATE states. A buffered D (a second inverter that writes X1 and X3) was tried and dropped. With
+DN as that inverter's input, DN must rise on a falling D against X2 and X4, which hold it low
+through MW2 and MW4. A schematic run at tt with a 0.42 um DN inverter left DN at 0.29 V, and it
+took a 1.12 um pMOS there to write at every corner. A second inverter from D instead needs a
+second D gate column. The placer refused every such arrangement given to it, at 13 to 18
+sites. Every device is 0.30 um wide except MN_DN and the Q inverter, which have two fingers of
+0.30 um. A wider finger widens its band and narrows the row's zone between the bands, and the
+placer then found no wiring for the seven trunks. Q's pMOS is therefore 0.60 um, about half the
+kit's sg13g2_dlhq_1 output pMOS. MN_DN has two fingers because with one it pulls DN only to
+0.28 V while the ring's two pMOS hold X2 and X4 high through MW2 and MW4. A D->Q run on the
+extracted cell at tt (20 ps D edge, 5 fF load, D rising while GATE = 1) gave 431 ps with one
+finger at 13 sites and 225 ps with the cell as drawn now.
+
+X1 and X2 with MW1, MW2 and the DN inverter are placed in the lower row, X3, X4, MW3, MW4 and the Q
+inverter in the upper row. The pMOS drains of each pair sit at opposite ends of the cell. The
+nearest drain Activ of X1 and X3 are 4.027 um apart and those of X2 and X4 4.162 um, against the
+3.78 um aim (the `built` test in tests/test_routing.py on the GDS of `make cells`). The
+critical-charge benches that measure the pairs are still in signoff/pending.
 
 ### Planted fault
 
@@ -404,6 +443,11 @@ given as short, spacing and clean placements:
 | swante_twin_and2_1 | MY, R180 | 5, 0, 12 | 4, 2, 10 |
 | swante_int_and2_1 | R0, MX | 9, 0, 7 | 9, 1, 5 |
 | swante_int_and2_1 | MY, R180 | 8, 2, 6 | 9, 0, 6 |
+| swante_dice_dlhq_1 | R0, MX | 13, 1, 6 | 13, 1, 5 |
+| swante_dice_dlhq_1 | MY, R180 | 13, 0, 7 | 14, 0, 5 |
+
+swante_dice_dlhq_1 in MY has no spacing case at either phase, so the block places only its
+short and clean cases in that orientation.
 
 For swante_dom_and2_1 and swante_twin_and2_1, which have one trunk each, a unit test works out
 every offset's kind from the trunk's x in the LEF and the pad's 1.84 um, and gets the same
@@ -470,6 +514,57 @@ own way, passes on all three cells at both corners.
 
 reports/kit-comparison.md sets the delays and energy against the kit's sg13g2_and2_1 at the same
 grid points.
+
+### DICE latch
+
+swante/charz/latch.py characterises swante_dice_dlhq_1 with the same bench writer and grids.
+
+| figure | how it is measured |
+|---|---|
+| D->Q | GATE = 1 throughout, D rises and then falls; `combinational`, positive unate |
+| GATE->Q | the latch holds the other value with GATE = 0 (`.nodeset` on X1 to X4, Q's start checked) and D already at the new one, GATE rises; `rising_edge`, non-unate |
+| setup, hold | D against GATE's falling 50 % point, both D edges, on the kit's 4 x 4 constraint grid (D slew by GATE slew, 0.0186 to 2.5074 ns), load 1 fF |
+| minimum pulse width | the least GATE high pulse, 50 % to 50 %, that writes the other value, at each of the 4 GATE slews; a pulse shorter than its ramp turns back before VDD |
+| pin capacitance | charge over swing during the pin's ramp at 0.0966 ns, the largest over the other pin's level and the stored value |
+| leakage | operating point in each of the six states of the kit's sg13g2_dlhq_1, the stored value held by `.nodeset` and checked |
+
+Setup, hold and pulse width are found by bisection with 12 steps (swante/charz/bisect.py). A
+search checks both ends of its bracket first and stops with an error when they agree. The
+searches of one D slew row advance together, one trial each per round, and each round is one
+ngspice session per part. Each setup or hold run starts at GATE = 1, where the latch is
+transparent and its operating point is unique, puts the first edge 30 ps later and stops 1.5
+ns after the later ramp. The first row's brackets are wide. Each later row is seeded from the
+row before it, widened by the change in ramp, and may widen up to three times before the search
+fails. A setup trial passes when Q ends at the new D and does not cross 50 % back after GATE
+closes, and a hold trial when Q never crosses 50 % towards the new D. Next to the threshold Q
+can stay undecided for nanoseconds at ss, so such a trial is run again with a window four times
+as long, at most twice, and the build stops after that. A unit test drives the bisection with a
+synthetic pass function, bracket given either way round, and a characterised test runs the last
+failing setup value of the tt search at the fastest slews in ngspice and shows Q wrong there and
+right at the passing value. Sign-off's `arcs` check simulates the cell at each constraint and
+30 % short of it.
+
+These figures are read from lib/ as committed with this cell, at 0.0966 ns slew and 0.0234 pF
+load for delays and at the smallest and the second constraint index for the constraints.
+
+| figure | tt | ss |
+|---|---|---|
+| D->Q rise, fall (ps) | 364.6, 327.8 | 589.2, 517.7 |
+| GATE->Q rise, fall (ps) | 354.0, 297.7 | 565.4, 469.3 |
+| internal energy, D and GATE rise plus fall (fJ) | 61.9, 51.0 | 49.6, 39.5 |
+| setup, D rise and fall, slews 0.0186 ns (ps) | 175.3, 116.2 | 294.0, 188.8 |
+| hold, D rise and fall, slews 0.0186 ns (ps) | -160.8, -115.6 | -267.1, -188.2 |
+| setup, D rise and fall, slews 0.51636 ns (ps) | 668.7, 684.5 | 797.2, 762.7 |
+| hold, D rise and fall, slews 0.51636 ns (ps) | -663.2, -684.0 | -782.9, -762.3 |
+| minimum GATE pulse at its 4 slews (ps) | 158, 699, 1450, 2646 | 263, 820, 1644, 2932 |
+| capacitance D rise, fall and GATE rise, fall (fF) | 19.39, 10.15, 5.11, 4.21 | 13.47, 7.70, 4.72, 4.14 |
+| leakage, mean of 6 states (pW) | 128.8 | 579.3 |
+
+Setup and hold are close to each other's negative. A write is a contest between a pass nMOS
+and a ring pMOS, and it is decided only while GATE is still high, so the setup grows with GATE's
+slew (1.5 ns at 2.5 ns) where the kit's latch stays near 0.1 ns. D's capacitance counts the
+current that D drives into X1 and X3 against the ring while GATE = 1. reports/kit-comparison.md
+sets the cell beside sg13g2_dlhq_1.
 
 ## Build and test
 

@@ -2,7 +2,7 @@
 # klayout.db fallbacks
 
 Every shape that a generator could not draw through PDKMaster and drew with klayout.db
-instead, one row each. Cells built: swante_dom_and2_1, swante_int_and2_1, swante_twin_and2_1.
+instead, one row each. Cells built: swante_dice_dlhq_1, swante_dom_and2_1, swante_int_and2_1, swante_twin_and2_1.
 
 | cell | layer | shape | reason |
 |---|---|---|---|
