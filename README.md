@@ -340,6 +340,7 @@ order.
 | swante_whatif_pmos_fingers | swante_dom_and2_1 with MP_OUT at nf = 2 at 9 sites. The two pMOS fingers are bridged. |
 | swante_whatif_cross_latch | two inverters cross-coupled through trunks X1 and X2, one per row, with nMOS writes gated by GATE in both rows. It has gates on trunks in both rows, three trunks, GATE's pads in two rows, and pins on trunk nets and on D, which has only one nMOS diffusion. |
 | swante_whatif_dice_latch | a DICE latch of 16 devices at 0.30 um, with seven trunks and four stubs at 12 sites |
+| swante_whatif_dice_wide_writes | swante_dice_dlhq_1 with MW1 to MW4 at nf = 2, at 15 sites, with only X1 stacked in the lower row. The wiring model reports both rows wired, but the drawing fails `lvs` (one upper-row pMOS source/drain off its storage net) and `drc` (Act.d at (4.39, 4.515)). Both are listed in signoff/pending as placer misses. |
 
 In the run of `make whatif` with the issue that added the configuration, every what-if
 passed `drc` (no rule fired), `lvs`, `lef` and `original`, in 11 s of wall time for the
