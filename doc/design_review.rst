@@ -80,9 +80,10 @@ that is seen at once, and low when the error stays at one point of a figure.
      - Constraint runs start from a saved state with seeded brackets, and the target is 30
        core-minutes. The grid is kept. The domino arcs need no bisection, one transient per
        grid point.
-     - characterise step in reports/ci-times.md (the three domino AND2 cells, full 7 x 7 grid at
-       tt and ss); the DICE constraints are not built: ``plan:cell:swante_dice_dlhq_1``,
-       ``plan:cell:swante_dice_dfrbp_1``
+     - characterise step in reports/ci-times.md (the three domino AND2 cells and
+       swante_dice_dlhq_1, full 7 x 7 grid at tt and ss, the latch's setup, hold and pulse
+       width by 12-step bisection from GATE = 1 with seeded brackets); tests/test_latch.py;
+       the flip-flop's constraints are not built: ``plan:cell:swante_dice_dfrbp_1``
    * - R9
      - Critical charge at 100 bisections per corner costs about 23 core-minutes, and the
        cut-coupling fault re-runs all of it.

@@ -584,10 +584,10 @@ are committed. Sign-off's `rebuilt` check compares the two.
 | step | make targets | tests |
 |---|---|---|
 | unit-tests | test | every test without a marker |
-| cells | cells, test-built | `built` (template booleans on build/gds) and `wiring` (each library cell built again under hash seed 1, whose GDS must XOR to nothing against build/gds) |
-| whatif | whatif-cells, test-whatif, whatif | `whatif` (the DICE pairs' drain distance, and each what-if built again under hash seed 1 against build/whatif), then the what-if sign-off |
+| cells | cells, test-built | `built` (template booleans on build/gds, the DICE latch's drain distances) and `wiring` (each library cell built again under hash seed 1, whose GDS must XOR to nothing against build/gds) |
+| whatif | whatif-cells, test-whatif, whatif | `whatif` (the DICE what-if pairs' drain distance, and each what-if built again under hash seed 1 against build/whatif), then the what-if sign-off |
 | block | block, test-block | `block` (the power-grid via step's removals in the routed block against the clash test) |
-| characterise | views, test-characterised | `characterised` (the second simulation of a falling-input constraint) |
+| characterise | views, test-characterised | `characterised` (the second simulation of a falling-input constraint, and the latch's last failing setup value run again) |
 | signoff | signoff | |
 
 The machine must provide python3 (3.11), GNU make, OpenROAD, KLayout, Magic, Netgen, ngspice,
@@ -652,11 +652,11 @@ canvas.
 | path | contents |
 |---|---|
 | swante/template.py | every constant of the double-height template |
-| swante/layout/ | placer.py (column placer), rows.py (row plan and its rules), route.py (row wiring model), canvas.py (PDKMaster canvas), common.py, domino.py (descriptions), build.py, whatif.py (builds each what-if table on its own) |
+| swante/layout/ | placer.py (column placer), rows.py (row plan and its rules), route.py (row wiring model), canvas.py (PDKMaster canvas), common.py, domino.py and dice.py (descriptions), build.py, whatif.py (builds each what-if table on its own) |
 | swante/fallback.py | the only place that draws with klayout.db, each shape logged |
 | swante/lef.py, swante/verilog.py | LEF and Verilog writers |
 | swante/spice/ | bench writer: decks, run folders and parallel ngspice sessions |
-| swante/charz/ | characteriser (domino.py for the domino cells) |
+| swante/charz/ | characteriser (domino.py for the domino cells, latch.py for the DICE latch, bisect.py for the constraint searches) |
 | swante/liberty.py, swante/liberty_reader.py | Liberty writer and reader |
 | swante/kit_comparison.py | reports/kit-comparison.md |
 | cells/cells.toml | the cell table: devices, W, L, fingers, keeper |
