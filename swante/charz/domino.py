@@ -139,19 +139,20 @@ def _at(t_ns: float) -> str:
     return f"{t_ns * 1e-9:.6e}"
 
 
-def _edge_measures(ctl: Control, key: str, pin: str, out: str, vdd: float, sense: str,
-                   start: float, end: float):
-    """Delay, slew, charge from VDD, leakage before and the output at both ends of an edge."""
+def edge_measures(ctl: Control, key: str, pin: str, out: str, vdd: float, sense: str,
+                   start: float, end: float, out_sense: str = None):
+    """Delay, slew, charge from VDD, leakage before and the output at both ends of an edge.
+    The output moves as the input does unless out_sense says otherwise."""
     half, low, high = vdd / 2, SLEW_LOW * vdd, SLEW_HIGH * vdd
     p, y = f"v({pin.lower()})", f"v({out.lower()})"
-    cross = {"rise": "rise=1", "fall": "fall=1"}
+    out_sense = out_sense or sense
     ctl.measure(f"{key}_delay",
-                f"trig {p} val={half:.6g} td={_at(start)} {cross[sense]} "
-                f"targ {y} val={half:.6g} td={_at(start)} {cross[sense]}")
-    first, last = (low, high) if sense == "rise" else (high, low)
+                f"trig {p} val={half:.6g} td={_at(start)} {sense}=1 "
+                f"targ {y} val={half:.6g} td={_at(start)} {out_sense}=1")
+    first, last = (low, high) if out_sense == "rise" else (high, low)
     ctl.measure(f"{key}_slew",
-                f"trig {y} val={first:.6g} td={_at(start)} {cross[sense]} "
-                f"targ {y} val={last:.6g} td={_at(start)} {cross[sense]}")
+                f"trig {y} val={first:.6g} td={_at(start)} {out_sense}=1 "
+                f"targ {y} val={last:.6g} td={_at(start)} {out_sense}=1")
     ctl.measure(f"{key}_charge", f"integ i(vvdd) from={_at(start)} to={_at(end)}")
     ctl.measure(f"{key}_idle", f"avg i(vvdd) from={_at(start - 0.2)} to={_at(start - 0.02)}")
     ctl.measure(f"{key}_ystart", f"find {y} at={_at(start)}")
@@ -172,8 +173,8 @@ def clock_part(name, cell, corner, netlist) -> spice.Part:
                 sources.update({p: wave(v * vdd, []) for p, v in levels.items()})
                 ctl.run(sources, load, fall + window, step_ns(slew, load))
                 key = f"{CLOCK}_{state_name(levels)}_{i}_{j}"
-                _edge_measures(ctl, f"{key}_rise", CLOCK, out, vdd, "rise", rise, fall)
-                _edge_measures(ctl, f"{key}_fall", CLOCK, out, vdd, "fall", fall, fall + window)
+                edge_measures(ctl, f"{key}_rise", CLOCK, out, vdd, "rise", rise, fall)
+                edge_measures(ctl, f"{key}_fall", CLOCK, out, vdd, "fall", fall, fall + window)
                 ctl.done()
     return spice.Part(f"{name}.{CLOCK}", corner, [netlist], circuit(name, cell), ctl.lines, ctl.keys)
 
@@ -190,7 +191,7 @@ def data_part(name, cell, corner, netlist, pin) -> spice.Part:
                 sources.update({p: wave(v * vdd, []) for p, v in levels.items()})
                 ctl.run(sources, load, edge + window, step_ns(slew, load))
                 key = f"{pin}_{state_name(levels)}_{i}_{j}_rise"
-                _edge_measures(ctl, key, pin, out, vdd, "rise", edge, edge + window)
+                edge_measures(ctl, key, pin, out, vdd, "rise", edge, edge + window)
                 ctl.done()
     return spice.Part(f"{name}.{pin}", corner, [netlist], circuit(name, cell), ctl.lines, ctl.keys)
 

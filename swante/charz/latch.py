@@ -2,9 +2,8 @@ import math
 from dataclasses import dataclass, field
 
 from .. import spice
-from . import (CONSTRAINT_SLEWS_NS, LOADS_PF, SLEW_HIGH, SLEW_LOW, SLEWS_NS, bisect,
-               missing_values, ramp_ns, worst)
-from .domino import Control, _at, _energy_pj, circuit, step_ns, wave
+from . import CONSTRAINT_SLEWS_NS, LOADS_PF, SLEWS_NS, bisect, missing_values, ramp_ns, worst
+from .domino import Control, _at, _energy_pj, circuit, edge_measures, step_ns, wave
 
 CAPACITANCE_SLEW_NS = SLEWS_NS[1]
 SETTLED = 0.02
@@ -104,24 +103,6 @@ def _finish(ctl: Control, stored: int, cost: float) -> Run:
     return Run(stored, cost, ctl.lines, ctl.keys)
 
 
-def edge_measures(ctl: Control, key: str, pin: str, out: str, vdd: float, pin_sense: str,
-                  out_sense: str, start: float, end: float):
-    """Delay, output slew, charge from VDD, leakage before and the output at both ends."""
-    half, low, high = vdd / 2, SLEW_LOW * vdd, SLEW_HIGH * vdd
-    p, y = f"v({pin.lower()})", f"v({out.lower()})"
-    ctl.measure(f"{key}_delay",
-                f"trig {p} val={half:.6g} td={_at(start)} {pin_sense}=1 "
-                f"targ {y} val={half:.6g} td={_at(start)} {out_sense}=1")
-    first, last = (low, high) if out_sense == "rise" else (high, low)
-    ctl.measure(f"{key}_slew",
-                f"trig {y} val={first:.6g} td={_at(start)} {out_sense}=1 "
-                f"targ {y} val={last:.6g} td={_at(start)} {out_sense}=1")
-    ctl.measure(f"{key}_charge", f"integ i(vvdd) from={_at(start)} to={_at(end)}")
-    ctl.measure(f"{key}_idle", f"avg i(vvdd) from={_at(start - 0.2)} to={_at(start - 0.02)}")
-    ctl.measure(f"{key}_ystart", f"find {y} at={_at(start)}")
-    ctl.measure(f"{key}_yend", f"find {y} at={_at(end)}")
-
-
 # RUNS
 
 def data_run(cell: dict, vdd: float, i: int, j: int) -> Run:
@@ -132,8 +113,8 @@ def data_run(cell: dict, vdd: float, i: int, j: int) -> Run:
     rise, fall = EDGE_NS, EDGE_NS + window
     ctl.run({enable: wave(vdd, []), data: wave(0, [(rise, vdd, ramp), (fall, 0, ramp)])},
             load, fall + window, arc_step_ns(slew, load))
-    edge_measures(ctl, f"{data}_{i}_{j}_rise", data, out, vdd, "rise", "rise", rise, fall)
-    edge_measures(ctl, f"{data}_{i}_{j}_fall", data, out, vdd, "fall", "fall", fall, fall + window)
+    edge_measures(ctl, f"{data}_{i}_{j}_rise", data, out, vdd, "rise", rise, fall)
+    edge_measures(ctl, f"{data}_{i}_{j}_fall", data, out, vdd, "fall", fall, fall + window)
     return _finish(ctl, 0, (fall + window) / arc_step_ns(slew, load))
 
 
@@ -145,8 +126,8 @@ def enable_run(cell: dict, vdd: float, sense: str, i: int, j: int) -> Run:
     new = 1 if sense == "rise" else 0
     ctl.run({enable: wave(0, [(EDGE_NS, vdd, ramp)]), data: wave(new * vdd, [])},
             load, EDGE_NS + window, arc_step_ns(slew, load))
-    edge_measures(ctl, f"{enable}_{i}_{j}_{sense}", enable, out, vdd, "rise", sense,
-                  EDGE_NS, EDGE_NS + window)
+    edge_measures(ctl, f"{enable}_{i}_{j}_{sense}", enable, out, vdd, "rise",
+                  EDGE_NS, EDGE_NS + window, out_sense=sense)
     return _finish(ctl, 1 - new, (EDGE_NS + window) / arc_step_ns(slew, load))
 
 
