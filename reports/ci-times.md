@@ -185,3 +185,30 @@ took 58.3 s of wall time for both faults. The run of 4f675a6, whose code differs
 9f35a06 only in comments, the README and the case runner's time limit, ran beside a probe of
 a dense block on the same machine and measured 55.7 s of CPU for the block step and 257.5 s
 for sign-off.
+
+## Commit a6607c5
+
+The DICE latch swante_dice_dlhq_1 joined the library. The cells step builds it, the whatif
+step builds a fifth what-if (the latch with two-finger writes, whose `drc` and `lvs` items are
+open in signoff/pending), and the routed block holds the latch with five stripe-sweep cells.
+The characterise step adds the latch's arcs at both corners and its setup, hold and pulse-width
+searches: 422 ngspice sessions of 2,022 runs, four constraint rows one after another, each
+row's searches advancing together one trial a round. The whole characterisation ran 474
+sessions of 3,476 runs in 129.7 s of wall time. Sign-off judges the latch in every drawn and
+models check. One clean-clone run on 8 CPUs, beside the specification's lock, ended with
+SIGNOFF PASS and 14 checks.
+
+| step | wall, 8 CPUs (s) | CPU, 8 CPUs (s) | target (core-minutes) |
+|---|---|---|---|
+| install | 51.0 | 49.5 | 2 |
+| unit tests | 60.5 | 67.6 | 2 |
+| cells | 33.5 | 38.2 | 3 |
+| whatif | 76.5 | 103.6 | 3 |
+| routed block | 22.6 | 67.4 | 4 |
+| characterise, with the latch | 163.6 | 873.6 | 37 |
+| signoff run | 121.7 | 332.8 | 19 + 4 (study) + 6 (faults) |
+| whole run | about 529 | about 1533 | 120 |
+
+The characterise step takes 14.6 core-minutes of its 37. The run of bee08f4, which had the
+latch but not the fifth what-if nor the shared edge measure, took 760.1 s of CPU for it and
+242.8 s for sign-off; the step's CPU time moves by about 15 % between runs on this machine.
