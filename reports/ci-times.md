@@ -211,4 +211,5 @@ SIGNOFF PASS and 14 checks.
 
 The characterise step takes 14.6 core-minutes of its 37. The run of bee08f4, which had the
 latch but not the fifth what-if nor the shared edge measure, took 760.1 s of CPU for it and
-242.8 s for sign-off; the step's CPU time moves by about 15 % between runs on this machine.
+242.8 s for sign-off. Both runs characterised the same netlists with the same decks, and
+their characterise steps differ by 15 % in CPU time.
