@@ -149,6 +149,14 @@ def _latch_rows(latch, ours_lib, kit_lib) -> list:
     return lines
 
 
+def _area(corners, cell) -> float:
+    """The cell's area, which must be one in every corner's library."""
+    found = {float(liberty.cell(lib, cell).attributes["area"]) for _, lib, _ in corners}
+    if len(found) != 1:
+        raise ValueError(f"{cell} has a different area in each corner: {sorted(found)}")
+    return found.pop()
+
+
 def report(corners, commit: str, cells=(OURS,), latches=()) -> str:
     """corners: (corner, our library, the kit's library) groups, in print order."""
     if not commit:
@@ -157,17 +165,9 @@ def report(corners, commit: str, cells=(OURS,), latches=()) -> str:
         _check_units(ours_lib)
         _check_units(kit_lib)
     kit_area = float(liberty.cell(corners[0][2], KIT).attributes["area"])
-    areas = {}
-    for cell in cells:
-        found = {float(liberty.cell(lib, cell).attributes["area"]) for _, lib, _ in corners}
-        if len(found) != 1:
-            raise ValueError(f"{cell} has a different area in each corner: {sorted(found)}")
-        areas[cell] = found.pop()
-
+    areas = {cell: _area(corners, cell) for cell in cells}
     for latch in latches:
-        found = {float(liberty.cell(lib, latch).attributes["area"]) for _, lib, _ in corners}
-        if len(found) != 1:
-            raise ValueError(f"{latch} has a different area in each corner: {sorted(found)}")
+        _area(corners, latch)
     kits = f"{KIT} and {KIT_LATCH}" if latches else KIT
 
     lines = [

@@ -290,12 +290,14 @@ def test_latch_needs_its_checks(latch_library):
         verilog.model("t", dict(LATCH, latch={"data_in": "D", "enable": "CLK"}), delays, {})
 
 
-TB_LATCH = """
-`timescale 1ns/10ps
-module tb;
-  reg D, GATE; wire Q;
-  t dut (.Q(Q), .D(D), .GATE(GATE));
-  initial begin
+def latch_bench(timescale: str, steps: str) -> str:
+    """A testbench of the latch model t, with `steps` in its initial block."""
+    return (f"`timescale {timescale}\nmodule tb;\n  reg D, GATE; wire Q;\n"
+            f"  t dut (.Q(Q), .D(D), .GATE(GATE));\n  initial begin\n{steps}"
+            "    $finish;\n  end\nendmodule\n")
+
+
+TB_LATCH = latch_bench("1ns/10ps", """\
     GATE = 1; D = 1; #2 $display("write1 %b", Q);
     D = 0;    #2 $display("write0 %b", Q);
     D = 1;    #2 $display("follow %b", Q);
@@ -307,10 +309,7 @@ module tb;
     GATE = 1; #2 GATE = 0; #2 dut.notifier = 1'b0; #2 $display("violation %b", Q);
     D = 0; #2 $display("violation_held %b", Q);
     GATE = 1; #2 $display("rewritten %b", Q);
-    $finish;
-  end
-endmodule
-"""
+""")
 
 
 @pytest.mark.parametrize("flags", [(), ("-gspecify",)], ids=["plain", "specify"])
@@ -329,22 +328,14 @@ def test_latch_model_in_icarus(tmp_path, latch_library, flags):
     assert r["violation"] == "x" and r["violation_held"] == "x" and r["rewritten"] == "0"
 
 
-TB_LATCH_DELAY = """
-`timescale 1ns/1ps
-module tb;
-  reg D, GATE; wire Q;
-  t dut (.Q(Q), .D(D), .GATE(GATE));
-  initial begin
+TB_LATCH_DELAY = latch_bench("1ns/1ps", """\
     GATE = 1; D = 0; #2 D = 1;
     #0.28 $display("d_early %b", Q);
     #0.02 $display("d_late %b", Q);
     GATE = 0; #2 D = 0; #2 GATE = 1;
     #0.25 $display("gate_early %b", Q);
     #0.02 $display("gate_late %b", Q);
-    $finish;
-  end
-endmodule
-"""
+""")
 
 
 def test_latch_specify_delay_in_icarus(tmp_path, latch_library):
