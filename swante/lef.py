@@ -1,7 +1,9 @@
 import argparse
 import os
+import re
 import sys
 import tempfile
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
@@ -227,6 +229,189 @@ def site_text() -> str:
         "",
     ]
     return "\n".join(lines)
+
+
+# READER
+
+@dataclass
+class Macro:
+    name: str
+    width: float = None
+    height: float = None
+    pins: dict = field(default_factory=dict)    # name -> (use, [(layer, (x1, y1, x2, y2))])
+    obs: list = field(default_factory=list)     # (layer, (x1, y1, x2, y2))
+
+
+TOKEN = re.compile(r'"[^"\n]*"|#[^\n]*|;|[^\s;"#]+')
+LIBRARY_STATEMENTS = {"VERSION", "BUSBITCHARS", "DIVIDERCHAR", "NAMESCASESENSITIVE",
+                      "MANUFACTURINGGRID", "CLEARANCEMEASURE", "USEMINSPACING"}
+LIBRARY_BLOCKS = {"PROPERTYDEFINITIONS": "keyword", "UNITS": "keyword", "SITE": "name",
+                  "LAYER": "name", "VIA": "name", "VIARULE": "name", "NONDEFAULTRULE": "name"}
+
+
+class _Tokens:
+    def __init__(self, path, text):
+        self.path = path
+        self.words = [t for t in TOKEN.findall(text) if not t.startswith("#")]
+        self.index = 0
+
+    def next(self, what="a statement"):
+        if self.index >= len(self.words):
+            raise LefError(f"{self.path}: the file ends where {what} should be")
+        self.index += 1
+        return self.words[self.index - 1]
+
+    def statement(self, keyword):
+        """The words after `keyword` up to its semicolon."""
+        words = []
+        while (word := self.next(f"the ; after {keyword}")) != ";":
+            words.append(word)
+        return words
+
+    def skip(self, name):
+        """On past the END name that closes a block."""
+        while True:
+            word = self.next(f"END {name}")
+            if word == "END" and self.words[self.index:self.index + 1] == [name]:
+                self.index += 1
+                return
+
+    def number(self, word, where):
+        try:
+            return float(word)
+        except ValueError:
+            raise LefError(f"{self.path}: {where}: {word!r} is not a number") from None
+
+
+def _shapes(tokens, where, origin):
+    """(layer, box) of a PORT or OBS up to its END; a POLYGON gives its bounding box."""
+    shapes, layer = [], None
+    while (word := tokens.next(f"the END of {where}")) != "END":
+        words = tokens.statement(word)
+        if word == "LAYER":
+            layer = words[0]
+        elif word in ("RECT", "POLYGON"):
+            if layer is None:
+                raise LefError(f"{tokens.path}: {where}: {word} before any LAYER")
+            if words[:1] == ["MASK"]:
+                words = words[2:]
+            values = [tokens.number(w, where) for w in words]
+            if (word == "RECT" and len(values) != 4) or len(values) % 2 or len(values) < 4:
+                raise LefError(f"{tokens.path}: {where}: {word} with {len(values)} numbers")
+            xs = [v + origin[0] for v in values[0::2]]
+            ys = [v + origin[1] for v in values[1::2]]
+            shapes.append((layer, (min(xs), min(ys), max(xs), max(ys))))
+        elif word not in ("WIDTH", "CLASS"):
+            # PATH, VIA and ITERATE would need their widths and via shapes
+            raise LefError(f"{tokens.path}: {where}: cannot read {word}")
+    return shapes
+
+
+def _macro(tokens, name):
+    macro = Macro(name)
+    origin = (0.0, 0.0)
+    where = f"MACRO {name}"
+    while (word := tokens.next(f"END {name}")) != "END":
+        if word == "PIN":
+            pin = tokens.next("a pin name")
+            use, shapes = "SIGNAL", []
+            while (inner := tokens.next(f"END {pin}")) != "END":
+                if inner == "PORT":
+                    shapes += _shapes(tokens, f"{where} PIN {pin}", origin)
+                    continue
+                words = tokens.statement(inner)
+                if inner == "USE":
+                    use = words[0]
+            if tokens.next(f"END {pin}") != pin:
+                raise LefError(f"{tokens.path}: {where}: PIN {pin} ends with another name")
+            macro.pins[pin] = (use, shapes)
+        elif word == "OBS":
+            macro.obs += _shapes(tokens, f"{where} OBS", origin)
+        elif word == "DENSITY":
+            raise LefError(f"{tokens.path}: {where}: cannot read DENSITY")
+        else:
+            words = tokens.statement(word)
+            if word == "SIZE":
+                if len(words) != 3 or words[1] != "BY":
+                    raise LefError(f"{tokens.path}: {where}: SIZE is not W BY H")
+                macro.width = tokens.number(words[0], where)
+                macro.height = tokens.number(words[2], where)
+            elif word == "ORIGIN":
+                if len(words) != 2:
+                    raise LefError(f"{tokens.path}: {where}: ORIGIN is not X Y")
+                # shapes are placed at their coordinates plus the origin
+                origin = tuple(tokens.number(w, where) for w in words)
+    if tokens.next(f"END {name}") != name:
+        raise LefError(f"{tokens.path}: {where} ends with another name")
+    if macro.width is None:
+        raise LefError(f"{tokens.path}: {where} has no SIZE")
+    return macro
+
+
+def read_macros(path) -> dict:
+    """Every MACRO of a LEF file by name, its geometry from the placed cell's lower left."""
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"LEF not found: {path}")
+    try:
+        tokens = _Tokens(path, path.read_text())
+    except UnicodeDecodeError as e:
+        raise LefError(f"{path} is not text: {e}") from e
+    macros = {}
+    while tokens.index < len(tokens.words):
+        word = tokens.next()
+        if word == "MACRO":
+            name = tokens.next("a macro name")
+            macros[name] = _macro(tokens, name)
+        elif word == "END":
+            if tokens.next("LIBRARY") != "LIBRARY":
+                raise LefError(f"{path}: END outside any block")
+            break
+        elif word in LIBRARY_STATEMENTS:
+            tokens.statement(word)
+        elif word in LIBRARY_BLOCKS:
+            end = word if LIBRARY_BLOCKS[word] == "keyword" else tokens.next(f"a {word} name")
+            tokens.skip(end)
+        else:
+            raise LefError(f"{path}: cannot read {word}")
+    if not macros:
+        raise LefError(f"{path} has no MACRO")
+    return macros
+
+
+# SIDES
+
+def side_distances(macro: Macro) -> dict:
+    """Least distance in um from the macro's left and right sides of its Metal2, in pins and
+    obstructions, and of its signal pins' Metal1: {(kind, side): (distance, where)}."""
+    shapes = [("Metal2", f"OBS {layer}", box) for layer, box in macro.obs if layer == "Metal2"]
+    for pin, (use, boxes) in macro.pins.items():
+        for layer, box in boxes:
+            if layer == "Metal2":
+                shapes.append(("Metal2", f"PIN {pin} {layer}", box))
+            if layer == "Metal1" and use not in ("POWER", "GROUND"):
+                shapes.append(("pin Metal1", f"PIN {pin} {layer}", box))
+    found = {}
+    for kind, where, box in shapes:
+        for side, distance in (("left", box[0]), ("right", macro.width - box[2])):
+            distance = round(distance, 6)
+            if (kind, side) not in found or distance < found[kind, side][0]:
+                found[kind, side] = (distance, f"{where} at {' '.join(_fmt(v) for v in box)}")
+    return found
+
+
+def side_problems(path, cell, metal2=T.METAL2_SIDE, pin=T.PIN_SIDE) -> list:
+    """Shapes of the cell's LEF nearer its left or right side than the keep-outs."""
+    macros = read_macros(path)
+    if cell not in macros:
+        raise LefError(f"{path} has no MACRO {cell}")
+    limits = {"Metal2": metal2, "pin Metal1": pin}
+    problems = []
+    for (kind, side), (distance, where) in sorted(side_distances(macros[cell]).items()):
+        if round(distance * 1000) < round(limits[kind] * 1000):
+            problems.append(f"{cell}: {where} is {distance:.3f} um from the {side} side, "
+                            f"less than {limits[kind]:.3f} um")
+    return problems
 
 
 def _write(text: str, out_path) -> Path:

@@ -31,6 +31,16 @@ PSD_EXT_X = 0.07
 PIN_X0 = 0.24
 PIN_Y = ((0.60, 3.20), (SITE_H - 3.20, SITE_H - 0.60))  # (0.60, 3.20), (4.36, 6.96)
 
+# SIDE KEEP-OUTS
+# A router may centre a Via1 on the edge of a neighbour's signal pin. Its Metal2 then reaches
+# 0.095 + 0.05 - 0.105 = 0.04 um past the neighbour's side, and our Metal2 keeps M2.b from it:
+# 0.21 + 0.04 = 0.25 um from our side. Our own signal pins keep the kit's least pin distance.
+VIA1_CUT = 0.19             # V1.a
+VIA1_METAL2_END = 0.05      # M2.c1, the larger Via1 ENCLOSURE ABOVE
+METAL2_SPACE = 0.21         # M2.b
+PIN_SIDE = 0.105            # sg13g2_and2_1 pin A, the least over the kit's signal pins
+METAL2_SIDE = round(METAL2_SPACE + VIA1_CUT / 2 + VIA1_METAL2_END - PIN_SIDE, 6)  # 0.25
+
 # kit layers (GDS layer, datatype)
 LAYERS = {
     "Activ": (1, 0),

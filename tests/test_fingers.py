@@ -107,7 +107,7 @@ def test_pmos_fingers_are_bridged():
 def test_narrow_cell_names_the_row_and_the_sites_it_needs():
     table = library()
     table[CELL]["width_sites"] = 3
-    with pytest.raises(placer.LayoutError, match=r"upper row needs 1.700 um, .* it fits 4"):
+    with pytest.raises(placer.LayoutError, match=r"upper row needs 2.095 um, .* it fits 5"):
         placer.plan_cell(CELL, table[CELL], domino.plan())
 
 

@@ -5,9 +5,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from swante import template as T
+from swante import cells, template as T
 from swante.layout.common import template_shapes
-from swante.lef import LefError, macro_text, site_text, write_lef
+from swante.lef import (LefError, macro_text, read_macros, side_distances, side_problems,
+                        site_text, write_lef)
 
 ROOT = Path(__file__).resolve().parents[1]
 DBU = 0.001
@@ -219,3 +220,70 @@ def test_site(tmp_path):
     i = body.index("SITE swante_dh")
     assert body[i:i + 5] == ["SITE swante_dh", "CLASS CORE ;", "SYMMETRY X Y ;",
                              "SIZE 0.480 BY 7.560 ;", "END swante_dh"]
+
+
+# SIDE KEEP-OUTS
+
+SIDES = ROOT / "tests" / "cases" / "lef_sides.lef"
+
+
+def test_shapes_at_the_keep_outs_pass():
+    distances = side_distances(read_macros(SIDES)["swante_side_at_limit"])
+    assert {key: value for key, (value, _where) in distances.items()} == {
+        ("Metal2", "left"): T.METAL2_SIDE, ("Metal2", "right"): T.METAL2_SIDE,
+        ("pin Metal1", "left"): T.PIN_SIDE, ("pin Metal1", "right"): T.PIN_SIDE}
+    assert side_problems(SIDES, "swante_side_at_limit") == []
+
+
+@pytest.mark.parametrize("cell, where, side, distance", [
+    ("swante_side_metal2_left", "OBS Metal2", "left", 0.245),
+    ("swante_side_metal2_right", "PIN Y Metal2", "right", 0.245),
+    ("swante_side_pin_left", "PIN A Metal1", "left", 0.100),
+    ("swante_side_pin_right", "PIN CLK Metal1", "right", 0.100)])
+def test_shapes_past_the_keep_outs_fail(cell, where, side, distance):
+    problems = side_problems(SIDES, cell)
+    assert len(problems) == 1, problems
+    assert problems[0].startswith(f"{cell}: {where} at ")
+    assert f"is {distance:.3f} um from the {side} side" in problems[0]
+
+
+def test_side_check_cannot_run_fails(tmp_path):
+    with pytest.raises(LefError, match="not found"):
+        side_problems(tmp_path / "none.lef", "swante_side_at_limit")
+    with pytest.raises(LefError, match="swante_side_no_size has no SIZE"):
+        side_problems(ROOT / "tests" / "cases" / "lef_no_size.lef", "swante_side_no_size")
+    with pytest.raises(LefError, match="has no MACRO swante_other_1"):
+        side_problems(SIDES, "swante_other_1")
+    (tmp_path / "path.lef").write_text(SIDES.read_text().replace(
+        "RECT 0.245 1.000 0.455 6.000 ;", "PATH 0.350 1.000 0.350 6.000 ;"))
+    with pytest.raises(LefError, match="cannot read PATH"):
+        side_problems(tmp_path / "path.lef", "swante_side_metal2_left")
+    text = SIDES.read_text()
+    (tmp_path / "cut.lef").write_text(text[:text.index("END swante_side_at_limit")])
+    with pytest.raises(LefError, match="the file ends"):
+        side_problems(tmp_path / "cut.lef", "swante_side_at_limit")
+
+
+def library_lefs(directory):
+    names = list(cells.cells())
+    assert names, "the cell table lists no cells"
+    return [(name, directory / f"{name}.lef") for name in names]
+
+
+def check_library_sides(directory):
+    problems = []
+    for name, path in library_lefs(directory):
+        distances = side_distances(read_macros(path)[name])
+        assert {("pin Metal1", "left"), ("pin Metal1", "right")} <= set(distances), (
+            f"{path}: no signal pin Metal1 measured")
+        problems += side_problems(path, name)
+    return problems
+
+
+def test_committed_lefs_keep_the_side_keep_outs():
+    assert check_library_sides(ROOT / "lef") == []
+
+
+@pytest.mark.built
+def test_built_lefs_keep_the_side_keep_outs():
+    assert check_library_sides(ROOT / "build" / "lef") == []

@@ -179,11 +179,15 @@ def test_sweep_against_hand_calculation(cases, cell):
 
 
 def test_sweep_hand_points():
-    # dom R0 with the stripe 0.04 um past its site edge: its trunk spans 0.155 to 0.365 um,
-    # the pad -0.88 to 0.96 um, so three sites left the gap is 0.195 um
-    assert hand_kind("swante_dom_and2_1", "R0", "0.04", -3) == "spacing"
-    assert hand_kind("swante_dom_and2_1", "R0", "0.04", -2) == "short"
+    # dom R0 with the stripe 0.04 um past its site edge: its trunk spans 0.55 to 0.76 um and
+    # the pad -0.88 to 0.96 um, so one site right the gap is 0.48 + 0.55 - 0.96 = 0.07 um,
+    # and four sites left it is 1.92 - 0.76 - 0.88 = 0.28 um
+    assert lef_size_and_metal2("swante_dom_and2_1") == (2400, [(550, 760)])
+    assert hand_kind("swante_dom_and2_1", "R0", "0.04", 1) == "spacing"
+    assert hand_kind("swante_dom_and2_1", "R0", "0.04", 0) == "short"
+    assert hand_kind("swante_dom_and2_1", "R0", "0.04", -3) == "short"
     assert hand_kind("swante_dom_and2_1", "R0", "0.04", -4) == "clean"
+    assert hand_kind("swante_dom_and2_1", "R0", "0.04", 2) == "clean"
 
 
 def test_sweep_counts_of_int(cases):

@@ -10,6 +10,7 @@ import pytest
 
 from swante import template as T
 from swante.layout.common import template_shapes
+from swante.lef import LefError, read_macros, side_distances
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_CELLS = ("sg13g2_inv_1", "sg13g2_fill_1")
@@ -139,6 +140,45 @@ def read_kit_tech(path) -> dict:
     return {"grid": float(grid.group(1)), "m1_spacing": rows}
 
 
+def read_kit_via1(path) -> dict:
+    """Metal2's least spacing, the Via1 cut of the kit's vias and Via1's larger Metal2
+    enclosure, in um."""
+    text = _text(path)
+    metal2 = re.search(r"^LAYER\s+Metal2\s*$(.*?)^END\s+Metal2\s*$", text, re.S | re.M)
+    via1 = re.search(r"^LAYER\s+Via1\s*$(.*?)^END\s+Via1\s*$", text, re.S | re.M)
+    if not (metal2 and via1):
+        raise KitReadError(f"no LAYER Metal2 or LAYER Via1 in {path}")
+    table = re.search(r"SPACINGTABLE\s+PARALLELRUNLENGTH\s+[\d.\s]+?\s+(WIDTH.*?);",
+                      metal2.group(1), re.S)
+    above = re.search(r"ENCLOSURE\s+ABOVE\s+([\d.]+)\s+([\d.]+)\s*;", via1.group(1))
+    if not (table and above):
+        raise KitReadError(f"no Metal2 SPACINGTABLE or Via1 ENCLOSURE ABOVE in {path}")
+    spacings = [float(v) for row in re.findall(r"WIDTH\s+([\d.\s]+)", table.group(1))
+                for v in row.split()[1:]]
+    number = r"\s+(-?[\d.]+)"
+    cuts = {(nm(float(x2) - float(x1)), nm(float(y2) - float(y1))) for x1, y1, x2, y2 in
+            re.findall(r"LAYER\s+Via1\s*;\s*RECT" + 4 * number + r"\s*;", text)}
+    if len(cuts) != 1 or len({size for cut in cuts for size in cut}) != 1:
+        raise KitReadError(f"the Via1 cuts of the vias in {path} are not one square: {cuts}")
+    return {"space": min(spacings), "cut": cuts.pop()[0] / 1000,
+            "above": max(float(above.group(1)), float(above.group(2)))}
+
+
+def read_kit_pin_side(path) -> tuple:
+    """(distance in um, macro, shape) of the signal pin Metal1 nearest a kit cell's left or
+    right side."""
+    try:
+        macros = read_macros(path)
+    except LefError as e:
+        raise KitReadError(str(e)) from e
+    found = [(distance, name, where) for name, macro in macros.items()
+             for (kind, _side), (distance, where) in side_distances(macro).items()
+             if kind == "pin Metal1"]
+    if not found:
+        raise KitReadError(f"no signal pin Metal1 in {path}")
+    return min(found)
+
+
 def read_kit_layers(path) -> dict:
     text = _text(path)
     try:
@@ -266,6 +306,15 @@ def check_pin_tracks(pin_x0, pin_y, site_w, rail_w, row_h, spacing):
     assert nm(a) - nm(rail_w / 2) >= nm(spacing), f"pin span {a} within {spacing} of the VSS rail"
     assert nm(row_h - rail_w / 2) - nm(b) >= nm(spacing), f"pin span {b} within {spacing} of VDD"
     assert (nm(c), nm(d)) == (mirror(b, row_h), mirror(a, row_h)), f"upper span {pin_y[1]} not mirror"
+
+
+def check_side_keepouts(metal2_side, pin_side, via1, kit_pin_side):
+    assert nm(pin_side) == nm(kit_pin_side), (
+        f"pin distance {pin_side} != the kit's least {kit_pin_side}")
+    reach = via1["cut"] / 2 + via1["above"] - kit_pin_side
+    assert nm(metal2_side) == nm(via1["space"] + reach), (
+        f"Metal2 keep-out {metal2_side} != M2.b {via1['space']} + a router Via1's reach "
+        f"{reach:.3f} past the side")
 
 
 def check_layers(layers, kit_layers):
@@ -402,7 +451,8 @@ def rail_ys(kc):
 
 # READERS ON BAD FILES
 
-READERS = [read_kit_cells, read_kit_site, read_kit_tech, read_kit_layers]
+READERS = [read_kit_cells, read_kit_site, read_kit_tech, read_kit_layers, read_kit_via1,
+           read_kit_pin_side]
 
 
 @pytest.mark.parametrize("reader", READERS, ids=lambda r: r.__name__)
@@ -540,6 +590,20 @@ def test_pin_tracks(spacing):
     ):
         with pytest.raises(AssertionError):
             check_pin_tracks(*bad, T.SITE_W, T.RAIL_W, T.ROW_H, spacing)
+
+
+def test_side_keepouts():
+    via1 = read_kit_via1(kit_path("tech"))
+    assert (nm(via1["space"]), nm(via1["cut"]), nm(via1["above"])) == (
+        nm(T.METAL2_SPACE), nm(T.VIA1_CUT), nm(T.VIA1_METAL2_END)), via1
+    distance, macro, where = read_kit_pin_side(kit_path("lef"))
+    assert (nm(distance), macro) == (nm(T.PIN_SIDE), "sg13g2_and2_1"), (distance, macro, where)
+    check_side_keepouts(T.METAL2_SIDE, T.PIN_SIDE, via1, distance)
+    assert nm(T.METAL2_SIDE) == 250
+    for bad in ((T.METAL2_SIDE - STEP, T.PIN_SIDE), (T.METAL2_SIDE, T.PIN_SIDE + STEP),
+                (T.METAL2_SIDE, T.PIN_SIDE - STEP)):
+        with pytest.raises(AssertionError):
+            check_side_keepouts(*bad, via1, distance)
 
 
 def test_layers():

@@ -11,8 +11,8 @@ from .rows import (  # noqa: F401
     GATE_SPACE, GUTTER_METAL, GUTTER_POLY, M1_END, M1_SPACE, N_BAND, N_BOTTOM, P_BAND, P_TOP, PAD,
     PIN_HEIGHT, PIN_WIDTH, POLY_ACTIV, RAILS, SD_WIDTH, SPREAD, TRACK_PITCH, TRUNK_HALF,
     TRUNK_KEEPOUT, VIA_LANDING, VIA_PROUD, Column, Diffusion, Gate, LayoutError, Plan, Row,
-    RoutingError, RowPlan, UndecidedError, bridge_box, bridged, clear, column_net, notch,
-    pad_cont, pad_offsets, pin_access, poly_boxes)
+    RoutingError, RowPlan, UndecidedError, bridge_box, bridged, clear, column_net, inside, notch,
+    pad_cont, pad_offsets, pin_access, poly_boxes, side_margin)
 
 
 # CHAINS
@@ -527,7 +527,8 @@ def join_pads(plan: RowPlan, trunks, pins):
 
 def pin_wires(plan: RowPlan, width: float, metal2):
     """Each pin gets a strip on its own pin track, reached at its pad's height, and keeps
-    TRUNK_KEEPOUT in x from every Metal2 (x, y1, y2) beside its strip."""
+    TRUNK_KEEPOUT in x from every Metal2 (x, y1, y2) beside its strip and the kit's least pin
+    distance from the sides."""
     requests = []
     for net in plan.row.pins:
         if net in plan.routed:
@@ -595,6 +596,9 @@ def pin_wires(plan: RowPlan, width: float, metal2):
                     continue
                 wire, pin = shapes(request, track)
                 if pin[1] < T.PIN_Y[0][0] - 1e-9 or pin[3] > T.PIN_Y[0][1] + 1e-9:
+                    continue
+                margin = side_margin("Metal1", net, plan.row.pins)
+                if not (inside(wire, width, margin) and inside(pin, width, margin)):
                     continue
                 if not pin_access((pin[0] + pin[2]) / 2, pin[1], pin[3], metal2):
                     continue
@@ -733,13 +737,28 @@ def plan_cell(name: str, cell_table: dict, plan: Plan, limit: float = route.LIMI
     rows, poly, trunks, trunk_x, width = prepare(name, cell_table, plan)
     answer = route.route(name, rows, trunks, trunk_x, width, limit)
     trunk_x = dict(trunk_x, **answer.trunk_x)
+    pins = {net for row in rows for net in row.row.pins}
     for row in rows:
         pin_wires(row, width, metal2(row, trunk_x))
         for net, _layer, box, _pin in row.metal:
-            if box[0] < EDGE_METAL - 1e-9 or box[2] > width - EDGE_METAL + 1e-9:
+            if not inside(box, width, side_margin("Metal1", net, pins)):
                 if not (net in RAILS.values() and box[0] == 0.0 and box[2] == width):
                     raise LayoutError(f"{name}: {net} Metal1 at x = {box[0]:.3f} to "
                                       f"{box[2]:.3f} in the {row.name} row is too close to a side")
+
+        # stubs and Via1s as draw() puts down their Metal2
+        drawn = [(net, route.metal2_box(x, y1, y2)) for net, x, y1, y2 in row.stubs]
+        drawn += [(net, (snap(x - route.VIA_METAL2[0] / 2), y, snap(x + route.VIA_METAL2[0] / 2),
+                         y)) for net, x, y in row.vias]
+        for net, box in drawn:
+            if not inside(box, width, side_margin("Metal2", net, pins)):
+                raise LayoutError(f"{name}: {net} Metal2 at x = {box[0]:.3f} to {box[2]:.3f} "
+                                  f"in the {row.name} row is too close to a side")
+    for net, x in trunk_x.items():
+        box = (snap(x - TRUNK_HALF), 0.0, snap(x + TRUNK_HALF), T.SITE_H)
+        if not inside(box, width, side_margin("Metal2", net, pins)):
+            raise LayoutError(f"{name}: the {net} trunk's Metal2 at x = {box[0]:.3f} to "
+                              f"{box[2]:.3f} is too close to a side")
     return Planned(rows, poly, trunk_x, width, answer)
 
 
@@ -809,7 +828,23 @@ def prepare(name: str, cell_table: dict, plan: Plan):
                 shift(rows[1], dx)
             elif dx < 0:
                 shift(rows[0], -dx)
-        trunk_x[landing] = rows[0].diffusions(net=landing, side="nmos")[0].x
+        x = rows[0].diffusions(net=landing, side="nmos")[0].x
+
+        # Both rows move right until the trunk's Metal2 keeps the side keep-out. A trunk that
+        # has to move goes on to where it blocks one pin track, not the two it would straddle.
+        least = snap(T.METAL2_SIDE + TRUNK_HALF)
+        if x < least - 1e-9:
+            reach = snap(T.SITE_W - TRUNK_KEEPOUT)
+            track = next(T.pin_x(k) for k in range(int(round(width / T.SITE_W)) + 1)
+                         if T.pin_x(k) + reach >= least - 1e-9)
+            target = max(least, snap(track - reach))
+            for row in rows:
+                shift(row, snap(target - x))
+            x = target
+        if x > width - least + 1e-9:
+            raise LayoutError(f"{name}: the {landing} trunk at x = {x:.3f} comes within "
+                              f"{T.METAL2_SIDE} um of the right side")
+        trunk_x[landing] = x
 
     widest = max(rows, key=row_width)
     needed = row_width(widest)

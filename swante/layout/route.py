@@ -9,10 +9,11 @@ from . import rows as R
 
 
 # RULES
-VIA = 0.19                      # V1.a
+VIA = T.VIA1_CUT                # V1.a
 VIA_SPACE = 0.22                # V1.b
 VIA_BOX = (0.29, 0.21)          # Metal1 under Via1 on a track: V1.c1 at its ends, V1.c above
-METAL2_SPACE = 0.21             # M2.b
+VIA_METAL2 = (0.20, 0.29)       # Metal2 drawn over a Via1: M2.c at its sides, M2.c1 at its ends
+METAL2_SPACE = T.METAL2_SPACE   # M2.b
 METAL2_WIDE_SPACE = 0.24        # M2.b beside a line wider than METAL2_WIDE
 METAL2_WIDE = 0.39
 METAL2_AREA = 0.144             # M2.d
@@ -285,6 +286,7 @@ class Router:
         self.width = width
         self.model = cp_model.CpModel()
         self.nets = sorted({net for row in rows for net in row.routed})
+        self.pins = {net for row in rows for net in row.row.pins}
         self.fixed_x = dict(fixed_x)
         self.assume = {net: self.model.NewBoolVar(f"net {net}") for net in self.nets}
         self.options = []
@@ -325,8 +327,8 @@ class Router:
         return (snap(x - R.TRUNK_HALF), -1.0, snap(x + R.TRUNK_HALF), T.ROW_H + 1.0)
 
     def _fits(self, row, net, layer, box):
-        if layer == "Metal1" and (box[0] < R.EDGE_METAL - 1e-9
-                                  or box[2] > self.width - R.EDGE_METAL + 1e-9):
+        if layer in ("Metal1", "Metal2") and not R.inside(
+                box, self.width, R.side_margin(layer, net, self.pins)):
             return False
         for other, placed in self.fixed[row.name][layer]:
             if other == net:
@@ -397,6 +399,10 @@ class Router:
             xs = {d.x for row in self.rows for d in terminals(row, net)[0]}
             xs.update(T.pin_x(k) for k in range(int(round(self.width / T.SITE_W))))
             xs = sorted(x for x in xs if margin - 1e-9 <= x <= self.width - margin + 1e-9)
+        if net not in self.fixed_x:
+            # its Metal2 keeps the side keep-out
+            least = T.METAL2_SIDE + R.TRUNK_HALF
+            xs = [x for x in xs if least - 1e-9 <= x <= self.width - least + 1e-9]
         xs = [x for x in xs if all(abs(x - fixed) >= TRUNK_PITCH - 1e-9
                                    for other, fixed in self.fixed_x.items()
                                    if other != net and other not in self.nets)]

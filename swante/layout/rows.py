@@ -41,7 +41,8 @@ TRACK_PITCH = 0.34                                          # Cont-wide wires an
 VIA_PROUD = 0.025                                           # flat Via1 landing past a Cont-wide wire
 
 # MARGINS
-# Each cell keeps half a space from its sides, the kit's cells 0.11 um of Activ.
+# Each cell keeps half a space from its sides, the kit's cells 0.11 um of Activ. A pin net's
+# Metal1 and every Metal2 keep the template's side keep-outs instead.
 EDGE_ACTIV = 0.11
 EDGE_POLY = 0.09
 EDGE_METAL = 0.09
@@ -59,6 +60,17 @@ PIN_WIDTH = 0.26
 PIN_HEIGHT = 0.36               # Metal1 area 0.09
 BREAK = "|"                     # in a row's device list: a new diffusion starts here
 SPREAD = "~"                    # the same, and the gap takes a share of the spare width
+
+
+def side_margin(layer, net, pins) -> float:
+    """Least distance of a shape from the cell's left and right sides."""
+    if layer == "Metal2":
+        return T.METAL2_SIDE
+    return max(EDGE_METAL, T.PIN_SIDE) if net in pins else EDGE_METAL
+
+
+def inside(box, width, margin) -> bool:
+    return box[0] >= margin - 1e-9 and box[2] <= width - margin + 1e-9
 
 
 def apart(a, b, space) -> bool:
