@@ -8,7 +8,8 @@ PY := $(PYTHON_VENV)
 STEP := python3 .ci/step
 
 .PHONY: all venv cells whatif-cells whatif extract lib views block test test-built test-whatif \
-	test-characterised test-block check signoff update clean flexcell-probe kit-comparison
+	test-characterised test-block check signoff update clean flexcell-probe kit-comparison \
+	orfs test-orfs
 
 all: cells block views
 
@@ -68,9 +69,31 @@ kit-comparison: venv
 BLOCK_LEF_DIR := build/lef
 include flow/Makefile.inc
 
+# ORFS DEMO
+# The demo runs through ORFS's own Makefile with flow/orfs/swante.mk, as a user's design would.
+# ORFS's stage targets do not depend on our LEFs or hooks, so its work folder starts empty.
+ORFS_WORK := $(CURDIR)/build/orfs
+ORFS_RESULTS := $(ORFS_WORK)/results/ihp-sg13g2/swante_demo/base
+ORFS_LOGS := $(ORFS_WORK)/logs/ihp-sg13g2/swante_demo/base
+
+orfs: venv
+	rm -rf $(ORFS_WORK)
+	mkdir -p $(ORFS_WORK)
+	$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/orfs/config.mk \
+	  WORK_HOME=$(ORFS_WORK) > $(ORFS_WORK)/flow.log 2>&1 \
+	  || { tail -n 40 $(ORFS_WORK)/flow.log; echo "orfs: the flow failed, see $(ORFS_WORK)/flow.log"; exit 1; }
+	grep -h '^swante:\|^pdn_clear:' $(ORFS_LOGS)/*.log
+	$(PY) flow/orfs/masters.py $(ORFS_RESULTS)/1_2_yosys.v $(ORFS_RESULTS)/6_final.v
+	signoff run signoff/orfs.toml --only placement,grid,routing,drc,lvs
+
+# hooks kept or refused by swante.mk, through ORFS's Makefile
+test-orfs: venv
+	$(PY) -m pytest -q -m orfs
+
 # TESTS AND SIGN-OFF
 test: venv
-	$(PY) -m pytest -q -m "not built and not characterised and not wiring and not whatif and not block"
+	$(PY) -m pytest -q -m "not built and not characterised and not wiring and not whatif and not block \
+	  and not orfs"
 
 # the step's removals in the routed block against the clash test's table
 test-block: venv
@@ -91,6 +114,7 @@ check: venv
 	$(STEP) cells -- $(MAKE) --no-print-directory cells test-built
 	$(STEP) whatif -- $(MAKE) --no-print-directory whatif-cells test-whatif whatif
 	$(STEP) block -- $(MAKE) --no-print-directory block test-block
+	$(STEP) orfs -- $(MAKE) --no-print-directory test-orfs orfs
 	$(STEP) characterise -- $(MAKE) --no-print-directory views test-characterised
 	$(STEP) signoff -- $(MAKE) --no-print-directory signoff
 

@@ -2,12 +2,14 @@ Design review
 =============
 
 We keep one row here for every finding of the plan's design review ("Design review of the plan",
-rounds 1 to 7). R1 to R15 are the first round's findings and C1 to C3 are the cases of the second
+rounds 1 to 9). R1 to R15 are the first round's findings and C1 to C3 are the cases of the second
 round. S1 to S5 are the third round's findings, T1 to T5 the fourth's, from the review of the
 study and core-cell work, and W1 to W5 the fifth's, from the review of the row wiring change.
 V1 to V5 come from the sixth round, the review of the what-if sign-off, and X1 to X3 from the
 seventh, the review of the power-grid via step. G1 is the defect behind the seventh round:
-trunks shorted to VDD by the platform grid's via stacks. The
+trunks shorted to VDD by the platform grid's via stacks. The eighth round's findings, Y1 to Y4
+from the review of the DICE rework, have no rows yet. Z1 to Z4 come from the ninth, the review
+of the recipe for OpenROAD-flow-scripts. The
 fix itself is carried by the plan ("SWANTE: noise-tolerant domino and DICE cells for IHP SG13G2,
 and their test chip"). A row names the test or sign-off item that shows the fix in the project,
 and a part that is not built yet names its row in signoff/pending. The issue that builds a part
@@ -358,19 +360,22 @@ that is seen at once, and low when the error stays at one point of a figure.
      - flow/pdn_clear.tcl removes every stack whose pads or cuts touch a swante cell's shapes
        above Metal1 or come within the layer's spacing, and fails if a rail keeps no stack. The
        routed block uses the platform's pdn.tcl and holds a stripe sweep of 18 fixed cells.
+       A removed stack goes with its DRCFILL patch (the platform's Metal5 patch), unless a
+       kept stack holds the patch too.
      - sign-off's ``routed`` (12 of 116 stacks removed, 6 short and 6 spacing); the planted
        fault tests/faults/pdn_clear_left_out.patch, under which ``routed`` fails on LVS and
-       M2.b; tests/test_pdn_clear.py
+       M2.b; tests/test_pdn_clear.py (``test_removed_stack_takes_its_patch`` and
+       ``test_patch_held_by_a_kept_stack_stays`` for the patch)
    * - X1
      - Hooked after detailed placement, the power-grid via step runs before CTS and global-route
        repair, which can resize a twin into a footed domino and clone it under a kept pad.
      - high
      - The step runs after global routing and before detailed routing (PRE_DETAIL_ROUTE_TCL in
        OpenROAD-flow-scripts). flow/block.tcl sets dont_touch on every swante instance and
-       stops if the flag does not take, and the README gives users the hook, DONT_USE_CELLS
-       and set_dont_touch.
-     - the README's recipe; block.log (``21 swante instances set dont_touch`` and the step's
-       counts)
+       stops if the flag does not take. For ORFS users flow/orfs/swante.mk sets the hook,
+       DONT_USE_CELLS and dont_touch, lifted only around the grid's global_connect and CTS.
+     - block.log (``21 swante instances set dont_touch`` and the step's counts); the ``orfs``
+       step (flow/orfs/masters.py: every swante instance keeps its synthesised master)
    * - X2
      - Trimming a via stack to the cuts that keep clear can leave a lone cut or a pair, whose
        pads break Mn.d.
@@ -387,3 +392,37 @@ that is seen at once, and low when the error stays at one point of a figure.
      - tests/test_pdn_clear.py: ``test_sweep_covers_every_cell_orientation_and_phase``,
        ``test_sweep_against_hand_calculation``, ``test_block_removes_what_the_sweep_predicts``;
        sign-off's ``routed``
+   * - Z1
+     - The ORFS demo (52 instances at a 124 um die) took 2.3 core-minutes in ORFS and 3.5 in
+       the kit's DRC, 5.8 before LVS, against a line of 6 with the spare cut to 0.
+     - medium
+     - The demo's core is the platform grid's least, 54.24 x 60.48 um in an 89.76 x 98.28 um
+       die, and its design fills it at 81 %. ``make orfs`` is a CI step of its own.
+     - the ``orfs`` step's time in reports/ci-times.md
+   * - Z2
+     - At CORE_UTILIZATION 50 a 52-instance design stops in the power grid (PDN-0185, 52.92 um
+       too narrow for the TopMetal2 straps), and so does a user's first small design.
+     - medium
+     - The straps take 53.6 um past the first site and the first rail, so the least core is
+       113 sites by 16 rows. The demo's config.mk sets CORE_AREA and DIE_AREA to it, and the
+       README states it.
+     - flow/orfs/config.mk; the README (Using the cells in OpenROAD-flow-scripts); the
+       ``orfs`` step's sign-off (``placement``, ``grid``)
+   * - Z3
+     - ORFS's stage targets do not depend on ADDITIONAL_LEFS or the hook scripts, so a rerun
+       after a LEF or pdn_clear change would route new cells on old placement, and WORK_HOME
+       defaults to the root-owned ORFS install.
+     - medium
+     - ``make orfs`` sets WORK_HOME to build/orfs and empties it before each run.
+     - the ``orfs`` target in the Makefile
+   * - Z4
+     - ORFS reads one variable per hook. A config.mk that sets PRE_DETAIL_ROUTE_TCL would lose
+       ours or its own, whichever make reads first, with no message, and a lost pdn_clear
+       leaves the shorts for LVS.
+     - high
+     - swante.mk keeps a hook that the design set before the include and sources it from ours
+       ahead of our step. A hook set after the include stops make with an error that names it,
+       because every recipe's environment expands a check of the six hooks.
+     - tests/test_orfs.py: ``test_hook_set_before_the_include_is_kept``,
+       ``test_hook_set_after_the_include_stops_make`` (variants of the demo's config.mk);
+       tests/test_pdn_clear.py: ``test_orfs_hook_sources_the_design_hook_first``

@@ -146,16 +146,22 @@ proc pdn_rule::inst_shapes {inst} {
 
 # VIA STACKS
 # Every via of a special net at one origin is one stack. A dict per stack holds net, x, y,
-# its vias, its checked shapes, its Metal1 shapes and the box round its checked shapes.
+# its vias, its patches, its checked shapes, its Metal1 shapes and the box round its checked
+# shapes. A patch is a DRCFILL shape of the net that pdngen drew over one of the stack's vias
+# for minimum area (the platform's Metal5 patch).
 proc pdn_rule::stacks {block} {
   set groups [dict create]
+  set fills [dict create]
   foreach net [$block getNets] {
     if {![$net isSpecial]} { continue }
     foreach swire [$net getSWires] {
       foreach sbox [$swire getWires] {
-        if {![$sbox isVia]} { continue }
-        lassign [$sbox getViaXY] vx vy
-        dict lappend groups [list [$net getName] $vx $vy] $sbox
+        if {[$sbox isVia]} {
+          lassign [$sbox getViaXY] vx vy
+          dict lappend groups [list [$net getName] $vx $vy] $sbox
+        } elseif {[$sbox getWireShapeType] eq "DRCFILL"} {
+          dict lappend fills [$net getName] $sbox
+        }
       }
     }
   }
@@ -164,15 +170,31 @@ proc pdn_rule::stacks {block} {
     lassign $key net vx vy
     set shapes {}
     set rail_pads {}
+    set parts {}
     foreach sbox $vias {
       foreach part [[via_of $sbox] getBoxes] {
         set layer [$part getTechLayer]
         set rect [list [expr {[$part xMin] + $vx}] [expr {[$part yMin] + $vy}] \
                       [expr {[$part xMax] + $vx}] [expr {[$part yMax] + $vy}]]
+        lappend parts [list [$layer getName] {*}$rect]
         if {[$layer getType] eq "ROUTING" && [$layer getRoutingLevel] == 1} {
           lappend rail_pads $rect
         } elseif {[checked_layer $layer]} {
           lappend shapes [list [$layer getName] {*}$rect]
+        }
+      }
+    }
+    set patches {}
+    if {[dict exists $fills $net]} {
+      foreach sbox [dict get $fills $net] {
+        set layer [$sbox getTechLayer]
+        set rect [list [$sbox xMin] [$sbox yMin] [$sbox xMax] [$sbox yMax]]
+        foreach part $parts {
+          if {[lindex $part 0] eq [$layer getName] && [overlap $rect [lrange $part 1 end]]} {
+            lappend patches $sbox
+            if {[checked_layer $layer]} { lappend shapes [list [$layer getName] {*}$rect] }
+            break
+          }
         }
       }
     }
@@ -187,7 +209,7 @@ proc pdn_rule::stacks {block} {
                       [expr {max($bx1, $x1)}] [expr {max($by1, $y1)}]]
       }
     }
-    lappend out [dict create net $net x $vx y $vy vias $vias shapes $shapes \
+    lappend out [dict create net $net x $vx y $vy vias $vias patches $patches shapes $shapes \
                    rail_pads $rail_pads bbox $bbox]
   }
   return $out
@@ -213,6 +235,13 @@ proc pdn_rule::stripe_centres {block net_name layer_name} {
     }
   }
   return [lsort -integer -unique $out]
+}
+
+# boxes that share area or an edge
+proc pdn_rule::overlap {a b} {
+  lassign $a ax0 ay0 ax1 ay1
+  lassign $b bx0 by0 bx1 by1
+  return [expr {$ax0 <= $bx1 && $bx0 <= $ax1 && $ay0 <= $by1 && $by0 <= $ay1}]
 }
 
 proc pdn_rule::near {a b margin} {
@@ -377,6 +406,7 @@ proc pdn_rule::clear {lefs} {
   set removed 0
   set counts [dict create short 0 spacing 0]
   set kept {}
+  set gone {}
   foreach stack $stacks {
     set hit {}
     foreach inst $insts {
@@ -396,9 +426,25 @@ proc pdn_rule::clear {lefs} {
             [dict get $stack net] [expr {double([dict get $stack x]) / $dbu}] \
             [expr {double([dict get $stack y]) / $dbu}] $kind $layer [$inst getName] \
             [[$inst getMaster] getName]]
-    foreach sbox [dict get $stack vias] { odb::dbSBox_destroy $sbox }
+    lappend gone $stack
     dict incr counts $kind
     incr removed
+  }
+
+  # A stack goes whole, with its patches. A patch that a kept stack also holds stays.
+  set held [dict create]
+  foreach stack $kept {
+    foreach sbox [dict get $stack patches] { dict set held $sbox 1 }
+  }
+  set patches 0
+  foreach stack $gone {
+    foreach sbox [dict get $stack vias] { odb::dbSBox_destroy $sbox }
+    foreach sbox [dict get $stack patches] {
+      if {[dict exists $held $sbox]} { continue }
+      dict set held $sbox 1
+      odb::dbSBox_destroy $sbox
+      incr patches
+    }
   }
 
   # rails left with a via
@@ -421,8 +467,8 @@ proc pdn_rule::clear {lefs} {
     }
   }
   puts "pdn_clear: [llength $insts] swante instances, [llength $stacks] stacks,\
-    removed $removed ([dict get $counts short] short, [dict get $counts spacing] spacing),\
-    [llength $rails] rails"
+    removed $removed ([dict get $counts short] short, [dict get $counts spacing] spacing)\
+    with $patches patches, [llength $rails] rails"
   if {$bare} { fail "$bare rails keep no via to the grid" }
   return $removed
 }

@@ -72,6 +72,20 @@ proc vdd_stack {x y} {
   return [pdn_rule::stack_at [pdn_rule::stacks [ord::get_db_block]] VDD $x $y]
 }
 
+# DRCFILL shapes of a net that hold the point (x, y)
+proc patches_at {net x y} {
+  set count 0
+  foreach swire [[[ord::get_db_block] findNet $net] getSWires] {
+    foreach sbox [$swire getWires] {
+      if {[$sbox isVia] || [$sbox getWireShapeType] ne "DRCFILL"} { continue }
+      if {[$sbox xMin] <= $x && $x <= [$sbox xMax] && [$sbox yMin] <= $y && $y <= [$sbox yMax]} {
+        incr count
+      }
+    }
+  }
+  return $count
+}
+
 proc vias_at {net x y} {
   if {[catch {pdn_rule::stack_at [pdn_rule::stacks [ord::get_db_block]] $net $x $y} stack]} {
     return 0
@@ -175,8 +189,49 @@ switch $::env(CASE) {
       puts "case: worst $name [lindex [pdn_rule::stack_kind $tech $stack $inst] 0]"
     }
 
+    puts "case: x2 patches before [patches_at VDD $centre [expr {$row_y + 3780}]]"
     report x2 { pdn_rule::clear [cell_lefs $cells] }
     puts "case: x2 vias left [vias_at VDD $centre [expr {$row_y + 3780}]]"
+    puts "case: x2 patches left [patches_at VDD $centre [expr {$row_y + 3780}]]"
+  }
+  shared_patch {
+    # A PATCH THAT A KEPT STACK ALSO HOLDS
+    # One DRCFILL shape from the removed stripe stack to the ring's stack on the same rail
+    setup {x2 swante_int_and2_1} 160.32 platform
+    lassign [lindex [good_rows] 1] row_y row_x
+    set rail_y [expr {$row_y + 3780}]
+    set centre [lindex [vdd_centres] 0]
+    place x2 [expr {$centre - 3880}] $row_y R0
+    set ring_x {}
+    foreach stack [pdn_rule::stacks [ord::get_db_block]] {
+      if {[dict get $stack net] eq "VDD" && [dict get $stack y] == $rail_y
+          && [dict get $stack x] < $centre} {
+        if {$ring_x eq {} || [dict get $stack x] > $ring_x} { set ring_x [dict get $stack x] }
+      }
+    }
+    if {$ring_x eq {}} { error "no VDD stack left of the stripe on the rail" }
+    set net [[ord::get_db_block] findNet VDD]
+    set swire [lindex [$net getSWires] 0]
+    set metal5 [[[ord::get_db] getTech] findLayer Metal5]
+    odb::dbSBox_create $swire $metal5 $ring_x [expr {$rail_y - 100}] $centre \
+      [expr {$rail_y + 100}] DRCFILL
+    set mid [expr {($ring_x + $centre) / 2}]
+    puts "case: shared_patch before [patches_at VDD $mid $rail_y] [patches_at VDD $centre $rail_y]"
+    report shared_patch { pdn_rule::clear [cell_lefs $cells] }
+    puts "case: shared_patch vias left [vias_at VDD $centre $rail_y] ring [vias_at VDD $ring_x $rail_y]"
+    puts "case: shared_patch left [patches_at VDD $mid $rail_y] [patches_at VDD $centre $rail_y]"
+  }
+  hook {
+    # THE ORFS HOOK WITH A DESIGN'S OWN
+    setup {x2 swante_int_and2_1} 160.32 platform
+    lassign [lindex [good_rows] 1] row_y row_x
+    set centre [lindex [vdd_centres] 0]
+    set inst [place x2 [expr {$centre - 3880}] $row_y R0]
+    set_dont_touch x2
+    set ::env(SWANTE_LEFS) [cell_lefs $cells]
+    set ::env(SWANTE_USER_PRE_DETAIL_ROUTE_TCL) $root/tests/cases/orfs_user_hook.tcl
+    report hook { source $root/flow/orfs/pre_detail_route.tcl }
+    puts "case: hook dont_touch [$inst isDoNotTouch]"
   }
   order - order_swapped {
     # SHORT AND SPACING ON ONE STACK, EITHER INSTANCE FIRST

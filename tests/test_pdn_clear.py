@@ -18,7 +18,8 @@ ROW_CELLS = tuple(name for name, cell in cells.cells().items() if cell.get("row"
 ORIENTS = ("R0", "MX", "MY", "R180")
 PHASES = ("0.04", "0.28")
 CASE_NAMES = ("gaps", "sweep", "x2", "order", "order_swapped", "only_via", "only_via_clean",
-              "missing_lef", "garbled_lef", "unknown_master", "unplaced", "no_lefs")
+              "missing_lef", "garbled_lef", "unknown_master", "unplaced", "no_lefs",
+              "shared_patch", "hook")
 
 # pad of the platform's 2.2 um TopMetal1 stripe on Metal2, in nm: 1.84 um along the rail and
 # 0.29 um across it, so Metal2's spacing is 0.21 um (under 0.39 um wide, under 1 um of run)
@@ -204,6 +205,35 @@ def test_stripe_right_of_int_removes_the_stack(cases):
     assert "x2 origin 47.52 kind short Metal2" in lines
     assert result(cases, "x2") == ["ok", "1"]
     assert "x2 vias left 0" in lines
+
+
+def test_removed_stack_takes_its_patch(cases):
+    # the platform's stack carries a Metal5 DRCFILL patch, which left alone is an unconnected
+    # VDD shape that OpenROAD's connectivity check rejects
+    lines = lines_of(cases, "x2")
+    assert "x2 patches before 1" in lines
+    assert "x2 patches left 0" in lines
+    assert "with 1 patches" in cases["x2"][2]
+
+
+def test_patch_held_by_a_kept_stack_stays(cases):
+    lines = lines_of(cases, "shared_patch")
+    assert "shared_patch before 1 2" in lines
+    assert result(cases, "shared_patch") == ["ok", "1"]
+    vias = next(line.split() for line in lines if line.startswith("shared_patch vias left "))
+    assert vias[3] == "0" and int(vias[5]) > 0, vias
+    assert "shared_patch left 1 1" in lines
+
+
+def test_orfs_hook_sources_the_design_hook_first(cases):
+    status, message = result(cases, "hook")
+    assert (status, message) == ("ok", "")
+    text = cases["hook"][2]
+    own = text.index("orfs_user_hook: ")
+    step = text.index("pdn_clear: 1 swante instances")
+    assert own < step
+    assert "swante: 1 swante instances lifted dont_touch" in text
+    assert "hook dont_touch 0" in lines_of(cases, "hook")
 
 
 def test_rail_keeps_no_via_fails(cases):

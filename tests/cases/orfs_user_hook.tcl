@@ -1,0 +1,1 @@
+puts "orfs_user_hook: [llength [[ord::get_db_block] getInsts]] instances before detailed routing"

@@ -1,0 +1,140 @@
+import importlib.util
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+FLOW = ROOT / "flow" / "orfs"
+
+SPEC = importlib.util.spec_from_file_location("masters", FLOW / "masters.py")
+masters = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(masters)
+
+
+# MASTERS AFTER THE FLOW
+def run_masters(final):
+    return masters.main([str(CASES / "orfs_synth.v"), str(CASES / final)])
+
+
+def test_masters_kept(capsys):
+    assert run_masters("orfs_final.v") == 0
+    assert "2 swante instances keep their synthesised masters" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("final, words", [
+    ("orfs_final_twin_swapped.v",
+     "twin_stage[0].cell was swante_twin_and2_1 and is swante_dom_and2_1"),
+    ("orfs_final_dom_swapped.v",
+     "dom_stage[0].cell was swante_dom_and2_1 and is swante_int_and2_1"),
+    ("orfs_final_dom_missing.v",
+     "dom_stage[0].cell (swante_dom_and2_1) is missing from the final netlist"),
+])
+def test_masters_changed_fail(capsys, final, words):
+    assert run_masters(final) == 1
+    assert words in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("synthesised, final, words", [
+    ("orfs_none.v", "orfs_final.v", "cannot read"),
+    ("orfs_synth.v", "orfs_none.v", "cannot read"),
+    ("orfs_garbled.v", "orfs_final.v", "holds no Verilog module"),
+    ("orfs_final_dom_missing.v", "orfs_final.v", None),
+    ("orfs_user_hook.tcl", "orfs_final.v", "holds no Verilog module"),
+])
+def test_masters_bad_input(capsys, synthesised, final, words):
+    status = masters.main([str(CASES / synthesised), str(CASES / final)])
+    err = capsys.readouterr().err
+    if words is None:
+        # a final netlist with an instance more is no fault
+        assert status == 0
+    else:
+        assert status == 1
+        assert words in err
+
+
+def test_masters_no_swante_instance_fails(tmp_path, capsys):
+    netlist = tmp_path / "plain.v"
+    netlist.write_text("module top (a, y);\n sg13g2_inv_1 u (.A(a), .Y(y));\nendmodule\n")
+    assert masters.main([str(netlist), str(CASES / "orfs_final.v")]) == 1
+    assert "holds no swante instance" in capsys.readouterr().err
+
+
+# HOOKS THROUGH ORFS'S MAKEFILE
+def orfs_print(config, tmp_path, *names):
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or shutil.which("make") is None:
+        pytest.fail("FLOW_HOME is not set or make is missing")
+    env = dict(os.environ)
+    env.pop("MAKEFLAGS", None)
+    env.pop("MAKELEVEL", None)
+    run = subprocess.run(["make", "--no-print-directory", "-C", flow_home,
+                          f"DESIGN_CONFIG={CASES / config}", f"WORK_HOME={tmp_path}",
+                          *[f"print-{name}" for name in names]],
+                         env=env, capture_output=True, text=True)
+    return run.returncode, run.stdout + run.stderr
+
+
+@pytest.mark.orfs
+def test_hook_set_before_the_include_is_kept(tmp_path):
+    status, text = orfs_print("orfs_hook_before.mk", tmp_path, "PRE_DETAIL_ROUTE_TCL",
+                              "SWANTE_USER_PRE_DETAIL_ROUTE_TCL")
+    assert status == 0, text
+    assert f"PRE_DETAIL_ROUTE_TCL: {FLOW}/pre_detail_route.tcl" in text
+    assert f"SWANTE_USER_PRE_DETAIL_ROUTE_TCL: {CASES}/orfs_user_hook.tcl" in text
+
+
+@pytest.mark.orfs
+def test_hook_set_after_the_include_stops_make(tmp_path):
+    status, text = orfs_print("orfs_hook_after.mk", tmp_path, "PRE_DETAIL_ROUTE_TCL")
+    assert status != 0
+    assert "swante.mk: PRE_DETAIL_ROUTE_TCL set after swante.mk was included" in text
+
+
+@pytest.mark.orfs
+def test_relative_home_stops_make(tmp_path):
+    status, text = orfs_print("orfs_relative_home.mk", tmp_path, "ADDITIONAL_LEFS")
+    assert status != 0
+    assert "SWANTE_HOME must be an absolute path" in text
+
+
+@pytest.mark.orfs
+def test_views_through_the_platform_variables(tmp_path):
+    status, text = orfs_print("orfs_hook_before.mk", tmp_path, "TYP_LIB_FILES",
+                              "SLOW_LIB_FILES", "GDS_FILES", "ADDITIONAL_SITES", "DONT_USE_CELLS")
+    assert status == 0, text
+    lines = dict(line.split(": ", 1) for line in text.splitlines() if ": " in line)
+    assert f"{ROOT}/lib/swante_typ_1p20V_25C.lib" in lines["TYP_LIB_FILES"].split()
+    assert f"{ROOT}/lib/swante_slow_1p08V_125C.lib" in lines["SLOW_LIB_FILES"].split()
+    assert f"{ROOT}/build/gds/swante_dom_and2_1.gds" in lines["GDS_FILES"].split()
+    assert "swante_dh" in lines["ADDITIONAL_SITES"].split()
+    assert "swante_*" in lines["DONT_USE_CELLS"].split()
+
+
+# EVERY ROW CELL IN THE DEMO
+def row_cells():
+    from swante import cells
+    return sorted(name for name, cell in cells.cells().items() if cell.get("row", True))
+
+
+def test_demo_holds_every_row_cell():
+    text = (FLOW / "swante_demo.v").read_text()
+    used = set(re.findall(r"^\s*(swante_\w+)\s", text, re.M))
+    assert used == set(row_cells())
+
+
+def test_demo_signoff_lists_every_row_cell():
+    config = tomllib.loads((ROOT / "signoff" / "orfs.toml").read_text())
+    platform = config["platform"]
+    for cell in row_cells():
+        assert f"lef/{cell}.lef" in platform["lef"]
+        assert f"build/gds/{cell}.gds" in platform["gds"]
+        assert f"cells/netlists/{cell}.cdl" in platform["netlist"]
+    ours = [path for key in ("lef", "gds", "netlist") for path in platform[key]
+            if "swante_" in path and "swante_site" not in path]
+    assert len(ours) == 3 * len(row_cells())

@@ -9,9 +9,9 @@ abuts the kit's sg13g2_stdcell cells, and it is placed and routed by OpenROAD in
 
 | cell | function | size (um) | state |
 |---|---|---|---|
-| swante_dom_and2_1 | footed domino AND2 with a weak keeper, Y = CLK & A & B | 1.92 x 7.56 | layout, LEF, Liberty (tt, ss), Verilog, routed block |
+| swante_dom_and2_1 | footed domino AND2 with a weak keeper, Y = CLK & A & B | 2.40 x 7.56 | layout, LEF, Liberty (tt, ss), Verilog, routed block |
 | swante_twin_and2_1 | swante_dom_and2_1 with a twin nMOS for MN_B and MN_A | 4.80 x 7.56 | layout, LEF, Liberty (tt, ss), Verilog, routed block |
-| swante_int_and2_1 | swante_dom_and2_1 with the INT paper's MNT1 to MNT4 and a CLKB inverter | 4.32 x 7.56 | layout, LEF, Liberty (tt, ss), Verilog, routed block, phase bench |
+| swante_int_and2_1 | swante_dom_and2_1 with the INT paper's MNT1 to MNT4 and a CLKB inverter | 4.80 x 7.56 | layout, LEF, Liberty (tt, ss), Verilog, routed block, phase bench |
 | swante_dice_dlhq_1 | DICE latch, transparent while GATE = 1, Q = D | 6.72 x 7.56 | layout, LEF, Liberty (tt, ss), Verilog, routed block |
 
 The domino cells precharge while CLK = 0 (Y = 0) and evaluate while CLK = 1. A data input may
@@ -206,7 +206,9 @@ The placer works as follows:
   over its lower row's first nMOS contact and lands on every contact of its net. With `land`
   it lines the rows up there too, and the wiring model joins its contacts and pads to it at
   that fixed x. An outer pad needs this trunk, so the twin and INT cells, whose lower rows have
-  gates on X, use `land`.
+  gates on X, use `land`. Where that contact stands too near the left side for the trunk's
+  Metal2, both rows move right until the trunk keeps the side keep-out, and on to where it
+  blocks only one pin track.
 - Every other net that these local joins cannot wire goes to the row wiring model: another
   trunk, a gate net with several poly groups, a net whose nMOS and pMOS contacts are on
   different columns, and a pin net with nothing else to stand on. The space between the
@@ -218,6 +220,15 @@ The placer works as follows:
 - Each pin of a net outside the model gets its own pin track, at least 0.415 um from any
   trunk or stub whose Metal2 reaches beside the pin, so that the router can drop a Via1 on
   it.
+- Every Metal2 shape keeps 0.25 um from the cell's left and right sides, and every Metal1
+  shape of a pin net 0.105 um. The router may centre a Via1 (0.19 um) on the edge of a
+  neighbour's pin, and the least distance of a signal pin from the side of a kit cell is
+  0.105 um (pin A of sg13g2_and2_1). The via's Metal2, which may reach 0.05 um past the cut,
+  then comes 0.095 + 0.05 - 0.105 = 0.04 um into our cell, and our Metal2 keeps M2.b (0.21
+  um) from it. The constants are in swante/template.py, and a test over every cell's LEF holds
+  them. Before this keep-out, two abutting swante_int_and2_1 in the ORFS demo at
+  PLACE_DENSITY 0.88 left one router violation, M2.b between a trunk 0.135 um inside one
+  cell's side and the via on pin A of the other.
 
 ### Row wiring model
 
@@ -269,10 +280,12 @@ or net. Examples are a device wider than its band even at its nf, a row wider th
 
 swante_dom_and2_1's generator is the 10-line description in swante/layout/domino.py, where it
 was 113 lines of coordinates before. The placer
-reaches the 4-site goal. The lower row needs 1.65 um and the upper row 1.70 um of the 1.92 um,
-so the cell is 14.52 um2 (1.60 times the kit's sg13g2_and2_1), down from 6 sites and
-21.77 um2. In the lower row the stack runs from X on the left to the foot, whose gate column
-carries the precharge pMOS. X leaves on a Metal2 trunk above its nMOS contact. In the upper row
+needs 5 sites. The lower row needs 2.045 um and the upper row 2.095 um of the 2.40 um, so the
+cell is 18.14 um2 (2.00 times the kit's sg13g2_and2_1), down from 6 sites and 21.77 um2. It
+was 4 sites before the side keep-out. In the lower row the stack runs from X on the left to the
+foot, whose gate column carries the precharge pMOS. X leaves on a Metal2 trunk above its nMOS
+contact, which stands at 0.655 um, so that the trunk keeps 0.25 um from the side and leaves
+the pin track at 0.24 um to B. In the upper row
 the keeper shares VDD with the output inverter, and the inverter's X pad sits below the nMOS
 band, under the trunk, so that the keeper's Y wire can pass between the bands.
 
@@ -288,8 +301,8 @@ beside N1, and X at the right end under the trunk. In the INT cell the lower row
 stack and MNT1, and the upper row the output inverter, MNT3, MNT4 on VG, MNT2 and the CLKB
 inverter, with VG and CLK on trunks of their own. Both cells pass the kit's DRC with no rule
 fired and match their schematics in LVS (sign-off's `drc` and `lvs`). Neither fits one site
-less: the twin at 9 sites has no wiring for A, B, CLK and X, and the INT's upper row needs
-4.28 um, more than the 3.84 um of 8 sites.
+less: the twin at 9 sites has no wiring for A, B, CLK and X, and the INT at 9 sites has none
+for CLK, CLKB, VG, X and Y since the side keep-out.
 
 Inside a cell, Metal2 is only vertical: trunks across the VDD rail, and short stubs inside a
 row where a contact must reach a track past other nets' wires. Horizontal wiring stays on
@@ -303,13 +316,13 @@ by `python -m swante.layout.build` for each table, as the cells and whatif steps
 
 | cell | sites | trunks | stubs | free pin tracks (lower, upper) | wiring model: Booleans, constraints, deterministic time |
 |---|---|---|---|---|---|
-| swante_dom_and2_1 | 4 | X (landing) | 0 | 0, 2 | no routed net |
+| swante_dom_and2_1 | 5 | X (landing) | 0 | 1, 3 | no routed net |
 | swante_twin_and2_1 | 10 | X (land) | 0 | 6, 7 | 1,602, 7,126, 0.05 |
-| swante_int_and2_1 | 9 | X (land), VG, CLK | 3 | 2, 1 | 2,854, 13,107, 0.05 |
+| swante_int_and2_1 | 10 | X (land), VG, CLK | 3 | 3, 2 | 2,830, 13,061, 0.05 |
 | swante_whatif_fingers | 9 | X (landing) | 0 | 5, 7 | no routed net |
 | swante_whatif_pmos_fingers | 9 | X (landing) | 0 | 5, 7 | no routed net |
-| swante_whatif_cross_latch | 6 | X1, GATE, X2 | 0 | 1, 3 | 3,458, 17,707, 0.54 |
-| swante_whatif_dice_latch | 12 | X1, X2, X3, X4, D, DN, GATE | 4 | 1, 0 | 10,256, 50,355, 0.89 |
+| swante_whatif_cross_latch | 6 | X1, GATE, X2 | 0 | 1, 2 | 2,930, 15,296, 0.27 |
+| swante_whatif_dice_latch | 12 | refused since the side keep-out: no wiring for D, DN, GATE and X1 to X4 | | | |
 
 ### What-if cells
 
@@ -366,9 +379,9 @@ node's wire to the far end of the row passes anyway. GATE, D and DN then stay sh
 Sign-off does not measure how far apart two nodes are, so a `whatif` test over the GDS in
 build/whatif does. It takes the least distance between the source/drain Activ under the two
 nodes' contacts: 3.918 um for X1 and X3, and 3.807 um for X2 and X4, both above the 3.78 um
-aim. The latch needs its 12 sites. At 11 the model finds no wiring and names all seven
-trunk nets as its core, and at 10 it names D, GATE and X1 to X4 (a run of plan_cell at both
-widths with the issue that added the what-if configuration). The earlier arrangement, with X1 and X2 side by side in the lower row and the write
+aim. These figures are from its 12-site drawing before the side keep-out. Since then the
+placer refuses it at 12 sites (no wiring for D, DN, GATE and X1 to X4), which signoff/pending
+lists with its drain-distance and hash-seed tests as expected failures, and wires it at 13. The earlier arrangement, with X1 and X2 side by side in the lower row and the write
 devices beside their nodes, was infeasible at 12 sites with D, GATE and X1 to X4 in its core.
 
 Before this model the placer was 1,125 lines in swante/layout/placer.py and 637 in
@@ -415,6 +428,12 @@ pad lies off its rail, if a swante instance is unplaced, or if its master is in 
 LEFs it is given (SWANTE_LEFS, or else ADDITIONAL_LEFS). It prints each stack it removes and a
 count.
 
+A stack goes whole, with its patches. pdngen puts a DRCFILL patch on Metal5 over each of the
+platform's stacks for minimum area, and left alone after its vias go it is an unconnected VDD
+shape, which OpenROAD's connectivity check in the final report rejects (PSM-0069). The step
+removes every DRCFILL shape of the stack's net that overlaps one of its vias, unless a kept
+stack's via overlaps it too, and counts the patches it removes.
+
 The step runs after global routing and before detailed routing, when no later step resizes,
 clones or moves a cell. The block sets dont_touch on every swante instance, because the three
 AND2 cells share one function and a timing repair could swap one for another.
@@ -457,21 +476,103 @@ table and checks that the step removed exactly the stacks of the short and spaci
 
 ### Using the cells in OpenROAD-flow-scripts
 
-A design that holds our cells needs three settings in its config.mk:
+A design that places our cells with OpenROAD-flow-scripts (ORFS) sets one variable and includes
+one file in its config.mk, after its own settings:
 
-    export ADDITIONAL_LEFS = lef/swante_site.lef lef/swante_dom_and2_1.lef ...
-    export PRE_DETAIL_ROUTE_TCL = $(SWANTE)/flow/pdn_clear.tcl
-    export DONT_USE_CELLS += swante_*
+    export PLATFORM = ihp-sg13g2
+    export SWANTE_HOME = /path/to/swante
+    include $(SWANTE_HOME)/flow/orfs/swante.mk
 
-PRE_DETAIL_ROUTE_TCL runs after CTS, global-route repair and their legalization, which can
-move, resize or clone cells. Hooked any earlier, the step would clear stacks over cells that
-later move. DONT_USE_CELLS keeps synthesis and repair from choosing a domino cell for a static
-gate. Our instances also need set_dont_touch before the first timing repair, which the
-floorplan stage already runs, so from a PRE_FLOORPLAN_TCL script:
+SWANTE_HOME is the project's root as an absolute path, because ORFS runs make in $FLOW_HOME.
+The cells' GDS is a build output, so `make cells` must have run in SWANTE_HOME first.
+swante.mk stops with an error that names a missing root, GDS or LEF, a relative path or another
+platform. It sets the platform's own variables:
 
-    foreach inst [[ord::get_db_block] getInsts] {
-      if {[string match swante_* [[$inst getMaster] getName]]} { set_dont_touch [$inst getName] }
-    }
+| variable | what swante.mk adds |
+|---|---|
+| ADDITIONAL_LEFS | lef/swante_site.lef and the LEF of every cell in lef/ |
+| ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS | lib/swante_typ_1p20V_25C.lib, lib/swante_slow_1p08V_125C.lib |
+| ADDITIONAL_GDS | build/gds/CELL.gds of every cell in lef/ |
+| ADDITIONAL_SITES | swante_dh, so that the floorplan has double-height rows |
+| DONT_USE_CELLS | swante_*, so that synthesis and repair never choose a domino cell for a static gate |
+
+We have no Liberty at the fast corner, so a flow whose CORNERS include it lacks our cells there.
+
+Our instances are set dont_touch, because the three AND2 cells share one function and a timing
+repair could swap one for another. A dont_touch instance is skipped by global_connect, and CTS
+stops when it must move the CLK pin of one (ODB-0370). swante.mk therefore sets these hooks:
+
+| hook | what it does |
+|---|---|
+| PRE_FLOORPLAN_TCL | sets dont_touch on every swante instance before the floorplan stage's first timing repair |
+| PRE_PDN_TCL, POST_PDN_TCL | lifts dont_touch while the platform's pdn.tcl connects the supply pins, then sets it again |
+| PRE_CTS_TCL, POST_CTS_TCL | lifts it for CTS, then sets it again. CTS's own repair keeps off our masters through DONT_USE_CELLS |
+| PRE_DETAIL_ROUTE_TCL | runs flow/pdn_clear.tcl (see Power-grid vias), then lifts dont_touch for good, since nothing resizes after it and the final report runs global_connect |
+
+A hook that the design's config.mk set before the include is kept. swante.mk moves it to
+SWANTE_USER_HOOK_TCL (SWANTE_USER_PRE_DETAIL_ROUTE_TCL, for example), and our hook sources it
+before its own step. ORFS reads one file per hook, so a hook set after the include would
+replace ours with no message. make then stops with an error that names the hook.
+
+The platform's grid needs a core of at least 113 sites by 16 rows (54.24 x 60.48 um). Its
+TopMetal1 and TopMetal2 straps take 53.6 um past the first site and the first rail, and a
+narrower core stops pdngen with PDN-0185. A small design sized by CORE_UTILIZATION gets a
+smaller core, so it needs CORE_AREA and DIE_AREA, with the platform's margin of about 17.5 um
+for the core ring. The kit's DRC time follows the die's area.
+
+### ORFS demo
+
+flow/orfs/ holds a design of ours that runs through ORFS's Makefile with swante.mk, exactly as
+a user's design does. swante_demo.v places every row cell among kit flip-flops and logic: eight
+swante_dom_and2_1, four swante_twin_and2_1, a chain of four swante_int_and2_1 (each Y drives
+the next stage's A) and two swante_dice_dlhq_1. Their inputs are launched on CLK's falling
+edge, in precharge, and their outputs are captured on it, at the end of evaluation. The clock
+period is 10 ns. config.mk sets the platform grid's least core, pins on the top and bottom
+edges only (at the sides the core ring drops a via stack to every rail, and a Metal3 pin level
+with a rail met one there), and fill cells without decaps, which break M1.b.
+
+`make orfs` empties build/orfs, runs
+
+    make -C $FLOW_HOME DESIGN_CONFIG=flow/orfs/config.mk WORK_HOME=build/orfs
+
+and then checks that every swante instance of the synthesised netlist (1_2_yosys.v) has the
+same master in the final one (6_final.v), with flow/orfs/masters.py. Sign-off's equivalence
+would pass after a swap among the three AND2 cells, so this check is our own. It ends with
+
+    signoff run signoff/orfs.toml --only placement,grid,routing,drc,lvs
+
+and exits with its status (SIGNOFF PARTIAL, exit 0, when all five pass). signoff/orfs.toml is a
+block configuration whose [platform] lists the platform's copy of the kit's tech LEF, cell LEF,
+GDS and CDL, which the flow read, with our LEFs, GDS and CDL added. Sign-off also asks for a
+design.json, and flow/orfs/design.json names the top, its Verilog, the clock and the reset.
+None of the five checks reads more of it. `grid` is the check that every supply pin is
+connected.
+
+ORFS's stage targets do not depend on ADDITIONAL_LEFS or the hook scripts, so a run in an old
+work folder would route new cells on old placement while the GDS merge runs again. That is why
+`make orfs` always starts from an empty build/orfs.
+
+These are the figures of two runs of `make orfs` with the issue that added the demo, one at
+the platform's PLACE_DENSITY of 0.65 and one at 0.88 (gcd's), with NUM_CORES=4 on this
+machine. The instances include the flow's buffers and fill cells. At 0.88 two pairs of
+swante_int_and2_1 abut (one pair in R0, one in MX), the case of the side keep-out.
+
+| figure | PLACE_DENSITY 0.65 | PLACE_DENSITY 0.88 |
+|---|---|---|
+| die, core (um) | 89.76 x 98.28, 54.24 x 60.48 | the same |
+| placed instances, cell area over the core | 178, 81 % | 178, 81 % |
+| swante instances kept dont_touch and with their synthesised masters | 18 of 18 | 18 of 18 |
+| power-grid stacks removed by pdn_clear, with their Metal5 patches | 1 of 69 (a short with swante_dice_dlhq_1), 1 patch | 0 of 69 |
+| router violations | 0 | 0 |
+| signal wire length (um), vias | 4,028, 888 | 4,533, 951 |
+| sign-off: placement, grid, routing, drc, lvs | all passed | all passed |
+| CPU time of the ORFS stages (s) | 243.5 | 222.3 |
+| wall and CPU time of the whole `make orfs` (s) | 186, 352 | 189, 341 |
+
+The same design with the cells as drawn before the side keep-out, at PLACE_DENSITY 0.88,
+placed one pair of swante_int_and2_1 side by side, and detailed routing kept one M2.b
+violation (Metal2 Spacing at (52.665, 62.39) to (52.82, 62.52)) through ten stubborn-tile
+iterations before the run was stopped.
 
 ## Characterisation
 
@@ -512,6 +613,11 @@ during the ramp is counted. The INT cell's B carries MNT1's drain, and its CLK t
 inverter. The dom cell's capacitances are about 0.2 fF lower than before, because the charge is
 now taken over the input's ramp alone; sign-off's `arcs` check, which simulates each pin in its
 own way, passes on all three cells at both corners.
+
+The side keep-out redrew swante_dom_and2_1 at 5 sites and widened swante_int_and2_1 to 10.
+In the Liberty recharacterised with that change, CLK->Y rise at the point above moved from
+206.1 to 206.5 ps for swante_dom_and2_1 and not at all for swante_int_and2_1, whose drawing
+is the same but wider.
 
 reports/kit-comparison.md sets the delays and energy against the kit's sg13g2_and2_1 at the same
 grid points.
@@ -567,11 +673,16 @@ slew (1.5 ns at 2.5 ns) where the kit's latch stays near 0.1 ns. D's capacitance
 current that D drives into X1 and X3 against the ring while GATE = 1. reports/kit-comparison.md
 sets the cell beside sg13g2_dlhq_1.
 
+With the side keep-out the wiring model swapped two of the latch's upper-row nets between
+tracks at equal cost. In the Liberty recharacterised with that change, D->Q rise at the point
+above moved from 364.6 to 368.8 ps at tt.
+
 ## Build and test
 
     make          # cells (GDS, LEF, fallback log), the routed block, Liberty and Verilog
     make whatif   # the what-if cells, then signoff run signoff/whatif.toml on them
     make lib      # signoff extract, then characterisation and Liberty at both corners
+    make orfs     # the ORFS demo through ORFS's Makefile, then signoff run signoff/orfs.toml on it
     make check    # unit tests, then the build in CI order, then signoff run
 
 `make` creates the venv `.venv` from the pinned packages of `.ci/requirements.txt` on first use.
@@ -587,6 +698,7 @@ are committed. Sign-off's `rebuilt` check compares the two.
 | cells | cells, test-built | `built` (template booleans on build/gds, the DICE latch's drain distances) and `wiring` (each library cell built again under hash seed 1, whose GDS must XOR to nothing against build/gds) |
 | whatif | whatif-cells, test-whatif, whatif | `whatif` (the DICE what-if pairs' drain distance, and each what-if built again under hash seed 1 against build/whatif), then the what-if sign-off |
 | block | block, test-block | `block` (the power-grid via step's removals in the routed block against the clash test) |
+| orfs | test-orfs, orfs | `orfs` (swante.mk read through ORFS's Makefile: views, a hook kept, a hook set too late), then the ORFS demo and its sign-off |
 | characterise | views, test-characterised | `characterised` (the second simulation of a falling-input constraint, and the latch's last failing setup value run again) |
 | signoff | signoff | |
 
@@ -661,9 +773,9 @@ canvas.
 | swante/kit_comparison.py | reports/kit-comparison.md |
 | cells/cells.toml | the cell table: devices, W, L, fingers, keeper |
 | cells/netlists/ | schematics (CDL), written from the cell table |
-| flow/ | the routed block (block_netlist.py, block.tcl, def2gds.py), the power-grid via step (pdn_clear.tcl, with its rule in pdn_rule.tcl), rows.tcl (the double-height rows with VSS at the bottom) and the flexcell probe |
+| flow/ | the routed block (block_netlist.py, block.tcl, def2gds.py), the power-grid via step (pdn_clear.tcl, with its rule in pdn_rule.tcl), rows.tcl (the double-height rows with VSS at the bottom), the flexcell probe, and orfs/ (swante.mk with its hooks for ORFS users, the ORFS demo and masters.py) |
 | benches/ | SPICE benches of the sign-off spec rows, and int_phases.py, the INT phase bench |
-| signoff/ | swante.toml, the locked swante.limits.toml, pending, whatif.toml (the what-if cells), flexcell.toml (the flexcell probe) |
+| signoff/ | swante.toml, the locked swante.limits.toml, pending, whatif.toml (the what-if cells), flexcell.toml (the flexcell probe), orfs.toml (the ORFS demo) |
 | tests/ | pytest, with cases/ (own inputs, the what-if tables among them), fixtures/ (files from elsewhere) and faults/ |
 | doc/design_review.rst | the design review table |
 | lef/, lib/, verilog/, reports/ | committed views and short reports |
