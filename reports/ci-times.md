@@ -213,3 +213,32 @@ The characterise step takes 14.6 core-minutes of its 37. The run of bee08f4, whi
 latch but not the fifth what-if nor the shared edge measure, took 760.1 s of CPU for it and
 242.8 s for sign-off. Both runs characterised the same netlists with the same decks, and
 their characterise steps differ by 15 % in CPU time.
+
+## Commit 7c99d74
+
+The ORFS demo (flow/orfs/) runs as the `orfs` step: the `orfs` tests, the flow through ORFS's
+own Makefile in an empty build/orfs, the masters check and sign-off's placement, grid,
+routing, drc and lvs on the demo. The cells step builds swante_dom_and2_1 at 5 sites and
+swante_int_and2_1 at 10, with the side keep-out, and the whatif step finds the DICE what-if
+refused at 12 sites (its items open in signoff/pending). One clean-clone run on 8 CPUs, beside
+the specification's lock, with an empty HOME, ended with SIGNOFF PASS and 14 checks.
+
+| step | wall, 8 CPUs (s) | CPU, 8 CPUs (s) | target (core-minutes) |
+|---|---|---|---|
+| install | 50.1 | 48.6 | 2 |
+| unit tests | 70.9 | 81.5 | 2 |
+| cells | 36.8 | 40.3 | 3 |
+| whatif | 90.8 | 120.2 | 3 |
+| routed block | 21.2 | 70.9 | 3 |
+| orfs | 200.1 | 404.9 | 6 |
+| characterise | 152.2 | 823.2 | 30 + 4 |
+| signoff run | 118.7 | 304.5 | 11 + 4 (study) + 6 (faults) |
+| whole run | about 741 | about 1894 | 120 |
+
+The `orfs` step takes 6.7 core-minutes, over its line of 6, which the plan re-sets from this
+first measured run. The ORFS stages account for 274.6 s of the step's CPU by their own logs,
+168.8 s of it in detailed routing (eight threads) and 79.9 s in global routing with its
+repair. The other 130.3 s, found by difference, are the `orfs` tests, the masters check and
+sign-off's five checks, whose drc took 17 s and lvs 10 s of wall time. Two runs of `make orfs`
+in the work tree with NUM_CORES=4 took 352 s (at PLACE_DENSITY 0.65) and 341 s (at 0.88) of
+CPU for the whole target.
