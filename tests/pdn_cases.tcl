@@ -104,6 +104,16 @@ proc place {name x y orient {row_x {}}} {
   return $inst
 }
 
+# swante_int_and2_1 with the first VDD stripe centred 3.88 um right of its origin, a short on
+# Metal2; returns {row_y row_x centre}
+proc int_left_of_stripe {} {
+  setup {x2 swante_int_and2_1} 160.32 platform
+  lassign [lindex [good_rows] 1] row_y row_x
+  set centre [lindex [vdd_centres] 0]
+  place x2 [expr {$centre - 3880}] $row_y R0
+  return [list $row_y $row_x $centre]
+}
+
 proc report {name body} {
   if {[catch {uplevel 1 $body} result]} {
     puts "case: $name error $result"
@@ -169,10 +179,7 @@ switch $::env(CASE) {
   }
   x2 {
     # STRIPE 3.88 UM RIGHT OF THE INT CELL
-    setup {x2 swante_int_and2_1} 160.32 platform
-    lassign [lindex [good_rows] 1] row_y row_x
-    set centre [lindex [vdd_centres] 0]
-    place x2 [expr {$centre - 3880}] $row_y R0
+    lassign [int_left_of_stripe] row_y row_x centre
     set stack [vdd_stack $centre [expr {$row_y + 3780}]]
     puts "case: x2 origin [um [expr {$centre - 3880 - $row_x}]] kind\
       [pdn_rule::stack_kind [[ord::get_db] getTech] $stack [[ord::get_db_block] findInst x2]]"
@@ -197,11 +204,8 @@ switch $::env(CASE) {
   shared_patch {
     # A PATCH THAT A KEPT STACK ALSO HOLDS
     # One DRCFILL shape from the removed stripe stack to the ring's stack on the same rail
-    setup {x2 swante_int_and2_1} 160.32 platform
-    lassign [lindex [good_rows] 1] row_y row_x
+    lassign [int_left_of_stripe] row_y row_x centre
     set rail_y [expr {$row_y + 3780}]
-    set centre [lindex [vdd_centres] 0]
-    place x2 [expr {$centre - 3880}] $row_y R0
     set ring_x {}
     foreach stack [pdn_rule::stacks [ord::get_db_block]] {
       if {[dict get $stack net] eq "VDD" && [dict get $stack y] == $rail_y
@@ -223,10 +227,8 @@ switch $::env(CASE) {
   }
   hook {
     # THE ORFS HOOK WITH A DESIGN'S OWN
-    setup {x2 swante_int_and2_1} 160.32 platform
-    lassign [lindex [good_rows] 1] row_y row_x
-    set centre [lindex [vdd_centres] 0]
-    set inst [place x2 [expr {$centre - 3880}] $row_y R0]
+    int_left_of_stripe
+    set inst [[ord::get_db_block] findInst x2]
     set_dont_touch x2
     set ::env(SWANTE_LEFS) [cell_lefs $cells]
     set ::env(SWANTE_USER_PRE_DETAIL_ROUTE_TCL) $root/tests/cases/orfs_user_hook.tcl

@@ -18,25 +18,41 @@ SPEC.loader.exec_module(masters)
 
 
 # MASTERS AFTER THE FLOW
+FINAL = (CASES / "orfs_final.v").read_text()
+DOM = " swante_dom_and2_1 \\dom_stage[0].cell "
+TWIN = " swante_twin_and2_1 \\twin_stage[0].cell "
+
+
+def final_variant(tmp_path, old, new):
+    assert FINAL.count(old) == 1
+    path = tmp_path / "final.v"
+    path.write_text(FINAL.replace(old, new))
+    return path
+
+
+def dom_left_out():
+    start = FINAL.index(DOM)
+    return FINAL[start:FINAL.index(";", start) + 2]
+
+
 def run_masters(final):
-    return masters.main([str(CASES / "orfs_synth.v"), str(CASES / final)])
+    return masters.main([str(CASES / "orfs_synth.v"), str(final)])
 
 
 def test_masters_kept(capsys):
-    assert run_masters("orfs_final.v") == 0
+    assert run_masters(CASES / "orfs_final.v") == 0
     assert "2 swante instances keep their synthesised masters" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("final, words", [
-    ("orfs_final_twin_swapped.v",
+@pytest.mark.parametrize("old, new, words", [
+    (TWIN, TWIN.replace("twin_and2", "dom_and2", 1),
      "twin_stage[0].cell was swante_twin_and2_1 and is swante_dom_and2_1"),
-    ("orfs_final_dom_swapped.v",
+    (DOM, DOM.replace("dom_and2", "int_and2", 1),
      "dom_stage[0].cell was swante_dom_and2_1 and is swante_int_and2_1"),
-    ("orfs_final_dom_missing.v",
-     "dom_stage[0].cell (swante_dom_and2_1) is missing from the final netlist"),
+    (None, "", "dom_stage[0].cell (swante_dom_and2_1) is missing from the final netlist"),
 ])
-def test_masters_changed_fail(capsys, final, words):
-    assert run_masters(final) == 1
+def test_masters_changed_fail(tmp_path, capsys, old, new, words):
+    assert run_masters(final_variant(tmp_path, old or dom_left_out(), new)) == 1
     assert words in capsys.readouterr().err
 
 
@@ -44,18 +60,19 @@ def test_masters_changed_fail(capsys, final, words):
     ("orfs_none.v", "orfs_final.v", "cannot read"),
     ("orfs_synth.v", "orfs_none.v", "cannot read"),
     ("orfs_garbled.v", "orfs_final.v", "holds no Verilog module"),
-    ("orfs_final_dom_missing.v", "orfs_final.v", None),
     ("orfs_user_hook.tcl", "orfs_final.v", "holds no Verilog module"),
 ])
 def test_masters_bad_input(capsys, synthesised, final, words):
-    status = masters.main([str(CASES / synthesised), str(CASES / final)])
-    err = capsys.readouterr().err
-    if words is None:
-        # a final netlist with an instance more is no fault
-        assert status == 0
-    else:
-        assert status == 1
-        assert words in err
+    assert masters.main([str(CASES / synthesised), str(CASES / final)]) == 1
+    assert words in capsys.readouterr().err
+
+
+def test_masters_instance_added_in_the_flow_passes(tmp_path, capsys):
+    # a clone or a buffer the flow added is no change of master
+    synthesised = final_variant(tmp_path, dom_left_out(), "")
+    assert masters.main([str(synthesised), str(CASES / "orfs_final.v")]) == 0
+    assert "1 swante instances keep their synthesised masters (2 in the final" in \
+        capsys.readouterr().out
 
 
 def test_masters_no_swante_instance_fails(tmp_path, capsys):

@@ -554,7 +554,7 @@ work folder would route new cells on old placement while the GDS merge runs agai
 
 These are the figures of two runs of `make orfs` with the issue that added the demo, one at
 the platform's PLACE_DENSITY of 0.65 and one at 0.88 (gcd's), with NUM_CORES=4 on this
-machine. The instances include the flow's buffers and fill cells. At 0.88 two pairs of
+machine. The placed instances count the flow's buffers and clock tree, not its fill cells. At 0.88 two pairs of
 swante_int_and2_1 abut (one pair in R0, one in MX), the case of the side keep-out.
 
 | figure | PLACE_DENSITY 0.65 | PLACE_DENSITY 0.88 |
