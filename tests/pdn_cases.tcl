@@ -232,7 +232,7 @@ switch $::env(CASE) {
     set_dont_touch x2
     set ::env(SWANTE_LEFS) [cell_lefs $cells]
     set ::env(SWANTE_USER_PRE_DETAIL_ROUTE_TCL) $root/tests/cases/orfs_user_hook.tcl
-    report hook { source $root/flow/orfs/pre_detail_route.tcl }
+    report hook { source $root/flow/orfs/PRE_DETAIL_ROUTE.tcl }
     puts "case: hook dont_touch [$inst isDoNotTouch]"
   }
   order - order_swapped {

@@ -102,8 +102,18 @@ def test_hook_set_before_the_include_is_kept(tmp_path):
     status, text = orfs_print("orfs_hook_before.mk", tmp_path, "PRE_DETAIL_ROUTE_TCL",
                               "SWANTE_USER_PRE_DETAIL_ROUTE_TCL")
     assert status == 0, text
-    assert f"PRE_DETAIL_ROUTE_TCL: {FLOW}/pre_detail_route.tcl" in text
+    assert f"PRE_DETAIL_ROUTE_TCL: {FLOW}/PRE_DETAIL_ROUTE.tcl" in text
     assert f"SWANTE_USER_PRE_DETAIL_ROUTE_TCL: {CASES}/orfs_user_hook.tcl" in text
+
+
+@pytest.mark.orfs
+def test_every_hook_has_its_file(tmp_path):
+    hooks = ["PRE_FLOORPLAN", "PRE_PDN", "POST_PDN", "PRE_CTS", "POST_CTS", "PRE_DETAIL_ROUTE"]
+    status, text = orfs_print("orfs_hook_before.mk", tmp_path, *[f"{hook}_TCL" for hook in hooks])
+    assert status == 0, text
+    for hook in hooks:
+        assert f"{hook}_TCL: {FLOW}/{hook}.tcl" in text
+        assert (FLOW / f"{hook}.tcl").is_file()
 
 
 @pytest.mark.orfs

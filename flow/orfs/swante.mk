@@ -42,8 +42,7 @@ export DONT_USE_CELLS += swante_*
 # ORFS reads one file per hook. A hook that the design's config.mk set before this include is
 # kept and sourced from ours, ahead of our step.
 SWANTE_HOOKS := PRE_FLOORPLAN PRE_PDN POST_PDN PRE_CTS POST_CTS PRE_DETAIL_ROUTE
-SWANTE_LOWER = $(subst Z,z,$(subst Y,y,$(subst X,x,$(subst W,w,$(subst V,v,$(subst U,u,$(subst T,t,$(subst S,s,$(subst R,r,$(subst Q,q,$(subst P,p,$(subst O,o,$(subst N,n,$(subst M,m,$(subst L,l,$(subst K,k,$(subst J,j,$(subst I,i,$(subst H,h,$(subst G,g,$(subst F,f,$(subst E,e,$(subst D,d,$(subst C,c,$(subst B,b,$(subst A,a,$(1)))))))))))))))))))))))))))
-SWANTE_HOOK_FILE = $(SWANTE_FLOW)/orfs/$(call SWANTE_LOWER,$(1)).tcl
+SWANTE_HOOK_FILE = $(SWANTE_FLOW)/orfs/$(1).tcl
 
 define SWANTE_TAKE_HOOK
 ifneq ($$(strip $$($(1)_TCL)),)

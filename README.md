@@ -500,7 +500,8 @@ We have no Liberty at the fast corner, so a flow whose CORNERS include it lacks 
 
 Our instances are set dont_touch, because the three AND2 cells share one function and a timing
 repair could swap one for another. A dont_touch instance is skipped by global_connect, and CTS
-stops when it must move the CLK pin of one (ODB-0370). swante.mk therefore sets these hooks:
+stops when it must move the CLK pin of one (ODB-0370). swante.mk therefore sets these hooks,
+each to the file of its name in flow/orfs/ (PRE_FLOORPLAN.tcl and so on):
 
 | hook | what it does |
 |---|---|
