@@ -85,16 +85,6 @@ def test_pmos_too_wide_names_it():
         placer.plan_cell(CELL, table[CELL], domino.plan())
 
 
-@pytest.mark.parametrize("gap, filled, found", [
-    (0.175, False, True), (0.18, False, False), (0.175, True, False)])
-def test_pin_strip_notch_to_its_own_wire(gap, filled, found):
-    pin = (1.07, 1.8, 1.33, 2.16)
-    wire = (0.45, 1.8 - gap - 0.16, 1.52, 1.8 - gap)
-    boxes = [pin, wire] + ([(1.07, wire[1], 1.33, 2.16)] if filled else [])
-    assert placer.notch(pin, wire, boxes) is found
-    assert placer.notch(wire, pin, boxes) is found
-
-
 def test_pmos_fingers_are_bridged():
     table = what_if(PMOS_FINGERS)
     rows, _poly, _trunk_x, _width, _model = placer.plan_cell(PMOS_FINGERS, table, plan_of(table))

@@ -21,6 +21,14 @@ DOMINO = "swante_dom_and2_1"
 TWIN = "swante_twin_and2_1"
 INT = "swante_int_and2_1"
 FINGERS = "swante_whatif_fingers"
+DFF = "swante_whatif_dice_dff"
+DETOUR = "swante_whatif_pad_detour"
+
+# A listed miss (signoff/pending, whatif:*:swante_whatif_dice_dff): the model finds no wiring
+# for the flip-flop what-if, so it has no GDS to measure or to build again.
+DFF_REFUSED = pytest.mark.xfail(raises=AssertionError, strict=True,
+                                reason="the DICE flip-flop what-if is refused at 29 sites; "
+                                       "listed in signoff/pending")
 
 
 def what_if(stem, name):
@@ -42,28 +50,10 @@ def dlhq():
     return placer.plan_cell(DLHQ, cells.cells()[DLHQ], dice_layout.latch_plan())
 
 
-# A listed miss (signoff/pending, whatif:*:swante_whatif_dice_latch): since the side keep-out
-# the model finds no wiring for the DICE what-if at its 12 sites. The refusal is kept and raised
-# inside each test, so that the test is reported as the expected failure.
-DICE_MISS = pytest.mark.xfail(raises=placer.RoutingError, strict=True,
-                              reason="the DICE what-if has no wiring at 12 sites since the side "
-                                     "keep-out; listed in signoff/pending")
-
-
 @pytest.fixture(scope="module")
-def dice_plan():
+def dice():
     table = what_if("whatif_dice_latch", DICE)
-    try:
-        return placer.plan_cell(DICE, table, plan_of(table))
-    except placer.RoutingError as error:
-        return error
-
-
-@pytest.fixture
-def dice(dice_plan):
-    if isinstance(dice_plan, Exception):
-        raise dice_plan
-    return dice_plan
+    return placer.plan_cell(DICE, table, plan_of(table))
 
 
 def prepared(stem, name, **changes):
@@ -89,7 +79,9 @@ def option(model, row, net, kind, track=None, x=None):
 
 # WHAT-IF TABLES
 
-@pytest.mark.parametrize("stem, name", [("whatif_cross_latch", LATCH), ("whatif_dice_latch", DICE)])
+@pytest.mark.parametrize("stem, name", [("whatif_cross_latch", LATCH), ("whatif_dice_latch", DICE),
+                                        ("whatif_pad_detour", DETOUR),
+                                        ("whatif_dice_dff", DFF)])
 def test_what_if_table_and_schematic_agree(stem, name):
     assert check_cell(what_if(stem, name), read_cdl(CASES / f"{stem}.cdl", name)) == []
 
@@ -105,7 +97,7 @@ def test_trunks_reach_gates_in_both_rows(latch):
     assert all(b - a >= route.TRUNK_PITCH - 1e-9 for a, b in zip(xs, xs[1:]))
 
 
-@pytest.mark.parametrize("planned", ["latch", pytest.param("dice", marks=DICE_MISS)])
+@pytest.mark.parametrize("planned", ["latch", "dice"])
 def test_pins_keep_clear_of_metal2_beside_them(planned, request):
     planned = request.getfixturevalue(planned)
     pins = 0
@@ -301,6 +293,17 @@ def test_stub_beside_a_via_on_its_own_track(gap, notched):
     assert route.notched("Metal1", stub, level, via, level) is notched
 
 
+@pytest.mark.parametrize("other, notched", [
+    ((1.755, 0.61, 1.915, 1.78), False), ((1.87, 1.62, 2.03, 2.0), True)])
+def test_parts_off_a_track_notch_only_on_one_side(other, notched):
+    # a pin across its track beside a contact's stub up to the track, whose part below it
+    # joins the pin's through the track, or beside a stub that rises past the track
+    level = (1.62, 1.78)
+    pin = (1.55, 1.52, 1.81, 1.88)
+    assert route.notched("Metal1", pin, level, other, level) is notched
+    assert route.notched("Metal1", other, level, pin, level) is notched
+
+
 def test_pads_on_one_track_of_one_net_merge():
     level = (1.0, 1.16)
     pad = (0.0, 1.0, 0.26, 1.16)
@@ -466,8 +469,7 @@ def test_cost_picks_the_cheaper_trunk_whichever_is_listed_first(latch, first):
 
 
 @pytest.mark.parametrize("stem, name", [
-    ("whatif_cross_latch", LATCH),
-    pytest.param("whatif_dice_latch", DICE, marks=DICE_MISS)])
+    ("whatif_cross_latch", LATCH), ("whatif_dice_latch", DICE)])
 def test_tie_break_leaves_one_optimum(stem, name):
     # W3: without the tie-break other drawings cost the same
     model = router(stem, name)
@@ -478,7 +480,6 @@ def test_tie_break_leaves_one_optimum(stem, name):
 
 # DICE WHAT-IF
 
-@DICE_MISS
 def test_dice_what_if_is_wired(dice):
     assert dice.width == pytest.approx(12 * 0.48)
     assert sorted(dice.trunk_x) == ["D", "DN", "GATE", "X1", "X2", "X3", "X4"]
@@ -487,7 +488,6 @@ def test_dice_what_if_is_wired(dice):
     assert dice.model.stubs == sum(len(row.stubs) for row in dice.rows) > 0
 
 
-@DICE_MISS
 @pytest.mark.parametrize("pair", [("X1", "X3"), ("X2", "X4")])
 def test_dice_pairs_have_their_pmos_drains_at_opposite_ends(dice, pair):
     found = {}
@@ -496,6 +496,93 @@ def test_dice_pairs_have_their_pmos_drains_at_opposite_ends(dice, pair):
             if d.net in pair:
                 found[d.net] = d.x
     assert abs(found[pair[0]] - found[pair[1]]) > dice.width / 2
+
+
+# PAD DETOUR
+
+def test_pad_detour_is_wired():
+    table = what_if("whatif_pad_detour", DETOUR)
+    planned = placer.plan_cell(DETOUR, table, plan_of(table))
+    assert planned.trunk_x == {} and planned.model.stubs == 0
+    lower = planned.rows[0]
+    pads = {placer.column_net(c): c.pad for c in lower.columns}
+    column = next(c for c in lower.columns if placer.column_net(c) == "N")
+    arm = placer.snap(placer.CONT / 2 + placer.CONT_GATE + column.l / 2)
+
+    # N's pad leaves its gate for the arm over Y's nMOS contact, two tracks above A_N's pad
+    assert pads["N"] == ("track2", arm)
+    assert pads["A_N"][0] == "low"
+
+
+def test_pad_detour_cannot_keep_both_pads_on_their_gates():
+    # N's wire on the lowest track, from its gate to its contacts, runs through A_N's pad
+    model = router("whatif_pad_detour", DETOUR)
+    columns = {placer.column_net(c): c.x for c in model.rows[0].columns}
+    straight = [option(model, "lower", net, "pad", track="low", x=columns[net]).literal
+                for net in ("N", "A_N")]
+    with pytest.raises(placer.RoutingError, match="the forced pieces of wiring cannot stand"):
+        model.solve(forced=straight)
+
+
+def test_row_that_cannot_be_wired_names_exactly_the_clashing_nets():
+    # Without B the NAND is an inverter, and both of Y's contacts stand left of N's gate, too
+    # near the side for a Metal2 stub. N's pad comes within M1.b of them on its gate, lies
+    # over them on its left arm, and on its right arm comes within Gat.b of A_N's gate.
+    table = what_if("whatif_pad_detour", DETOUR)
+    devices = table["devices"]
+    del devices["MN_B"], devices["MP_B"]
+    devices["MN_N"]["s"] = "VSS"
+    table["plan"]["lower"].update(nmos=["MN_N", "MN_INV"], pmos=["MP_N", "MP_INV"],
+                                  shared=[["MN_N", "MP_N"], ["MN_INV", "MP_INV"]],
+                                  pins=["A_N", "Y"])
+    with pytest.raises(placer.RoutingError, match=r"^swante_whatif_pad_detour: nets N, Y cannot "
+                                                  r"all be wired in the lower row$"):
+        placer.plan_cell(DETOUR, table, plan_of(table))
+
+
+# ACTIV BETWEEN A GATE AND ITS CONTACT
+
+def activ_gaps(rows):
+    """Contacts that stand further from a neighbouring gate than the two Activ pieces reach."""
+    gaps = []
+    for row in rows:
+        for sequence in row.sides.values():
+            for one, other in zip(sequence, sequence[1:]):
+                gate, contact = (one, other) if isinstance(one, placer.Gate) else (other, one)
+                if not (isinstance(gate, placer.Gate) and isinstance(contact, placer.Diffusion)
+                        and contact.contacted):
+                    continue
+                reach = gate.l / 2 + placer.SD_WIDTH + placer.CONT / 2 + placer.ACTIV_CONT
+                if abs(contact.x - gate.x) > reach + 1e-9:
+                    gaps.append((row.name, gate.instance, contact.net))
+    return gaps
+
+
+# A listed miss (signoff/pending, whatif:lvs:swante_whatif_dice_wide_writes): where shared or
+# stacked columns hold a gate and its contact further apart than the two Activ pieces reach,
+# place() draws no Activ between them. In the detour variant the VDD contact between MP_N and
+# MP_INV, whose diffusion has no break, is pulled against MP_INV; in the wide-writes latch MP3
+# stands 1.275 um from its stacked X3 contact.
+ACTIV_GAP = pytest.mark.xfail(strict=True, reason="place() leaves a gate apart from its "
+                                                  "contact; listed in signoff/pending")
+
+
+@ACTIV_GAP
+@pytest.mark.parametrize("stem, name, pmos", [
+    ("whatif_pad_detour", DETOUR, ["MP_B", "MP_N", "MP_INV"]),
+    ("whatif_dice_wide_writes", "swante_whatif_dice_wide_writes", None)])
+def test_every_contact_keeps_its_activ_to_its_gates(stem, name, pmos):
+    table = what_if(stem, name)
+    if pmos is not None:
+        table["plan"]["lower"]["pmos"] = pmos
+    assert activ_gaps(placer.prepare(name, table, plan_of(table)).rows) == []
+
+
+def test_library_contacts_keep_their_activ_to_their_gates():
+    plans = {DOMINO: domino.plan(), TWIN: domino.twin_plan(), INT: domino.int_plan(),
+             DLHQ: dice_layout.latch_plan()}
+    for name, plan in plans.items():
+        assert activ_gaps(placer.prepare(name, cells.cells()[name], plan).rows) == []
 
 
 # DICE LATCH
@@ -527,10 +614,10 @@ def test_model_size_and_work(latch, capsys):
     with capsys.disabled():
         for name, model in models.items():
             print(f"\nwiring model of {name}: {model}")
-    assert models[DOMINO].booleans == 0 and models[LATCH].booleans > 0
+    # every net but the rails is in the model, the domino cell's too
+    assert 0 < models[DOMINO].booleans < models[LATCH].booleans
 
 
-@DICE_MISS
 def test_dice_model_is_larger_than_the_latch(latch, dice, capsys):
     with capsys.disabled():
         print(f"\nwiring model of {DICE}: {dice.model}")
@@ -541,7 +628,7 @@ def test_dice_model_is_larger_than_the_latch(latch, dice, capsys):
 
 def drain_distance(gds: Path, planned, one: str, other: str) -> float:
     """Least distance between the source/drain Activ (Activ outside GatPoly) under the two
-    nodes' contacts, from the GDS."""
+    nodes' contacts, from the GDS. A node written NET:nmos or NET:pmos takes that band only."""
     layout = kdb.Layout()
     layout.read(str(gds))
     top = layout.top_cell()
@@ -551,10 +638,12 @@ def drain_distance(gds: Path, planned, one: str, other: str) -> float:
     regions = {one: kdb.Region(), other: kdb.Region()}
     for row in planned.rows:
         for d in row.diffusions():
-            if d.net in regions:
-                point = kdb.Point(round(d.x / layout.dbu),
-                                  round(row.y(sum(d.strip) / 2) / layout.dbu))
-                regions[d.net].insert([p for p in pieces if p.inside(point)])
+            for node, region in regions.items():
+                net, _, side = node.partition(":")
+                if d.net == net and side in ("", d.side):
+                    point = kdb.Point(round(d.x / layout.dbu),
+                                      round(row.y(sum(d.strip) / 2) / layout.dbu))
+                    region.insert([p for p in pieces if p.inside(point)])
     assert all(not region.is_empty() for region in regions.values())
     pairs = regions[one].separation_check(regions[other], round(20 / layout.dbu), False,
                                           kdb.Metrics.Euclidian)
@@ -570,7 +659,6 @@ def row_pitch_apart(gds: Path, planned, pair, target: str) -> bool:
 
 
 @pytest.mark.whatif
-@DICE_MISS
 @pytest.mark.parametrize("pair", [("X1", "X3"), ("X2", "X4")])
 def test_dice_pairs_keep_a_row_pitch_between_their_drains(dice, pair, capsys):
     with capsys.disabled():
@@ -582,6 +670,26 @@ def test_dice_pairs_keep_a_row_pitch_between_their_drains(dice, pair, capsys):
 def test_dice_latch_pairs_keep_a_row_pitch_between_their_drains(dlhq, pair, capsys):
     with capsys.disabled():
         assert row_pitch_apart(GDS / f"{DLHQ}.gds", dlhq, pair, "cells")
+
+
+# the flipping drain pairs of each ring of the flip-flop what-if
+DFF_PAIRS = [(f"{ring}{one}:{side_one}", f"{ring}{other}:{side_other}") for ring in "MS"
+             for one, side_one, other, side_other in (
+                 (1, "nmos", 3, "nmos"), (1, "pmos", 3, "pmos"), (2, "nmos", 4, "nmos"),
+                 (2, "pmos", 4, "pmos"), (1, "pmos", 2, "nmos"), (2, "pmos", 3, "nmos"),
+                 (3, "pmos", 4, "nmos"), (4, "pmos", 1, "nmos"))]
+
+
+@pytest.mark.whatif
+@DFF_REFUSED
+@pytest.mark.parametrize("pair", DFF_PAIRS, ids="-".join)
+def test_dice_dff_pairs_keep_a_row_pitch_between_their_drains(pair, capsys):
+    gds = WHATIF / f"{DFF}.gds"
+    assert gds.exists(), f"{gds} is not built; make whatif-cells builds it"
+    table = what_if("whatif_dice_dff", DFF)
+    with capsys.disabled():
+        assert row_pitch_apart(gds, placer.plan_cell(DFF, table, plan_of(table)), pair,
+                               "whatif-cells")
 
 
 # HASH SEEDS
@@ -623,15 +731,9 @@ def test_library_gds_does_not_depend_on_the_hash_seed(tmp_path, name):
     assert xor_empty(first, built_again(ROOT / "cells" / "cells.toml", name, tmp_path))
 
 
-# the refused DICE what-if has no GDS to compare
-DICE_NOT_BUILT = pytest.mark.xfail(raises=AssertionError, strict=True,
-                                   reason="the DICE what-if is refused at 12 sites since the "
-                                          "side keep-out; listed in signoff/pending")
-
-
 @pytest.mark.whatif
 @pytest.mark.parametrize("table", [
-    pytest.param(path, marks=DICE_NOT_BUILT) if path.stem == "whatif_dice_latch" else path
+    pytest.param(path, marks=DFF_REFUSED) if path.stem == "whatif_dice_dff" else path
     for path in sorted(CASES.glob("whatif_*.toml"))], ids=lambda p: p.stem)
 def test_what_if_gds_does_not_depend_on_the_hash_seed(tmp_path, table):
     name = "swante_" + table.stem

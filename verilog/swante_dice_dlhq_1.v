@@ -17,12 +17,12 @@ module swante_dice_dlhq_1 (Q, D, GATE);
   assign Q = iq;
   specify
     // typical corner, input slew 0.0966 ns, load 0.0234 pF
-    (D => Q) = (0.3688, 0.3341);
-    (posedge GATE => (Q +: D)) = (0.3579, 0.3014);
+    (D => Q) = (0.3490, 0.3130);
+    (posedge GATE => (Q +: D)) = (0.3419, 0.2838);
     // D and GATE slew 0.51636 ns, the second point of the kit's constraint index
-    $setuphold(negedge GATE, posedge D, 0.6696, -0.6636, notifier);
-    $setuphold(negedge GATE, negedge D, 0.6877, -0.6873, notifier);
-    $width(posedge GATE, 0.6999, 0, notifier);
+    $setuphold(negedge GATE, posedge D, 0.6489, -0.6466, notifier);
+    $setuphold(negedge GATE, negedge D, 0.6775, -0.6770, notifier);
+    $width(posedge GATE, 0.6839, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -17,9 +17,9 @@ module swante_dom_and2_1 (Y, A, B, CLK);
   assign Y = misuse ? 1'bx : eval_f;
   specify
     // typical corner, input slew 0.0966 ns, load 0.0234 pF
-    (CLK => Y) = (0.2065, 0.1525);
-    (posedge A => (Y +: A)) = 0.2047;
-    (posedge B => (Y +: B)) = 0.2007;
+    (CLK => Y) = (0.2067, 0.1526);
+    (posedge A => (Y +: A)) = 0.2049;
+    (posedge B => (Y +: B)) = 0.2010;
   endspecify
 endmodule
 `endcelldefine

@@ -17,9 +17,9 @@ module swante_int_and2_1 (Y, A, B, CLK);
   assign Y = misuse ? 1'bx : eval_f;
   specify
     // typical corner, input slew 0.0966 ns, load 0.0234 pF
-    (CLK => Y) = (0.2389, 0.1728);
-    (posedge A => (Y +: A)) = 0.2371;
-    (posedge B => (Y +: B)) = 0.2427;
+    (CLK => Y) = (0.2388, 0.1728);
+    (posedge A => (Y +: A)) = 0.2370;
+    (posedge B => (Y +: B)) = 0.2426;
   endspecify
 endmodule
 `endcelldefine

@@ -17,9 +17,9 @@ module swante_twin_and2_1 (Y, A, B, CLK);
   assign Y = misuse ? 1'bx : eval_f;
   specify
     // typical corner, input slew 0.0966 ns, load 0.0234 pF
-    (CLK => Y) = (0.2570, 0.1691);
-    (posedge A => (Y +: A)) = 0.2608;
-    (posedge B => (Y +: B)) = 0.2660;
+    (CLK => Y) = (0.2571, 0.1692);
+    (posedge A => (Y +: A)) = 0.2609;
+    (posedge B => (Y +: B)) = 0.2661;
   endspecify
 endmodule
 `endcelldefine

@@ -11,7 +11,7 @@ from .rows import (  # noqa: F401
     GATE_SPACE, GUTTER_METAL, GUTTER_POLY, M1_END, M1_SPACE, N_BAND, N_BOTTOM, P_BAND, P_TOP, PAD,
     PIN_HEIGHT, PIN_WIDTH, POLY_ACTIV, RAILS, SD_WIDTH, SPREAD, TRACK_PITCH, TRUNK_HALF,
     TRUNK_KEEPOUT, VIA_LANDING, VIA_PROUD, Column, Diffusion, Gate, LayoutError, Plan, Row,
-    RoutingError, RowPlan, UndecidedError, bridge_box, bridged, clear, column_net, inside, notch,
+    RoutingError, RowPlan, UndecidedError, bridge_box, bridged, clear, column_net, inside,
     pad_cont, pad_offsets, pin_access, poly_boxes, side_margin)
 
 
@@ -341,15 +341,14 @@ def _pad_column(plan: RowPlan, group: int):
     return columns[0]
 
 
-def choose_pads(plan: RowPlan):
-    """Level and offset of every zone pad, with the least added spacing."""
+def pad_room(plan: RowPlan):
+    """Spread the columns until every gate group can take a zone pad at some level and offset
+    beside its neighbours' pads, with the least added spacing. The wiring model then chooses
+    each pad."""
     columns = plan.columns
     if not columns:
         return
-    padded = set()
-    for column in columns:
-        if column_net(column) not in plan.row.outer and column_net(column) not in plan.routed:
-            padded.add(id(_pad_column(plan, column.group)))
+    padded = {id(_pad_column(plan, c.group)) for c in columns if column_net(c) not in plan.row.outer}
 
     def states(column):
         if id(column) not in padded:
@@ -386,8 +385,6 @@ def choose_pads(plan: RowPlan):
         extra = need(left, path[index - 1], right, path[index]) - (right.x - left.x)
         if extra > 1e-9:
             _spread(plan, right.x, snap(extra))
-    for column, state in zip(columns, path):
-        column.pad = state
 
 
 # METAL1
@@ -399,31 +396,19 @@ def _strip_default(plan, diffusion):
     return (snap(P_TOP - diffusion.w + 0.02), snap(P_TOP - 0.02))
 
 
-def join_diffusions(plan: RowPlan, trunks):
-    """Nets with more than one nMOS contact join in the gutter (down) or above the band (up)."""
+def join_diffusions(plan: RowPlan):
+    """The row's nMOS-only nets that the wiring model leaves out join in the gutter (down) or
+    above the band (up)."""
     nmos = plan.diffusions(side="nmos")
-    pmos = plan.diffusions(side="pmos")
-    apart = set(trunks) | plan.routed
-    for d in pmos:
-        if sum(1 for e in pmos if e.net == d.net) > 1 and d.net not in apart and d.net != "VDD":
-            raise LayoutError(f"{d.net} has more than one pMOS contact in the {plan.name} row")
-    both = {d.net for d in nmos} & {d.net for d in pmos} - apart - set(RAILS.values())
     joined = sorted({d.net for d in nmos if sum(1 for e in nmos if e.net == d.net) > 1}
-                    - apart - {"VSS"})
-    fixed = {"VSS": "down"}
-    for net in both:
-        fixed[net] = "up"
+                    - plan.routed - {"VSS"})
     for choice in product(("down", "up"), repeat=len(joined)):
-        ways = dict(fixed, **dict(zip(joined, choice)))
+        ways = dict({"VSS": "down"}, **dict(zip(joined, choice)))
         if all(_free(plan, nmos, net, ways) for net in joined):
             plan.gutter = {net: ways[net] for net in joined}
             break
     else:
         raise LayoutError(f"{', '.join(joined)} cannot all be joined in the {plan.name} row")
-    for net in both:
-        if len({d.x for d in plan.diffusions(net=net)}) != 1:
-            raise LayoutError(f"{net} joins nMOS and pMOS contacts that are not on one column "
-                              f"in the {plan.name} row")
 
 
 def _span(diffusions, net):
@@ -439,15 +424,13 @@ def _free(plan, nmos, net, ways):
     return True
 
 
-def strips(plan: RowPlan, trunks):
-    low, high = plan.zone
+def strips(plan: RowPlan):
+    low, _high = plan.zone
     down = [net for net, way in plan.gutter.items() if way == "down"]
     up = [net for net, way in plan.gutter.items() if way == "up"]
     nmos = plan.diffusions(side="nmos")
     spans = {net: _span(nmos, net) for net in down + up}
     strap_low = snap(low - 0.02 + M1_SPACE)
-    cross = {d.net for d in nmos} & {d.net for d in plan.diffusions(side="pmos")}
-    cross -= set(trunks) | set(RAILS.values()) | plan.routed
 
     for d in plan.diffusions():
         y1, y2 = _strip_default(plan, d)
@@ -461,13 +444,8 @@ def strips(plan: RowPlan, trunks):
                 y1 = snap(GUTTER_METAL[1] + M1_SPACE)
             if d.net in up:
                 y2 = snap(strap_low + CONT)
-            elif d.net in cross:
-                y2 = snap(low)
-        else:
-            if d.net == "VDD":
-                y2 = T.ROW_H
-            elif d.net in cross:
-                y1 = snap(high)
+        elif d.net == "VDD":
+            y2 = T.ROW_H
         if y2 - y1 < CONT + 2 * M1_END - 1e-9:
             raise LayoutError(f"the {d.net} contact at x = {d.x:.3f} in the {plan.name} row "
                               f"has no room for a Cont")
@@ -483,143 +461,6 @@ def strips(plan: RowPlan, trunks):
         x1, x2 = spans[net]
         box = (snap(x1), strap_low, snap(x2), snap(strap_low + CONT))
         plan.metal.append((net, "Metal1", box, False))
-    for net in sorted(cross):
-        x = plan.diffusions(net=net)[0].x
-        box = (snap(x - CONT / 2), low, snap(x + CONT / 2), high)
-        plan.metal.append((net, "Metal1", box, False))
-
-
-def pads(plan: RowPlan):
-    """Pad landings: Metal1 0.05 past the Cont at its sides."""
-    for column in plan.columns:
-        if column.pad is None:
-            continue
-        x, (y1, y2) = pad_cont(plan, column)
-        box = (snap(x - CONT / 2 - M1_END), y1, snap(x + CONT / 2 + M1_END), y2)
-        plan.metal.append((column_net(column), "Metal1", box, False))
-
-
-def _obstacles(plan, net):
-    return [box for other, layer, box, _pin in plan.metal if layer == "Metal1" and other != net]
-
-
-def join_pads(plan: RowPlan, trunks, pins):
-    """A pad joins its net's contact column at the pad's height; a pin pad may stand alone."""
-    for column in plan.columns:
-        net = column_net(column)
-        if column.pad is None:
-            continue
-        x, (y1, y2) = pad_cont(plan, column)
-        targets = [box for other, layer, box, _pin in plan.metal
-                   if other == net and layer == "Metal1" and box[1] <= y1 and box[3] >= y2
-                   and not box[0] <= x <= box[2]]
-        if not targets:
-            if net in pins:
-                continue
-            raise LayoutError(f"the {net} pad in the {plan.name} row has nothing to join")
-        target = min(targets, key=lambda b: abs((b[0] + b[2]) / 2 - x))
-        box = (snap(min(x - CONT / 2 - M1_END, target[0])), y1,
-               snap(max(x + CONT / 2 + M1_END, target[2])), y2)
-        if not all(clear(box, other) for other in _obstacles(plan, net)):
-            raise LayoutError(f"the {net} pad in the {plan.name} row cannot reach its net")
-        plan.metal.append((net, "Metal1", box, False))
-
-
-def pin_wires(plan: RowPlan, width: float, metal2):
-    """Each pin gets a strip on its own pin track, reached at its pad's height, and keeps
-    TRUNK_KEEPOUT in x from every Metal2 (x, y1, y2) beside its strip and the kit's least pin
-    distance from the sides."""
-    requests = []
-    for net in plan.row.pins:
-        if net in plan.routed:
-            continue
-        columns = [c for c in plan.columns if column_net(c) == net and c.pad is not None]
-        verticals = [box for other, layer, box, _pin in plan.metal
-                     if other == net and box[1] <= plan.zone[0] and box[3] >= plan.zone[1]]
-        if columns and not verticals:
-            column = columns[0]
-            level = column.pad[0]
-            x, (y1, y2) = pad_cont(plan, column)
-            if level == "low":
-                strip = (y1, snap(y1 + PIN_HEIGHT))
-            elif level == "high":
-                strip = (snap(y2 - PIN_HEIGHT), y2)
-            else:
-                strip = (snap((y1 + y2) / 2 - PIN_HEIGHT / 2), snap((y1 + y2) / 2 + PIN_HEIGHT / 2))
-            requests.append([(net, x, (y1, y2), strip)])
-            continue
-        if not verticals:
-            raise LayoutError(f"pin {net} has neither a pad nor a contact column in the "
-                              f"{plan.name} row")
-        box = verticals[0]
-        low = snap(plan.zone[0] - 0.02 + M1_SPACE)
-        high = snap(plan.zone[1] + 0.02 - M1_SPACE)
-        middle = snap((low + high) / 2)
-        strips = [(snap(middle - PIN_HEIGHT / 2), snap(middle + PIN_HEIGHT / 2))]
-        # or level with one of the net's own wires off the column, so that no notch is left
-        for other, layer, wire, _pin in plan.metal:
-            if other == net and wire is not box and wire[3] - wire[1] < PIN_HEIGHT:
-                strips += [(wire[1], snap(wire[1] + PIN_HEIGHT)),
-                           (snap(wire[3] - PIN_HEIGHT), wire[3])]
-        strips = [strip for strip in dict.fromkeys(strips)
-                  if low - 1e-9 <= strip[0] and strip[1] <= high + 1e-9]
-        x = snap((box[0] + box[2]) / 2)
-        requests.append([(net, x, strip, strip) for strip in strips])
-
-    sites = int(round(width / T.SITE_W))
-    taken = {snap((box[0] + box[2]) / 2) for _net, _layer, box, pin in plan.metal if pin}
-    tracks = [k for k in range(sites) if T.pin_x(k) not in taken]
-
-    base = list(plan.metal)
-    best = None
-
-    def shapes(request, track):
-        net, x, (y1, y2), strip = request
-        tx = T.pin_x(track)
-        half = PIN_WIDTH / 2
-        wire = (snap(min(x - CONT / 2 - M1_END, tx - half)), y1,
-                snap(max(x + CONT / 2 + M1_END, tx + half)), y2)
-        pin = (snap(tx - half), strip[0], snap(tx + half), strip[1])
-        return wire, pin
-
-    def search(index, used, placed, cost):
-        nonlocal best
-        if best is not None and cost >= best[0]:
-            return
-        if index == len(requests):
-            best = (cost, list(placed))
-            return
-        for request in requests[index]:
-            net = request[0]
-            for track in sorted(tracks, key=lambda k: abs(T.pin_x(k) - request[1])):
-                if track in used:
-                    continue
-                wire, pin = shapes(request, track)
-                if pin[1] < T.PIN_Y[0][0] - 1e-9 or pin[3] > T.PIN_Y[0][1] + 1e-9:
-                    continue
-                margin = side_margin("Metal1", net, plan.row.pins)
-                if not (inside(wire, width, margin) and inside(pin, width, margin)):
-                    continue
-                if not pin_access((pin[0] + pin[2]) / 2, pin[1], pin[3], metal2):
-                    continue
-                others = [box for other, _layer, box, _pin in base if other != net]
-                others += [box for other, box in placed if other != net]
-                own = [box for other, _layer, box, _pin in base if other == net]
-                if all(clear(box, o) for box in (wire, pin) for o in others) and not any(
-                        notch(box, o, own + [wire, pin]) for box in (wire, pin) for o in own):
-                    search(index + 1, used | {track}, placed + [(net, wire), (net, pin)],
-                           cost + abs(T.pin_x(track) - request[1]))
-
-    search(0, frozenset(), [], 0.0)
-    if best is None:
-        raise LayoutError(f"pins {', '.join(plan.row.pins)} find no free pin tracks in the "
-                          f"{plan.name} row")
-    placed = best[1]
-    for index in range(0, len(placed), 2):
-        net, wire = placed[index]
-        _net, pin = placed[index + 1]
-        plan.metal.append((net, "Metal1", wire, False))
-        plan.metal.append((net, "Metal1", pin, True))
 
 
 # OUTER PADS
@@ -670,18 +511,8 @@ def outer_pads(plan: RowPlan, trunk_x: dict):
 
 # TRUNKS
 
-def trunk_landings(plan: RowPlan, net: str, x: float):
-    """Metal1 from each contact of the net to its trunk, with a Via1 there."""
-    for d in plan.diffusions(net=net):
-        y = snap((d.strip[0] + d.strip[1]) / 2)
-        if abs(d.x - x) > 1e-9:
-            box = (snap(min(d.x, x) - TRUNK_HALF), snap(y - VIA_LANDING[1] / 2),
-                   snap(max(d.x, x) + TRUNK_HALF), snap(y + VIA_LANDING[1] / 2))
-            if not all(clear(box, o) for o in _obstacles(plan, net)):
-                raise LayoutError(f"the {net} contact at x = {d.x:.3f} in the {plan.name} row "
-                                  f"cannot reach its trunk at x = {x:.3f}")
-            plan.metal.append((net, "Metal1", box, False))
-        plan.vias.append((net, x, y))
+def _obstacles(plan, net):
+    return [box for other, layer, box, _pin in plan.metal if layer == "Metal1" and other != net]
 
 
 def via_landings(plan: RowPlan, net: str):
@@ -739,7 +570,6 @@ def plan_cell(name: str, cell_table: dict, plan: Plan, limit: float = route.LIMI
     trunk_x = dict(trunk_x, **answer.trunk_x)
     pins = {net for row in rows for net in row.row.pins}
     for row in rows:
-        pin_wires(row, width, metal2(row, trunk_x))
         for net, _layer, box, _pin in row.metal:
             if not inside(box, width, side_margin("Metal1", net, pins)):
                 if not (net in RAILS.values() and box[0] == 0.0 and box[2] == width):
@@ -789,7 +619,7 @@ def free_pin_tracks(planned: Planned) -> dict:
 
 
 def prepare(name: str, cell_table: dict, plan: Plan):
-    """Both rows placed with their local joins, before the wiring model."""
+    """Both rows placed, with their gutter joins and outer pads, before the wiring model."""
     table = cell_table["devices"]
     ports = set(cell_table["ports"].split())
     width = snap(cell_table["width_sites"] * T.SITE_W)
@@ -811,11 +641,11 @@ def prepare(name: str, cell_table: dict, plan: Plan):
         place(row, table)
         spread_breaks(row, width)
         group_gates(row)
-        route.classify(row, trunks, None if plan.land else landing, row.row.pins)
-        join_diffusions(row, trunks)
+        route.classify(row, trunks, row.row.pins)
+        join_diffusions(row)
         zone(row)
         pad_levels(row, strapped="up" in row.gutter.values())
-        choose_pads(row)
+        pad_room(row)
 
     # the landing trunk lines the rows up over its lower row's first nMOS contact
     trunk_x = {}
@@ -855,15 +685,10 @@ def prepare(name: str, cell_table: dict, plan: Plan):
 
     poly = {}
     for row in rows:
-        strips(row, trunks)
-        pads(row)
+        strips(row)
         poly[row.name] = row.outer_poly = outer_pads(row, trunk_x)
         if landing is not None:
-            # with land, the wiring model joins the contacts
-            if not plan.land:
-                trunk_landings(row, landing, trunk_x[landing])
             via_landings(row, landing)
-        join_pads(row, trunks, row.row.pins)
     return Prepared(rows, poly, trunks, trunk_x, width)
 
 

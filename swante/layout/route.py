@@ -27,27 +27,25 @@ PAD_REACH = 0.30                # a pad nearer its trunk's via leaves a Metal1 i
 LIMIT = 30.0
 SEED = 1
 VIA_COST = 0.2                  # um of Metal1
-STUB_COST = 1.0                 # um of Metal1, besides its two vias
+STUB_COST = 3.0                 # um of Metal1, besides its two vias; a stub costs pin tracks
 SCALE = 1000                    # cost units per um, a multiple of the 5 nm grid
 STEP = 2000                     # integer coordinates per um for the spacing sweep
 
 
 # ROUTED NETS
 
-def classify(row, trunks, landing, pins):
-    """Nets that the local joins cannot wire go to the row's wiring model."""
+def classify(row, trunks, pins):
+    """Every net of the row but the rails goes to the wiring model. An nMOS-only net of more
+    than one contact and no gate is joined in the gutter instead, and a net with one terminal
+    has nothing to join."""
     nets = {e.net for e in row.elements() if not isinstance(e, R.Diffusion) or e.contacted}
     routed = set()
     for net in sorted(nets - set(R.RAILS.values())):
-        if net == landing:
-            continue
         n = row.diffusions(net=net, side="nmos")
         p = row.diffusions(net=net, side="pmos")
         groups = {c.group for c in row.columns if R.column_net(c) == net}
-        vertical = bool(n) and bool(p) and len({d.x for d in n + p}) == 1 and len(p) == 1
-        if (net in trunks or len(groups) > 1 or len(p) > 1 or (n and p and not vertical)
-                or (groups and (n or p) and not vertical)
-                or (net in pins and not groups and not vertical)):
+        if net in trunks or net in pins or (groups and len(groups) + len(n) + len(p) > 1) or (
+                p and len(n) + len(p) > 1):
             routed.add(net)
     row.routed = routed
 
@@ -75,6 +73,16 @@ def stub(row, diffusion, level):
     if diffusion.side == "nmos":
         return (snap(diffusion.x - R.CONT / 2), strip[0], snap(diffusion.x + R.CONT / 2), y2)
     return (snap(diffusion.x - R.CONT / 2), y1, snap(diffusion.x + R.CONT / 2), strip[1])
+
+
+def jog(diffusion, x):
+    """Metal1 across the band from a contact's strip to a trunk at x, with its Via1's y."""
+    y = snap((diffusion.strip[0] + diffusion.strip[1]) / 2)
+    # the Via1's own landing at least, so that a short jog keeps M1.d
+    half = R.VIA_LANDING[0] / 2
+    box = (snap(min(diffusion.x, x) - half), snap(y - R.VIA_LANDING[1] / 2),
+           snap(max(diffusion.x, x) + half), snap(y + R.VIA_LANDING[1] / 2))
+    return box, y
 
 
 def via_box(x, level, width=VIA_BOX[0]):
@@ -106,6 +114,19 @@ def pad_shapes(row, column, name, offset):
     poly = [(snap(column.x + b[0]), b[1], snap(column.x + b[2]), b[3])
             for b in R.poly_boxes(row, column, state)]
     return x, metal, poly, state
+
+
+def pin_bottoms(index, levels):
+    """Lower edges of a pin on the track of that index. On the bottom and top tracks it may
+    be centred or flush with either edge of the track, so that it can keep clear of the
+    band's strips; between them it is centred. Off-centre places on the inner tracks as well
+    took swante_dice_dlhq_1's model 20 units of deterministic time instead of 7.9 and wired
+    no cell more."""
+    y1, y2 = levels[index][1]
+    centre = snap((y1 + y2) / 2 - R.PIN_HEIGHT / 2)
+    if 0 < index < len(levels) - 1:
+        return [centre]
+    return sorted({centre, y1, snap(y2 - R.PIN_HEIGHT)})
 
 
 def metal2_box(x, y1, y2):
@@ -183,27 +204,29 @@ def slot(layer, box):
 
 
 def _outside(box, band):
-    """The parts of a box above and below its track."""
-    parts = []
+    """The parts of a box above and below its track, each with its side."""
     if band is None:
-        return [box]
+        return [(0, box)]
+    parts = []
     if box[1] < band[0] - 1e-9:
-        parts.append((box[0], box[1], box[2], min(box[3], band[0])))
+        parts.append((-1, (box[0], box[1], box[2], min(box[3], band[0]))))
     if box[3] > band[1] + 1e-9:
-        parts.append((box[0], max(box[1], band[1]), box[2], box[3]))
+        parts.append((1, (box[0], max(box[1], band[1]), box[2], box[3])))
     return parts
 
 
 def notched(layer, a, band_a, b, band_b) -> bool:
     """Two shapes of one net that neither merge nor keep their space. Two shapes on one
-    track merge through the track's wire, so only their parts off the track can notch."""
+    track merge through the track's wire, which each of them crosses, so only their parts
+    off the track on one side of it can notch."""
     if layer == "Via1":
         return a != b and not spaced(layer, a, b)
     if band_a is not None and band_a == band_b:
         parts_a, parts_b = _outside(a, band_a), _outside(b, band_b)
     else:
-        parts_a, parts_b = [a], [b]
-    return any(not R.touch(p, q) and not spaced(layer, p, q) for p in parts_a for q in parts_b)
+        parts_a, parts_b = [(0, a)], [(0, b)]
+    return any(not R.touch(p, q) and not spaced(layer, p, q)
+               for side_p, p in parts_a for side_q, q in parts_b if side_p == side_q)
 
 
 def cliques(items):
@@ -330,6 +353,8 @@ class Router:
         if layer in ("Metal1", "Metal2") and not R.inside(
                 box, self.width, R.side_margin(layer, net, self.pins)):
             return False
+        if layer == "GatPoly" and not R.inside(box, self.width, R.EDGE_POLY):
+            return False
         for other, placed in self.fixed[row.name][layer]:
             if other == net:
                 if layer == "Via1":
@@ -394,10 +419,13 @@ class Router:
         elif listed is not None:
             xs = list(listed)
         else:
-            # on the net's contacts, or on a pin track, where a trunk costs one pin track
+            # on the net's contacts, on a pin track, where a trunk costs one pin track, or as
+            # near a side as the keep-out allows, where a contact at the end can jog to it
             margin = R.EDGE_METAL + VIA_BOX[0] / 2
             xs = {d.x for row in self.rows for d in terminals(row, net)[0]}
             xs.update(T.pin_x(k) for k in range(int(round(self.width / T.SITE_W))))
+            least = snap(T.METAL2_SIDE + R.TRUNK_HALF)
+            xs.update((least, snap(self.width - least)))
             xs = sorted(x for x in xs if margin - 1e-9 <= x <= self.width - margin + 1e-9)
         if net not in self.fixed_x:
             # its Metal2 keeps the side keep-out
@@ -440,6 +468,19 @@ class Router:
                                        trunk=[(x, y)], kind="strip")
                 if literal is not None:
                     model.AddImplication(literal, trunk[d.x])
+                    choices.append(literal)
+
+            # or across the band at the strip's middle to a trunk beside it
+            for rank, x in enumerate(sorted(trunk or (), key=lambda x: (abs(x - d.x), x))):
+                if x == d.x:
+                    continue
+                box, y = jog(d, x)
+                literal = self._option(row, net, f"{label} jog {x:.3f}", group,
+                                       cost=box[2] - box[0] + VIA_COST, tie=rank,
+                                       metal=[(box, None)], vias=[(x, y, False)],
+                                       trunk=[(x, y)], kind="jog")
+                if literal is not None:
+                    model.AddImplication(literal, trunk[x])
                     choices.append(literal)
             for rank, (name, level) in enumerate(levels):
                 box = stub(row, d, level)
@@ -502,10 +543,8 @@ class Router:
             rank = 0
             for k in range(int(round(self.width / T.SITE_W))):
                 x = T.pin_x(k)
-                for name, level in levels:
-                    centre = (level[0] + level[1]) / 2
-                    for y1 in sorted({snap(centre - R.PIN_HEIGHT / 2), level[0],
-                                      snap(level[1] - R.PIN_HEIGHT)}):
+                for index, (name, level) in enumerate(levels):
+                    for y1 in pin_bottoms(index, levels):
                         box = (snap(x - half), y1, snap(x + half), snap(y1 + R.PIN_HEIGHT))
                         rank += 1
                         if box[1] < T.PIN_Y[0][0] - 1e-9 or box[3] > T.PIN_Y[0][1] + 1e-9:

@@ -103,16 +103,6 @@ def pin_access(x, y1, y2, metal2) -> bool:
                for mx, my1, my2 in metal2)
 
 
-def notch(a, b, boxes) -> bool:
-    """Two boxes of one net closer than M1.b with no box of the net filling the gap."""
-    if touch(a, b) or clear(a, b):
-        return False
-    xs = sorted((a[0], a[2], b[0], b[2]))[1:3]
-    ys = sorted((a[1], a[3], b[1], b[3]))[1:3]
-    return not any(box[0] <= xs[0] + 1e-9 and box[2] >= xs[1] - 1e-9 and
-                   box[1] <= ys[0] + 1e-9 and box[3] >= ys[1] - 1e-9 for box in boxes)
-
-
 # DESCRIPTION
 
 @dataclass(frozen=True)

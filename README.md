@@ -195,31 +195,31 @@ The placer works as follows:
   diffusion that only joins two gates keeps no contact.
 - Columns are packed left to right at the kit's rules (Gat.b, Cnt.f, Act.b, and Gat.d where a
   gate stands beside a wider Activ). Contacts are then pulled against their gates.
-- Every gate pad but an outer one sits between the nMOS and pMOS bands. For a net outside the
-  wiring model, where that space allows two pad levels, the level and a sideways offset of
-  each pad are chosen to add the least width.
-- A net with more than one nMOS contact is joined by a Metal1 strap below the band or just
-  above it, and a net with contacts in both bands on one column by a Metal1 column between
-  them. Two gates of one net with a single diffusion between them, nMOS or pMOS, are joined
-  by a poly bridge, so device fingers are too.
+- Every gate pad but an outer one sits between the nMOS and pMOS bands. Before the wiring
+  model runs, the columns are spread where neighbouring gate groups could not otherwise both
+  take a pad at some level and offset, with the least added width. The model then chooses
+  each pad.
+- An nMOS-only net with more than one contact and no gate in the row is joined by a Metal1
+  strap below the band or just above it. Two gates of one net with a single diffusion between
+  them, nMOS or pMOS, are joined by a poly bridge, so device fingers are too.
 - The first trunk, when no gate of its net needs a pad between the bands, lines the rows up
-  over its lower row's first nMOS contact and lands on every contact of its net. With `land`
-  it lines the rows up there too, and the wiring model joins its contacts and pads to it at
-  that fixed x. An outer pad needs this trunk, so the twin and INT cells, whose lower rows have
-  gates on X, use `land`. Where that contact stands too near the left side for the trunk's
+  over its lower row's first nMOS contact, and the wiring model joins its contacts to it at
+  that fixed x. With `land` it lines the rows up there even where gates of its net need pads.
+  An outer pad needs this trunk, so the twin and INT cells, whose lower rows have gates on X,
+  use `land`. Where that contact stands too near the left side for the trunk's
   Metal2, both rows move right until the trunk keeps the side keep-out, and on to where it
   blocks only one pin track.
-- Every other net that these local joins cannot wire goes to the row wiring model: another
-  trunk, a gate net with several poly groups, a net whose nMOS and pMOS contacts are on
-  different columns, and a pin net with nothing else to stand on. The space between the
-  bands holds evenly spaced Metal1 tracks (five at the least contacted width of 0.30 um).
+- Every other net of a row but the rails is wired by the row wiring model: its contacts,
+  gate pads, pin and trunk, so that a pad whose straight join to its own contact column is
+  blocked by another net's pad is wired another way. Only a net with one terminal in the row
+  and neither trunk nor pin stays out, having nothing to join. The space between the bands
+  holds evenly spaced Metal1 tracks (five at the least contacted width of 0.30 um).
   The outer tracks stand 0.025 um further in, so that a flat Via1 landing on them keeps
   M1.b to the contact strips.
 - Metal1 spacing takes M1.e (0.22 um) only beside a line wider than 0.30 um, as the kit's
   deck does.
-- Each pin of a net outside the model gets its own pin track, at least 0.415 um from any
-  trunk or stub whose Metal2 reaches beside the pin, so that the router can drop a Via1 on
-  it.
+- Each pin stands on a pin track of its own, at least 0.415 um from any trunk or stub whose
+  Metal2 reaches beside the pin, so that the router can drop a Via1 on it.
 - Every Metal2 shape keeps 0.25 um from the cell's left and right sides, and every Metal1
   shape of a pin net 0.105 um. The router may centre a Via1 (0.19 um) on the edge of a
   neighbour's pin, and the least distance of a signal pin from the side of a kit cell is
@@ -237,10 +237,10 @@ Its Booleans are factored:
 
 | Boolean | choice |
 |---|---|
-| trunk | a trunk net's x, on one of its contacts or on a pin track (one per net) |
-| landing | each contact: a Via1 on its strip under its own trunk, a Metal1 stub up to a track, or a Metal2 stub from a Via1 on its strip to a Via1 on a track |
+| trunk | a trunk net's x, on one of its contacts, on a pin track or as near a side as the Metal2 keep-out allows (one per net) |
+| landing | each contact: a Via1 on its strip under its own trunk, a Metal1 jog across the band at the strip's middle to a Via1 on its trunk beside it, a Metal1 stub up to a track, or a Metal2 stub from a Via1 on its strip to a Via1 on a track |
 | pad | each gate group: the track, the gate column and the pad's offset (on the gate, or on a poly arm over the contact on either side) |
-| pin | each pin net in the row: the pin track and the strip's height on a track |
+| pin | each pin net in the row: the pin track and the track, with the strip centred on an inner track and centred or flush with either edge of the bottom and top tracks |
 | track use | a trunk net joins each track it uses through a Via1 on its trunk; any other net uses one track |
 | segment | the track wire between two neighbouring x's of a net, drawn where the net lands on the track on both sides |
 
@@ -257,13 +257,16 @@ long for M2.d, and a pad stands at least 0.30 um in x from its own trunk and fro
 stubs on its track, so that a pad and a Via1 alone on a track never make a Metal1 island short
 of M1.d.
 
-The cost is Metal1 length, 0.2 um per Via1 and 1 um per stub, then a tie-break by each choice's
-rank (track from the bottom, x from the left), so that equal wirings are ordered. A test shows
-that no other drawing of the cross-coupled or the DICE what-if reaches its optimum, while
-without the tie-break one does. The model is built in one order (nets by name, candidates by
-position) whatever the hash seed, and CP-SAT runs on one worker with seed 1 and a limit of 30
-units of deterministic time. LP relaxation and presolve are switched off, because they cost
-more than they save on these models.
+The cost is Metal1 length, 0.2 um per Via1 and 3 um per stub, then a tie-break by each choice's
+rank (track from the bottom, x from the left), so that equal wirings are ordered. A stub costs
+3 um because its Metal2 takes one or two pin tracks from the router. At 1 um the model gave
+swante_dom_and2_1's output Y a stub from its pMOS contact where a Metal1 column reaches, and
+the upper row kept one free pin track of three. A test shows that no other drawing of the
+cross-coupled or the DICE what-if reaches its optimum, while without the tie-break one does.
+The model is built in one order (nets by name, candidates by position) whatever the hash seed,
+and CP-SAT runs on one worker with seed 1 and a limit of 30 units of deterministic time. LP
+relaxation and presolve are switched off, because they cost more than they save on these
+models.
 
 The model gives one of three answers:
 
@@ -316,13 +319,17 @@ by `python -m swante.layout.build` for each table, as the cells and whatif steps
 
 | cell | sites | trunks | stubs | free pin tracks (lower, upper) | wiring model: Booleans, constraints, deterministic time |
 |---|---|---|---|---|---|
-| swante_dom_and2_1 | 5 | X (landing) | 0 | 1, 3 | no routed net |
-| swante_twin_and2_1 | 10 | X (land) | 0 | 6, 7 | 1,602, 7,126, 0.05 |
-| swante_int_and2_1 | 10 | X (land), VG, CLK | 3 | 3, 2 | 2,830, 13,061, 0.05 |
-| swante_whatif_fingers | 9 | X (landing) | 0 | 5, 7 | no routed net |
-| swante_whatif_pmos_fingers | 9 | X (landing) | 0 | 5, 7 | no routed net |
-| swante_whatif_cross_latch | 6 | X1, GATE, X2 | 0 | 1, 2 | 2,930, 15,296, 0.27 |
-| swante_whatif_dice_latch | 12 | refused since the side keep-out: no wiring for D, DN, GATE and X1 to X4 | | | |
+| swante_dom_and2_1 | 5 | X (landing) | 0 | 1, 3 | 434, 1,340, 0.00 |
+| swante_twin_and2_1 | 10 | X (land) | 0 | 6, 7 | 1,539, 6,013, 0.05 |
+| swante_int_and2_1 | 10 | X (land), VG, CLK | 3 | 3, 2 | 3,473, 14,951, 0.10 |
+| swante_dice_dlhq_1 | 14 | D, DN, GATE, X1 to X4 | 3 | 2, 2 | 13,070, 66,288, 6.86 |
+| swante_whatif_fingers | 9 | X (landing) | 0 | 5, 7 | 448, 1,522, 0.01 |
+| swante_whatif_pmos_fingers | 9 | X (landing) | 0 | 5, 7 | 862, 2,902, 0.02 |
+| swante_whatif_cross_latch | 6 | X1, GATE, X2 | 0 | 2, 2 | 3,168, 17,043, 0.46 |
+| swante_whatif_pad_detour | 6 | none | 0 | 3, 6 | 1,266, 5,251, 0.06 |
+| swante_whatif_dice_latch | 12 | D, DN, GATE, X1 to X4 | 1 | 1, 2 | 11,188, 56,990, 1.75 |
+| swante_whatif_dice_wide_writes | 15 | D, DN, GATE, X1 to X4 | 4 | 4, 2 | 14,812, 74,862, 7.88 |
+| swante_whatif_dice_dff | 29 | refused: no wiring for DB, DN, M1 to M4, RESET_B, RST, S1 and S4 | | | 48,260, 213,046, infeasible after 5.24 |
 
 ### What-if cells
 
@@ -352,7 +359,9 @@ order.
 | swante_whatif_fingers | swante_dom_and2_1 with MN_FOOT, MN_A and MN_B at nf = 2. The placer folds the stack as N1 B X B N1 A N2 A N1 and VSS CLK N2 CLK VSS, joins N1 below the band and N2 above it, and needs 9 sites. |
 | swante_whatif_pmos_fingers | swante_dom_and2_1 with MP_OUT at nf = 2 at 9 sites. The two pMOS fingers are bridged. |
 | swante_whatif_cross_latch | two inverters cross-coupled through trunks X1 and X2, one per row, with nMOS writes gated by GATE in both rows. It has gates on trunks in both rows, three trunks, GATE's pads in two rows, and pins on trunk nets and on D, which has only one nMOS diffusion. |
-| swante_whatif_dice_latch | a DICE latch of 16 devices at 0.30 um, with seven trunks and four stubs at 12 sites |
+| swante_whatif_pad_detour | a NAND2 with an inverted input, 6 devices in the lower row and none in the upper. N's pad cannot join N's contacts on a straight wire, because A_N's pad stands in the way on the lowest track, so the model moves N's pad onto a poly arm two tracks up. The placer refused it before the local joins were in the model. |
+| swante_whatif_dice_latch | a DICE latch of 16 devices at 0.30 um, with seven trunks and one stub at 12 sites |
+| swante_whatif_dice_dff | the DICE flip-flop with reset of the plan, 42 devices: master and slave DICE latches, writes of DB and DN = !(D & RESET_B), nMOS clears on M1, M3, S1 and S3, a clock inverter, a reset inverter and Q and Q_N inverters. The placer refuses it at 29 sites and at 40 (see below). |
 | swante_whatif_dice_wide_writes | swante_dice_dlhq_1 with MW1 to MW4 at nf = 2, at 15 sites, with only X1 stacked in the lower row. The wiring model reports both rows wired, but the drawing fails `lvs` (one upper-row pMOS source/drain off its storage net) and `drc` (Act.d at (4.39, 4.515)). Both are listed in signoff/pending as placer misses. |
 
 In the run of `make whatif` with the issue that added the configuration, every what-if
@@ -361,10 +370,13 @@ sign-off run.
 
 The placer's own tests stay unit tests: the model, its slots, pin access, hash seeds, cores
 and the undecided limit. The finger tests check that a device too wide for its band at the
-table's nf, and a row wider than its sites, fail with an error naming them, and that every
-pin strip is kept clear of a notch to its net's own wires (one on a contact column may stand
-level with one of them). The cross-coupled latch is also wired at 5 and 4 sites, and at 3
-sites the lower row does not fit and the error names it.
+table's nf, and a row wider than its sites, fail with an error naming them. The cross-coupled
+latch is also wired at 5 and 4 sites, and at 3 sites the lower row does not fit and the error
+names it. A routing test finds every contact whose Activ does not reach a gate beside it. It
+fails, as a listed miss, on swante_whatif_dice_wide_writes and on a variant of the detour
+what-if without its pMOS break: there a gate and its contact, each held by a shared or
+stacked column, stand further apart than the two Activ pieces reach, and nothing is drawn
+between them. That is the open `lvs` and Act.d miss of the wide-writes latch.
 
 In the DICE what-if the node pairs that flip the latch when hit together, X1 with X3 and X2
 with X4, are split across the rows with their pMOS drains at opposite ends:
@@ -379,17 +391,42 @@ node's wire to the far end of the row passes anyway. GATE, D and DN then stay sh
 Sign-off does not measure how far apart two nodes are, so a `whatif` test over the GDS in
 build/whatif does. It takes the least distance between the source/drain Activ under the two
 nodes' contacts: 3.918 um for X1 and X3, and 3.807 um for X2 and X4, both above the 3.78 um
-aim. These figures are from its 12-site drawing before the side keep-out. Since then the
-placer refuses it at 12 sites (no wiring for D, DN, GATE and X1 to X4), which signoff/pending
-lists with its drain-distance and hash-seed tests as expected failures, and wires it at 13. The earlier arrangement, with X1 and X2 side by side in the lower row and the write
-devices beside their nodes, was infeasible at 12 sites with D, GATE and X1 to X4 in its core.
+aim. After the side keep-out the model found no wiring at 12 sites. With every net in the
+model, and with the jogs and the side trunk positions below, it is wired at 12 sites again;
+which of these changes made the difference was not isolated. The `whatif` test gives the
+same two distances as before the keep-out. The earlier arrangement,
+with X1 and X2 side by side in the lower row and the write devices beside their nodes, was
+infeasible at 12 sites with D, GATE and X1 to X4 in its core.
+
+The flip-flop what-if, swante_whatif_dice_dff, has the circuit of the planned DICE flip-flop
+with reset. The master (M1 to M4) is transparent while CLK = 0 and the slave (S1 to S4) while
+CLK = 1. nMOS pass devices write the master from DB and DN = !(D & RESET_B) and the slave from
+the master's nodes. RESET_B = 0 forces DN high and DB low and pulls M1, M3, S1 and S3 low, so
+that every node clears and Q = 0. The CDL header lists the sixteen flipping drain pairs. The
+plan puts the master in the left half and the slave in the right, each arranged as the DICE
+latch above, with the D, clock and reset inverters between them.
+
+The placer refuses it at 29 sites, the aim of 2.0 times sg13g2_dfrbp_1's 52.62 um2, and at 40.
+At 29 sites the model has 48,260 Booleans and 213,046 constraints and is infeasible after 5.24
+units of deterministic time, with DB, DN, M1 to M4, RESET_B, RST, S1 and S4 in its core. The
+build takes about 95 s of CPU, most of it in the solves that shrink the core. Each row has five
+Metal1 tracks. In a DICE latch on this template the gates of each node stand at the other end
+of the latch from its drains, so each ring node needs a track across most of its half, and
+with the clock, reset and data nets beside them the rows run out of tracks. Before the local
+joins were in the model, the same table also reached the model, which then had 39,240
+Booleans and 166,118 constraints and was infeasible after 1.34 units with S1 alone in its
+core. Other arrangements were refused at 29 sites as well, among them one of cross-coupled
+pairs (the nMOS of node i beside the pMOS of node i + 1, which it gates), which keeps most of
+each node's gates beside its drains but needs a pMOS gate aligned over an nMOS gate of another
+net, which a plan cannot yet ask for. None of them is committed. signoff/pending lists the flip-flop's four what-if items, and its drain-distance
+and hash-seed tests are expected failures.
 
 Before this model the placer was 1,125 lines in swante/layout/placer.py and 637 in
-swante/layout/route.py, a depth-first search with step, search and restart counts. It is now
-933 lines in placer.py, 292 in swante/layout/rows.py (the row plan, its rules and gate poly,
-read by both) and 806 in route.py. swante_dom_and2_1 and the finger what-if have no routed
-net, so their GDS XOR to nothing against the ones built before the change, and their LEF is
-the same.
+swante/layout/route.py, a depth-first search with step, search and restart counts. The model
+first wired only the nets that the local joins could not, and the placer was then 968 lines in
+placer.py, 304 in swante/layout/rows.py (the row plan, its rules and gate poly, read by both)
+and 812 in route.py. With every net in the model, and pad choice, pad joins and pin wires gone
+from placer.py, it is 793 lines in placer.py, 294 in rows.py and 851 in route.py.
 
 c4m-flexcell's ActiveColumnsCell has the same idea, but it cannot be driven on our canvas.
 It is a StdCellT, which draws its own single-row rails, wells, taps and `vdd`/`vss` nets
