@@ -351,7 +351,8 @@ that is seen at once, and low when the error stays at one point of a figure.
      - ``whatif`` is a step of its own, after ``cells``. ``make cells`` and
        ``make whatif-cells`` build under hash seed 0, and the hash-seed tests build seed 1 only.
        The plan gives the cells step 3 core-minutes and the whatif step 3.
-     - CI step times in reports/ci-times.md
+     - CI step times in reports/ci-times.md, with the flip-flop what-if's wiring model before
+       and after the local joins moved into the model
    * - G1
      - In a block built with the platform's power grid, a VDD stripe over one of our Metal2
        trunks drops a via stack whose Metal2 pad shorts the trunk's net to VDD, and a stripe

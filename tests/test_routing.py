@@ -542,47 +542,50 @@ def test_row_that_cannot_be_wired_names_exactly_the_clashing_nets():
 
 # ACTIV BETWEEN A GATE AND ITS CONTACT
 
-def activ_gaps(rows):
-    """Contacts that stand further from a neighbouring gate than the two Activ pieces reach."""
+def activ_gaps(rows, drawn=True):
+    """Contacts whose Activ does not reach the Activ of a gate beside them, as placed or, with
+    drawn, as draw() widens the contact's Activ."""
     gaps = []
     for row in rows:
         for sequence in row.sides.values():
-            for one, other in zip(sequence, sequence[1:]):
-                gate, contact = (one, other) if isinstance(one, placer.Gate) else (other, one)
-                if not (isinstance(gate, placer.Gate) and isinstance(contact, placer.Diffusion)
-                        and contact.contacted):
+            for index, contact in enumerate(sequence):
+                if not (isinstance(contact, placer.Diffusion) and contact.contacted):
                     continue
-                reach = gate.l / 2 + placer.SD_WIDTH + placer.CONT / 2 + placer.ACTIV_CONT
-                if abs(contact.x - gate.x) > reach + 1e-9:
-                    gaps.append((row.name, gate.instance, contact.net))
+                if drawn:
+                    x1, x2 = placer.activ_span(row, contact)
+                else:
+                    reach = placer.CONT / 2 + placer.ACTIV_CONT
+                    x1, x2 = contact.x - reach, contact.x + reach
+                for gate in sequence[max(index - 1, 0):index + 2:2]:
+                    if not isinstance(gate, placer.Gate):
+                        continue
+                    left, right = (gate.x - gate.l / 2 - placer.SD_WIDTH,
+                                   gate.x + gate.l / 2 + placer.SD_WIDTH)
+                    if right < x1 - 1e-9 or left > x2 + 1e-9:
+                        gaps.append((row.name, gate.instance, contact.net))
     return gaps
 
 
-# A listed miss (signoff/pending, whatif:lvs:swante_whatif_dice_wide_writes): where shared or
-# stacked columns hold a gate and its contact further apart than the two Activ pieces reach,
-# place() draws no Activ between them. In the detour variant the VDD contact between MP_N and
-# MP_INV, whose diffusion has no break, is pulled against MP_INV; in the wide-writes latch MP3
+# In the detour variant without its pMOS break the VDD contact between MP_N and MP_INV is
+# pulled against MP_INV, whose column the nMOS side holds, and in the wide-writes latch MP3
 # stands 1.275 um from its stacked X3 contact.
-ACTIV_GAP = pytest.mark.xfail(strict=True, reason="place() leaves a gate apart from its "
-                                                  "contact; listed in signoff/pending")
-
-
-@ACTIV_GAP
 @pytest.mark.parametrize("stem, name, pmos", [
     ("whatif_pad_detour", DETOUR, ["MP_B", "MP_N", "MP_INV"]),
     ("whatif_dice_wide_writes", "swante_whatif_dice_wide_writes", None)])
-def test_every_contact_keeps_its_activ_to_its_gates(stem, name, pmos):
+def test_contact_activ_reaches_a_gate_held_apart(stem, name, pmos):
     table = what_if(stem, name)
     if pmos is not None:
         table["plan"]["lower"]["pmos"] = pmos
-    assert activ_gaps(placer.prepare(name, table, plan_of(table)).rows) == []
+    rows = placer.prepare(name, table, plan_of(table)).rows
+    assert len(activ_gaps(rows, drawn=False)) == 1
+    assert activ_gaps(rows) == []
 
 
-def test_library_contacts_keep_their_activ_to_their_gates():
+def test_library_contacts_reach_their_gates_as_placed():
     plans = {DOMINO: domino.plan(), TWIN: domino.twin_plan(), INT: domino.int_plan(),
              DLHQ: dice_layout.latch_plan()}
     for name, plan in plans.items():
-        assert activ_gaps(placer.prepare(name, cells.cells()[name], plan).rows) == []
+        assert activ_gaps(placer.prepare(name, cells.cells()[name], plan).rows, False) == []
 
 
 # DICE LATCH

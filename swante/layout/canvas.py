@@ -100,16 +100,19 @@ class SwanteCell(pcell.Cell):
         return self.layouter.place(self.ckt.instances[name], x=T.snap(x), y=T.snap(y),
                                    sd_width=T.snap(sd_width), **kw)
 
-    def sd_contact(self, net: str, x: float, y1: float, y2: float, kind: str, metal=None):
-        """A Cont column at x over Activ from y1 to y2; Conts only where `metal` spans."""
+    def sd_contact(self, net: str, x: float, y1: float, y2: float, kind: str, metal=None,
+                   span=None):
+        """A Cont column at x over Activ from y1 to y2, in x over `span` when given; Conts
+        only where `metal` spans."""
         half_width = T.CONT_W / 2 + 0.07
+        x1, x2 = span if span is not None else (x - half_width, x + half_width)
         kw = {"bottom_implant": (psd,)} if kind == "pmos" else {}
         if kind == "pmos":
             kw.update(bottom_well=nwell, well_net=self.nets["VDD"])
         top = metal if metal is not None else (y1 + 0.02, y2 - 0.02)
         return self.layouter.add_wire(
             net=self.nets[net], wire=cont, bottom=activ,
-            bottom_shape=rect(x - half_width, y1, x + half_width, y2),
+            bottom_shape=rect(x1, y1, x2, y2),
             top_shape=rect(x - T.CONT_W / 2, top[0], x + T.CONT_W / 2, top[1]),
             **kw)
 

@@ -704,6 +704,22 @@ def row_width(row: RowPlan) -> float:
     return snap(right)
 
 
+def activ_span(row: RowPlan, diffusion: Diffusion):
+    """x span of a contact's Activ, out to the Activ of a gate beside it. Columns of the other
+    band can hold a gate further from its contact than the two pieces reach."""
+    sequence = row.sides[diffusion.side]
+    index = next(k for k, e in enumerate(sequence) if e is diffusion)
+    x1 = snap(diffusion.x - CONT / 2 - ACTIV_CONT)
+    x2 = snap(diffusion.x + CONT / 2 + ACTIV_CONT)
+    if index > 0 and isinstance(sequence[index - 1], Gate):
+        gate = sequence[index - 1]
+        x1 = min(x1, snap(gate.x + gate.l / 2 + SD_WIDTH))
+    if index + 1 < len(sequence) and isinstance(sequence[index + 1], Gate):
+        gate = sequence[index + 1]
+        x2 = max(x2, snap(gate.x - gate.l / 2 - SD_WIDTH))
+    return x1, x2
+
+
 def draw(lib, name: str, cell_table: dict, plan: Plan):
     planned = plan_cell(name, cell_table, plan)
     rows, outer_poly, trunk_x, width, _model = planned
@@ -744,7 +760,8 @@ def draw(lib, name: str, cell_table: dict, plan: Plan):
             conts = (max(d.strip[0], snap(activ[0] + 0.02)), min(d.strip[1], snap(activ[1] - 0.02)))
             a = row.box((0, activ[0], 0, activ[1]))
             m = row.box((0, conts[0], 0, conts[1]))
-            cell.sd_contact(d.net, d.x, a[1], a[3], d.side, metal=(m[1], m[3]))
+            cell.sd_contact(d.net, d.x, a[1], a[3], d.side, metal=(m[1], m[3]),
+                            span=activ_span(row, d))
 
     # GATE POLY
     for row in rows:

@@ -194,7 +194,9 @@ The placer works as follows:
   turned so that it shares a diffusion with its neighbour where the nets allow, and a
   diffusion that only joins two gates keeps no contact.
 - Columns are packed left to right at the kit's rules (Gat.b, Cnt.f, Act.b, and Gat.d where a
-  gate stands beside a wider Activ). Contacts are then pulled against their gates.
+  gate stands beside a wider Activ). Contacts are then pulled against their gates. Where
+  columns of the other band hold a gate further from its contact than that, the contact's
+  Activ is drawn out to the gate's.
 - Every gate pad but an outer one sits between the nMOS and pMOS bands. Before the wiring
   model runs, the columns are spread where neighbouring gate groups could not otherwise both
   take a pad at some level and offset, with the least added width. The model then chooses
@@ -362,7 +364,7 @@ order.
 | swante_whatif_pad_detour | a NAND2 with an inverted input, 6 devices in the lower row and none in the upper. N's pad cannot join N's contacts on a straight wire, because A_N's pad stands in the way on the lowest track, so the model moves N's pad onto a poly arm two tracks up. The placer refused it before the local joins were in the model. |
 | swante_whatif_dice_latch | a DICE latch of 16 devices at 0.30 um, with seven trunks and one stub at 12 sites |
 | swante_whatif_dice_dff | the DICE flip-flop with reset of the plan, 42 devices: master and slave DICE latches, writes of DB and DN = !(D & RESET_B), nMOS clears on M1, M3, S1 and S3, a clock inverter, a reset inverter and Q and Q_N inverters. The placer refuses it at 29 sites and at 40 (see below). |
-| swante_whatif_dice_wide_writes | swante_dice_dlhq_1 with MW1 to MW4 at nf = 2, at 15 sites, with only X1 stacked in the lower row. The wiring model reports both rows wired, but the drawing fails `lvs` (one upper-row pMOS source/drain off its storage net) and `drc` (Act.d at (4.39, 4.515)). Both are listed in signoff/pending as placer misses. |
+| swante_whatif_dice_wide_writes | swante_dice_dlhq_1 with MW1 to MW4 at nf = 2, at 15 sites, with only X1 stacked in the lower row. MP3's gate stands 1.275 um from its X3 contact, which the stacked X3 column holds, and the drawing failed `lvs` (an upper-row pMOS source/drain off its storage net) and `drc` (Act.d at (4.39, 4.515)) until a contact's Activ was drawn out to the gate beside it. |
 
 In the run of `make whatif` with the issue that added the configuration, every what-if
 passed `drc` (no rule fired), `lvs`, `lef` and `original`, in 11 s of wall time for the
@@ -372,11 +374,10 @@ The placer's own tests stay unit tests: the model, its slots, pin access, hash s
 and the undecided limit. The finger tests check that a device too wide for its band at the
 table's nf, and a row wider than its sites, fail with an error naming them. The cross-coupled
 latch is also wired at 5 and 4 sites, and at 3 sites the lower row does not fit and the error
-names it. A routing test finds every contact whose Activ does not reach a gate beside it. It
-fails, as a listed miss, on swante_whatif_dice_wide_writes and on a variant of the detour
-what-if without its pMOS break: there a gate and its contact, each held by a shared or
-stacked column, stand further apart than the two Activ pieces reach, and nothing is drawn
-between them. That is the open `lvs` and Act.d miss of the wide-writes latch.
+names it. A routing test finds every contact that stands further from a gate beside it than
+their two Activ pieces reach, as placed and as drawn. It finds one such contact, as placed, in
+swante_whatif_dice_wide_writes and in a variant of the detour what-if without its pMOS break,
+none as drawn, and none in the library cells.
 
 In the DICE what-if the node pairs that flip the latch when hit together, X1 with X3 and X2
 with X4, are split across the rows with their pMOS drains at opposite ends:
@@ -426,7 +427,7 @@ swante/layout/route.py, a depth-first search with step, search and restart count
 first wired only the nets that the local joins could not, and the placer was then 968 lines in
 placer.py, 304 in swante/layout/rows.py (the row plan, its rules and gate poly, read by both)
 and 812 in route.py. With every net in the model, and pad choice, pad joins and pin wires gone
-from placer.py, it is 793 lines in placer.py, 294 in rows.py and 851 in route.py.
+from placer.py, it is 810 lines in placer.py, 294 in rows.py and 851 in route.py.
 
 c4m-flexcell's ActiveColumnsCell has the same idea, but it cannot be driven on our canvas.
 It is a StdCellT, which draws its own single-row rails, wells, taps and `vdd`/`vss` nets

@@ -242,3 +242,38 @@ repair. The other 130.3 s, found by difference, are the `orfs` tests, the master
 sign-off's five checks, whose drc took 17 s and lvs 10 s of wall time. Two runs of `make orfs`
 in the work tree with NUM_CORES=4 took 352 s (at PLACE_DENSITY 0.65) and 341 s (at 0.88) of
 CPU for the whole target.
+
+## Commit c875bdc
+
+Every net of a row but the rails is now in the row wiring model. Before the change, the DICE
+flip-flop what-if (swante_whatif_dice_dff at 29 sites, as committed) was built with the placer
+of 66ba229, and after it with this one, each alone in one process on this machine. Neither
+wires it.
+
+| placer | Booleans | constraints | answer | deterministic time | CPU for model, solve, core (s) |
+|---|---|---|---|---|---|
+| 66ba229 | 39,240 | 166,118 | infeasible, core S1 | 1.34 | 7.1, 3.1, 30.2 |
+| c875bdc | 48,260 | 213,046 | infeasible, core DB, DN, M1 to M4, RESET_B, RST, S1, S4 | 5.24 | 8.3, 13.5, 72.5 |
+
+The refusal costs the whatif step about 95 s of CPU. The cells and whatif steps each have a
+line of 3 core-minutes. One clean-clone run of c875bdc on 8 CPUs, beside the specification's
+lock, with an empty HOME, ended with SIGNOFF PASS and 14 checks.
+
+| step | wall, 8 CPUs (s) | CPU, 8 CPUs (s) | target (core-minutes) |
+|---|---|---|---|
+| install | 61.5 | 59.9 | 2 |
+| unit tests | 116.4 | 126.6 | 2 |
+| cells | 67.9 | 71.9 | 3 |
+| whatif | 239.1 | 271.4 | 3 |
+| routed block | 27.7 | 81.6 | 3 |
+| orfs | 226.7 | 444.0 | 6 |
+| characterise | 161.9 | 891.3 | 30 + 4 |
+| signoff run | 134.9 | 375.4 | 11 + 4 (study) + 6 (faults) |
+| whole run | about 1037 | about 2222 | 120 |
+
+Three steps are over their lines, and signoff/pending lists each. The unit tests take 2.1
+core-minutes, where 7c99d74's took 1.4. The whatif step takes 4.5 core-minutes, of which the
+refused flip-flop takes about 1.6. The orfs step takes 7.4 core-minutes, where 7c99d74's took
+6.7. A work-tree run of the unit tests beside this
+CI run took 108 s, 21 s of it wiring swante_dice_dlhq_1 for its fixture and 19 s refusing the
+DICE latch what-if at 10 sites.
