@@ -141,9 +141,20 @@ def test_trunk_candidates_keep_the_side_keepout():
     least = T.METAL2_SIDE + placer.TRUNK_HALF
     xs = [x for candidates in model.trunk.values() for x in candidates]
     assert xs and all(least - 1e-9 <= x <= model.width - least + 1e-9 for x in xs)
+    # the places nearest the sides are candidates too
+    assert {placer.TRUNK_SIDE, placer.snap(model.width - placer.TRUNK_SIDE)} <= set(
+        model.trunk["X2"])
     # a listed candidate inside the keep-out is dropped with the rest
     model = router("whatif_cross_latch", LATCH, {"X2": [placer.snap(least - 0.005), 1.2]})
     assert list(model.trunk["X2"]) == [1.2]
+
+
+def test_contact_jogs_across_its_band_to_its_trunk():
+    planned = placer.plan_cell(DOMINO, cells.cells()[DOMINO], domino.plan())
+    lower, x = planned.rows[0], planned.trunk_x["X"]
+    contact = lower.diffusions(net="X", side="pmos")[0]
+    y = placer.snap(sum(contact.strip) / 2)
+    assert contact.x != x and ("X", x, y) in lower.vias
 
 
 def test_landing_trunk_moves_the_rows_off_the_side():

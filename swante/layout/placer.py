@@ -10,8 +10,8 @@ from .rows import (  # noqa: F401
     ACTIV_CONT, ACTIV_SPACE, BREAK, CONT, CONT_GATE, EDGE_ACTIV, EDGE_METAL, EDGE_POLY,
     GATE_SPACE, GUTTER_METAL, GUTTER_POLY, M1_END, M1_SPACE, N_BAND, N_BOTTOM, P_BAND, P_TOP, PAD,
     PIN_HEIGHT, PIN_WIDTH, POLY_ACTIV, RAILS, SD_WIDTH, SPREAD, TRACK_PITCH, TRUNK_HALF,
-    TRUNK_KEEPOUT, VIA_LANDING, VIA_PROUD, Column, Diffusion, Gate, LayoutError, Plan, Row,
-    RoutingError, RowPlan, UndecidedError, bridge_box, bridged, clear, column_net, inside,
+    TRUNK_KEEPOUT, TRUNK_SIDE, VIA_LANDING, VIA_PROUD, Column, Diffusion, Gate, LayoutError, Plan,
+    Row, RoutingError, RowPlan, UndecidedError, bridge_box, bridged, clear, column_net, inside,
     pad_cont, pad_offsets, pin_access, poly_boxes, side_margin)
 
 
@@ -348,7 +348,8 @@ def pad_room(plan: RowPlan):
     columns = plan.columns
     if not columns:
         return
-    padded = {id(_pad_column(plan, c.group)) for c in columns if column_net(c) not in plan.row.outer}
+    padded = {id(_pad_column(plan, c.group)) for c in columns
+              if column_net(c) not in plan.row.outer}
 
     def states(column):
         if id(column) not in padded:
@@ -662,16 +663,15 @@ def prepare(name: str, cell_table: dict, plan: Plan):
 
         # Both rows move right until the trunk's Metal2 keeps the side keep-out. A trunk that
         # has to move goes on to where it blocks one pin track, not the two it would straddle.
-        least = snap(T.METAL2_SIDE + TRUNK_HALF)
-        if x < least - 1e-9:
+        if x < TRUNK_SIDE - 1e-9:
             reach = snap(T.SITE_W - TRUNK_KEEPOUT)
             track = next(T.pin_x(k) for k in range(int(round(width / T.SITE_W)) + 1)
-                         if T.pin_x(k) + reach >= least - 1e-9)
-            target = max(least, snap(track - reach))
+                         if T.pin_x(k) + reach >= TRUNK_SIDE - 1e-9)
+            target = max(TRUNK_SIDE, snap(track - reach))
             for row in rows:
                 shift(row, snap(target - x))
             x = target
-        if x > width - least + 1e-9:
+        if x > width - TRUNK_SIDE + 1e-9:
             raise LayoutError(f"{name}: the {landing} trunk at x = {x:.3f} comes within "
                               f"{T.METAL2_SIDE} um of the right side")
         trunk_x[landing] = x
@@ -698,9 +698,6 @@ def row_width(row: RowPlan) -> float:
     for element in row.elements():
         if isinstance(element, Diffusion) and element.contacted:
             right = max(right, element.x + CONT / 2 + ACTIV_CONT + EDGE_ACTIV)
-    for column in row.columns:
-        if column.pad is not None:
-            right = max(right, column.x + column.pad[1] + PAD / 2 + EDGE_POLY)
     return snap(right)
 
 

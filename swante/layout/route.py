@@ -424,13 +424,11 @@ class Router:
             margin = R.EDGE_METAL + VIA_BOX[0] / 2
             xs = {d.x for row in self.rows for d in terminals(row, net)[0]}
             xs.update(T.pin_x(k) for k in range(int(round(self.width / T.SITE_W))))
-            least = snap(T.METAL2_SIDE + R.TRUNK_HALF)
-            xs.update((least, snap(self.width - least)))
+            xs.update((R.TRUNK_SIDE, snap(self.width - R.TRUNK_SIDE)))
             xs = sorted(x for x in xs if margin - 1e-9 <= x <= self.width - margin + 1e-9)
         if net not in self.fixed_x:
             # its Metal2 keeps the side keep-out
-            least = T.METAL2_SIDE + R.TRUNK_HALF
-            xs = [x for x in xs if least - 1e-9 <= x <= self.width - least + 1e-9]
+            xs = [x for x in xs if R.TRUNK_SIDE - 1e-9 <= x <= self.width - R.TRUNK_SIDE + 1e-9]
         xs = [x for x in xs if all(abs(x - fixed) >= TRUNK_PITCH - 1e-9
                                    for other, fixed in self.fixed_x.items()
                                    if other != net and other not in self.nets)]

@@ -37,6 +37,7 @@ M1_LONG_RUN = 1.0                                           # M1.e parallel run
 VIA_LANDING = (0.26, 0.36)                                  # Metal1 under Via1, area 0.09 (M1.d)
 TRUNK_HALF = 0.105                                          # Metal2 over Via1
 TRUNK_KEEPOUT = 0.415                                       # trunk half, M2.b, half a router wire
+TRUNK_SIDE = snap(T.METAL2_SIDE + TRUNK_HALF)               # a trunk's least x from a side
 TRACK_PITCH = 0.34                                          # Cont-wide wires and M1.b
 VIA_PROUD = 0.025                                           # flat Via1 landing past a Cont-wide wire
 

@@ -485,7 +485,8 @@ every one of the 23 rails kept a via. With the step left out (the planted fault
 tests/faults/pdn_clear_left_out.patch) the routed check fails. In that CI run sign-off's
 `faults` check caught it in LVS, which found trunk nets joined to VDD, and `signoff run
 --only routed` on a copy without the step also had the kit's DRC report the six spacing cases
-as M2.b.
+as M2.b. In the clean-clone run of 09e4e05, with the cells as drawn since every net joined the
+wiring model, the step removed 16 of 144 stacks (8 short, 8 spacing).
 
 The clash rule is tested against every cell's LEF (tests/pdn_cases.tcl, case `sweep`), at
 each site offset where the cell comes within the widest spacing of a stack, in all four
@@ -495,17 +496,17 @@ given as short, spacing and clean placements:
 
 | cell | orientation | phase 0.04 um | phase 0.28 um |
 |---|---|---|---|
-| swante_dom_and2_1 | R0, MX | 4, 2, 5 | 5, 0, 5 |
-| swante_dom_and2_1 | MY, R180 | 4, 1, 6 | 5, 0, 5 |
+| swante_dom_and2_1 | R0, MX | 4, 1, 7 | 4, 1, 6 |
+| swante_dom_and2_1 | MY, R180 | 4, 2, 6 | 5, 0, 6 |
 | swante_twin_and2_1 | R0, MX | 4, 1, 12 | 4, 1, 11 |
 | swante_twin_and2_1 | MY, R180 | 5, 0, 12 | 4, 2, 10 |
-| swante_int_and2_1 | R0, MX | 9, 0, 7 | 9, 1, 5 |
-| swante_int_and2_1 | MY, R180 | 8, 2, 6 | 9, 0, 6 |
-| swante_dice_dlhq_1 | R0, MX | 13, 1, 6 | 13, 1, 5 |
-| swante_dice_dlhq_1 | MY, R180 | 13, 0, 7 | 14, 0, 5 |
+| swante_int_and2_1 | R0, MX | 9, 0, 8 | 9, 1, 6 |
+| swante_int_and2_1 | MY, R180 | 8, 2, 7 | 9, 0, 7 |
+| swante_dice_dlhq_1 | R0, MX | 15, 0, 6 | 14, 2, 4 |
+| swante_dice_dlhq_1 | MY, R180 | 15, 0, 6 | 15, 1, 4 |
 
-swante_dice_dlhq_1 in MY has no spacing case at either phase, so the block places only its
-short and clean cases in that orientation.
+The table is from the case run on the LEF of 09e4e05. Every cell has each kind in each
+orientation at one phase at least, so the block places six sweep cells of each.
 
 For swante_dom_and2_1 and swante_twin_and2_1, which have one trunk each, a unit test works out
 every offset's kind from the trunk's x in the LEF and the pad's 1.84 um, and gets the same
@@ -607,6 +608,10 @@ swante_int_and2_1 abut (one pair in R0, one in MX), the case of the side keep-ou
 | sign-off: placement, grid, routing, drc, lvs | all passed | all passed |
 | CPU time of the ORFS stages (s) | 243.5 | 222.3 |
 | wall and CPU time of the whole `make orfs` (s) | 186, 352 | 189, 341 |
+
+In the clean-clone CI run of 09e4e05, with the cells as drawn since every net joined the wiring
+model, pdn_clear removed 2 of 69 stacks in the demo (2 short), and sign-off's five checks
+passed.
 
 The same design with the cells as drawn before the side keep-out, at PLACE_DENSITY 0.88,
 placed one pair of swante_int_and2_1 side by side, and detailed routing kept one M2.b
