@@ -277,3 +277,24 @@ refused flip-flop takes about 1.6. The orfs step takes 7.4 core-minutes, where 7
 6.7. A work-tree run of the unit tests beside this
 CI run took 108 s, 21 s of it wiring swante_dice_dlhq_1 for its fixture and 19 s refusing the
 DICE latch what-if at 10 sites.
+
+## Commit 111cda3
+
+One clean-clone run on 8 CPUs, with nothing else of ours on the machine, ended with SIGNOFF
+PASS and 14 checks.
+
+| step | wall, 8 CPUs (s) | CPU, 8 CPUs (s) | target (core-minutes) |
+|---|---|---|---|
+| install | 59.9 | 58.1 | 2 |
+| unit tests | 101.9 | 112.8 | 2 |
+| cells | 65.6 | 70.2 | 3 |
+| whatif | 233.7 | 266.5 | 3 |
+| routed block | 23.6 | 75.0 | 3 |
+| orfs | 204.4 | 418.2 | 6 |
+| characterise | 146.0 | 788.5 | 30 + 4 |
+| signoff run | 115.2 | 333.1 | 11 + 4 (study) + 6 (faults) |
+| whole run | about 950 | about 2122 | 120 |
+
+The unit tests are inside their line here (1.9 core-minutes). The run of c875bdc, which took
+2.1, had a work-tree pytest run beside it, so signoff/pending no longer lists them. The whatif
+step (4.4 core-minutes) and the orfs step (7.0) stay over their lines and stay listed.
