@@ -295,6 +295,24 @@ PASS and 14 checks.
 | signoff run | 115.2 | 333.1 | 11 + 4 (study) + 6 (faults) |
 | whole run | about 950 | about 2122 | 120 |
 
-The unit tests are inside their line here (1.9 core-minutes). The run of c875bdc, which took
-2.1, had a work-tree pytest run beside it, so signoff/pending no longer lists them. The whatif
-step (4.4 core-minutes) and the orfs step (7.0) stay over their lines and stay listed.
+The unit tests are inside their line here (1.9 core-minutes). The whatif step (4.4
+core-minutes) and the orfs step (7.0) are over their lines.
+
+## Commit 53ef5d1
+
+One clean-clone run on 8 CPUs, again with nothing else of ours on the machine, ended with
+SIGNOFF PASS and 14 checks. Every step took more CPU than in the run of 111cda3, the unit tests
+135.3 s (2.3 core-minutes), so their line is met in some runs and not in others, and
+signoff/pending keeps listing them with the whatif and orfs steps.
+
+| step | wall, 8 CPUs (s) | CPU, 8 CPUs (s) | target (core-minutes) |
+|---|---|---|---|
+| install | 67.8 | 66.2 | 2 |
+| unit tests | 123.3 | 135.3 | 2 |
+| cells | 70.6 | 75.2 | 3 |
+| whatif | 263.3 | 293.1 | 3 |
+| routed block | 31.5 | 86.9 | 3 |
+| orfs | 226.6 | 449.2 | 6 |
+| characterise | 162.3 | 879.1 | 30 + 4 |
+| signoff run | 142.9 | 381.6 | 11 + 4 (study) + 6 (faults) |
+| whole run | about 1088 | about 2367 | 120 |
