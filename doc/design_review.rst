@@ -171,13 +171,17 @@ that is seen at once, and low when the error stays at one point of a figure.
      - Falling-input constraints as 4 x 4 tables are about 13,000 runs (22 to 54 core-minutes),
        and sign-off does not re-simulate them.
      - medium
-     - Falling edges only, scalar per corner. The setup is 8 bisection steps bracketed from
-       0.5 to -1.5 times the CLK->Y delay, with a wrong Y above 10 % VDD. The hold is not
-       bisected. Y falls with CLK wherever the input's fall lies, so the hold is the
+     - Falling edges only. The setup is a 4 x 4 table on the kit's constraint grid at 1 fF,
+       where Y rises soonest, because STA applies it at every slew and load. It takes 12
+       bisection steps from the input low before CLK starts to the input starting to fall as Y
+       crosses 50 %, with a wrong Y above 10 % VDD, and 2,736 runs at both corners. The hold
+       is not bisected. Y falls with CLK wherever the input's fall lies, so the hold is the
        function's, 0 at the 50 % points.
-     - tests/test_constraints.py: second simulation of the setup of A and B at tt and ss,
-       10 ps either side, and A falling from 2 ns before to 0.3 ns after CLK's fall moves
-       Y's fall by less than 20 ps; tests/test_charz.py
+     - tests/test_constraints.py: second simulation of the setup at the fastest slews for A
+       and B of every domino cell at tt and ss, 5 % or 2 ps either side and at 0.3 pF, at
+       0.3294 ns against STA's interpolation, at one unequal pair of slews, and A falling
+       from 2 ns before to 0.3 ns after CLK's fall moves Y's fall by less than 20 ps;
+       tests/test_charz.py
    * - S4
      - With A tied high, the INT (A+B)*C gate computes C, so its noise array never fails and its
        chain with B high cannot pass the 1 / 0 test.

@@ -184,6 +184,31 @@ def _latch_timing(result: dict, pin: str) -> list:
     return lines
 
 
+def _domino_timing(result: dict, pin: str) -> list:
+    """A falling input's setup to CLK's rise as a table on the constraint index, its hold to
+    CLK's fall as a scalar."""
+    found = result["constraints"].get(pin, {})
+    unknown = sorted(set(found) - set(NON_SEQUENTIAL))
+    if unknown:
+        raise ValueError(f"{pin}: unknown constraint {unknown[0]}")
+    lines = []
+    for kind, value in found.items():
+        lines += ["      timing () {",
+                  '        related_pin : "CLK";',
+                  f"        timing_type : {NON_SEQUENTIAL[kind]};"]
+        if kind == "setup_rising":
+            slews = result.get("constraint_slews_ns")
+            if slews is None:
+                raise ValueError(f"{result['cell']}: measurements have no constraint_slews_ns")
+            lines += _table("fall_constraint", CONSTRAINT_TEMPLATE, value, "        ", slews, slews)
+        else:
+            lines += ["        fall_constraint (scalar) {",
+                      f'          values ("{_number(value)}");',
+                      "        }"]
+        lines.append("      }")
+    return lines
+
+
 def cell(result: dict, area: float) -> list:
     for key in ("cell", "output", "function", "arcs", "pins", "leakage_pw", "slews_ns", "loads_pf",
                 "constraints"):
@@ -248,16 +273,7 @@ def cell(result: dict, area: float) -> list:
         if latch:
             lines += _latch_timing(result, pin)
         else:
-            for kind, value in constraints.get(pin, {}).items():
-                if kind not in NON_SEQUENTIAL:
-                    raise ValueError(f"{pin}: unknown constraint {kind}")
-                lines += ["      timing () {",
-                          '        related_pin : "CLK";',
-                          f"        timing_type : {NON_SEQUENTIAL[kind]};",
-                          "        fall_constraint (scalar) {",
-                          f'          values ("{_number(value)}");',
-                          "        }",
-                          "      }"]
+            lines += _domino_timing(result, pin)
         lines.append("    }")
     if latch:
         lines += ["    latch (IQ,IQN) {",
@@ -268,10 +284,11 @@ def cell(result: dict, area: float) -> list:
 
 
 def _constraint_slews(results: list):
-    """The constraint index that every latch was measured on, or None without a latch."""
+    """The constraint index that every cell with constraint tables was measured on, or None
+    without one."""
     slews = None
     for result in results:
-        if "latch" not in result:
+        if "latch" not in result and "constraint_slews_ns" not in result:
             continue
         found = result.get("constraint_slews_ns")
         if not isinstance(found, list) or not found:

@@ -4,7 +4,7 @@ import re
 import pytest
 
 from swante import cells, charz, spice
-from swante.charz import LOADS_PF, SLEWS_NS, domino
+from swante.charz import CONSTRAINT_SLEWS_NS, LOADS_PF, SLEWS_NS, domino
 
 VDD = 1.2
 OR_CELL = {"pins": {"A": "input", "B": "input", "CLK": "input", "Y": "output"},
@@ -200,11 +200,13 @@ def test_parts(and2):
     counts = {p.name.split(".")[1]: (len(p.expected), sum(l.startswith("tran ") for l in p.control))
               for p in parts}
     points = len(SLEWS_NS) * len(LOADS_PF)
-    steps = 1 + 2 + domino.BISECTION_STEPS
+    rows = len(CONSTRAINT_SLEWS_NS)
+    setup = (1 + 3 * rows, 1 + rows * (2 + domino.BISECTION_STEPS))
     assert counts == {"CLK": (points * 12, points), "A": (points * 6, points),
                       "B": (points * 6, points), "capacitance": (20, 12), "leakage": (20, 0),
-                      "setup": (2 * 4, 2 * steps)}
-    leakage = parts[-2]
+                      **{f"setup_{pin}_{side}1_{column}": setup for pin, side in (("A", "B"), ("B", "A"))
+                         for column in range(rows)}}
+    leakage = parts[2 + 2]
     assert ".nodeset v(xdut.x)={vdd}" in leakage.circuit
     assert sum(l == "op" for l in leakage.control) == 8
 
@@ -221,25 +223,71 @@ AND3_OR = {"pins": {"A": "input", "B": "input", "C": "input", "CLK": "input", "Y
            "function": "CLK & A & (B | C)"}
 
 
+NAME = "swante_and3_or"
+SIZE = len(CONSTRAINT_SLEWS_NS)
+
+
 def setups(first, second, right=0.0, wrong=1.2):
-    values = {}
-    for state, setup in (("B0C1", first), ("B1C0", second), ("B1C1", -0.5e-9)):
-        values.update({f"A_{state}_setup": setup, f"A_{state}_right_peak": right,
-                       f"A_{state}_wrong_peak": wrong, f"A_{state}_clock_delay": 4e-10})
-    for pin in ("B", "C"):
+    """Setup results of every part: A's side states B0C1 and B1C0 take first and second at row
+    1, column 2; elsewhere a point's value tells its row and column apart."""
+    results = {}
+    for pin in ("A", "B", "C"):
         for levels in domino.side_states(AND3_OR, pin):
-            key = f"{pin}_{domino.state_name(levels)}"
-            values.update({f"{key}_setup": -0.4e-9, f"{key}_right_peak": right,
-                           f"{key}_wrong_peak": wrong, f"{key}_clock_delay": 4e-10})
-    return values
+            prefix = f"{pin}_{domino.state_name(levels)}"
+            for column in range(SIZE):
+                values = results.setdefault(f"{NAME}.setup_{prefix}_{column}", {})
+                values[f"{prefix}_{column}_clock_delay"] = 4e-10
+                for row in range(SIZE):
+                    key = f"{prefix}_{row}_{column}"
+                    setup = -(0.5 + row / 10 + column / 100) * 1e-9
+                    if (row, column) == (1, 2) and prefix == "A_B0C1":
+                        setup = first
+                    elif (row, column) == (1, 2) and prefix == "A_B1C0":
+                        setup = second
+                    values.update({f"{key}_setup": setup, f"{key}_right_peak": right,
+                                   f"{key}_wrong_peak": wrong})
+    return results
 
 
 @pytest.mark.parametrize("first, second", [(-0.3e-9, -0.2e-9), (-0.2e-9, -0.3e-9)])
 def test_setup_is_the_largest(first, second):
-    table = domino.constraints(setups(first, second), AND3_OR, VDD)
-    assert table["A"]["setup_rising"] == pytest.approx(-0.2)
+    table = domino.constraints(setups(first, second), NAME, AND3_OR, VDD)
+    assert table["A"]["setup_rising"][1][2] == pytest.approx(-0.2)
     assert table["A"]["hold_falling"] == 0.0
-    assert table["B"]["setup_rising"] == pytest.approx(-0.4)
+    assert table["B"]["setup_rising"][1][2] == pytest.approx(-0.62)
+
+
+def test_setup_rows_are_data_slews():
+    table = domino.constraints(setups(-0.3e-9, -0.2e-9), NAME, AND3_OR, VDD)
+    assert table["C"]["setup_rising"][3][0] == pytest.approx(-0.8)
+    assert table["C"]["setup_rising"][0][3] == pytest.approx(-0.53)
+    assert len(table["C"]["setup_rising"]) == SIZE
+    assert all(len(row) == SIZE for row in table["C"]["setup_rising"])
+
+
+def test_setup_part_missing_fails():
+    results = setups(-0.3e-9, -0.2e-9)
+    del results[f"{NAME}.setup_B_A1C0_3"]
+    with pytest.raises(KeyError):
+        domino.constraints(results, NAME, AND3_OR, VDD)
+
+
+# The right end puts the input at 0 V when CLK starts to rise; the wrong end starts its fall
+# where Y crosses 50 % with the input high, 0.3 ns after CLK starts in this hand case.
+def test_setup_bracket_ends(and2):
+    corner = spice.Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
+    part = domino.setup_part("swante_dom_and2_1", and2, corner, "netlist.spice", "A", {"B": 1}, 1)
+    lines = part.control
+    first = lines.index("let after = $delay + 4.303000e-10")
+    right, wrong = lines[first + 1], lines[first + 2]
+    assert right == f"let right = {(0.031 + 0.8606) * 0.5e-9:.6e}"
+    assert wrong == f"let wrong = {(0.8606 - 0.031) * 0.5e-9:.6e} - after"
+    data_ramp, clock_ramp, after = 0.031, 0.8606, 0.3
+    clock_start = domino.SETUP_LEAD_NS + data_ramp
+    clock_half = clock_start + clock_ramp / 2
+    for offset, fall_start in (((data_ramp + clock_ramp) / 2, clock_start - data_ramp),
+                               ((clock_ramp - data_ramp) / 2 - after, clock_start + after)):
+        assert clock_half - offset - data_ramp / 2 == pytest.approx(fall_start)
 
 
 @pytest.mark.parametrize("right, wrong, holds", [
@@ -247,7 +295,7 @@ def test_setup_is_the_largest(first, second):
 def test_setup_bracket(right, wrong, holds):
     values = setups(-0.3e-9, -0.2e-9, right, wrong)
     if holds:
-        domino.constraints(values, AND3_OR, VDD)
+        domino.constraints(values, NAME, AND3_OR, VDD)
     else:
         with pytest.raises(spice.SimulationError, match="bracket"):
-            domino.constraints(values, AND3_OR, VDD)
+            domino.constraints(values, NAME, AND3_OR, VDD)

@@ -29,7 +29,14 @@ def _result():
             "arcs": arcs,
             "pins": {p: {"rise_capacitance": 0.002, "fall_capacitance": 0.001} for p in ("A", "B", "CLK")},
             "leakage_pw": {"!A&!B&!CLK": 100.0, "A&B&CLK": 200.0},
-            "constraints": {p: {"setup_rising": -0.3, "hold_falling": 0.0} for p in ("A", "B")}}
+            "constraint_slews_ns": list(charz.CONSTRAINT_SLEWS_NS),
+            "constraints": {p: {"setup_rising": _setup(), "hold_falling": 0.0} for p in ("A", "B")}}
+
+
+def _setup():
+    """Rows by the data pin's slew, columns by CLK's."""
+    size = len(charz.CONSTRAINT_SLEWS_NS)
+    return [[-0.06 - row / 10 - column / 100 for column in range(size)] for row in range(size)]
 
 
 @pytest.fixture(scope="module")
@@ -59,13 +66,22 @@ def test_written_library_reads_back(kit):
     setup = [g for g in liberty_reader.pin(cell, "A").find("timing")
              if g.attributes["timing_type"] == "non_seq_setup_rising"]
     assert len(setup) == 1 and setup[0].attributes["related_pin"] == "CLK"
-    assert setup[0].find("fall_constraint")[0].complex["values"] == [["-0.3"]]
+    [table] = setup[0].find("fall_constraint")
+    assert table.args == ["CONSTRAINT_4x4"]
+    assert table.complex["index_1"] == [["0.0186, 0.51636, 1.263, 2.5074"]]
+    assert table.complex["values"][0][3] == "-0.36, -0.37, -0.38, -0.39"
+    hold = [g for g in liberty_reader.pin(cell, "B").find("timing")
+            if g.attributes["timing_type"] == "non_seq_hold_falling"]
+    assert hold[0].find("fall_constraint")[0].complex["values"] == [["0"]]
+    for name in ("CONSTRAINT_4x4", "mpw_CONSTRAINT_4x4"):
+        assert len(library.find("lu_table_template", name)) == 1
 
 
 # GARBLED INPUT
 
 @pytest.mark.parametrize("damage", ["short row", "nan", "missing table", "missing key", "grid",
-                                    "constraint kind", "constraint nan"])
+                                    "constraint kind", "constraint nan", "setup scalar",
+                                    "setup short row", "no constraint index", "constraint index"])
 def test_bad_measurements_fail(kit, damage):
     result = _result()
     if damage == "short row":
@@ -80,7 +96,15 @@ def test_bad_measurements_fail(kit, damage):
     elif damage == "constraint kind":
         result["constraints"]["A"]["recovery_rising"] = 0.1
     elif damage == "constraint nan":
-        result["constraints"]["B"]["setup_rising"] = math.nan
+        result["constraints"]["B"]["setup_rising"][2][1] = math.nan
+    elif damage == "setup scalar":
+        result["constraints"]["B"]["setup_rising"] = -0.3
+    elif damage == "setup short row":
+        result["constraints"]["A"]["setup_rising"][3].pop()
+    elif damage == "no constraint index":
+        del result["constraint_slews_ns"]
+    elif damage == "constraint index":
+        result["constraint_slews_ns"][2] = 1.26
     else:
         result["loads_pf"][-1] = 0.31
     with pytest.raises(ValueError):
@@ -187,14 +211,23 @@ def test_latch_reads_back(kit):
         assert sorted(template.complex) == list(indices)
 
 
-def _sta(path):
+def test_domino_library_in_opensta(kit, tmp_path):
+    path = tmp_path / "domino.lib"
+    path.write_text(liberty.library(CORNER, [_result()], {"swante_dom_and2_1": 21.7728}, kit))
+    status, out = _sta(path, "swante_dom_and2_1")
+    assert status == 0 and "warning" not in out.lower() and "error" not in out.lower(), out
+    assert out.count("CLK -> A") == 2 and out.count("CLK -> B") == 2, out
+    assert out.count("non-sequential setup") == 2 and out.count("non-sequential hold") == 2, out
+
+
+def _sta(path, cell="swante_dice_dlhq_1"):
     """Exit status and output of OpenSTA, or of OpenROAD's, reading the library at path."""
     tool = shutil.which("sta") or shutil.which("openroad")
     if tool is None:
         pytest.fail("neither sta nor openroad is on PATH")
     flags = ["-no_init", "-no_splash", "-exit"] + (["-threads", "1"] if tool.endswith("openroad") else [])
     script = path.with_suffix(".tcl")
-    script.write_text(f"read_liberty {path}\nreport_lib_cell swante_typ_1p20V_25C/swante_dice_dlhq_1\n")
+    script.write_text(f"read_liberty {path}\nreport_lib_cell swante_typ_1p20V_25C/{cell}\n")
     run = subprocess.run([tool, *flags, str(script)], cwd=path.parent, capture_output=True, text=True)
     return run.returncode, run.stdout + run.stderr
 
@@ -348,12 +381,17 @@ def _results_from(library):
                 continue
             pins[pin.args[0]] = {k: float(pin.attributes[k]) for k in ("rise_capacitance", "fall_capacitance")}
             for timing in pin.find("timing"):
-                value = float(timing.find("fall_constraint")[0].complex["values"][0][0])
-                constraints.setdefault(pin.args[0], {})[unseq[timing.attributes["timing_type"]]] = value
+                kind = unseq[timing.attributes["timing_type"]]
+                if kind == "setup_rising":
+                    value = liberty_reader.table(timing, "fall_constraint")[2]
+                else:
+                    value = float(timing.find("fall_constraint")[0].complex["values"][0][0])
+                constraints.setdefault(pin.args[0], {})[kind] = value
         results.append({
             "cell": name, "corner": library.args[0].removeprefix("swante_"),
             "function": output.attributes["function"].strip("()"), "output": output.args[0],
             "slews_ns": list(charz.SLEWS_NS), "loads_pf": list(charz.LOADS_PF), "arcs": arcs, "pins": pins,
+            "constraint_slews_ns": list(charz.CONSTRAINT_SLEWS_NS),
             "leakage_pw": {g.attributes["when"]: float(g.attributes["value"]) for g in cell.find("leakage_power")},
             "constraints": constraints})
     return results, areas
@@ -392,4 +430,4 @@ def test_committed_domino_cells_come_out_the_same(corner):
             assert float(new_match.group(2)) == pytest.approx(float(old_match.group(2)), rel=1e-5)
         else:
             assert new == old
-    assert "CONSTRAINT_4x4" not in written
+    assert "lu_table_template (CONSTRAINT_4x4)" in written

@@ -2,18 +2,20 @@ import itertools
 import re
 
 from .. import spice
-from . import LOADS_PF, SLEW_HIGH, SLEW_LOW, SLEWS_NS, missing_values, ramp_ns, worst
+from . import (CONSTRAINT_SLEWS_NS, LOADS_PF, SLEW_HIGH, SLEW_LOW, SLEWS_NS, missing_values,
+               ramp_ns, worst)
 
 CLOCK = "CLK"
 CLOCK_RAMP_NS = ramp_ns(SLEWS_NS[0])
 CAPACITANCE_SLEW_NS = SLEWS_NS[1]
 SETTLED = 0.02
 
-# falling-input setup: the kit's middle slew and load, a Y peak above 10 % VDD is a wrong Y
-CONSTRAINT_SLEW_NS = SLEWS_NS[3]
-CONSTRAINT_LOAD_PF = LOADS_PF[3]
+# falling-input setup on the constraint index, at the least load, where Y rises soonest
+CONSTRAINT_LOAD_PF = LOADS_PF[0]
 WRONG_Y = 0.1
-BISECTION_STEPS = 8
+BISECTION_STEPS = 12
+SETUP_LEAD_NS = 0.1
+SETUP_SETTLE_NS = 0.5
 
 
 # CELL FACTS
@@ -318,70 +320,102 @@ def leakages(values: dict, cell: dict, vdd: float) -> dict:
     return table
 
 
-def setup_part(name, cell, corner, netlist) -> spice.Part:
-    """Latest fall of each data input before CLK rises, by bisection on the time from the input's
-    50 % point to CLK's. The bracket runs from 0.5 to -1.5 times the CLK->Y delay: an input that
-    falls after Y has risen always leaves a wrong Y."""
+def setup_step_ns(slew_ns: float) -> float:
+    """Largest time step of a setup run. Against runs at a quarter of it or less, the
+    swante_dom_and2_1 table at tt moved by at most 2.4 ps and 1.1 %."""
+    return min(0.05, 0.005 + ramp_ns(slew_ns) / 10)
+
+
+def setup_part(name, cell, corner, netlist, pin, levels, column) -> spice.Part:
+    """Latest fall of a data input before CLK rises, at each data slew of the constraint index
+    and CLK slew `column`, by bisection on the time from the input's 50 % point to CLK's. At the
+    right end the input is low before CLK starts to rise. At the wrong end it starts to fall
+    when Y, with the input held high, crosses 50 %, so Y has already passed 10 % VDD. A trial
+    ends 0.5 ns after the later of the input's fall and CLK's start: with the input low, the
+    rest of CLK's ramp cannot raise Y."""
     ctl, out, vdd = Control(), output_pin(cell).lower(), corner.vdd
-    ramp = ramp_ns(CONSTRAINT_SLEW_NS)
-    window = window_ns(CONSTRAINT_SLEW_NS, CONSTRAINT_LOAD_PF)
-    edge = 1.0
-    clock_half = (edge + ramp / 2) * 1e-9
-    stop = edge + 3 * window
-    for pin in data_pins(cell):
-        for levels in side_states(cell, pin):
-            key = f"{pin}_{state_name(levels)}"
-            sides = {p: wave(v * vdd, []) for p, v in levels.items()}
+    clock_ramp = ramp_ns(CONSTRAINT_SLEWS_NS[column])
+    sides = {p: wave(v * vdd, []) for p, v in levels.items()}
+    prefix = f"{pin}_{state_name(levels)}"
 
-            # CLK->Y delay with the input held high
-            ctl.run({CLOCK: wave(0, [(edge, vdd, ramp)]), pin: wave(vdd, []), **sides},
-                    CONSTRAINT_LOAD_PF, stop, step_ns(CONSTRAINT_SLEW_NS, CONSTRAINT_LOAD_PF))
-            ctl.measure(f"{key}_clock_delay",
-                        f"trig v(clk) val={vdd / 2:.6g} rise=1 targ v({out}) val={vdd / 2:.6g} rise=1")
-            ctl.lines.append(f"set delay = $&m{len(ctl.keys) - 1}")
+    # Y's 50 % point after CLK starts, the input held high
+    clock = wave(0, [(SETUP_LEAD_NS, vdd, clock_ramp)])
+    longest = SETUP_LEAD_NS + clock_ramp + window_ns(CONSTRAINT_SLEWS_NS[column], CONSTRAINT_LOAD_PF)
+    ctl.run({CLOCK: clock, pin: wave(vdd, []), **sides}, CONSTRAINT_LOAD_PF, longest,
+            setup_step_ns(CONSTRAINT_SLEWS_NS[column]))
+    ctl.measure(f"{prefix}_{column}_clock_delay",
+                f"trig v(clk) val={vdd / 2:.6g} rise=1 targ v({out}) val={vdd / 2:.6g} rise=1")
+    ctl.lines.append(f"set delay = $&m{len(ctl.keys) - 1}")
+    ctl.done()
+    ctl.lines.append(f"let after = $delay + {clock_ramp * 0.5e-9:.6e}")
+
+    for row, slew in enumerate(CONSTRAINT_SLEWS_NS):
+        key = f"{prefix}_{row}_{column}"
+        data_ramp = ramp_ns(slew)
+        clock_start = SETUP_LEAD_NS + data_ramp
+        clock_half = clock_start + clock_ramp / 2
+        clock = wave(0, [(clock_start, vdd, clock_ramp)])
+        step = setup_step_ns(min(slew, CONSTRAINT_SLEWS_NS[column]))
+        ctl.lines += [f"let right = {(data_ramp + clock_ramp) * 0.5e-9:.6e}",
+                      f"let wrong = {(clock_ramp - data_ramp) * 0.5e-9:.6e} - after"]
+        for label, offset in (("right", "right"), ("wrong", "wrong"),
+                              *[("step", "middle")] * BISECTION_STEPS):
+            if label == "step":
+                ctl.lines.append("let middle = (right + wrong) / 2")
+            ctl.lines += [f"let start = {clock_half * 1e-9:.6e} - {offset} - {data_ramp * 0.5e-9:.6e}",
+                          f"let end = start + {data_ramp * 1e-9:.6e}",
+                          f"let late = end - {clock_start * 1e-9:.6e}",
+                          f"let stop = {(clock_start + SETUP_SETTLE_NS) * 1e-9:.6e} + (late + abs(late)) / 2"]
+            falling = f"[ 0 {vdd:.6g} $&start {vdd:.6g} $&end 0 ]"
+            for source, vector in {CLOCK: clock, pin: falling, **sides}.items():
+                ctl.lines.append(f"alter @v{source.lower()}[pwl] = {vector}")
+            ctl.lines += [f"alter cl = {CONSTRAINT_LOAD_PF * 1e-12:.6e}",
+                          f"tran {step * 1e-9:.4e} $&stop",
+                          f"meas tran peak max v({out}) from={_at(clock_start)} to=$&stop"]
+            if label == "step":
+                ctl.lines += [f"if peak > {WRONG_Y * vdd:.6g}",
+                              "let wrong = middle",
+                              "else",
+                              "let right = middle",
+                              "end"]
+            else:
+                ctl.lines.append(f'echo "{spice.RESULT} {key}_{label}_peak $&peak"')
+                ctl.keys.append(f"{key}_{label}_peak")
             ctl.done()
-            ctl.lines += ["let right = 0.5 * $delay", "let wrong = -1.5 * $delay"]
-
-            # ends of the bracket, then the bisection
-            for label, offset in (("right", "right"), ("wrong", "wrong"),
-                                  *[("step", "middle")] * BISECTION_STEPS):
-                if label == "step":
-                    ctl.lines.append("let middle = (right + wrong) / 2")
-                ctl.lines += [f"let start = {clock_half:.6e} - {offset} - {ramp * 0.5e-9:.6e}",
-                              f"let stop = start + {ramp * 1e-9:.6e}"]
-                falling = f"[ 0 {vdd:.6g} $&start {vdd:.6g} $&stop 0 ]"
-                ctl.run({CLOCK: wave(0, [(edge, vdd, ramp)]), pin: falling, **sides},
-                        CONSTRAINT_LOAD_PF, stop, step_ns(CONSTRAINT_SLEW_NS, CONSTRAINT_LOAD_PF))
-                ctl.lines.append(f"meas tran peak max v({out}) from={_at(edge)} to={_at(stop)}")
-                if label == "step":
-                    ctl.lines += [f"if peak > {WRONG_Y * vdd:.6g}",
-                                  "let wrong = middle",
-                                  "else",
-                                  "let right = middle",
-                                  "end"]
-                else:
-                    ctl.lines.append(f'echo "{spice.RESULT} {key}_{label}_peak $&peak"')
-                    ctl.keys.append(f"{key}_{label}_peak")
-                ctl.done()
-            ctl.lines.append(f'echo "{spice.RESULT} {key}_setup $&right"')
-            ctl.keys.append(f"{key}_setup")
-    return spice.Part(f"{name}.setup", corner, [netlist], circuit(name, cell), ctl.lines, ctl.keys)
+        ctl.lines.append(f'echo "{spice.RESULT} {key}_setup $&right"')
+        ctl.keys.append(f"{key}_setup")
+    return spice.Part(f"{name}.setup_{prefix}_{column}", corner, [netlist], circuit(name, cell),
+                      ctl.lines, ctl.keys)
 
 
-def constraints(values: dict, cell: dict, vdd: float) -> dict:
-    """Falling-input constraints in ns. The setup is the largest over the side states. The hold
-    to CLK's fall is 0 at the 50 % points: Y falls with CLK whenever the input falls, so the
-    limit is the function's (an input that falls while CLK = 1 leaves Y = 1)."""
+def setup_parts(name, cell, corner, netlist) -> list:
+    return [setup_part(name, cell, corner, netlist, pin, levels, column)
+            for pin in data_pins(cell) for levels in side_states(cell, pin)
+            for column in range(len(CONSTRAINT_SLEWS_NS))]
+
+
+def constraints(results: dict, name: str, cell: dict, vdd: float) -> dict:
+    """Falling-input constraints in ns. The setup is a table over the data pin's slew (rows) and
+    CLK's (columns), the largest over the side states at each point. The hold to CLK's fall is
+    0 at the 50 % points: Y falls with CLK whenever the input falls, so the limit is the
+    function's (an input that falls while CLK = 1 leaves Y = 1)."""
     table = {}
+    size = len(CONSTRAINT_SLEWS_NS)
     for pin in data_pins(cell):
-        setups = {}
-        for levels in side_states(cell, pin):
-            key = f"{pin}_{state_name(levels)}"
-            if values[f"{key}_right_peak"] > WRONG_Y * vdd or \
-                    values[f"{key}_wrong_peak"] < WRONG_Y * vdd:
-                raise spice.SimulationError(f"{key}: the setup bracket holds no boundary")
-            setups[key] = values[f"{key}_setup"] * 1e9
-        table[pin] = {"setup_rising": worst(setups)[1], "hold_falling": 0.0}
+        setup = [[None] * size for _ in range(size)]
+        for row in range(size):
+            for column in range(size):
+                setups = {}
+                for levels in side_states(cell, pin):
+                    prefix = f"{pin}_{state_name(levels)}"
+                    values = results[f"{name}.setup_{prefix}_{column}"]
+                    key = f"{prefix}_{row}_{column}"
+                    if values[f"{key}_right_peak"] > WRONG_Y * vdd or \
+                            values[f"{key}_wrong_peak"] < WRONG_Y * vdd:
+                        raise spice.SimulationError(f"{key}: the setup bracket holds no boundary")
+                    setups[key] = values[f"{key}_setup"] * 1e9
+                setup[row][column] = worst(setups)[1]
+        table[pin] = {"setup_rising": setup, "hold_falling": 0.0}
     return table
 
 
@@ -390,7 +424,7 @@ def parts(name: str, cell: dict, corner, netlist) -> list:
             *[data_part(name, cell, corner, netlist, pin) for pin in data_pins(cell)],
             capacitance_part(name, cell, corner, netlist),
             leakage_part(name, cell, corner, netlist),
-            setup_part(name, cell, corner, netlist)]
+            *setup_parts(name, cell, corner, netlist)]
 
 
 @missing_values
@@ -406,7 +440,8 @@ def assemble(name: str, cell: dict, corner, results: dict) -> dict:
                      "timing_type": "combinational_rise",
                      **arc_tables(results[f"{name}.{pin}"], pin, side_states(cell, pin), vdd, "rise")})
     return {"cell": name, "corner": corner.name, "vdd": vdd, "temp": corner.temp,
-            "constraints": constraints(results[f"{name}.setup"], cell, vdd),
+            "constraints": constraints(results, name, cell, vdd),
+            "constraint_slews_ns": list(CONSTRAINT_SLEWS_NS),
             "slews_ns": list(SLEWS_NS), "loads_pf": list(LOADS_PF),
             "function": cell["function"], "output": output_pin(cell), "arcs": arcs,
             "pins": capacitances(results[f"{name}.capacitance"], cell, vdd),

@@ -634,34 +634,35 @@ run, an unparsed line or a missing measurement stops the build.
 | internal energy | energy from VDD over the edge's window, less leakage and, on a rise, the charge the load took |
 | pin capacitance | charge over swing during the input's ramp, the largest over the states of the other inputs; a data input falls only in precharge. The ramp alone is taken because the twin cell's inputs keep drawing current through their twins after the edge |
 | leakage | operating point in each input state, with the dynamic node at the level that precharge and evaluation leave; the power of VDD and of every input held at VDD |
-| falling-input setup | latest fall of A or B before CLK rises that keeps Y below 10 % VDD, by 8 bisection steps at slew 0.3294 ns and load 0.0648 pF |
+| falling-input setup | latest fall of A or B before CLK rises that keeps Y below 10 % VDD, on the kit's 4 x 4 constraint grid (A or B slew by CLK slew, 0.0186 to 2.5074 ns) at the least load, 1 fF, where Y rises soonest; 12 bisection steps between the input low before CLK starts and the input starting to fall as Y crosses 50 % |
 | falling-input hold | 0 at the 50 % points: Y falls with CLK wherever the input's fall lies, so an input falling before CLK is only wrong by the function |
 
 The corners are the locked typ_1p20V_25C (tt, 1.2 V, 25 C) and slow_1p08V_125C (ss, 1.08 V,
-125 C). These figures are read from lib/ as committed with the issue that added the twin and
-INT cells, at 0.0966 ns input slew and 0.0234 pF load, the point that the Verilog specify delays
-use.
+125 C). These figures are read from the Liberty in lib/ as regenerated when the falling-input
+setup became a table. Delays, energy and capacitance are at 0.0966 ns input slew and 0.0234 pF
+load, the point that the Verilog specify delays use, and the setup at the fastest slews.
 
 | figure | dom, tt | twin, tt | INT, tt | dom, ss | twin, ss | INT, ss |
 |---|---|---|---|---|---|---|
-| CLK->Y rise, fall (ps) | 206.1, 152.3 | 257.0, 169.1 | 238.9, 172.8 | 317.3, 222.4 | 400.0, 249.7 | 373.8, 255.8 |
-| A->Y, B->Y rise (ps) | 204.3, 200.0 | 260.8, 266.0 | 237.1, 242.7 | 311.3, 300.8 | 399.8, 403.0 | 368.5, 368.1 |
-| internal energy, CLK rise plus fall (fJ) | 20.0 | 23.8 | 34.5 | 16.1 | 19.3 | 27.6 |
-| capacitance A, B, CLK (fF) | 1.59, 1.24, 2.54 | 14.87, 6.69, 2.99 | 1.50, 6.66, 5.92 | 1.52, 1.13, 2.36 | 9.65, 4.84, 2.74 | 1.44, 4.64, 5.44 |
+| CLK->Y rise, fall (ps) | 206.7, 152.6 | 257.1, 169.2 | 238.8, 172.8 | 318.3, 222.9 | 400.2, 249.8 | 373.6, 255.7 |
+| A->Y, B->Y rise (ps) | 204.9, 201.0 | 260.9, 266.1 | 237.0, 242.6 | 312.2, 302.5 | 400.0, 403.1 | 368.3, 367.9 |
+| internal energy, CLK rise plus fall (fJ) | 20.1 | 23.8 | 34.4 | 16.2 | 19.3 | 27.6 |
+| capacitance A, B, CLK (fF) | 1.43, 1.27, 2.42 | 14.87, 6.69, 2.99 | 1.50, 6.66, 5.93 | 1.37, 1.15, 2.25 | 9.65, 4.84, 2.74 | 1.44, 4.64, 5.44 |
 | leakage, mean of 8 states (pW) | 121 | 2.98e7 | 164 | 553 | 1.44e7 | 719 |
-| setup of A, B falling to CLK rising (ps) | -310, -332 | -371, -397 | -337, -365 | -397, -416 | -475, -497 | -436, -462 |
+| setup of A, B falling to CLK rising, slews 0.0186 ns (ps) | -64.0, -68.7 | -96.4, -101.9 | -80.8, -86.6 | -99.2, -105.5 | -153.9, -161.4 | -128.7, -136.9 |
+| setup of A, B, slews 2.5074 ns (ps) | -1476, -1552 | -1869, -2119 | -1514, -1679 | -1758, -1824 | -2116, -2305 | -1814, -1946 |
 
 The twin's large input capacitance and leakage come from its twins. An input that rises while
 X is still high drives current through its twin into the stack until X falls, and what flows
 during the ramp is counted. The INT cell's B carries MNT1's drain, and its CLK the CLKB
-inverter. The dom cell's capacitances are about 0.2 fF lower than before, because the charge is
-now taken over the input's ramp alone; sign-off's `arcs` check, which simulates each pin in its
-own way, passes on all three cells at both corners.
+inverter.
 
-The side keep-out redrew swante_dom_and2_1 at 5 sites and widened swante_int_and2_1 to 10.
-In the Liberty recharacterised with that change, CLK->Y rise at the point above moved from
-206.1 to 206.5 ps for swante_dom_and2_1 and not at all for swante_int_and2_1, whose drawing
-is the same but wider.
+A negative setup lets the input fall after CLK's 50 % point. The fall may come later with slower
+edges, because a slow input starts to fall earlier for the same 50 % point, and a slow CLK
+delays the evaluation. Each table's largest value is at its fastest slews. Sign-off does not
+re-simulate non-sequential constraints, so tests/test_constraints.py checks the tables by a
+second simulation. It runs every domino cell and pin at both corners at the fastest slews and
+at 0.3294 ns, between the table's points, and swante_dom_and2_1 at one unequal pair of slews.
 
 reports/kit-comparison.md sets the delays and energy against the kit's sg13g2_and2_1 at the same
 grid points.
@@ -743,7 +744,7 @@ are committed. Sign-off's `rebuilt` check compares the two.
 | whatif | whatif-cells, test-whatif, whatif | `whatif` (the DICE what-if pairs' drain distance, and each what-if built again under hash seed 1 against build/whatif), then the what-if sign-off |
 | block | block, test-block | `block` (the power-grid via step's removals in the routed block against the clash test) |
 | orfs | test-orfs, orfs | `orfs` (swante.mk read through ORFS's Makefile: views, a hook kept, a hook set too late), then the ORFS demo and its sign-off |
-| characterise | views, test-characterised | `characterised` (the second simulation of a falling-input constraint, and the latch's last failing setup value run again) |
+| characterise | views, test-characterised | `characterised` (the second simulation of the falling-input setup tables, and the latch's last failing setup value run again) |
 | signoff | signoff | |
 
 The machine must provide python3 (3.11), GNU make, OpenROAD, KLayout, Magic, Netgen, ngspice,
