@@ -172,10 +172,10 @@ that is seen at once, and low when the error stays at one point of a figure.
        and sign-off does not re-simulate them.
      - medium
      - Falling edges only. The setup is a 4 x 4 table on the kit's constraint grid at 1 fF,
-       where Y rises soonest, because STA applies it at every slew and load. It takes 12
-       bisection steps from the input low before CLK starts to the input starting to fall as Y
-       crosses 50 %, with a wrong Y above 10 % VDD, and 2,736 runs at both corners. The hold
-       is not bisected. Y falls with CLK wherever the input's fall lies, so the hold is the
+       where Y rises soonest, in place of the plan's scalar (section 7), because STA applies
+       it at every slew and load. It takes 12 bisection steps from the input low before CLK
+       starts to the input starting to fall as Y crosses 50 %, with a wrong Y above 10 % VDD,
+       and 2,736 runs at both corners. The hold is not bisected. Y falls with CLK wherever the input's fall lies, so the hold is the
        function's, 0 at the 50 % points.
      - tests/test_constraints.py: second simulation of the setup at the fastest slews for A
        and B of every domino cell at tt and ss, 5 % or 2 ps either side and at 0.3 pF, at

@@ -316,3 +316,23 @@ signoff/pending keeps listing them with the whatif and orfs steps.
 | characterise | 162.3 | 879.1 | 30 + 4 |
 | signoff run | 142.9 | 381.6 | 11 + 4 (study) + 6 (faults) |
 | whole run | about 1088 | about 2367 | 120 |
+
+## Commit e09d38a
+
+One clean-clone run on 8 CPUs ended with SIGNOFF PASS and 14 checks. The characterise step
+now takes the domino falling-input setup as 4 x 4 tables (48 ngspice sessions, 2,736 runs at
+both corners) and their second simulation, 31 characterised tests. It took 1086.2 s of CPU,
+18.1 of its 34 core-minutes. In a work-tree run on 8 workers the setup sessions alone took
+198 s of CPU, inside their 4 core-minutes.
+
+| step | wall, 8 CPUs (s) | CPU, 8 CPUs (s) | target (core-minutes) |
+|---|---|---|---|
+| install | 55.8 | 54.2 | 2 |
+| unit tests | 101.8 | 112.3 | 2 |
+| cells | 67.5 | 71.9 | 3 |
+| whatif | 227.0 | 259.2 | 3 |
+| routed block | 25.0 | 78.4 | 3 |
+| orfs | 213.8 | 423.5 | 6 |
+| characterise | 240.3 | 1086.2 | 30 + 4 |
+| signoff run | 126.6 | 359.3 | 11 + 4 (study) + 6 (faults) |
+| whole run | about 1058 | about 2445 | 120 |
