@@ -121,12 +121,15 @@ class Control:
     def __init__(self):
         self.lines, self.keys = [], []
 
-    def run(self, sources: dict, load_pf: float, stop_ns: float, step: float):
-        """A transient that runs a little past stop_ns, so that a measure at stop_ns is inside."""
+    def drive(self, sources: dict, load_pf: float):
         for pin, vector in sources.items():
             self.lines.append(f"alter @v{pin.lower()}[pwl] = {vector}")
-        self.lines += [f"alter cl = {load_pf * 1e-12:.6e}",
-                       f"tran {step * 1e-9:.4e} {(stop_ns + 0.1) * 1e-9:.6e}"]
+        self.lines.append(f"alter cl = {load_pf * 1e-12:.6e}")
+
+    def run(self, sources: dict, load_pf: float, stop_ns: float, step: float):
+        """A transient that runs a little past stop_ns, so that a measure at stop_ns is inside."""
+        self.drive(sources, load_pf)
+        self.lines.append(f"tran {step * 1e-9:.4e} {(stop_ns + 0.1) * 1e-9:.6e}")
 
     def measure(self, key: str, statement: str):
         name = f"m{len(self.keys)}"
@@ -367,10 +370,8 @@ def setup_part(name, cell, corner, netlist, pin, levels, column) -> spice.Part:
                           f"let late = end - {clock_start * 1e-9:.6e}",
                           f"let stop = {(clock_start + SETUP_SETTLE_NS) * 1e-9:.6e} + (late + abs(late)) / 2"]
             falling = f"[ 0 {vdd:.6g} $&start {vdd:.6g} $&end 0 ]"
-            for source, vector in {CLOCK: clock, pin: falling, **sides}.items():
-                ctl.lines.append(f"alter @v{source.lower()}[pwl] = {vector}")
-            ctl.lines += [f"alter cl = {CONSTRAINT_LOAD_PF * 1e-12:.6e}",
-                          f"tran {step * 1e-9:.4e} $&stop",
+            ctl.drive({CLOCK: clock, pin: falling, **sides}, CONSTRAINT_LOAD_PF)
+            ctl.lines += [f"tran {step * 1e-9:.4e} $&stop",
                           f"meas tran peak max v({out}) from={_at(clock_start)} to=$&stop"]
             if label == "step":
                 ctl.lines += [f"if peak > {WRONG_Y * vdd:.6g}",
