@@ -203,3 +203,19 @@ def table(group: Group, kind: str, library: Group | None = None):
         if len(row) != len(indices[1]):
             raise ValueError(f"{where} row {i + 1} has {len(row)} values for {len(indices[1])} index_2 points")
     return indices[0], indices[1], rows
+
+
+def interpolate(index_1, index_2, values, x: float, y: float) -> float:
+    """Bilinear value of a table at (x, y), as STA reads it between the points. A point off
+    the index is refused, not extrapolated."""
+    def place(index, value, name):
+        if len(index) < 2 or not index[0] <= value <= index[-1]:
+            raise ValueError(f"{value:g} lies outside {name} {list(index)}")
+        k = max(n for n in range(len(index) - 1) if index[n] <= value)
+        return k, (value - index[k]) / (index[k + 1] - index[k])
+
+    (row, down), (column, across) = place(index_1, x, "index_1"), place(index_2, y, "index_2")
+    return (values[row][column] * (1 - down) * (1 - across)
+            + values[row + 1][column] * down * (1 - across)
+            + values[row][column + 1] * (1 - down) * across
+            + values[row + 1][column + 1] * down * across)

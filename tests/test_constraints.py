@@ -34,16 +34,8 @@ def setup_ns(corner, cell, pin, row, column):
 
 
 def interpolated_ns(values, data_slew, clock_slew):
-    """Bilinear between the table's points, as STA reads it."""
     slews = charz.CONSTRAINT_SLEWS_NS
-
-    def place(slew):
-        k = max(n for n in range(len(slews) - 1) if slews[n] <= slew)
-        return k, (slew - slews[k]) / (slews[k + 1] - slews[k])
-
-    (row, down), (column, across) = place(data_slew), place(clock_slew)
-    return (values[row][column] * (1 - down) * (1 - across) + values[row + 1][column] * down * (1 - across)
-            + values[row][column + 1] * (1 - down) * across + values[row + 1][column + 1] * down * across)
+    return liberty_reader.interpolate(slews, slews, values, data_slew, clock_slew)
 
 
 def test_interpolation_by_hand():

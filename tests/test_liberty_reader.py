@@ -76,3 +76,22 @@ def test_missing_arcs_fail():
                  lambda: liberty.power(cell, "Z", "A"), lambda: liberty.table(cell, "cell_rise")):
         with pytest.raises(ValueError):
             call()
+
+
+# INTERPOLATION
+
+INDEX_1, INDEX_2 = [0.1, 0.3, 0.7], [1.0, 2.0]
+VALUES = [[0.0, 1.0], [2.0, 4.0], [6.0, 12.0]]
+
+
+@pytest.mark.parametrize("x, y, value", [(0.1, 1.0, 0.0), (0.1, 2.0, 1.0), (0.3, 1.0, 2.0),
+                                         (0.2, 1.5, 1.75), (0.7, 2.0, 12.0), (0.5, 1.0, 4.0),
+                                         (0.5, 1.25, 5.0)])
+def test_interpolate_by_hand(x, y, value):
+    assert liberty.interpolate(INDEX_1, INDEX_2, VALUES, x, y) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("x, y", [(0.0999, 1.5), (0.7001, 1.5), (0.2, 0.999), (0.2, 2.001)])
+def test_interpolate_off_the_index_fails(x, y):
+    with pytest.raises(ValueError, match="outside index_"):
+        liberty.interpolate(INDEX_1, INDEX_2, VALUES, x, y)
