@@ -112,6 +112,25 @@ def test_storage(dice):
         ".nodeset v(xdut.x1)=0 v(xdut.x2)={vdd} v(xdut.x3)=0 v(xdut.x4)={vdd}"
 
 
+def test_write_sources(dice):
+    assert [latch.inversions(dice, net) for net in ("D", "DN", "DB")] == [0, 1, 2]
+
+
+@pytest.mark.parametrize("source", ["X2", "GATE", "Q"])
+def test_write_from_a_node_that_is_no_buffer_fails(dice, source):
+    devices = {name: dict(device) for name, device in dice["devices"].items()}
+    devices["MW1"]["s"] = source
+    with pytest.raises(ValueError, match="inverter chain"):
+        latch.storage({**dice, "devices": devices}, 0)
+
+
+def test_write_of_the_wrong_sense_fails(dice):
+    devices = {name: dict(device) for name, device in dice["devices"].items()}
+    devices["MW1"]["s"] = "DN"
+    with pytest.raises(ValueError, match="in pairs"):
+        latch.storage({**dice, "devices": devices}, 0)
+
+
 def test_output_on_the_wrong_node(dice):
     devices = {name: dict(device) for name, device in dice["devices"].items()}
     devices["MN_Q"]["g"] = devices["MP_Q"]["g"] = "X1"
@@ -465,7 +484,8 @@ def test_unsettled_arc_fails(dice, key, level, match):
 @pytest.mark.characterised
 def test_first_wrong_setup_fails(dice, tmp_path):
     """The failing end of the setup search for D rising at the fastest slews, simulated again on
-    the extracted cell, leaves the old value in the latch; the passing end writes."""
+    the extracted cell, gives a wrong Q: the old value kept, or Q back across 50 % after GATE
+    closes. The passing end writes cleanly."""
     result = json.loads((ROOT / "build" / "charz" / TYPICAL.name / f"{NAME}.json").read_text())
     passing, failing = result["constraint_brackets"]["D"]["setup_falling"]["rise_constraint"][0][0]
     assert result["constraints"]["D"]["setup_falling"]["rise_constraint"][0][0] == passing
@@ -479,12 +499,14 @@ def test_first_wrong_setup_fails(dice, tmp_path):
                             lambda parts: spice.run_parts(parts, tmp_path, 2), 2)
     assert verdicts == [False, True]
 
-    # Q itself at the end of each run: the old 0 kept, then the new 1
+    # Q itself in each run: wrong at the failing end, the new 1 without a glitch at the passing end
     runs = [latch.constraint_run(dice, corner.vdd, f"again{n}", "setup", "rise", (0, 0), value)
             for n, value in enumerate((failing, passing))]
     parts = latch.make_parts("again", NAME, dice, corner, netlist, runs, 1)
     values = {}
     for found in spice.run_parts(parts, tmp_path / "again", 1).values():
         values.update(found)
-    assert values["again0_yend"] < 0.1 * corner.vdd
-    assert values["again1_yend"] > 0.9 * corner.vdd
+    print(f"\nfailing end {failing:.4f} ns: Q ends at {values['again0_yend']:.3f} V, "
+          f"crosses back {values['again0_back']:g}")
+    assert values["again0_yend"] < 0.1 * corner.vdd or values["again0_back"] == 1
+    assert values["again1_yend"] > 0.9 * corner.vdd and values["again1_back"] == 0

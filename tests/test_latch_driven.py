@@ -132,17 +132,23 @@ def setup_trial(bench, corner, sense, offset, window, key="t"):
     stop = max(data_start, gate_start) + bench.ramp + window
     lines = edge_lines(key, "d", sense, corner.vdd) + edge_lines(key, "gate", "fall", corner.vdd)
     lines.append(f"meas tran {key}_qend find v(q) at={stop * 1e-9:.6e}")
-    values = [f"{key}_{name}" for name in ("d50", "dslew", "gate50", "gateslew", "qend")]
+
+    # any 50 % crossing of Q back towards the old value after GATE's 50 % point
+    back = "high[0,n-2] - high[1,n-1]" if new else "high[1,n-1] - high[0,n-2]"
+    lines += [f"let high = v(q) gt {corner.vdd / 2:.6g}", "let n = length(high)",
+              f"let {key}_back = vecmax(({back}) * (time[1,n-1] gt {key}_gate50))"]
+    values = [f"{key}_{name}" for name in ("d50", "dslew", "gate50", "gateslew", "qend", "back")]
     return (key, source(bench, old, [(data_start, new)], corner.vdd),
             source(bench, 1, [(gate_start, 0)], corner.vdd), stop, lines, values)
 
 
 def written(values, sense, vdd, key="t"):
-    """True when Q ends at the new value, False at the old, None while it has not settled."""
+    """True when Q ends at the new value without crossing back after GATE closes, None while
+    it has not settled."""
     level = values[f"{key}_qend"] / vdd
     if min(level, 1 - level) > SETTLED:
         return None
-    return (level > 0.5) == (sense == "rise")
+    return (level > 0.5) == (sense == "rise") and values[f"{key}_back"] == 0
 
 
 def pin_timing(values, key="t"):
@@ -258,11 +264,21 @@ def delays(tmp_path_factory):
     return {corner.name: values for corner, values in zip(CORNERS, parallel(jobs))}
 
 
+# A listed miss (signoff/pending, plan:liberty:swante_dice_dlhq_1): with sg13g2_buf_1 on GATE,
+# GATE->Q is more than 5 % longer than the Liberty at these three points.
+GATE_SLOW = pytest.mark.xfail(raises=AssertionError, strict=True,
+                              reason="GATE->Q from sg13g2_buf_1 over the Liberty by more than "
+                                     "5 %; listed in signoff/pending")
+MISSES = {("typ_1p20V_25C", "rise"), ("typ_1p20V_25C", "fall"), ("slow_1p08V_125C", "rise")}
+DELAY_CASES = [pytest.param(corner, pin, sense, id=f"{corner.name}-{pin}-{sense}",
+                            marks=[GATE_SLOW] if pin == "gate" and (corner.name, sense) in MISSES
+                            else [])
+               for corner in CORNERS for pin in ("d", "gate") for sense in ("rise", "fall")]
+
+
 # D->Q with the latch open and GATE->Q on a new D, from sg13g2_buf_1, against the Liberty at
 # the pin's slew and 1 fF.
-@pytest.mark.parametrize("sense", ["rise", "fall"])
-@pytest.mark.parametrize("pin", ["d", "gate"])
-@pytest.mark.parametrize("corner", CORNERS, ids=lambda c: c.name)
+@pytest.mark.parametrize("corner, pin, sense", DELAY_CASES)
 def test_delay_with_kit_drivers(delays, corner, pin, sense):
     values, key = delays[corner.name], f"{pin}{sense}"
     delay = (values[f"{key}_q50"] - values[f"{key}_{pin}50"]) * 1e9

@@ -592,9 +592,17 @@ def test_contact_activ_reaches_a_gate_held_apart(stem, name, pmos):
     assert activ_gaps(rows) == []
 
 
+# In the DICE latch the two-finger MP_DI holds MN_DI's VSS contact apart from its gate, and MP3
+# stands apart from its stacked X3 contact as in the wide-writes latch.
+def test_latch_contacts_held_apart_reach_their_gates_as_drawn():
+    rows = placer.prepare(DLHQ, cells.cells()[DLHQ], dice_layout.latch_plan()).rows
+    assert sorted(activ_gaps(rows, drawn=False)) == [("lower", "MN_DI", "VSS"),
+                                                     ("upper", "MP3", "X3")]
+    assert activ_gaps(rows) == []
+
+
 def test_library_contacts_reach_their_gates_as_placed():
-    plans = {DOMINO: domino.plan(), TWIN: domino.twin_plan(), INT: domino.int_plan(),
-             DLHQ: dice_layout.latch_plan()}
+    plans = {DOMINO: domino.plan(), TWIN: domino.twin_plan(), INT: domino.int_plan()}
     for name, plan in plans.items():
         assert activ_gaps(placer.prepare(name, cells.cells()[name], plan).rows, False) == []
 
@@ -603,7 +611,7 @@ def test_library_contacts_reach_their_gates_as_placed():
 
 def test_dice_latch_is_wired(dlhq):
     assert dlhq.width == pytest.approx(cells.cells()[DLHQ]["width_sites"] * 0.48)
-    assert sorted(dlhq.trunk_x) == ["D", "DN", "GATE", "X1", "X2", "X3", "X4"]
+    assert sorted(dlhq.trunk_x) == ["DB", "DI", "DN", "GATE", "X1", "X2", "X3", "X4"]
 
 
 @pytest.mark.parametrize("pair", [("X1", "X3"), ("X2", "X4")])

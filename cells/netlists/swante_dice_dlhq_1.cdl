@@ -6,10 +6,12 @@
 * Node pairs that must not be hit together: X1 with X3, and X2 with X4. Each pair holds one
 * level, so flipping both leaves the ring in the other state. The layout places X1 and X2 in the
 * lower row and X3 and X4 in the upper row, with the pMOS drains of each pair at opposite ends.
-* Writes: nMOS pass devices drive D into X1 and X3 and DN = !D into X2 and X4 while GATE = 1. A
-* node written low leads, because a pass nMOS carries a 0 at full strength against the node's
-* 0.30 um pMOS, and the nodes written high then follow through the ring. D drives MW1 and MW3
-* directly, so the D pin sees X1 and X3 through them while GATE = 1.
+* Writes: nMOS pass devices drive DB = D into X1 and X3 and DN = !D into X2 and X4 while
+* GATE = 1. A node written low leads, because a pass nMOS carries a 0 at full strength against
+* the node's 0.30 um pMOS, and the nodes written high then follow through the ring.
+* D is buffered: DN = !D from one inverter and DB = D from two (D -> DI -> DB), so the D pin
+* sees only gates and no write current flows through the cell that drives D. DI feeds only the
+* DB inverter, because a write source is held back by the ring while it writes.
 * Q is inverted from X4 (X4 = !D), so the output load never sits on a storage node.
 .SUBCKT swante_dice_dlhq_1 Q D GATE VDD VSS
 *.PININFO D:I GATE:I Q:O VDD:B VSS:B
@@ -21,12 +23,16 @@ MP3 X3 X2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 MN3 X3 X4 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 MP4 X4 X3 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
 MN4 X4 X1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-MW1 X1 GATE D VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-MW2 X2 GATE DN VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-MW3 X3 GATE D VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-MW4 X4 GATE DN VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+MW1 X1 GATE DB VSS sg13_lv_nmos w=0.60u l=0.13u ng=2 m=1
+MW2 X2 GATE DN VSS sg13_lv_nmos w=0.60u l=0.13u ng=2 m=1
+MW3 X3 GATE DB VSS sg13_lv_nmos w=0.60u l=0.13u ng=2 m=1
+MW4 X4 GATE DN VSS sg13_lv_nmos w=0.60u l=0.13u ng=2 m=1
 MN_DN DN D VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=2 m=1
-MP_DN DN D VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
+MP_DN DN D VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=2 m=1
+MN_DI DI D VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+MP_DI DI D VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=2 m=1
+MN_DB DB DI VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=2 m=1
+MP_DB DB DI VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=2 m=1
 MN_Q Q X4 VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=2 m=1
 MP_Q Q X4 VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=2 m=1
 .ENDS swante_dice_dlhq_1

@@ -37,12 +37,30 @@ def pins(cell: dict) -> tuple:
     return latch["data_in"], latch["enable"], outputs[0]
 
 
+def inversions(cell: dict, net: str) -> int:
+    """Inverters between the data pin and net, each an nMOS to VSS and a pMOS to VDD on one
+    gate."""
+    data = pins(cell)[0]
+    count, seen = 0, set()
+    while net != data:
+        drivers = [d for d in cell["devices"].values() if d["d"] == net]
+        gates = {d["g"] for d in drivers}
+        rails = sorted((d["kind"], d["s"]) for d in drivers)
+        if net in seen or len(gates) != 1 or rails != [("nmos", "VSS"), ("pmos", "VDD")]:
+            raise ValueError(f"{net} is neither {data} nor an inverter chain from it")
+        seen.add(net)
+        net, count = gates.pop(), count + 1
+    return count
+
+
 def storage(cell: dict, stored: int) -> dict:
     """Level of each storage node while the latch holds `stored`: a node that the enable's pass
-    device writes from the data pin holds the data, the others its inverse."""
+    device writes from the data pin or an even number of inverters after it holds the data,
+    the others its inverse."""
     data, enable, output = pins(cell)
     passes = [d for d in cell["devices"].values() if d["kind"] == "nmos" and d["g"] == enable]
-    levels = {d["d"].lower(): stored if d["s"] == data else 1 - stored for d in passes}
+    levels = {d["d"].lower(): stored if inversions(cell, d["s"]) % 2 == 0 else 1 - stored
+              for d in passes}
     if len(levels) != 4 or sorted(levels.values()) != [0, 0, 1, 1]:
         raise ValueError(f"expected four storage nodes written in pairs, found {levels}")
     driver = {d["g"].lower() for d in cell["devices"].values() if output in (d["d"], d["s"])}
@@ -65,9 +83,9 @@ def window_ns(slew_ns: float, load_pf: float) -> float:
 
 
 def arc_step_ns(slew_ns: float, load_pf: float) -> float:
-    """Largest time step of an arc run, three times the domino's: delays move by less than
-    1 ps at the fastest slew and 0.25 % at the largest load."""
-    return 3 * step_ns(slew_ns, load_pf)
+    """Largest time step of an arc run, the domino's: at the slowest input and 1 fF, Q's
+    transition at tt lies within 0.3 ps of a run with a 1 ps step."""
+    return step_ns(slew_ns, load_pf)
 
 
 def constraint_step_ns(data_ramp: float, enable_ramp: float) -> float:

@@ -1,4 +1,4 @@
-* swante_whatif_dice_wide_writes: swante_dice_dlhq_1 with two-finger write devices, a what-if schematic
+* swante_whatif_dice_wide_writes: the DICE latch with D unbuffered and two-finger write devices, a what-if schematic
 .SUBCKT swante_whatif_dice_wide_writes Q D GATE VDD VSS
 *.PININFO D:I GATE:I Q:O VDD:B VSS:B
 MP1 X1 X4 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1

@@ -1,7 +1,7 @@
 # what-if table: the DICE latch with two-finger write devices, not a library cell
 
 [cells.swante_whatif_dice_wide_writes]
-about = "swante_dice_dlhq_1 with each of its four write nMOS MW1 to MW4 drawn as two fingers of 0.30 um, at 15 sites"
+about = "the DICE latch with D unbuffered (D writing X1 and X3 directly) and each of its four write nMOS MW1 to MW4 drawn as two fingers of 0.30 um, at 15 sites"
 family = "dice"
 order = "central"
 row = true

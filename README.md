@@ -12,7 +12,7 @@ abuts the kit's sg13g2_stdcell cells, and it is placed and routed by OpenROAD in
 | swante_dom_and2_1 | footed domino AND2 with a weak keeper, Y = CLK & A & B | 2.40 x 7.56 | layout, LEF, Liberty (tt, ss), Verilog, routed block |
 | swante_twin_and2_1 | swante_dom_and2_1 with a twin nMOS for MN_B and MN_A | 4.80 x 7.56 | layout, LEF, Liberty (tt, ss), Verilog, routed block |
 | swante_int_and2_1 | swante_dom_and2_1 with the INT paper's MNT1 to MNT4 and a CLKB inverter | 4.80 x 7.56 | layout, LEF, Liberty (tt, ss), Verilog, routed block, phase bench |
-| swante_dice_dlhq_1 | DICE latch, transparent while GATE = 1, Q = D | 6.72 x 7.56 | layout, LEF, Liberty (tt, ss), Verilog, routed block |
+| swante_dice_dlhq_1 | DICE latch, transparent while GATE = 1, Q = D | 9.60 x 7.56 | layout, LEF, Liberty (tt, ss), Verilog, routed block |
 
 The domino cells precharge while CLK = 0 (Y = 0) and evaluate while CLK = 1. A data input may
 rise during evaluation but must not fall once the function was true, because the dynamic node
@@ -103,33 +103,46 @@ so a strike on both nodes of such a pair flips the latch. The CDL header names t
 
 | pin | direction | use |
 |---|---|---|
-| D | input | data, drives the pass devices of X1 and X3 and the DN inverter |
-| GATE | input | transparent at 1, holds at 0 |
+| D | input | data, drives only the gates of the DI and DN inverters |
+| GATE | input | transparent at 1, holds at 0; drives the four write nMOS |
 | Q | output | inverted from X4 (Q = D) |
 | VDD, VSS | inout | rails as in the domino cells |
 
-While GATE = 1, nMOS pass devices write D into X1 and X3 and DN = !D into X2 and X4. The nodes
-written low lead, because a pass nMOS carries a 0 at full strength against the node's 0.30 um
-pMOS, and the ring then raises the other two. D drives MW1 and MW3 without a buffer, so the D pin
-sees X1 and X3 through them while GATE = 1, and its Liberty capacitance is the larger of the two
-GATE states. A buffered D (a second inverter that writes X1 and X3) was tried and dropped. With
-DN as that inverter's input, DN must rise on a falling D against X2 and X4, which hold it low
-through MW2 and MW4. A schematic run at tt with a 0.42 um DN inverter left DN at 0.29 V, and it
-took a 1.12 um pMOS there to write at every corner. A second inverter from D instead needs a
-second D gate column. The placer refused every such arrangement given to it, at 13 to 18
-sites. Every device is 0.30 um wide except MN_DN and the Q inverter, which have two fingers of
-0.30 um. A wider finger widens its band and narrows the row's zone between the bands, and the
-placer then found no wiring for the seven trunks. Q's pMOS is therefore 0.60 um, about half the
-kit's sg13g2_dlhq_1 output pMOS. MN_DN has two fingers because with one it pulls DN only to
-0.28 V while the ring's two pMOS hold X2 and X4 high through MW2 and MW4. A D->Q run on the
-extracted cell at tt (20 ps D edge, 5 fF load, D rising while GATE = 1) gave 431 ps with one
-finger at 13 sites and 225 ps with the cell as drawn now.
+While GATE = 1, nMOS pass devices write DB = D into X1 and X3 and DN = !D into X2 and X4. The
+nodes written low lead, because a pass nMOS carries a 0 at full strength against the node's
+0.30 um pMOS, and the ring then raises the other two. D is buffered inside the cell: one
+inverter gives DN, and two (D -> DI -> DB) give DB. The write current therefore flows through
+the cell's own inverters, never through the cell that drives D. DI drives nothing but the DB
+inverter, because a write source that also fed the next inverter would be held back by the
+ring. The write nMOS are 0.60 um (two fingers), the DN and DB inverters 0.60 um nMOS and
+pMOS, and DI 0.30 um nMOS and 0.60 um pMOS, all in fingers of 0.30 um. A wider finger widens
+its band and narrows the zone between the bands, and the placer then found no wiring. The ring
+devices stay at 0.30 um and Q's inverter at 0.60 um.
 
-X1 and X2 with MW1, MW2 and the DN inverter are placed in the lower row, X3, X4, MW3, MW4 and the Q
-inverter in the upper row. The pMOS drains of each pair sit at opposite ends of the cell. The
-nearest drain Activ of X1 and X3 are 4.027 um apart and those of X2 and X4 4.162 um, against the
-3.78 um aim (the `built` test in tests/test_routing.py on the GDS of `make cells`). The
-critical-charge benches that measure the pairs are still in signoff/pending.
+The cell is 20 sites wide. X1 and X2 with MW1, MW2 and the DI and DN inverters are placed in the
+lower row, X3, X4, MW3, MW4 and the DB and Q inverters in the upper row. The pMOS drains of each
+pair sit at opposite ends of the cell. The nearest drain Activ of X1 and X3 are 6.300 um apart
+and those of X2 and X4 6.826 um, against the 3.78 um aim (the `built` test in
+tests/test_routing.py on the GDS of `make cells`). The critical-charge benches that measure the
+pairs are still in signoff/pending.
+
+tests/test_latch_driven.py drives the extracted cell through sg13g2_buf_1 on D and GATE from a
+0.1 ns source edge, with 1 fF on Q, and compares with the Liberty at the pins' measured slews.
+With straight ramps on the pins the same bench gives the Liberty's delays and setup within 2 ps.
+The figures below are from a work-tree run of the test on the cell and Liberty as committed.
+
+| figure, sg13g2_buf_1 on D and GATE | tt: run, Liberty | ss: run, Liberty |
+|---|---|---|
+| setup, D rise (ps) | 207.5, 201.2 | 350.2, 343.2 |
+| setup, D fall (ps) | 205.7, 200.5 | 344.3, 336.7 |
+| D->Q rise, fall (ps) | 226.4, 217.6; 311.2, 303.0 | 386.9, 373.4; 535.2, 521.7 |
+| GATE->Q rise, fall (ps) | 179.1, 168.8; 252.3, 239.5 | 303.5, 287.6; 437.6, 416.8 |
+
+The setup and D->Q lie within 5 % of the Liberty. GATE->Q runs 5.0 to 6.1 % over it, past the
+5 % at three of the four points, and signoff/pending lists it. GATE drives the write nMOS
+directly, because a GATE buffer would gate all four writes and one strike on it would flip the
+latch. We take the cause to be that the writes wait for the top of GATE's edge, which a driver
+reaches later than a straight ramp of the same slew, but have not shown it apart.
 
 ### Planted fault
 
@@ -324,7 +337,7 @@ by `python -m swante.layout.build` for each table, as the cells and whatif steps
 | swante_dom_and2_1 | 5 | X (landing) | 0 | 1, 3 | 434, 1,340, 0.00 |
 | swante_twin_and2_1 | 10 | X (land) | 0 | 6, 7 | 1,539, 6,013, 0.05 |
 | swante_int_and2_1 | 10 | X (land), VG, CLK | 3 | 3, 2 | 3,473, 14,951, 0.10 |
-| swante_dice_dlhq_1 | 14 | D, DN, GATE, X1 to X4 | 3 | 2, 2 | 13,070, 66,288, 6.86 |
+| swante_dice_dlhq_1 | 20 | DB, DI, DN, GATE, X1 to X4 | 10 | 3, 0 | 21,510, 104,631, 13.77 |
 | swante_whatif_fingers | 9 | X (landing) | 0 | 5, 7 | 448, 1,522, 0.01 |
 | swante_whatif_pmos_fingers | 9 | X (landing) | 0 | 5, 7 | 862, 2,902, 0.02 |
 | swante_whatif_cross_latch | 6 | X1, GATE, X2 | 0 | 2, 2 | 3,168, 17,043, 0.46 |
@@ -364,7 +377,7 @@ order.
 | swante_whatif_pad_detour | a NAND2 with an inverted input, 6 devices in the lower row and none in the upper. N's pad cannot join N's contacts on a straight wire, because A_N's pad stands in the way on the lowest track, so the model moves N's pad onto a poly arm two tracks up. The placer refused it before the local joins were in the model. |
 | swante_whatif_dice_latch | a DICE latch of 16 devices at 0.30 um, with seven trunks and one stub at 12 sites |
 | swante_whatif_dice_dff | the DICE flip-flop with reset of the plan, 42 devices: master and slave DICE latches, writes of DB and DN = !(D & RESET_B), nMOS clears on M1, M3, S1 and S3, a clock inverter, a reset inverter and Q and Q_N inverters. The placer refuses it at 29 sites and at 40 (see below). |
-| swante_whatif_dice_wide_writes | swante_dice_dlhq_1 with MW1 to MW4 at nf = 2, at 15 sites, with only X1 stacked in the lower row. MP3's gate stands 1.275 um from its X3 contact, which the stacked X3 column holds, and the drawing failed `lvs` (an upper-row pMOS source/drain off its storage net) and `drc` (Act.d at (4.39, 4.515)) until a contact's Activ was drawn out to the gate beside it. |
+| swante_whatif_dice_wide_writes | the DICE latch with D unbuffered (D writing X1 and X3 directly) and MW1 to MW4 at nf = 2, at 15 sites, with only X1 stacked in the lower row. MP3's gate stands 1.275 um from its X3 contact, which the stacked X3 column holds, and the drawing failed `lvs` (an upper-row pMOS source/drain off its storage net) and `drc` (Act.d at (4.39, 4.515)) until a contact's Activ was drawn out to the gate beside it. |
 
 In the run of `make whatif` with the issue that added the configuration, every what-if
 passed `drc` (no rule fired), `lvs`, `lef` and `original`, in 11 s of wall time for the
@@ -502,10 +515,11 @@ given as short, spacing and clean placements:
 | swante_twin_and2_1 | MY, R180 | 5, 0, 12 | 4, 2, 10 |
 | swante_int_and2_1 | R0, MX | 9, 0, 8 | 9, 1, 6 |
 | swante_int_and2_1 | MY, R180 | 8, 2, 7 | 9, 0, 7 |
-| swante_dice_dlhq_1 | R0, MX | 15, 0, 6 | 14, 2, 4 |
-| swante_dice_dlhq_1 | MY, R180 | 15, 0, 6 | 15, 1, 4 |
+| swante_dice_dlhq_1 | R0, MX | 18, 2, 7 | 19, 1, 6 |
+| swante_dice_dlhq_1 | MY, R180 | 19, 2, 6 | 19, 2, 5 |
 
-The table is from the case run on the LEF of 09e4e05. Every cell has each kind in each
+The table is from the case run on the LEF of 09e4e05, and the latch's rows from a work-tree
+run on its 20-site LEF. Every cell has each kind in each
 orientation at one phase at least, so the block places six sweep cells of each.
 
 For swante_dom_and2_1 and swante_twin_and2_1, which have one trunk each, a unit test works out
@@ -669,7 +683,9 @@ grid points.
 
 ### DICE latch
 
-swante/charz/latch.py characterises swante_dice_dlhq_1 with the same bench writer and grids.
+swante/charz/latch.py characterises swante_dice_dlhq_1 with the same bench writer, grids and
+largest time step. A characterised test runs Q's transitions again at the slowest input slew
+and 1 fF with a 1 ps step, at both corners, against the Liberty.
 
 | figure | how it is measured |
 |---|---|
@@ -696,31 +712,26 @@ failing setup value of the tt search at the fastest slews in ngspice and shows Q
 right at the passing value. Sign-off's `arcs` check simulates the cell at each constraint and
 30 % short of it.
 
-These figures are read from lib/ as committed with this cell, at 0.0966 ns slew and 0.0234 pF
-load for delays and at the smallest and the second constraint index for the constraints.
+These figures are read from lib/ as committed, at 0.0966 ns slew and 0.0234 pF load for delays
+and at the smallest and the second constraint index for the constraints.
 
 | figure | tt | ss |
 |---|---|---|
-| D->Q rise, fall (ps) | 364.6, 327.8 | 589.2, 517.7 |
-| GATE->Q rise, fall (ps) | 354.0, 297.7 | 565.4, 469.3 |
-| internal energy, D and GATE rise plus fall (fJ) | 61.9, 51.0 | 49.6, 39.5 |
-| setup, D rise and fall, slews 0.0186 ns (ps) | 175.3, 116.2 | 294.0, 188.8 |
-| hold, D rise and fall, slews 0.0186 ns (ps) | -160.8, -115.6 | -267.1, -188.2 |
-| setup, D rise and fall, slews 0.51636 ns (ps) | 668.7, 684.5 | 797.2, 762.7 |
-| hold, D rise and fall, slews 0.51636 ns (ps) | -663.2, -684.0 | -782.9, -762.3 |
-| minimum GATE pulse at its 4 slews (ps) | 158, 699, 1450, 2646 | 263, 820, 1644, 2932 |
-| capacitance D rise, fall and GATE rise, fall (fF) | 19.39, 10.15, 5.11, 4.21 | 13.47, 7.70, 4.72, 4.14 |
-| leakage, mean of 6 states (pW) | 128.8 | 579.3 |
+| D->Q rise, fall (ps) | 382.7, 438.6 | 617.4, 718.7 |
+| GATE->Q rise, fall (ps) | 325.3, 363.6 | 519.1, 597.0 |
+| internal energy, D and GATE rise plus fall (fJ) | 105.9, 69.5 | 85.0, 53.4 |
+| setup, D rise and fall, slews 0.0186 ns (ps) | 189.3, 190.8 | 313.7, 309.6 |
+| hold, D rise and fall, slews 0.0186 ns (ps) | -181.0, -190.3 | -299.7, -309.1 |
+| setup, D rise and fall, slews 0.51636 ns (ps) | 647.7, 609.8 | 793.8, 784.1 |
+| hold, D rise and fall, slews 0.51636 ns (ps) | -646.8, -609.3 | -789.2, -783.6 |
+| minimum GATE pulse at its 4 slews (ps) | 132, 567, 1113, 1962 | 216, 697, 1327, 2281 |
+| capacitance D rise, fall and GATE rise, fall (fF) | 5.37, 4.97, 8.51, 8.24 | 4.67, 4.44, 8.21, 8.07 |
+| leakage, mean of 6 states (pW) | 208.0 | 955.7 |
 
 Setup and hold are close to each other's negative. A write is a contest between a pass nMOS
 and a ring pMOS, and it is decided only while GATE is still high, so the setup grows with GATE's
-slew (1.5 ns at 2.5 ns) where the kit's latch stays near 0.1 ns. D's capacitance counts the
-current that D drives into X1 and X3 against the ring while GATE = 1. reports/kit-comparison.md
+slew (1.2 ns at 2.5 ns) where the kit's latch stays near 0.1 ns. reports/kit-comparison.md
 sets the cell beside sg13g2_dlhq_1.
-
-With the side keep-out the wiring model swapped two of the latch's upper-row nets between
-tracks at equal cost. In the Liberty recharacterised with that change, D->Q rise at the point
-above moved from 364.6 to 368.8 ps at tt.
 
 ## Build and test
 
@@ -744,7 +755,7 @@ are committed. Sign-off's `rebuilt` check compares the two.
 | whatif | whatif-cells, test-whatif, whatif | `whatif` (the DICE what-if pairs' drain distance, and each what-if built again under hash seed 1 against build/whatif), then the what-if sign-off |
 | block | block, test-block | `block` (the power-grid via step's removals in the routed block against the clash test) |
 | orfs | test-orfs, orfs | `orfs` (swante.mk read through ORFS's Makefile: views, a hook kept, a hook set too late), then the ORFS demo and its sign-off |
-| characterise | views, test-characterised | `characterised` (the second simulation of the falling-input setup tables, and the latch's last failing setup value run again) |
+| characterise | views, test-characterised | `characterised` (the second simulation of the falling-input setup tables, the latch's last failing setup value run again, and the latch driven through sg13g2_buf_1) |
 | signoff | signoff | |
 
 The machine must provide python3 (3.11), GNU make, OpenROAD, KLayout, Magic, Netgen, ngspice,
