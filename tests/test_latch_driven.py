@@ -13,9 +13,11 @@ DRIVER = "sg13g2_buf_1"
 SOURCE_RAMP_NS = 0.1  # rail to rail, into each driver
 LOAD_PF = charz.LOADS_PF[0]
 START_NS = 0.2
-WINDOW_NS = 3.0
+WINDOW_NS = 1.5
 EXTENSIONS = 2
 STEPS = 12
+STEP_NS = 0.002  # largest time step
+FINE_STEP_NS = 0.001
 SETTLED = 0.02
 CORNERS = spice.corners()
 
@@ -106,12 +108,12 @@ def echoes(keys):
     return [f'echo "{spice.RESULT} {key} $&{key}"' for key in keys]
 
 
-def session(folder, label, corner, trials, bench=DRIVEN):
+def session(folder, label, corner, trials, bench=DRIVEN, step=STEP_NS):
     """One ngspice session; trials are (key, D source, GATE source, stop ns, lines, values)."""
     control, expected = [], []
     for key, data, gate, stop, lines, values in trials:
         control += [f"alter @vdin[pwl] = {data}", f"alter @vgin[pwl] = {gate}",
-                    f"tran 1p {(stop + 0.1) * 1e-9:.6e}", *lines, *echoes(values), "destroy all"]
+                    f"tran {step * 1e-9:.3e} {(stop + 0.1) * 1e-9:.6e}", *lines, *echoes(values), "destroy all"]
         expected += values
     part = spice.Part(label, corner, netlists(), bench.circuit(), control, expected)
     return spice.run(part, folder / corner.name / label, spice.kit())
@@ -328,7 +330,7 @@ def test_transition_at_the_slowest_input(tmp_path, corner):
     bench = Bench(driven=False, ramp=charz.ramp_ns(slew))
     values = session(tmp_path, "slowest", corner, [delay_trial(bench, corner, "d", "d"),
                                                    delay_trial(bench, corner, "gate", "gate")],
-                     bench)
+                     bench, FINE_STEP_NS)
     misses = []
     for pin in ("d", "gate"):
         for sense in ("rise", "fall"):

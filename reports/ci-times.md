@@ -336,3 +336,25 @@ both corners) and their second simulation, 31 characterised tests. It took 1086.
 | characterise | 240.3 | 1086.2 | 30 + 4 |
 | signoff run | 126.6 | 359.3 | 11 + 4 (study) + 6 (faults) |
 | whole run | about 1058 | about 2445 | 120 |
+
+## Commit d363001
+
+One clean-clone run on 8 CPUs ended with SIGNOFF PASS and 14 checks. swante_dice_dlhq_1 is now
+buffered on D at 20 sites, its arcs run at the domino's time step, and the characterise step
+adds tests/test_latch_driven.py. That step took 2157.7 s of CPU, 36.0 core-minutes against its
+34. The latch's characterisation alone took 849 s of CPU in a work-tree run on 8 workers. The
+next commit halves the driven tests' window and doubles their largest step outside the
+transition test: in work-tree runs their user CPU time fell from 565 s to 314 s with every printed
+figure the same to 0.1 ps.
+
+| step | wall, 8 CPUs (s) | CPU, 8 CPUs (s) | target (core-minutes) |
+|---|---|---|---|
+| install | 72.2 | 68.4 | 2 |
+| unit tests | 152.5 | 161.9 | 2 |
+| cells | 114.8 | 117.3 | 3 |
+| whatif | 304.8 | 335.0 | 3 |
+| routed block | 28.3 | 77.9 | 3 |
+| orfs | 267.5 | 493.6 | 6 |
+| characterise | 638.9 | 2157.7 | 30 + 4 |
+| signoff run | 147.8 | 422.7 | 11 + 4 (study) + 6 (faults) |
+| whole run | about 1727 | about 3835 | 120 |
