@@ -113,7 +113,8 @@ def session(folder, label, corner, trials, bench=DRIVEN, step=STEP_NS):
     control, expected = [], []
     for key, data, gate, stop, lines, values in trials:
         control += [f"alter @vdin[pwl] = {data}", f"alter @vgin[pwl] = {gate}",
-                    f"tran {step * 1e-9:.3e} {(stop + 0.1) * 1e-9:.6e}", *lines, *echoes(values), "destroy all"]
+                    f"tran {step * 1e-9:.3e} {(stop + 0.1) * 1e-9:.6e}", *lines,
+                    *echoes(values), "destroy all"]
         expected += values
     part = spice.Part(label, corner, netlists(), bench.circuit(), control, expected)
     return spice.run(part, folder / corner.name / label, spice.kit())

@@ -358,3 +358,22 @@ figure the same to 0.1 ps.
 | characterise | 638.9 | 2157.7 | 30 + 4 |
 | signoff run | 147.8 | 422.7 | 11 + 4 (study) + 6 (faults) |
 | whole run | about 1727 | about 3835 | 120 |
+
+## Commit 7d3a542
+
+One clean-clone run on 8 CPUs ended with SIGNOFF PASS and 14 checks. With the driven latch tests
+at a 1.5 ns window and a 2 ps largest step the characterise step took 1744.1 s of CPU, 29.1 of
+its 34 core-minutes. The unit tests, whatif and orfs steps stay over their lines, as
+signoff/pending lists.
+
+| step | wall, 8 CPUs (s) | CPU, 8 CPUs (s) | target (core-minutes) |
+|---|---|---|---|
+| install | 74.0 | 71.5 | 2 |
+| unit tests | 154.5 | 165.1 | 2 |
+| cells | 110.0 | 113.0 | 3 |
+| whatif | 254.9 | 287.8 | 3 |
+| routed block | 28.4 | 74.5 | 3 |
+| orfs | 244.2 | 467.4 | 6 |
+| characterise | 457.2 | 1744.1 | 30 + 4 |
+| signoff run | 127.8 | 372.6 | 11 + 4 (study) + 6 (faults) |
+| whole run | about 1451 | about 3296 | 120 |
