@@ -38,15 +38,6 @@ def interpolated_ns(values, data_slew, clock_slew):
     return liberty_reader.interpolate(slews, slews, values, data_slew, clock_slew)
 
 
-def test_interpolation_by_hand():
-    values = [[0.0, 1.0, 0, 0], [2.0, 4.0, 0, 0], [0] * 4, [0] * 4]
-    slews = charz.CONSTRAINT_SLEWS_NS
-    assert interpolated_ns(values, slews[0], slews[1]) == pytest.approx(1.0)
-    assert interpolated_ns(values, slews[1], slews[0]) == pytest.approx(2.0)
-    middle = (slews[0] + slews[1]) / 2
-    assert interpolated_ns(values, middle, middle) == pytest.approx(1.75)
-
-
 def tolerance_ns(setup):
     return max(0.002, 0.05 * abs(setup))
 

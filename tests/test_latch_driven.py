@@ -1,3 +1,4 @@
+import functools
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -5,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from swante import charz, liberty_reader, spice
+from swante.charz.domino import wave
 
 pytestmark = pytest.mark.characterised
 
@@ -36,6 +38,7 @@ def netlists():
 
 # LIBERTY
 
+@functools.cache
 def library(corner):
     return liberty_reader.read(Path("build/lib") / f"swante_{corner.name}.lib")
 
@@ -83,11 +86,7 @@ DRIVEN = Bench()
 
 def source(bench, level, edges, vdd):
     """PWL of a source from its first level and (start ns, new level) edges."""
-    points = [(0.0, level)]
-    for start, new in edges:
-        points += [(start, level), (start + bench.ramp, new)]
-        level = new
-    return "[ " + " ".join(f"{t * 1e-9:.6e} {v * vdd:.6g}" for t, v in points) + " ]"
+    return wave(level * vdd, [(start, new * vdd, bench.ramp) for start, new in edges])
 
 
 def crossing(key, net, fraction, sense, vdd, after=0.0):
