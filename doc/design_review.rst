@@ -212,13 +212,14 @@ that is seen at once, and low when the error stays at one point of a figure.
        pMOS Activ face each other across the VDD rail (y = 3.195 and 4.365 um in one NWell). The
        spacing figure would report that for every split pair.
      - high
-     - Each pair that must not be struck together is split across the rows and has its pMOS
-       drains at opposite ends of the cell in x. The aim is 3.78 um between every drain Activ of
-       the two nodes, and a pair below it is listed with its reason.
+     - X1 with X3 and X2 with X4, which hold one level each, are split across the rows with
+       their pMOS drains at opposite ends of the cell in x. The aim is 3.78 um between every
+       drain Activ of the two nodes, and a pair below it is listed with its reason. Adjacent
+       pairs also flip the latch, each in one stored state, and are not yet kept apart.
      - swante_dice_dlhq_1: tests/test_routing.py
        ``test_dice_latch_pairs_are_split_across_rows_and_ends`` and
        ``test_dice_latch_pairs_keep_a_row_pitch_between_their_drains`` on the GDS of
-       ``make cells`` (X1 and X3 4.027 um, X2 and X4 4.162 um); not built:
+       ``make cells`` (X1 and X3 5.432 um, X2 and X4 5.276 um); not built:
        ``plan:cell:swante_dice_dfrbp_1``, the figure itself ``plan:study:node_spacing``
    * - T3
      - The pull-up cells' DC-level hand check takes each device's resistance as Vds/Id at the

@@ -3,9 +3,12 @@
 * before it and pulled down by an nMOS gated by the node after it, so X1 = X3 and X2 = X4 = !X1
 * in both stored states. A strike on one node turns on a device that its two neighbours hold
 * against, and the node recovers.
-* Node pairs that must not be hit together: X1 with X3, and X2 with X4. Each pair holds one
-* level, so flipping both leaves the ring in the other state. The layout places X1 and X2 in the
-* lower row and X3 and X4 in the upper row, with the pMOS drains of each pair at opposite ends.
+* X1 with X3 and X2 with X4 hold one level each, so a strike on both nodes of such a pair leaves
+* the ring in the other state. Adjacent nodes struck together flip it too, in one stored state
+* each: X1 with X2 and X3 with X4 while it holds 0, X2 with X3 and X4 with X1 while it holds 1.
+* The layout keeps only X1 with X3 and X2 with X4 apart. It places X1 and X2 in the lower row
+* and X3 and X4 in the upper row, and the pMOS drains of X1 and X3, and of X2 and X4, at
+* opposite ends.
 * Writes: nMOS pass devices drive DB = D into X1 and X3 and DN = !D into X2 and X4 while
 * GATE = 1. A node written low leads, because a pass nMOS carries a 0 at full strength against
 * the node's 0.30 um pMOS, and the nodes written high then follow through the ring.

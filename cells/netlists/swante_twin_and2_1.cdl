@@ -7,8 +7,10 @@
 * Our reading: MT_B twins MN_B (drain B, source N1) and MT_A twins MN_A (drain A, source N2). The
 * paper's figure is not in our text, so each twin's gate is on the dynamic node X; a twin then
 * conducts only while X is high. The foot is clocked, not part of the logic, and has no twin.
-* With A = 1 and B = 0 the path A, MT_A, N2, MN_A, N1, MT_B, B conducts while X is high, so the
-* inputs' drivers carry a static current in that state.
+* With A = 1 and B = 0 the path A, MT_A, N2, MN_A, N1, MT_B, B conducts while X is high, and in
+* evaluation so does A, MT_A, N2, MN_FOOT, VSS. The inputs' drivers carry a static current in
+* that state. Each data input of a twin cell therefore needs its own driver. One sg13g2_buf_1
+* drives one twin input; with two twin cells on one sg13g2_buf_1 the cell fails to evaluate.
 .SUBCKT swante_twin_and2_1 Y A B CLK VDD VSS
 *.PININFO A:I B:I CLK:I Y:O VDD:B VSS:B
 MP_PRE X CLK VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=2 m=1

@@ -55,8 +55,10 @@ isolated.
 
 Note that the twin cell has a static path from A to B through MT_A, MN_A and MT_B while X is
 high and A differs from B, and one from A through MT_A and the foot to VSS in evaluation.
-Its Liberty leakage shows it (about 30 uW averaged over the input states at tt), and so will
-the study's energy figures.
+Each data input of a twin cell therefore needs its own driver. One sg13g2_buf_1 drives one twin
+input; with two twin cells on one sg13g2_buf_1 the cell fails to evaluate. The static current
+shows in the cell's Liberty leakage (about 30 uW averaged over the input states at tt), and it
+will show in the study's energy figures.
 
 The INT phase bench (benches/int_phases.py, a `[[bench]]` command) runs the extracted
 swante_int_and2_1 at both corners over three cycles of 1 ns precharge and 5 ns evaluation with
@@ -99,7 +101,9 @@ swante_dice_dlhq_1 stores its bit on four nodes X1 to X4 in a ring. Each node is
 pMOS gated by the node before it and pulled down by an nMOS gated by the node after it, so that
 X1 = X3 and X2 = X4 = !X1. A strike on one node turns on a device that the node's two
 neighbours hold against, and the node recovers. X1 with X3 and X2 with X4 hold one level each,
-so a strike on both nodes of such a pair flips the latch. The CDL header names these pairs.
+so a strike on both nodes of such a pair flips the latch. Adjacent nodes struck together flip it
+too, in one stored state each: X1 with X2 and X3 with X4 while it holds 0, X2 with X3 and X4
+with X1 while it holds 1. The layout keeps only X1 with X3 and X2 with X4 apart.
 
 | pin | direction | use |
 |---|---|---|
@@ -120,11 +124,11 @@ its band and narrows the zone between the bands, and the placer then found no wi
 devices stay at 0.30 um and Q's inverter at 0.60 um.
 
 The cell is 20 sites wide. X1 and X2 with MW1, MW2 and the DI and DN inverters are placed in the
-lower row, X3, X4, MW3, MW4 and the DB and Q inverters in the upper row. The pMOS drains of each
-pair sit at opposite ends of the cell. The nearest drain Activ of X1 and X3 are 6.300 um apart
-and those of X2 and X4 6.826 um, against the 3.78 um aim (the `built` test in
-tests/test_routing.py on the GDS of `make cells`). The critical-charge benches that measure the
-pairs are still in signoff/pending.
+lower row, X3, X4, MW3, MW4 and the DB and Q inverters in the upper row. The pMOS drains of X1
+and X3, and those of X2 and X4, sit at opposite ends of the cell. The nearest drain Activ of X1
+and X3 are 5.432 um apart and those of X2 and X4 5.276 um, against the 3.78 um aim (the `built`
+test in tests/test_routing.py on the GDS of `make cells`, clean-clone CI run of f2eb485). The
+critical-charge benches that measure the pairs are still in signoff/pending.
 
 tests/test_latch_driven.py drives the extracted cell through sg13g2_buf_1 on D and GATE from a
 0.1 ns source edge, with 1 fF on Q, and compares with the Liberty at the pins' measured slews.
@@ -394,8 +398,8 @@ their two Activ pieces reach, as placed and as drawn. It finds one such contact,
 swante_whatif_dice_wide_writes and in a variant of the detour what-if without its pMOS break,
 none as drawn, and none in the library cells.
 
-In the DICE what-if the node pairs that flip the latch when hit together, X1 with X3 and X2
-with X4, are split across the rows with their pMOS drains at opposite ends:
+In the DICE what-if the node pairs that hold one level each, X1 with X3 and X2 with X4, are
+split across the rows with their pMOS drains at opposite ends:
 
 | row | left | middle | right |
 |---|---|---|---|
