@@ -12,8 +12,8 @@ def latch_plan() -> P.Plan:
                     pmos=("MP1", "~", "MP_DI", "MP_DN", "~", "MP2"),
                     shared=(("MN_DN", "MP_DN"), ("MN_DI", "MP_DI")), stacked=("X1", "X2"),
                     pins=("D", "GATE")),
-        # X4 at the left end under X2's right-hand pMOS, X3 towards the right beside the DB
-        # inverter that feeds its write, Q inverter last
+        # X4 at the left end, away from X2 at the lower row's right end; X3 towards the right
+        # beside the DB inverter that feeds its write, Q inverter last
         upper=P.Row(nmos=("MN4", "~", "MW4", "~", "MN_DB", "MW3", "MN3", "MN_Q"),
                     pmos=("MP4", "~", "MP_DB", "~", "MP3", "MP_Q"),
                     shared=(("MN_Q", "MP_Q"), ("MN_DB", "MP_DB")), stacked=("X4", "X3"),

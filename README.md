@@ -133,7 +133,8 @@ critical-charge benches that measure the pairs are still in signoff/pending.
 tests/test_latch_driven.py drives the extracted cell through sg13g2_buf_1 on D and GATE from a
 0.1 ns source edge, with 1 fF on Q, and compares with the Liberty at the pins' measured slews.
 With straight ramps on the pins the same bench gives the Liberty's delays and setup within 2 ps.
-The figures below are from a work-tree run of the test on the cell and Liberty as committed.
+The figures below are from a work-tree run of the test at d9eb7c7, on the cell and Liberty as
+committed.
 
 | figure, sg13g2_buf_1 on D and GATE | tt: run, Liberty | ss: run, Liberty |
 |---|---|---|
